@@ -1,0 +1,39 @@
+offset: whole muniir on transistors, zero differential input, mismatch sample
+
+.include ../spice/muniir.spice
+.include harness.spice
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Xref ibias 0 ref_sink
+
+* source: both sides at vcm through the source resistance
+Rsp vcm vinp 2.5k
+Rsn vcm vinn 2.5k
+
+* clock and wake, en high from the start
+Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
+Xclkdrv clk_src clk vdd 0 clock_driver
+Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+Ven en 0 pwl(0 0 30n 0 30.1n {vdd})
+Cready ready 0 50f
+
+Xdut vinp vinn voutp voutn clk en rst_n ready ibias vcm vdd 0 muniir
+
+* ADC samplers at 32 MHz
+Vtrk trk_src 0 pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)
+Xtrkdrv trk_src track vdd 0 clock_driver
+Xadcp voutp track holdp vdd 0 adc_sampler
+Xadcn voutn track holdn vdd 0 adc_sampler
+
+.control
+set num_threads=1
+save v(holdp) v(holdn)
+tran 0.25n 3.5u 2.4u
+
+* mean of the held difference over the last microsecond
+meas tran voff avg v(holdp,holdn) from=2.5u to=3.5u
+let offset_mv = voff * 1e3
+echo "offset_mv = $&offset_mv"
+.endc
+.end

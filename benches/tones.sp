@@ -1,0 +1,48 @@
+tones: whole muniir on transistors, eight-tone transient after wake
+
+.include ../spice/muniir.spice
+.include harness.spice
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Xref ibias 0 ref_sink
+
+* source: eight 10 mVpp differential tones on the 250 kHz grid, common mode from vcm
+Bsrcp srcp vcm V = 0.5*(0.005*sin(6.2832e6*0.25*time + 0.00) + 0.005*sin(6.2832e6*0.5*time + 0.39)
++ + 0.005*sin(6.2832e6*0.75*time + 1.57) + 0.005*sin(6.2832e6*1.0*time + 3.53)
++ + 0.005*sin(6.2832e6*1.25*time + 6.28) + 0.005*sin(6.2832e6*1.5*time + 3.53)
++ + 0.005*sin(6.2832e6*2.0*time + 1.57) + 0.005*sin(6.2832e6*5.0*time + 0.39))
+Bsrcn srcn vcm V = -(V(srcp) - V(vcm))
+Rsp srcp vinp 2.5k
+Rsn srcn vinn 2.5k
+
+* clock and wake
+Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
+Xclkdrv clk_src clk vdd 0 clock_driver
+Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+Ven en 0 pwl(0 0 30n 0 30.1n {vdd})
+Cready ready 0 50f
+
+Xdut vinp vinn voutp voutn clk en rst_n ready ibias vcm vdd 0 muniir
+
+* ADC samplers at 32 MHz
+Vtrk trk_src 0 pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)
+Xtrkdrv trk_src track vdd 0 clock_driver
+Xadcp voutp track holdp vdd 0 adc_sampler
+Xadcn voutn track holdn vdd 0 adc_sampler
+
+.control
+set num_threads=1
+save v(track) v(holdp) v(holdn) v(vdd) i(Vdd)
+tran 0.25n 6.6u 2.5u
+
+* measures
+meas tran ivdd avg i(Vdd) from=2.6u to=6.6u
+meas tran vsup avg v(vdd) from=2.6u to=6.6u
+let active_mw = (10e-6 - ivdd) * vsup * 1e3
+echo "active_mw = $&active_mw"
+set wr_singlescale
+set wr_vecnames
+wrdata tones.dat v(track) v(holdp) v(holdn)
+.endc
+.end

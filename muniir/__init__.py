@@ -1,0 +1,1 @@
+"""muniir: measurement and model code for the passive switched-capacitor IIR filter."""

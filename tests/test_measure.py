@@ -1,0 +1,126 @@
+import os
+
+import numpy as np
+import pytest
+
+from muniir import measure, post
+from muniir.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_tone_fit_gives_amplitude_and_phase():
+    t = np.arange(128) / 32e6
+    x = 0.3 * np.sin(2 * np.pi * 1e6 * t + 0.7) + 0.05 * np.sin(2 * np.pi * 2e6 * t) + 0.1
+    amplitude, phase = measure.fit_tones(t, x, [1e6, 2e6])
+    assert amplitude[0] == pytest.approx(0.3, rel=1e-9)
+    assert phase[0] == pytest.approx(0.7, abs=1e-9)
+    assert amplitude[1] == pytest.approx(0.05, rel=1e-9)
+
+
+def test_tone_fit_sees_an_inverted_tone():
+    t = np.arange(128) / 32e6
+    _, phase = measure.fit_tones(t, -np.sin(2 * np.pi * 1e6 * t), [1e6])
+    assert abs(phase[0]) == pytest.approx(np.pi, abs=1e-9)
+
+
+def test_thd_of_set_harmonics():
+    t = np.arange(128) / 32e6
+    x = (np.sin(2 * np.pi * 0.5e6 * t) + 0.01 * np.sin(2 * np.pi * 1e6 * t + 1.0)
+         + 0.003 * np.sin(2 * np.pi * 1.5e6 * t + 2.0))
+    assert measure.thd_dbc(t, x, 0.5e6) == pytest.approx(10 * np.log10(1e-4 + 9e-6), abs=1e-6)
+
+
+def test_minus_3db_on_a_piecewise_linear_curve():
+    assert measure.minus_3db_frequency([1, 2, 3, 4, 5], [-6, -7, -8, -10, -12]) == pytest.approx(3.5)
+
+
+def test_minus_3db_of_a_first_order_lowpass():
+    f = np.array([0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 5.0]) * 1e6
+    gains = -10 * np.log10(1 + (f / 1.0e6) ** 2) - 6
+    # 3 dB below the 250 kHz tone, which is itself 0.26 dB down
+    expected = 1.0e6 * np.sqrt(1.0625 * 10 ** 0.3 - 1)
+    assert measure.minus_3db_frequency(f, gains) == pytest.approx(expected, rel=0.005)
+
+
+def test_minus_3db_missing_fails():
+    with pytest.raises(MeasureError):
+        measure.minus_3db_frequency([1, 2, 3], [0, -1, -2])
+
+
+@pytest.mark.parametrize("errors", [(0.005, -0.02), (-0.02, 0.005)])
+def test_settle_error_picks_the_worst_in_either_order(errors):
+    t = np.arange(20) * 1e-7
+    v = np.full(20, 0.1)
+    v[10], v[11] = 0.1 * (1 + errors[0]), 0.1 * (1 + errors[1])
+    assert measure.settle_error_pct(t, v, t[10], 5e-7) == pytest.approx(2.0, rel=1e-9)
+
+
+def track_and_hold(signal, rate=32e6, step=0.25e-9, length=4.2e-6):
+    """A sampled record as the bench writes it: track high for half a period."""
+    time = np.arange(0, length, step)
+    period = 1 / rate
+    phase = np.mod(time, period)
+    track = np.where(phase < period / 2, 1.8, 0.0)
+    opened = time - (phase - period / 2)
+    held = np.where(phase < period / 2, signal(time), signal(opened))
+    return time, track, held
+
+
+def test_held_samples_take_the_falling_edge():
+    time, track, held = track_and_hold(lambda t: t * 1e6)
+    edges, values = measure.held_samples(time, track, held)
+    assert np.allclose(edges[:3], [15.625e-9, 46.875e-9, 78.125e-9], atol=0.2e-9)
+    assert np.allclose(values, edges * 1e6, atol=1e-3)
+
+
+def write_record(folder, name, signal_p, signal_n):
+    time, track, held_p = track_and_hold(signal_p, length=6.7e-6)
+    _, _, held_n = track_and_hold(signal_n, length=6.7e-6)
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write("time v(track) v(holdp) v(holdn)\n")
+        for row in zip(time, track, held_p, held_n):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_tones_post_on_a_known_filter(tmp_path):
+    fc, loss = 1.0e6, 0.5
+
+    def response(t):
+        total = np.zeros_like(t)
+        for f in post.TONE_FREQS:
+            h = loss / (1 + 1j * f / fc)
+            total += post.TONE_EMF * abs(h) * np.sin(2 * np.pi * f * t + np.angle(h))
+        return total
+
+    write_record(tmp_path, "tones.dat", lambda t: 1.2 + response(t) / 2, lambda t: 1.2 - response(t) / 2)
+    figures = post.tones(str(tmp_path))
+    assert figures["gain_250k_db"] == pytest.approx(20 * np.log10(loss / np.sqrt(1 + 0.0625)), abs=1e-3)
+    assert figures["f3db_mhz"] == pytest.approx(np.sqrt(1.0625 * 10 ** 0.3 - 1), rel=0.005)
+    assert figures["rejection_db"] == pytest.approx(10 * np.log10(26 / 1.0625), abs=1e-3)
+
+
+def test_thd_post_on_set_harmonics(tmp_path):
+    def wave(t):
+        return 0.05 * np.sin(2 * np.pi * 0.5e6 * t) + 0.0005 * np.sin(2 * np.pi * 1.5e6 * t)
+
+    write_record(tmp_path, "thd.dat", lambda t: 1.2 + wave(t) / 2, lambda t: 1.2 - wave(t) / 2)
+    assert post.thd(str(tmp_path))["thd_dbc"] == pytest.approx(-40.0, abs=1e-3)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        measure.read_table(os.path.join(CASES, "garbled_tones.dat"), ["time", "v(track)"])
+
+
+def test_missing_record_fails(tmp_path):
+    assert post.main(["post", "tones", str(tmp_path)]) == 1
+    with pytest.raises(MeasureError):
+        measure.read_table(str(tmp_path / "none.dat"), ["time"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("time v(track)\n" + "".join(f"{i} 0\n" for i in range(20)))
+    with pytest.raises(MeasureError):
+        measure.read_table(str(path), ["time", "v(holdp)"])
