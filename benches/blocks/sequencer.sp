@@ -1,0 +1,89 @@
+sequencer: wake through d_cosim and the transistor pin drivers
+.include ../../spice/sequencer.spice
+
+Vdd vdd 0 {vdd}
+Vcm cm 0 {vdd/2}
+Vrst rst_n 0 {vdd}
+Ven en 0 PULSE(0 {vdd} 0.2u 100p 100p 10u 20u)
+
+* clock, shaped by two bench inverters
+Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 3.025n 6.25n)
+xclk1 clk_src clk_mid vdd 0 inv
+xclk2 clk_mid clk vdd 0 inv
+
+xdut clk rst_n en clk_on run short short_b pre pre_b div_en bias_en ready vdd 0 sequencer
+
+* share_tg gates, wire and pin loads
+xshare1 cm cm short short_b vdd 0 share_tg
+xshare2 cm cm short short_b vdd 0 share_tg
+xshare3 cm cm short short_b vdd 0 share_tg
+xpre1 cm cm pre pre_b vdd 0 share_tg
+xpre2 cm cm pre pre_b vdd 0 share_tg
+xpre3 cm cm pre pre_b vdd 0 share_tg
+xpre4 cm cm pre pre_b vdd 0 share_tg
+xpre5 cm cm pre pre_b vdd 0 share_tg
+xpre6 cm cm pre pre_b vdd 0 share_tg
+Cclk_on clk_on 0 30f
+Crun run 0 10f
+Cshort short 0 20f
+Cshort_b short_b 0 20f
+Cpre pre 0 30f
+Cpre_b pre_b 0 30f
+Cdiv_en div_en 0 50f
+Cbias_en bias_en 0 50f
+Cready ready 0 50f
+
+* wake time
+.meas tran ready_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(ready) VAL={vdd/2} RISE=1
+.meas tran ready_us PARAM='ready_s*1e6'
+
+* levels in each state (down to 0.19 us, precharge 0.25 to 0.68 us, running from 0.75 us, ready from 2.75 us)
+.meas tran run_low_v MAX v(run) FROM=20n TO=0.68u
+.meas tran run_high_v MIN v(run) FROM=0.75u TO=3u
+.meas tran short_high_v MIN v(short) FROM=20n TO=0.68u
+.meas tran short_low_v MAX v(short) FROM=0.75u TO=3u
+.meas tran short_b_low_v MAX v(short_b) FROM=20n TO=0.68u
+.meas tran short_b_high_v MIN v(short_b) FROM=0.75u TO=3u
+.meas tran pre_high_v MIN v(pre) FROM=0.25u TO=0.68u
+.meas tran pre_low_down MAX v(pre) FROM=20n TO=0.19u
+.meas tran pre_low_run MAX v(pre) FROM=0.75u TO=3u
+.meas tran pre_low_v PARAM='max(pre_low_down, pre_low_run)'
+.meas tran pre_b_low_v MIN v(pre_b) FROM=0.25u TO=0.68u
+.meas tran pre_b_high_down MIN v(pre_b) FROM=20n TO=0.19u
+.meas tran pre_b_high_run MIN v(pre_b) FROM=0.75u TO=3u
+.meas tran pre_b_high_v PARAM='min(pre_b_high_down, pre_b_high_run)'
+.meas tran div_en_low_v MAX v(div_en) FROM=20n TO=0.19u
+.meas tran div_en_high_v MIN v(div_en) FROM=0.25u TO=3u
+.meas tran bias_en_low_v MAX v(bias_en) FROM=20n TO=0.19u
+.meas tran bias_en_high_v MIN v(bias_en) FROM=0.25u TO=3u
+.meas tran ready_low_v MAX v(ready) FROM=20n TO=2.68u
+.meas tran ready_high_v MIN v(ready) FROM=2.75u TO=3u
+
+* edges, 10 to 90 %, on the heaviest driver pair and the gated clock
+.meas tran pre_rise TRIG v(pre) VAL={0.1*vdd} RISE=1 TARG v(pre) VAL={0.9*vdd} RISE=1
+.meas tran pre_fall TRIG v(pre) VAL={0.9*vdd} FALL=1 TARG v(pre) VAL={0.1*vdd} FALL=1
+.meas tran pre_b_rise TRIG v(pre_b) VAL={0.1*vdd} RISE=1 TARG v(pre_b) VAL={0.9*vdd} RISE=1
+.meas tran pre_b_fall TRIG v(pre_b) VAL={0.9*vdd} FALL=1 TARG v(pre_b) VAL={0.1*vdd} FALL=1
+.meas tran clk_on_rise TRIG v(clk_on) VAL={0.1*vdd} RISE=10 TARG v(clk_on) VAL={0.9*vdd} RISE=10
+.meas tran clk_on_fall TRIG v(clk_on) VAL={0.9*vdd} FALL=10 TARG v(clk_on) VAL={0.1*vdd} FALL=10
+.meas tran pre_rise_ps PARAM='pre_rise*1e12'
+.meas tran pre_fall_ps PARAM='pre_fall*1e12'
+.meas tran pre_b_rise_ps PARAM='pre_b_rise*1e12'
+.meas tran pre_b_fall_ps PARAM='pre_b_fall*1e12'
+.meas tran clk_on_rise_ps PARAM='clk_on_rise*1e12'
+.meas tran clk_on_fall_ps PARAM='clk_on_fall*1e12'
+
+.control
+set num_threads=1
+tran 20p 3u
+
+* clk_on edges while en is low
+let half = v(vdd)[0] / 2
+let points = length(time)
+let idle = (time lt 0.19u) * (v(clk_on) gt half)
+let steps = abs(idle[1, points - 1] - idle[0, points - 2])
+let clk_on_idle = mean(steps) * (points - 1)
+echo "clk_on_idle = $&clk_on_idle"
+quit
+.endc
+.end

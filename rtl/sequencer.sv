@@ -1,0 +1,99 @@
+`timescale 1ns/1ps
+
+// Wake sequencer of the filter. While en is low the filter is held with its
+// capacitors shorted and its bias off. After en rises the sequencer precharges
+// for 80 clock cycles, lets the filter settle for 320 cycles and then raises
+// ready. A low en or rst_n clears every flop at once, without a clock edge, and
+// the release goes through a two-flop synchroniser, so each wake starts afresh.
+
+module sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    output logic run,
+    output logic short,
+    output logic pre,
+    output logic div_en,
+    output logic bias_en,
+    output logic ready
+);
+
+    localparam int PRECHARGE_CYCLES = 80;
+    localparam int SETTLE_CYCLES = 320;
+
+    typedef enum logic [1:0] {DOWN, PRECHARGE, SETTLE, READY} state_t;
+
+    state_t state, next;
+    logic [8:0] count;
+    logic [1:0] wake;
+    logic awake, last;
+
+    // Wake synchroniser
+    // The radio may stop clk as it lowers en, so en and rst_n clear the
+    // synchroniser without a clock, and its output clears the rest.
+    wire clear_n = rst_n & en;
+
+    always_ff @(posedge clk or negedge clear_n)
+        if (!clear_n)
+            wake <= 2'b00;
+        else
+            wake <= {wake[0], 1'b1};
+
+    assign awake = wake[1];
+
+    // Next state
+    always_comb
+        case (state)
+            PRECHARGE: last = count == PRECHARGE_CYCLES - 1;
+            SETTLE:    last = count == SETTLE_CYCLES - 1;
+            default:   last = 1'b0;
+        endcase
+
+    always_comb begin
+        next = state;
+        case (state)
+            DOWN:      if (awake) next = PRECHARGE;
+            PRECHARGE: if (last) next = SETTLE;
+            SETTLE:    if (last) next = READY;
+            default:   ;
+        endcase
+    end
+
+    // State and cycle count
+    always_ff @(posedge clk or negedge awake)
+        if (!awake) begin
+            state <= DOWN;
+            count <= '0;
+        end else begin
+            state <= next;
+            if (next != state)
+                count <= '0;
+            else if (state != READY)
+                count <= count + 1'b1;
+        end
+
+    // Output registers
+    // They are loaded from the next state, so each changes on the same edge
+    // as the state and never glitches on the way to the switches.
+    always_ff @(posedge clk or negedge awake)
+        if (!awake) begin
+            run     <= 1'b0;
+            short   <= 1'b1;
+            pre     <= 1'b0;
+            div_en  <= 1'b0;
+            bias_en <= 1'b0;
+        end else begin
+            run     <= next == SETTLE || next == READY;
+            short   <= next == DOWN || next == PRECHARGE;
+            pre     <= next == PRECHARGE;
+            div_en  <= next != DOWN;
+            bias_en <= next != DOWN;
+        end
+
+    always_ff @(posedge clk or negedge awake)
+        if (!awake)
+            ready <= 1'b0;
+        else
+            ready <= next == READY;
+
+endmodule
