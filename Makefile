@@ -7,9 +7,17 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist rtl seq-bench seq-reset clean
+.PHONY: all netlist rtl seq-bench seq-reset test tones clean
 
-all: netlist
+all: netlist rtl
+
+# measurement and model tests, after a build from source
+test: netlist rtl
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole filter's tones bench at typical
+tones: netlist rtl
+	signoff sim signoff/muniir.toml tones --corner tt
 
 netlist: $(NETLISTS)
 

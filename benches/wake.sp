@@ -13,11 +13,11 @@ Vsrcn srcn vcm -0.05
 Rsp srcp vinp 2.5k
 Rsn srcn vinn 2.5k
 
-* clock running throughout, en at 1 us
+* clock running throughout, en high from 0.5 us to 4.2 us
 Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
 Xclkdrv clk_src clk vdd 0 clock_driver
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-Ven en 0 pwl(0 0 1u 0 1.0001u {vdd})
+Ven en 0 pwl(0 0 0.5u 0 0.5001u {vdd} 4.2u {vdd} 4.2001u 0)
 Cready ready 0 50f
 
 Xdut vinp vinn voutp voutn clk en rst_n ready ibias vcm vdd 0 muniir
@@ -30,23 +30,43 @@ Xadcn voutn track holdn vdd 0 adc_sampler
 
 .control
 set num_threads=1
-save v(track) v(holdp) v(holdn) v(vdd) i(Vdd) v(ready)
-tran 0.25n 5u
+* KLU runs this circuit a quarter faster than the default sparse solver
+option klu
+save v(track) v(holdp) v(holdn) v(vdd) i(Vdd) v(ready) v(vcm)
+tran 1n 4.6u
 
 * standby: supply current in power-down, reference on
-meas tran idown avg i(Vdd) from=0.5u to=0.95u
+meas tran idown avg i(Vdd) from=0.3u to=0.48u
 let standby_ua = -idown * 1e6
 echo "standby_ua = $&standby_ua"
 
+* back in power-down after en falls, supply current as before
+meas tran iagain avg i(Vdd) from=4.4u to=4.58u
+let standby_again_ua = -iagain * 1e6
+echo "standby_again_ua = $&standby_again_ua"
+
 * enable to ready at half the supply
-meas tran vsup avg v(vdd) from=0.1u to=0.9u
+meas tran vsup avg v(vdd) from=0.1u to=0.45u
 let half = vsup / 2
 meas tran t_ready when v(ready)=$&half rise=1
-let ready_us = (t_ready - 1.00005u) * 1e6
+let ready_us = (t_ready - 0.50005u) * 1e6
 echo "ready_us = $&ready_us"
+
+* vcm against a third of the supply while the kernel runs
+meas tran vcm_high max v(vcm) from=1.2u to=4.2u
+meas tran vcm_low min v(vcm) from=1.2u to=4.2u
+let vcm_err_mv = abs(vcm_high - vsup / 3) * 1e3
+let vcm_err_low = abs(vcm_low - vsup / 3) * 1e3
+if vcm_err_low > vcm_err_mv
+  let vcm_err_mv = vcm_err_low
+end
+echo "vcm_err_mv = $&vcm_err_mv"
 
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(track) v(holdp) v(holdn)
+
+* run statistics, read by muniir.cputime
+rusage all
 .endc
 .end

@@ -20,9 +20,11 @@ WINDOW = (2.6e-6, 6.6e-6)
 THD_FREQ = 0.5e6
 THD_EMF = 0.15
 
-WAKE_EN = 1.0e-6
+WAKE_EN = 0.5e-6
 WAKE_CHECK = 3.0e-6
 WAKE_FINAL = 0.5e-6
+# en falls again here, so the settling record ends
+WAKE_END = 4.2e-6
 
 
 def differential_samples(folder, name):
@@ -56,7 +58,7 @@ def thd(folder):
 
 
 def wake(folder):
-    times, diff = differential_samples(folder, "wake.dat")
+    times, diff = in_window(*differential_samples(folder, "wake.dat"), (0.0, WAKE_END))
     return {"settle_err_pct": settle_error_pct(times, diff, WAKE_EN + WAKE_CHECK, WAKE_FINAL)}
 
 

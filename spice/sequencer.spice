@@ -7,7 +7,7 @@ xgate clk en clk_on vdd vss clock_enable
 
 * pins into the digital model
 ain [%vd(clk_on vss) %vd(rst_n vss) %vd(en vss)] [clk_d rst_n_d en_d] sequencer_in
-.model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+.model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p input_load=0
 
 * the sequencer RTL in Icarus, from make rtl
 * signoff puts the project's root in place of $ROOT, in included files too.

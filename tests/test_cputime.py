@@ -1,0 +1,34 @@
+import os
+
+import pytest
+
+from muniir import cputime
+
+LOG = "Total elapsed time (seconds) = 901.5\nTotal analysis time (seconds) = 874.25\n"
+
+
+def write(root, parts, text):
+    folder = os.path.join(root, *parts)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(text)
+
+
+def test_analysis_time_is_read():
+    assert cputime.analysis_seconds(LOG) == pytest.approx(874.25)
+
+
+def test_log_without_rusage_is_counted_as_unread(tmp_path):
+    write(tmp_path, ["muniir", "spec", "tones", "tt"], "no statistics here\n")
+    assert cputime.collect(str(tmp_path))[("muniir", "tones", "tt")] == [0.0, 0, 1]
+
+
+def test_samples_add_up(tmp_path):
+    write(tmp_path, ["muniir", "spec", "offset", "tt", "0"], LOG)
+    write(tmp_path, ["muniir", "spec", "offset", "tt", "1"], LOG.replace("874.25", "100"))
+    seconds, count, unread = cputime.collect(str(tmp_path))[("muniir", "offset", "tt")]
+    assert (seconds, count, unread) == (pytest.approx(974.25), 2, 0)
+
+
+def test_empty_folder_fails(tmp_path):
+    assert cputime.main(["cputime", str(tmp_path)]) == 1
