@@ -5,6 +5,8 @@ offset: whole muniir on transistors, zero differential input, mismatch sample
 
 * supply and reference
 Vdd vdd 0 {vdd}
+* bench drivers on their own supply, so that i(Vdd) is the macro's alone
+Vdrv vdrv 0 {vdd}
 Xref ibias 0 ref_sink
 
 * source: both sides at vcm through the source resistance
@@ -13,7 +15,7 @@ Rsn vcm vinn 2.5k
 
 * clock and wake, en high from the start
 Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
-Xclkdrv clk_src clk vdd 0 clock_driver
+Xclkdrv clk_src clk vdrv 0 clock_driver
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Ven en 0 pwl(0 0 30n 0 30.1n {vdd})
 Cready ready 0 50f
@@ -22,19 +24,21 @@ Xdut vinp vinn voutp voutn clk en rst_n ready ibias vcm vdd 0 muniir
 
 * ADC samplers at 32 MHz
 Vtrk trk_src 0 pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)
-Xtrkdrv trk_src track vdd 0 clock_driver
-Xadcp voutp track holdp vdd 0 adc_sampler
-Xadcn voutn track holdn vdd 0 adc_sampler
+Xtrkdrv trk_src track vdrv 0 clock_driver
+Xadcp voutp track holdp vdrv 0 adc_sampler
+Xadcn voutn track holdn vdrv 0 adc_sampler
 
 .control
 set num_threads=1
 * KLU runs this circuit a quarter faster than the default sparse solver
 option klu
 save v(holdp) v(holdn)
-tran 1n 2.2u 1.1u
+tran 1n 1.7u 1.1u
 
-* mean of the held difference over the last microsecond
-meas tran voff avg v(holdp,holdn) from=1.2u to=2.2u
+* mean of the held difference over the last half microsecond, eight periods of
+* the 16 MHz cross-swap ripple
+let held = v(holdp) - v(holdn)
+meas tran voff avg held from=1.2u to=1.7u
 let offset_mv = voff * 1e3
 echo "offset_mv = $&offset_mv"
 

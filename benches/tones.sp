@@ -5,6 +5,8 @@ tones: whole muniir on transistors, eight-tone transient after wake
 
 * supply and reference
 Vdd vdd 0 {vdd}
+* bench drivers on their own supply, so that i(Vdd) is the macro's alone
+Vdrv vdrv 0 {vdd}
 Xref ibias 0 ref_sink
 
 * source: eight 10 mVpp differential tones on the 250 kHz grid, common mode from vcm
@@ -18,7 +20,7 @@ Rsn srcn vinn 2.5k
 
 * clock and wake
 Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
-Xclkdrv clk_src clk vdd 0 clock_driver
+Xclkdrv clk_src clk vdrv 0 clock_driver
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Ven en 0 pwl(0 0 30n 0 30.1n {vdd})
 Cready ready 0 50f
@@ -27,9 +29,9 @@ Xdut vinp vinn voutp voutn clk en rst_n ready ibias vcm vdd 0 muniir
 
 * ADC samplers at 32 MHz
 Vtrk trk_src 0 pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)
-Xtrkdrv trk_src track vdd 0 clock_driver
-Xadcp voutp track holdp vdd 0 adc_sampler
-Xadcn voutn track holdn vdd 0 adc_sampler
+Xtrkdrv trk_src track vdrv 0 clock_driver
+Xadcp voutp track holdp vdrv 0 adc_sampler
+Xadcn voutn track holdn vdrv 0 adc_sampler
 
 .control
 set num_threads=1

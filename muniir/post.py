@@ -19,6 +19,8 @@ WINDOW = (2.6e-6, 6.6e-6)
 
 THD_FREQ = 0.5e6
 THD_EMF = 0.15
+# one whole period of 500 kHz after ready
+THD_WINDOW = (2.6e-6, 4.6e-6)
 
 WAKE_EN = 0.5e-6
 WAKE_CHECK = 3.0e-6
@@ -51,7 +53,7 @@ def tones(folder):
 
 
 def thd(folder):
-    times, diff = in_window(*differential_samples(folder, "thd.dat"), WINDOW)
+    times, diff = in_window(*differential_samples(folder, "thd.dat"), THD_WINDOW)
     amplitudes, _ = fit_tones(times, diff, [THD_FREQ])
     return {"thd_dbc": thd_dbc(times, diff, THD_FREQ),
             "thd_gain_db": 20 * np.log10(amplitudes[0] / THD_EMF)}

@@ -36,43 +36,43 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {minimum, 0.1 pF of gate is fast enough} -240 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPK L=0.15 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58
-nrd=0.145 nrs=0.145
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPK L=0.15 W=16 nf=1 mult=1
+ad=4.64 pd=32.58 as=4.64 ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 T {about twice the NMOS on resistance, so the switches keep the 2:1 ratio} 60 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RK1
-W=0.35
-L=59.3
+W=0.69
+L=14.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {60 kOhm units, three give 10 uA} 60 -210 0 0 0.2 0.2 {}
+T {7.5 kOhm units, three give 80 uA, so the 5 kOhm Thevenin holds vcm against the kernel's pumped current} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RK2
-W=0.35
-L=59.3
+W=0.69
+L=14.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 T {same unit, so the ratio tracks} 60 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=RK3
-W=0.35
-L=59.3
+W=0.69
+L=14.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 T {same unit} 60 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNK L=0.15 W=1 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58
-nrd=0.29 nrs=0.29
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNK L=0.15 W=8 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {800 ohm against 60 kOhm} 60 290 0 0 0.2 0.2 {}
+T {about 100 ohm against 7.5 kOhm} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPP L=0.35 W=85 nf=1 mult=1
 ad=24.65 pd=170.58 as=24.65 ps=170.58
 nrd=0.0034 nrs=0.0034

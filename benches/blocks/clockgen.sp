@@ -1,4 +1,5 @@
 clockgen: phase gaps, edges, reopened phases, power and idle current
+.include ../../spice/clockgen.spice
 Vdd vdd 0 {vdd}
 Vclkbuf vclk 0 {vdd}
 Vload vload 0 {vdd}

@@ -59,6 +59,9 @@ Cready ready 0 50f
 .meas tran ready_low_v MAX v(ready) FROM=20n TO=2.68u
 .meas tran ready_high_v MIN v(ready) FROM=2.75u TO=3u
 
+* worst distance of any pin from its rail, in percent of the supply
+.meas tran level_err_pct PARAM='100/vdd*max(max(max(max(vdd-run_high_v, run_low_v), max(vdd-short_high_v, short_low_v)), max(max(vdd-short_b_high_v, short_b_low_v), max(vdd-pre_high_v, pre_low_v))), max(max(max(vdd-pre_b_high_v, pre_b_low_v), max(vdd-div_en_high_v, div_en_low_v)), max(max(vdd-bias_en_high_v, bias_en_low_v), max(vdd-ready_high_v, ready_low_v))))'
+
 * edges, 10 to 90 %, on the heaviest driver pair and the gated clock
 .meas tran pre_rise TRIG v(pre) VAL={0.1*vdd} RISE=1 TARG v(pre) VAL={0.9*vdd} RISE=1
 .meas tran pre_fall TRIG v(pre) VAL={0.9*vdd} FALL=1 TARG v(pre) VAL={0.1*vdd} FALL=1
