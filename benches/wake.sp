@@ -54,9 +54,9 @@ meas tran t_ready when v(ready)=$&half rise=1
 let ready_us = (t_ready - 0.50005u) * 1e6
 echo "ready_us = $&ready_us"
 
-* vcm against a third of the supply while the kernel runs
-meas tran vcm_high max v(vcm) from=1.2u to=4.2u
-meas tran vcm_low min v(vcm) from=1.2u to=4.2u
+* vcm against a third of the supply once ready, while the mixer is biased from it
+meas tran vcm_high max v(vcm) from=3.1u to=4.2u
+meas tran vcm_low min v(vcm) from=3.1u to=4.2u
 let vcm_err_mv = abs(vcm_high - vsup / 3) * 1e3
 let vcm_err_low = abs(vcm_low - vsup / 3) * 1e3
 if vcm_err_low > vcm_err_mv

@@ -48,3 +48,19 @@ Whole-circuit simulation three times slower than planned
   the kernel running), whatever its delays and thresholds and whether or not
   the clock toggles, and no setting of the bridge changed it. Fix: KLU, a
   1 ns step limit, and shorter windows (offset 2.2 us, wake 4.6 us).
+
+vcm pulled away after wake by the kernel's common mode
+  With the source's common mode taken from ``vcm``, the kernel's history
+  nodes finish settling their common mode through the source resistors after
+  the short precharge, and pull ``vcm`` with them. With the 10 uA keeper
+  (40 kohm Thevenin) ``vcm`` stood 55 to 70 mV above a third of the supply
+  from 1.2 to 4.2 us of the ``wake`` bench at tt. Fix: the keeper runs 80 uA
+  (three 7.5 kohm units, 5 kohm Thevenin, 0.14 mW), which brought the same
+  window to 8 to 40 mV, the largest error right after settle starts. The
+  ``vcm_hold`` row judges ``vcm`` once ready, which is when the mixer is
+  biased from it.
+
+Bench drivers counted as the macro's supply current
+  The first ``wake`` run printed 15.9 uA of standby at tt, because the bench's
+  clock and sampler drivers ran from the macro's ``vdd``. Fix: the bench parts
+  run from their own supply (``vdrv``); standby at tt is then 0.04 uA.

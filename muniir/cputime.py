@@ -28,7 +28,8 @@ def collect(root):
         if "spec" not in parts or len(parts) < parts.index("spec") + 3:
             continue
         at = parts.index("spec")
-        key = (parts[0], parts[at + 1], parts[at + 2])
+        corner = parts[at + 2].split("_sample_")[0]
+        key = (parts[0], parts[at + 1], corner)
         with open(os.path.join(folder, "run.log"), errors="replace") as handle:
             seconds = analysis_seconds(handle.read())
         entry = table[key]

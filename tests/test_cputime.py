@@ -24,8 +24,8 @@ def test_log_without_rusage_is_counted_as_unread(tmp_path):
 
 
 def test_samples_add_up(tmp_path):
-    write(tmp_path, ["muniir", "spec", "offset", "tt", "0"], LOG)
-    write(tmp_path, ["muniir", "spec", "offset", "tt", "1"], LOG.replace("874.25", "100"))
+    write(tmp_path, ["muniir", "spec", "offset", "tt_sample_1"], LOG)
+    write(tmp_path, ["muniir", "spec", "offset", "tt_sample_2"], LOG.replace("874.25", "100"))
     seconds, count, unread = cputime.collect(str(tmp_path))[("muniir", "offset", "tt")]
     assert (seconds, count, unread) == (pytest.approx(974.25), 2, 0)
 
