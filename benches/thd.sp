@@ -32,8 +32,10 @@ Xadcn voutn track holdn vdrv 0 adc_sampler
 
 .control
 set num_threads=1
-* KLU runs this circuit a quarter faster than the default sparse solver
-option klu
+* KLU runs this circuit a quarter faster than the default sparse solver. ngspice
+* cuts trtol to 1 when XSPICE devices are present, which doubles the time points
+* for the sequencer's bridges alone, so the default of 7 is restored.
+option klu xtrtol=7
 save v(track) v(holdp) v(holdn)
 tran 1n 4.6u 2.5u
 set wr_singlescale
