@@ -39,13 +39,14 @@ option klu xtrtol=7
 save v(track) v(holdp) v(holdn) v(vdd) i(Vdd) v(ready) v(vcm)
 tran 1n 4.6u
 
-* standby: supply current in power-down, reference on
-meas tran idown avg i(Vdd) from=0.3u to=0.48u
+* standby: supply current in power-down, reference on, over 30 whole clock periods
+* so that the clock's capacitive currents cancel
+meas tran idown avg i(Vdd) from=0.30125u to=0.48875u
 let standby_ua = -idown * 1e6
 echo "standby_ua = $&standby_ua"
 
 * back in power-down after en falls, supply current as before
-meas tran iagain avg i(Vdd) from=4.4u to=4.58u
+meas tran iagain avg i(Vdd) from=4.40125u to=4.58875u
 let standby_again_ua = -iagain * 1e6
 echo "standby_again_ua = $&standby_again_ua"
 

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and who worked concrete cases through it. A second
-reading of the plan added cases 13 to 15. Each case below is kept with the fix
-that the design carries and the test or run that covers it. Where a run has not
-been made yet, the table says so.
+Before design work the plan was broken on purpose: concrete cases were worked
+through it from the specification and the plan alone (headroom, range, mode
+changes, budgets, CPU time), and each fault that could be shown was fixed in
+the plan. A second reading of the plan added cases 13 to 15. Each case is kept
+below with the fix that the design carries and the test or run that covers it.
+Where a run has not been made yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +63,9 @@ been made yet, the table says so.
    * - 6
      - CPU time did not close: about 245 CPU minutes on the schematic.
      - serious
-     - KLU, a 1 ns maximum step, and short windows (offset 2.2 us, wake
-       4.6 us). The CPU time of each bench is recorded by CI.
+     - KLU, a 1 ns maximum step, ngspice's trtol restored to 7 under XSPICE,
+       and short windows (THD 2 us after ready, offset 1.7 us, wake 4.6 us).
+       The CPU time of each bench is recorded by CI.
      - ``python3 -m muniir.cputime`` at the end of ``.ci/run``, and the
        table in the README.
    * - 7

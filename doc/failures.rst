@@ -25,12 +25,13 @@ Sequencer image simulated twice
 
 Precharge leg slower than the plan's 0.5 us
   About 1 kohm into six 42 pF history nodes is a 0.26 us time constant, so
-  after the 80 precharge cycles the common mode is still 12 to 20 % short of
+  after the 80 precharge cycles the common mode was still 12 to 20 % short of
   vcm (``benches/blocks/divider.sp``, ``pre_05us_err_pct``). The plan's
-  number was wrong. We keep 1 kohm, because the differential settling starts
-  from the pair shorts and the rest of the common mode settles through the
-  source during the 2 us of settle. The ``wake`` bench shows whether the
-  output still meets 1 % at 3 us.
+  number was wrong. The differential settling did not suffer, since it starts
+  from the pair shorts, but the history nodes then pulled ``vcm`` through the
+  source resistors for microseconds (next entry). Fix: a 300 ohm Thevenin
+  precharge leg (three 450 ohm units, 1.3 mA for 0.5 us of each wake), which
+  leaves 0.2 to 1.0 % after 0.5 us at the three corners.
 
 Clock generator leakage at the fast corner
   With ``run`` low the clock generator draws 10.7 uA at ff, 1.98 V, 85 C,
@@ -43,22 +44,29 @@ Whole-circuit simulation three times slower than planned
   The first tones run at typical (default solver, 0.25 ns step limit) had not
   finished 6.6 us after 30 minutes, against the plan's 1 CPU minute per
   simulated microsecond. Two causes were found. The KLU solver runs the
-  circuit about a quarter faster than the default one. The adc_bridge at the
-  sequencer's inputs doubles the number of time points (10 to 21 per ns with
-  the kernel running), whatever its delays and thresholds and whether or not
-  the clock toggles, and no setting of the bridge changed it. Fix: KLU, a
-  1 ns step limit, and shorter windows (offset 2.2 us, wake 4.6 us).
+  circuit about a quarter faster than the default one. And ngspice cuts
+  ``trtol`` from 7 to 1 as soon as any XSPICE device is present (its log says
+  "Reducing trtol to 1 for xspice 'A' devices"), which doubled the time points
+  for the sequencer's bridges alone (10 to 21 per ns with the kernel running,
+  whatever the bridges' delays, thresholds or activity). Fix: KLU, a 1 ns step
+  limit, ``option xtrtol=7``, and shorter windows (THD 2 us after ready, offset
+  1.7 us, wake 4.6 us). The tones bench at tt then took 13.2 CPU minutes
+  instead of 26.3, and its figures moved by at most 0.02 dB (gain at 1 MHz
+  -9.654 against -9.670 dB, f3db 1.0029 against 1.0015 MHz, rejection 35.486
+  against 35.499 dB).
 
 vcm pulled away after wake by the kernel's common mode
   With the source's common mode taken from ``vcm``, the kernel's history
   nodes finish settling their common mode through the source resistors after
-  the short precharge, and pull ``vcm`` with them. With the 10 uA keeper
-  (40 kohm Thevenin) ``vcm`` stood 55 to 70 mV above a third of the supply
-  from 1.2 to 4.2 us of the ``wake`` bench at tt. Fix: the keeper runs 80 uA
-  (three 7.5 kohm units, 5 kohm Thevenin, 0.14 mW), which brought the same
-  window to 8 to 40 mV, the largest error right after settle starts. The
-  ``vcm_hold`` row judges ``vcm`` once ready, which is when the mixer is
-  biased from it.
+  precharge, and pull ``vcm`` with them. With the 10 uA keeper (40 kohm
+  Thevenin) ``vcm`` stood 55 to 70 mV above a third of the supply from 1.2 to
+  4.2 us of the ``wake`` bench at tt. First attempt: the keeper runs 80 uA
+  (three 7.5 kohm units, 5 kohm Thevenin, 0.14 mW). Once ready, ``vcm`` was
+  then 16, 20 and 38 mV off at tt, slow and fast, still falling at the end of
+  the record. Second attempt: the 300 ohm precharge leg above, which gives
+  6.7, 6.0 and 19.2 mV. The ``vcm_hold`` row (15 mV) is still missed at the
+  fast corner, where part of the error stays to the end of the record, and is
+  listed as pending.
 
 Bench drivers counted as the macro's supply current
   The first ``wake`` run printed 15.9 uA of standby at tt, because the bench's

@@ -20,22 +20,22 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {minimum, drives two small gates} -540 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MPI2 L=0.15 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58
-nrd=0.145 nrs=0.145
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MPI2 L=0.15 W=8 nf=1 mult=1
+ad=2.32 pd=16.58 as=2.32 ps=16.58
+nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {twice the nfet} -240 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MNI2 L=0.15 W=1 nf=1 mult=1
-ad=0.29 pd=2.58 as=0.29 ps=2.58
-nrd=0.29 nrs=0.29
+T {drives the 255 um precharge pfet in a few ns} -240 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MNI2 L=0.15 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {minimum, 0.1 pF of gate is fast enough} -240 90 0 0 0.2 0.2 {}
+T {half the pfet} -240 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPK L=0.15 W=16 nf=1 mult=1
 ad=4.64 pd=32.58 as=4.64 ps=32.58
 nrd=0.0181 nrs=0.0181
@@ -73,43 +73,43 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {about 100 ohm against 7.5 kOhm} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPP L=0.35 W=85 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPP L=0.35 W=85 nf=1 mult=3
 ad=24.65 pd=170.58 as=24.65 ps=170.58
 nrd=0.0034 nrs=0.0034
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {about twice the NMOS on resistance, L = 0.35 since L = 0.15 leaks 0.4 uA into vcm at 85 C} 460 -410 0 0 0.2 0.2 {}
+T {three units, about twice the NMOS on resistance; L = 0.35 since L = 0.15 leaks 0.4 uA into vcm at 85 C} 460 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RP1
-W=4
-L=17.2
+W=8
+L=10.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {1.5 kOhm units for 1 kOhm Thevenin, 4 um wide for 0.5 mA} 460 -210 0 0 0.2 0.2 {}
+T {450 ohm units for 300 ohm Thevenin, which brings 252 pF to vcm within 0.5 % in 0.5 us; 8 um wide for 1.3 mA} 460 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -100 0 0 {name=RP2
-W=4
-L=17.2
+W=8
+L=10.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 T {same unit, so the ratio tracks} 460 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=RP3
-W=4
-L=17.2
+W=8
+L=10.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 T {same unit} 460 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNP L=0.15 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNP L=0.15 W=20 nf=1 mult=3
 ad=5.8 pd=40.58 as=5.8 ps=40.58
 nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {under 40 ohm at 0.5 mA} 460 290 0 0 0.2 0.2 {}
+T {three units, under 15 ohm at 1.3 mA} 460 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CD model=cap_mim_m3_1 W=22.4 L=22.4 MF=20 spiceprefix=X}
 T {20 pF holds vcm against kernel kicks} 860 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} -580 -70 0 0 {name=l1 lab=div_en_b}
