@@ -31,11 +31,12 @@ Where a run has not been made yet, the table says so.
        spreads -12 to +13 %, so with Ch = 38 units the -3 dB frequency is
        1.15 MHz at the slow corner.
      - serious
-     - Ch = 42 units, re-centred from the tones bench with junction areas and
-       wire loads.
-     - ``tones.f3db_mhz`` at tt, slow and fast on the schematic with junction
-       areas and ``spice/wire_loads.spice``. The extracted rerun waits for the
-       layout.
+     - Ch = 42 units. The tones bench with junction areas and wire loads gives
+       1.00 MHz at tt, so Ch needed no re-centring.
+     - ``tones.f3db_mhz`` on the schematic with junction areas and
+       ``spice/wire_loads.spice``: 1.00, 1.04 and 0.96 MHz at tt, slow and
+       fast. The extracted rerun and the cap-low and cap-high crossings wait
+       for the layout and are listed.
    * - 3
      - The sequencer left precharge and settle only on their counts, so an
        ``en`` drop still led to ready, and a one-cycle ``en`` pulse caused a
@@ -52,8 +53,10 @@ Where a run has not been made yet, the table says so.
      - serious (stretch row)
      - A series switch opens the ``ibias`` leg, the clock is gated by ``en``
        at the macro's input and by ``run`` at the generator's input.
-     - ``wake.standby_ua`` at the fast corner with the reference left on.
-       The sequencer's own leakage from its flow is still open.
+     - ``wake.standby_ua`` at the fast corner with the reference left on:
+       13.9 uA, of which 10.7 uA leaks through the clock generator's drivers
+       (stretch row, missed and listed). The sequencer's own leakage from its
+       flow is still open.
    * - 5
      - The model had no effective on-time and no node capacitance, each worth
        0.6 to 1 dB at 2 MHz.
@@ -67,7 +70,9 @@ Where a run has not been made yet, the table says so.
        and short windows (THD 2 us after ready, offset 1.7 us, wake 4.6 us).
        The CPU time of each bench is recorded by CI.
      - ``python3 -m muniir.cputime`` at the end of ``.ci/run``, and the
-       table in the README.
+       table in the README: 14.5 CPU minutes for a tones run, 4.0 for an
+       offset sample, 2837 s of wall time for the whole ``.ci/run`` on 8
+       cores (under the 60-minute bound, above the 30-minute aim).
    * - 7
      - Band-averaged, the noise optimum falls at Zeq/Rs = 1.9 to 2.2.
      - serious
@@ -85,8 +90,9 @@ Where a run has not been made yet, the table says so.
      - minor
      - Ron at most 150 ohm with no swing rule. The follower and the junction
        capacitance carry the THD budget.
-     - ``thd.thd_dbc`` at the slow corner with the small switch, and the
-       follower block bench (``benches/blocks/follower.sp``).
+     - ``thd.thd_dbc`` at the slow corner with the small switch: -77.8 dBc.
+       The follower block bench (``benches/blocks/follower.sp``) gives HD3
+       of -95 dBc at slow.
    * - 10
      - A fixed non-overlap gap shorter than a slow flip-flop's clock-to-Q
        could reopen a phase.
@@ -101,14 +107,15 @@ Where a run has not been made yet, the table says so.
      - minor
      - Every bridge is set to the corner's vdd with 100 ps edges, and
        transistor inverters drive the pins.
-     - ``benches/blocks/sequencer.sp`` at slow and fast: every output swings
-       rail to rail.
+     - ``benches/blocks/sequencer.sp`` at tt, slow and fast (row
+       ``bridge_levels``): every pin within 0.006 % of its rail.
    * - 12
      - The offset budget closes only with W L of about 240 um2 per follower
        device.
      - note
      - Each follower device is 10 x 24/1 um.
-     - ``offset.offset_mv``, 30 samples at typical.
+     - ``offset.offset_mv``, 30 samples at typical: mean and three sigma
+       span -3.7 to +3.1 mV.
    * - 13
      - If ``clk`` stops as ``en`` falls, the sequencer never sees ``en`` low,
        stays in ready, and resumes without a short, precharge or settle.
@@ -125,7 +132,9 @@ Where a run has not been made yet, the table says so.
        takes its source's common mode from the ``vcm`` pin, and the divider
        keeps ``vcm`` with a 20 pF decoupling capacitor.
      - ``tones``, ``thd``, ``offset`` and ``wake`` (source referred to
-       ``vcm``), and the ``vcm_hold`` row of ``signoff/muniir.toml``.
+       ``vcm``), and the ``vcm_hold`` row of ``signoff/muniir.toml``: 6.7,
+       6.0 and 19.2 mV at tt, slow and fast against 15 mV, missed at fast and
+       listed.
    * - 15
      - In power-down the sequencer kept its clock, whose flip-flops draw tens
        of uA that the d_cosim bench cannot show.

@@ -31,7 +31,10 @@ Precharge leg slower than the plan's 0.5 us
   from the pair shorts, but the history nodes then pulled ``vcm`` through the
   source resistors for microseconds (next entry). Fix: a 300 ohm Thevenin
   precharge leg (three 450 ohm units, 1.3 mA for 0.5 us of each wake), which
-  leaves 0.2 to 1.0 % after 0.5 us at the three corners.
+  leaves 0.2 to 1.0 % after 0.5 us at the three corners. The drifting common
+  mode had also spoiled the THD fit right after ready: at the slow corner the
+  ``thd`` bench gave -66.9 dBc with the 1 kohm leg and -77.8 dBc with the
+  300 ohm one.
 
 Clock generator leakage at the fast corner
   With ``run`` low the clock generator draws 10.7 uA at ff, 1.98 V, 85 C,
