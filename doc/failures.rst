@@ -75,3 +75,12 @@ Bench drivers counted as the macro's supply current
   The first ``wake`` run printed 15.9 uA of standby at tt, because the bench's
   clock and sampler drivers ran from the macro's ``vdd``. Fix: the bench parts
   run from their own supply (``vdrv``); standby at tt is then 0.04 uA.
+
+Planted cross-swap fault not caught by the main function row
+  The straight-wired cross-swap (feedback factor +1) was meant to fail
+  ``function_tt``. It does not: the +1 kernel is still a low-pass, with
+  40.2 dB of rejection and a -3 dB frequency of 0.47 MHz (tones bench at tt,
+  schematic), so a rejection row cannot see it. Fix: none to the row, which is
+  the specification's. The fault entry stays as a listed miss, and the same
+  patch is caught by ``tests/test_kernel_netlist.py``, which checks every
+  capacitor against the rotation and cross-swap rule slot by slot.

@@ -149,6 +149,17 @@ module seq_bench;
         taken = edges - start;
     endtask
 
+    // A full wake counted from now, then back to sleep
+    task automatic expect_full_wake(string after);
+        int start, taken;
+        start = edges;
+        edges_to_ready(start, taken);
+        if (taken != READY_EDGES)
+            fail($sformatf("ready %0d edges after %s, expected %0d", taken, after, READY_EDGES));
+        cycles(5);
+        sleep();
+    endtask
+
     // Cases
     initial begin : cases
         int taken, start;
@@ -200,12 +211,7 @@ module seq_bench;
             check_outputs($sformatf("rst_n low in %s", state_name(state)));
             cycles(3);
             rst_n = 1'b1;
-            start = edges;
-            edges_to_ready(start, taken);
-            if (taken != READY_EDGES)
-                fail($sformatf("ready %0d edges after rst_n rose, expected %0d", taken, READY_EDGES));
-            cycles(5);
-            sleep();
+            expect_full_wake("rst_n rose");
         end
 
         // Clock stopped as en falls, en back before the clock
@@ -222,12 +228,7 @@ module seq_bench;
         if (ready !== 1'b0 || run !== 1'b0)
             fail("sequencer awake with the clock stopped");
         clock_on = 1'b1;
-        start = edges;
-        edges_to_ready(start, taken);
-        if (taken != READY_EDGES)
-            fail($sformatf("ready %0d edges after the clock restarted, expected %0d", taken, READY_EDGES));
-        cycles(5);
-        sleep();
+        expect_full_wake("the clock restarted");
 
         $display("failures = %0d", failures);
         $finish;

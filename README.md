@@ -77,7 +77,7 @@ samples):
 
 Every figure above comes from the schematic, none from the model or an
 extraction, since neither exists yet. They were all made by one
-run of `.ci/run` on a clean clone (`signoff run signoff/muniir.toml`, whose
+run of `.ci/run` on a clean clone of commit a7dc33e (`signoff run signoff/muniir.toml`, whose
 `build/signoff/muniir/spec/values.csv` lists each figure at each corner). A
 missed row stays in `signoff/pending` with its figure. THD figures below about
 -75 dBc sit at the simulator's accuracy: they moved by 5 to 7 dB when the
