@@ -182,7 +182,4 @@ Xpre2p ch2p vcm pre pre_b vdd vss share_tg
 Xpre2n ch2n vcm pre pre_b vdd vss share_tg
 Xpre3p ch3p vcm pre pre_b vdd vss share_tg
 Xpre3n ch3n vcm pre pre_b vdd vss share_tg
-
-* estimated wire loads, dropped once the kernel is drawn
-Xwires vinp vinn ra0 ra1 ra2 ra3 ra4 rb0 rb1 rb2 rb3 rb4 ch1p ch1n ch2p ch2n ch3p ch3n vss kernel_wires
 .ends kernel
