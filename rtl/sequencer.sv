@@ -2,8 +2,8 @@
 
 // Wake sequencer of the filter. While en is low the filter is held with its
 // capacitors shorted and its bias off. After en rises the sequencer precharges
-// for 80 clock cycles, lets the filter settle for 320 cycles and then raises
-// ready. A low en or rst_n clears every flop at once, without a clock edge, and
+// for 80 clock cycles with the switch clocks already running, lets the filter
+// settle for 320 cycles and then raises ready. A low en or rst_n clears every flop at once, without a clock edge, and
 // the release goes through a two-flop synchroniser, so each wake starts afresh.
 
 module sequencer (
@@ -74,7 +74,9 @@ module sequencer (
 
     // Output registers
     // They are loaded from the next state, so each changes on the same edge
-    // as the state and never glitches on the way to the switches.
+    // as the state and never glitches on the way to the switches. The switch
+    // clocks run in precharge too, because the rotating capacitors float while
+    // they stop and would otherwise carry a stale charge into the history.
     always_ff @(posedge clk or negedge awake)
         if (!awake) begin
             run     <= 1'b0;
@@ -83,7 +85,7 @@ module sequencer (
             div_en  <= 1'b0;
             bias_en <= 1'b0;
         end else begin
-            run     <= next == SETTLE || next == READY;
+            run     <= next != DOWN;
             short   <= next == DOWN || next == PRECHARGE;
             pre     <= next == PRECHARGE;
             div_en  <= next != DOWN;

@@ -38,8 +38,9 @@ Cready ready 0 50f
 .meas tran ready_us PARAM='ready_s*1e6'
 
 * levels in each state (down to 0.19 us, precharge 0.25 to 0.68 us, running from 0.75 us, ready from 2.75 us)
-.meas tran run_low_v MAX v(run) FROM=20n TO=0.68u
-.meas tran run_high_v MIN v(run) FROM=0.75u TO=3u
+* run is high in precharge too
+.meas tran run_low_v MAX v(run) FROM=20n TO=0.19u
+.meas tran run_high_v MIN v(run) FROM=0.25u TO=3u
 .meas tran short_high_v MIN v(short) FROM=20n TO=0.68u
 .meas tran short_low_v MAX v(short) FROM=0.75u TO=3u
 .meas tran short_b_low_v MAX v(short_b) FROM=20n TO=0.68u

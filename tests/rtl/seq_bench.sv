@@ -64,7 +64,7 @@ module seq_bench;
     function automatic logic [5:0] table_row(int state);
         case (state)
             DOWN:      return 6'b010000;
-            PRECHARGE: return 6'b011110;
+            PRECHARGE: return 6'b111110;
             SETTLE:    return 6'b100110;
             default:   return 6'b100111;
         endcase
@@ -104,7 +104,9 @@ module seq_bench;
 
     int edges_at_fall = -1;
 
+    // A new wake runs the clocks from its third edge, so en rising again ends the watch.
     always @(negedge en) edges_at_fall = edges;
+    always @(posedge en) edges_at_fall = -1;
 
     always @(posedge clk)
         if (edges_at_fall >= 0 && edges - edges_at_fall >= 3) begin
