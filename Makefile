@@ -7,17 +7,23 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist rtl seq-bench seq-reset test tones clean
+.PHONY: all netlist rtl seq-bench seq-reset test tones mismatch layout layout-png crossings clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # measurement and model tests, after a build from source
 test: netlist rtl
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the whole filter's tones bench at typical
-tones: netlist rtl
+# the main job: the whole filter's tones bench at typical, on the extracted kernel
+tones: netlist rtl layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	signoff sim signoff/muniir.toml tones --corner tt
+
+# the block benches once at the crossings of the corner ranges, outside CI
+crossings: netlist rtl layout
+	$(PYTHON) -m muniir.crossings
 
 netlist: $(NETLISTS)
 
@@ -44,6 +50,29 @@ build/rtl/seq_%.vvp: tests/rtl/seq_%.sv rtl/sequencer.sv
 seq-bench seq-reset: seq-%: build/rtl/seq_%.vvp
 	@vvp -n $< > build/rtl/seq_$*.log || { cat build/rtl/seq_$*.log; exit 1; }
 	@grep -E '^[a-z_]+ = [0-9]+$$' build/rtl/seq_$*.log | tail -n 1 | grep . || { cat build/rtl/seq_$*.log; exit 1; }
+
+# offset with 30 fixed-seed mismatch samples at slow and at fast, outside CI
+# (about 4 CPU minutes a sample, on four workers)
+mismatch: netlist rtl layout
+	signoff sim signoff/muniir.toml offset --corner slow --samples 30 -j 4 --out build/mismatch/slow
+	signoff sim signoff/muniir.toml offset --corner fast --samples 30 -j 4 --out build/mismatch/fast
+	$(PYTHON) -m muniir.mismatch build/mismatch | tee build/mismatch/table.txt
+
+# the kernel's layout, drawn by Magic in batch from layout/kernel.tcl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/kernel.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kernel.tcl < /dev/null > build/layout/kernel.log 2>&1 \
+	  || { cat build/layout/kernel.log; exit 1; }
+	@test -s build/layout/kernel.gds || { cat build/layout/kernel.log; exit 1; }
+	@tail -n 1 build/layout/kernel.log
+
+# picture of the layout for the documentation
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/kernel.gds doc/kernel_layout.png
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-thd: whole muniir on transistors, 300 mVpp differential at 500 kHz after wake
+thd: whole muniir on transistors, at least 300 mVpp differential on the pins at 500 kHz after wake
 
 .include ../spice/muniir.spice
 .include harness.spice
@@ -9,9 +9,12 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Xref ibias 0 ref_sink
 
-* source: 300 mVpp differential EMF, common mode from vcm
-Vsrcp srcp vcm sin(0 0.075 0.5meg)
-Vsrcn srcn vcm sin(0 -0.075 0.5meg)
+* source: 860 mVpp differential EMF, common mode from vcm. Each rotating capacitor
+* arrives with the other half's residue, so the kernel loads the source heavily and
+* the pins carry only about 37 % of the EMF at 500 kHz (36.6 % at slow, where the MIM
+* capacitors are large). 860 mVpp leaves at least 300 mVpp on the pins at every corner.
+Vsrcp srcp vcm sin(0 0.215 0.5meg)
+Vsrcn srcn vcm sin(0 -0.215 0.5meg)
 Rsp srcp vinp 2.5k
 Rsn srcn vinn 2.5k
 
@@ -36,11 +39,11 @@ set num_threads=1
 * cuts trtol to 1 when XSPICE devices are present, which doubles the time points
 * for the sequencer's bridges alone, so the default of 7 is restored.
 option klu xtrtol=7
-save v(track) v(holdp) v(holdn)
+save v(track) v(holdp) v(holdn) v(vinp) v(vinn)
 tran 1n 4.6u 2.5u
 set wr_singlescale
 set wr_vecnames
-wrdata thd.dat v(track) v(holdp) v(holdn)
+wrdata thd.dat v(track) v(holdp) v(holdn) v(vinp) v(vinn)
 
 * run statistics, read by muniir.cputime
 rusage all

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building the first whole circuit, with its cause and fix.
-Figures name the bench, corner and source (schematic unless stated).
+Each failure met while building the whole circuit and drawing its kernel, with
+its cause and fix. Figures name the bench, corner and source (schematic unless
+stated; "extraction" where the kernel is the extracted layout).
 
 Glitch on p4s1 at the turn of a journey
   The toggle S and the last ring flop change on the same clock edge, so the
@@ -37,11 +38,21 @@ Precharge leg slower than the plan's 0.5 us
   300 ohm one.
 
 Clock generator leakage at the fast corner
-  With ``run`` low the clock generator draws 10.7 uA at ff, 1.98 V, 85 C,
-  from its large phase drivers (``benches/blocks/clockgen.sp``,
-  ``idle_ua``), against the 1 uA standby stretch row. Not fixed yet. Longer
-  channels in the drivers or a switched supply for the generator are the two
-  ways out.
+  With ``run`` low the clock generator drew 10.7 uA at ff, 1.98 V, 85 C, from
+  its large phase drivers (``benches/blocks/clockgen.sp``, ``idle_ua``),
+  against the 1 uA standby stretch row. A pfet_01v8 0.15 um long leaks about
+  44 nA per um of width there, and 0.14 nA at 0.18 um. A switched supply for
+  the generator was not taken: its floating supply would pull the ten ``_b``
+  lines toward vss, turn every transmission gate's pfet on and join ``vinp``
+  to ``vinn`` through two sampling gates. Fix: every pfet of the clock
+  generator's cells that is off in power-down is 0.18 um long; ``idle_ua`` is
+  then 0.12 uA at fast, and the gaps and edges still hold at the three
+  corners (gap 0.35 to 0.75 ns, edges at most 174 ps). The ``wake`` bench then
+  still showed 3.4 uA of standby at fast: the same leakage in the interface
+  inverters (eight pfets 12 um wide), the clock enable gate and the divider's
+  switch inverters and keeper switch. Their pfets are 0.18 um long too; the
+  interface inverters' slowest edge grew from 133 to 165 ps at slow (limit
+  200 ps, ``benches/blocks/sequencer.sp``).
 
 Whole-circuit simulation three times slower than planned
   The first tones run at typical (default solver, 0.25 ns step limit) had not
@@ -67,9 +78,24 @@ vcm pulled away after wake by the kernel's common mode
   (three 7.5 kohm units, 5 kohm Thevenin, 0.14 mW). Once ready, ``vcm`` was
   then 16, 20 and 38 mV off at tt, slow and fast, still falling at the end of
   the record. Second attempt: the 300 ohm precharge leg above, which gives
-  6.7, 6.0 and 19.2 mV. The ``vcm_hold`` row (15 mV) is still missed at the
-  fast corner, where part of the error stays to the end of the record, and is
-  listed as pending.
+  6.7, 6.0 and 19.2 mV, still missed at the fast corner. Third attempt, at the
+  cause: the next entry.
+
+Rotating capacitors floating through precharge
+  The held output common mode still drifted after ready, about 9 mV across
+  the tones window at tt with a time constant near 2 us, and ``vcm_hold``
+  stayed at 19.2 mV at fast. The sequencer stopped the switch clocks during
+  precharge, so the ten rotating capacitors floated with whatever charge
+  they held when the clocks last stopped, while the precharge leg pulled the
+  history nodes to ``vcm``. When ``run`` rose at the start of settle, each
+  rotating capacitor dumped its stale charge into the history capacitors: a
+  common-mode step of about 60 mV, which then leaked away through the source
+  resistors into ``vcm`` with the 1.45 us time constant of the history
+  capacitors on 2.5 kohm. Fix: ``run`` is high through precharge as well
+  (``rtl/sequencer.sv``), so every rotating capacitor is switched to the
+  precharged nodes and the sources during precharge and starts at the common
+  mode. ``vcm_hold`` is then 3.9 mV at fast and 1.0 mV at slow (``wake``,
+  schematic blocks, extracted kernel), against 19.2 and 6.0 mV.
 
 Bench drivers counted as the macro's supply current
   The first ``wake`` run printed 15.9 uA of standby at tt, because the bench's
@@ -84,3 +110,73 @@ Planted cross-swap fault not caught by the main function row
   the specification's. The fault entry stays as a listed miss, and the same
   patch is caught by ``tests/test_kernel_netlist.py``, which checks every
   capacitor against the rotation and cross-swap rule slot by slot.
+
+THD stimulus that put half the swing on the pins
+  The ``thd`` bench held 300 mVpp of source EMF, but the kernel loads the
+  source heavily (each rotating capacitor arrives carrying the other half's
+  residue), so the input pins carried only about 150 mVpp differential. The
+  macro's input is the mixer's output, so the row belongs at the pins. Fix:
+  860 mVpp of EMF, which leaves 316, 317 and 333 mVpp on the pins at tt, slow
+  and fast, printed as ``thd_in_mvpp`` beside ``thd_dbc`` and held to at
+  least 300 mVpp by the project's ``thd_input`` row.
+
+Follower resized for noise lowered its output below the ADC's switch
+  Resized for noise (case 23 of the design review), the follower first had a
+  50 x 14/0.35 um pfet_01v8_lvt at 200 uA on 60 pF. Its short gate has a
+  threshold about 0.2 V lower than at 1 um, so its output sat at 0.88, 1.05
+  and 0.74 V at tt, slow and fast, against 1.15, 1.28 and 1.04 V before. At
+  slow, the ADC's sampling switch (kit transmission gate on 1.62 V) is then
+  nearly off: ``thd`` fell to -29.8 dBc at slow (-62.0 at tt, -85.9 at fast).
+  The pins were clean (third harmonic -66 dBc), and the sampler alone, fed
+  72 mV at 500 kHz from a stiff source at slow, gives a third harmonic of
+  -30 dBc at 1.05 V, -45 at 1.15 V, -55 at 1.20 V and -63 at 1.25 V.
+  The same run also gave 1.65 mW of active power at fast (limit 1.5 mW),
+  part of it the extracted phase lines' capacitance. Fix: the follower's
+  gate is 1 um long (output 1.10, 1.24 and 0.99 V, at least 0.38 V of
+  headroom), and it runs 150 uA. That costs noise: the folded output density
+  at fast is 4.05 nV/rtHz (``follower.folded_nv``) against 3.07 for the
+  short-gate follower at 200 uA, and 4.67 estimated for the former 20 pF
+  follower.
+
+Follower output pole at 16 MHz out of reach
+  The noise sizing asked for gm of at least 2 pi 16 MHz CL. On 60 pF that is
+  6.0 mS, and on 45 pF 4.5 mS: 40 and 30 mS per mA at the 150 uA that the
+  power row leaves, beyond what a pfet gives even in weak inversion (about
+  28 per mA at 27 C). The short-gate follower at 200 uA reached 3.3 mS,
+  8.3 MHz at tt. With gm set by the current, a smaller load raises the pole
+  but lets the sampler fold more: the folded density S0 x coth(x), x = pi fp / fs, is
+  within 10 % of S0 for the 5.2 MHz pole on 60 pF. No row holds the pole; the
+  follower bench prints ``pole_mhz``, ``gm_ms``, ``noise_nv`` and
+  ``folded_nv``, and the noise figure row judges the result with the model.
+
+MIM units at the kit's minimum spacing
+  The first array placed the 1 pF units with their top plates at the MIM
+  spacing rule alone, and DRC flagged capm.2b and capm.11. Fix: the kit
+  generator's own array pitch, 25.27 um by 23.81 um, which keeps the bottom
+  plates of neighbouring units 1.2 um apart (``layout/kernel.tcl``).
+
+Small metal pads under minimum area
+  Unused gate contacts of the switch devices left met1 pads under the
+  minimum area, and met5 pads narrower than their wires left steps. Fix:
+  the script pads each contact to the minimum area and draws every met5 pad
+  as wide as its wire.
+
+via4 at the edge of a top plate
+  DRC flagged via4 drawn close to the edge of a MIM top plate. Fix: every
+  via4 sits at least 1.5 um inside its plate.
+
+Rotating node wiring in the first floorplan
+  In the first floorplan each rotating node carried 168 fF in the
+  extraction, about 122 fF of it wiring once the units' own 46 fF is taken
+  off, against the 60 fF budget. Fix: the phase lines run under the rotating
+  units, whose bottom plates shield them, and the sampling switch is two legs,
+  so the device rows are only as tall as a share switch: 150.9 fF a node,
+  58.5 fF of it wiring (``doc/layout.rst``).
+
+History wires over other capacitors' plates
+  In the first drawing the met5 wires of the history capacitors crossed the
+  top plates of other history units, which coupled history nets by about
+  3 pF. Fix: each unit reaches a met5 wire over the column gap at its side
+  that carries its own capacitor, so no history wire crosses a plate of
+  another net; the largest coupling between two history nets is then 125 fF.
+

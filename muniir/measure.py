@@ -95,6 +95,21 @@ def minus_3db_frequency(freqs, gains_db):
     raise MeasureError("the gain never falls 3 dB within the tones")
 
 
+def uniform_fit_amplitude(time, signal, freq, window, step=0.1e-9):
+    """Amplitude of one tone in a record with uneven time steps, fitted over a window.
+
+    The record is first put on an even grid, so that the dense steps around each
+    switching edge do not outweigh the rest of the window in the fit.
+    """
+    time = np.asarray(time, dtype=float)
+    if time[0] > window[0] + step or time[-1] < window[1] - step:
+        raise MeasureError(f"the record ({time[0]:.4g} to {time[-1]:.4g} s) does not cover "
+                           f"the window {window[0]:.4g} to {window[1]:.4g} s")
+    grid = np.arange(window[0], window[1], step)
+    amplitudes, _ = fit_tones(grid, np.interp(grid, time, signal), [freq])
+    return amplitudes[0]
+
+
 def thd_dbc(time, signal, fundamental, harmonics=5):
     """Total harmonic distortion from a joint fit of the fundamental and its harmonics."""
     amplitudes, _ = fit_tones(time, signal, fundamental * np.arange(1, harmonics + 1))

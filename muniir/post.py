@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from muniir.measure import (MeasureError, fit_tones, held_samples, minus_3db_frequency,
-                            read_table, settle_error_pct, thd_dbc)
+                            read_table, settle_error_pct, thd_dbc, uniform_fit_amplitude)
 
 # tones bench: differential source EMF of 10 mVpp per tone
 TONE_FREQS = np.array([0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 5.0]) * 1e6
@@ -18,7 +18,8 @@ TONE_EMF = 0.005
 WINDOW = (2.6e-6, 6.6e-6)
 
 THD_FREQ = 0.5e6
-THD_EMF = 0.15
+# differential EMF amplitude of benches/thd.sp
+THD_EMF = 0.43
 # one whole period of 500 kHz after ready
 THD_WINDOW = (2.6e-6, 4.6e-6)
 
@@ -41,8 +42,8 @@ def in_window(times, values, window):
     return times[keep], values[keep]
 
 
-def tones(folder):
-    times, diff = in_window(*differential_samples(folder, "tones.dat"), WINDOW)
+def tone_figures(times, diff):
+    """-3 dB frequency, rejection and gain of each tone from held differential samples."""
     amplitudes, _ = fit_tones(times, diff, TONE_FREQS)
     gains = 20 * np.log10(amplitudes / TONE_EMF)
     figures = {"f3db_mhz": minus_3db_frequency(TONE_FREQS, gains) / 1e6,
@@ -52,10 +53,19 @@ def tones(folder):
     return figures
 
 
+def tones(folder):
+    return tone_figures(*in_window(*differential_samples(folder, "tones.dat"), WINDOW))
+
+
 def thd(folder):
+    """Distortion of the held samples, and the differential tone on the macro's pins."""
     times, diff = in_window(*differential_samples(folder, "thd.dat"), THD_WINDOW)
     amplitudes, _ = fit_tones(times, diff, [THD_FREQ])
+    pins = read_table(os.path.join(folder, "thd.dat"), ["time", "v(vinp)", "v(vinn)"])
+    pin_amplitude = uniform_fit_amplitude(pins["time"], pins["v(vinp)"] - pins["v(vinn)"],
+                                          THD_FREQ, THD_WINDOW)
     return {"thd_dbc": thd_dbc(times, diff, THD_FREQ),
+            "thd_in_mvpp": 2e3 * pin_amplitude,
             "thd_gain_db": 20 * np.log10(amplitudes[0] / THD_EMF)}
 
 

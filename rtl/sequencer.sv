@@ -3,8 +3,9 @@
 // Wake sequencer of the filter. While en is low the filter is held with its
 // capacitors shorted and its bias off. After en rises the sequencer precharges
 // for 80 clock cycles with the switch clocks already running, lets the filter
-// settle for 320 cycles and then raises ready. A low en or rst_n clears every flop at once, without a clock edge, and
-// the release goes through a two-flop synchroniser, so each wake starts afresh.
+// settle for 320 cycles and then raises ready. A low en or rst_n clears every
+// flop at once, without a clock edge, and the release goes through a two-flop
+// synchroniser, so each wake starts afresh.
 
 module sequencer (
     input  logic clk,

@@ -74,12 +74,17 @@ def test_held_samples_take_the_falling_edge():
     assert np.allclose(values, edges * 1e6, atol=1e-3)
 
 
-def write_record(folder, name, signal_p, signal_n):
+def write_record(folder, name, signal_p, signal_n, pins=None):
     time, track, held_p = track_and_hold(signal_p, length=6.7e-6)
     _, _, held_n = track_and_hold(signal_n, length=6.7e-6)
+    columns = [time, track, held_p, held_n]
+    names = "time v(track) v(holdp) v(holdn)"
+    if pins:
+        columns += [pins[0](time), pins[1](time)]
+        names += " v(vinp) v(vinn)"
     with open(os.path.join(folder, name), "w") as handle:
-        handle.write("time v(track) v(holdp) v(holdn)\n")
-        for row in zip(time, track, held_p, held_n):
+        handle.write(names + "\n")
+        for row in zip(*columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
@@ -104,8 +109,49 @@ def test_thd_post_on_set_harmonics(tmp_path):
     def wave(t):
         return 0.05 * np.sin(2 * np.pi * 0.5e6 * t) + 0.0005 * np.sin(2 * np.pi * 1.5e6 * t)
 
-    write_record(tmp_path, "thd.dat", lambda t: 1.2 + wave(t) / 2, lambda t: 1.2 - wave(t) / 2)
+    pins = (lambda t: 0.6 + wave(t), lambda t: 0.6 - wave(t))
+    write_record(tmp_path, "thd.dat", lambda t: 1.2 + wave(t) / 2, lambda t: 1.2 - wave(t) / 2, pins)
     assert post.thd(str(tmp_path))["thd_dbc"] == pytest.approx(-40.0, abs=1e-3)
+
+
+def test_thd_pin_amplitude_is_differential_peak_to_peak(tmp_path):
+    def wave(t):
+        return 0.08 * np.sin(2 * np.pi * 0.5e6 * t + 0.3)
+
+    # sampling glitches at 160 MHz on both pins, which the fit must not count
+    def glitch(t):
+        return 0.05 * (np.mod(t, 6.25e-9) < 0.5e-9)
+
+    pins = (lambda t: 0.6 + wave(t) + glitch(t), lambda t: 0.6 - wave(t) + glitch(t))
+    write_record(tmp_path, "thd.dat", lambda t: 1.2 + wave(t) / 4, lambda t: 1.2 - wave(t) / 4, pins)
+    figures = post.thd(str(tmp_path))
+    assert figures["thd_in_mvpp"] == pytest.approx(320.0, rel=1e-3)
+    assert figures["thd_gain_db"] == pytest.approx(20 * np.log10(0.04 / post.THD_EMF), abs=1e-3)
+
+
+def test_pin_fit_on_uneven_steps():
+    # dense steps around each switching edge, sparse between them
+    coarse = np.arange(0, 5e-6, 1e-9)
+    dense = (np.arange(0, 5e-6, 6.25e-9)[:, None] + np.arange(1, 50)[None, :] * 2e-12).ravel()
+    time = np.unique(np.concatenate([coarse, dense]))
+    signal = 0.15 * np.sin(2 * np.pi * 0.5e6 * time) + 0.1 * np.isin(time, dense)
+    amplitude = measure.uniform_fit_amplitude(time, signal, 0.5e6, (2.6e-6, 4.6e-6))
+    assert amplitude == pytest.approx(0.15, rel=2e-3)
+
+
+def test_pin_fit_outside_the_record_fails():
+    time = np.linspace(2.6e-6, 4.0e-6, 2000)
+    with pytest.raises(MeasureError):
+        measure.uniform_fit_amplitude(time, np.sin(2 * np.pi * 0.5e6 * time), 0.5e6, (2.6e-6, 4.6e-6))
+
+
+def test_thd_record_without_pins_fails(tmp_path):
+    write_record(tmp_path, "thd.dat", lambda t: 1.2 + 0 * t, lambda t: 1.2 + 0 * t)
+    assert post.main(["post", "thd", str(tmp_path)]) == 1
+
+
+def test_garbled_thd_record_fails():
+    assert post.main(["post", "thd", os.path.join(CASES, "garbled_thd")]) == 1
 
 
 def test_garbled_record_fails():

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MR L=1 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MR L=2 W=10 nf=1 mult=1
 ad=2.9 pd=20.58 as=2.9 ps=20.58
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {mirror unit at 10 uA, small gate area for a quick wake} 60 -110 0 0 0.2 0.2 {}
+T {mirror unit at 10 uA, the same unit as the followers' current sources} 60 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN L=0.15 W=2 nf=1 mult=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145
@@ -19,7 +19,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {NMOS since vbp sits near 0.35 V at the slow corner} 60 90 0 0 0.2 0.2 {}
+T {NMOS since vbp sits near 0.27 V at the slow corner} 60 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP L=0.15 W=1 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58
 nrd=0.29 nrs=0.29

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.15 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.18 W=12 nf=1 mult=1
 ad=3.48
 pd=24.58
 as=3.48
@@ -38,3 +38,4 @@ C {ipin.sym} -200 -100 0 0 {name=p1 lab=a}
 C {opin.sym} 200 -100 0 0 {name=p2 lab=y}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p4 lab=vss}
+T {pfets 0.18 um long, since at 0.15 um they leak about 44 nA per um of width at ff and 85 C in power-down, and at 0.18 um 0.14 nA} -400 -440 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPC L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPC L=0.18 W=2 nf=1 mult=1
 ad=0.58
 pd=4.58
 as=0.58
@@ -15,7 +15,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {one pullup of the nand, as strong as the stacked pulldown} 40 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=MPE L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=MPE L=0.18 W=2 nf=1 mult=1
 ad=0.58
 pd=4.58
 as=0.58
@@ -48,7 +48,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {same size as the clock nfet above it} 40 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MPO L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MPO L=0.18 W=4 nf=1 mult=1
 ad=1.16
 pd=8.58
 as=1.16
@@ -99,3 +99,4 @@ C {ipin.sym} -400 -160 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=clk_on}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=vss}
+T {pfets 0.18 um long, since at 0.15 um they leak about 44 nA per um of width at ff and 85 C in power-down, and at 0.18 um 0.14 nA} -400 -440 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=eb}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=en}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -28,7 +28,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l5 lab=eb}
 C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -40,7 +40,7 @@ C {lab_pin.sym} 420 30 0 0 {name=l9 lab=x1}
 C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=eb}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -88,7 +88,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l25 lab=lb}
 C {lab_pin.sym} 220 330 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 180 300 0 0 {name=l27 lab=l}
 C {lab_pin.sym} 220 300 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP4 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -100,7 +100,7 @@ C {lab_pin.sym} 420 330 0 0 {name=l29 lab=lb}
 C {lab_pin.sym} 420 270 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=l31 lab=l}
 C {lab_pin.sym} 420 300 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MP5 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -112,7 +112,7 @@ C {lab_pin.sym} 620 330 0 0 {name=l33 lab=x3}
 C {lab_pin.sym} 620 270 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l35 lab=lb}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP6 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP6 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -184,7 +184,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l57 lab=x5}
 C {lab_pin.sym} 820 630 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 780 600 0 0 {name=l59 lab=clk}
 C {lab_pin.sym} 820 600 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP7 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP7 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -196,7 +196,7 @@ C {lab_pin.sym} 20 930 0 0 {name=l61 lab=ckb}
 C {lab_pin.sym} 20 870 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l63 lab=clk}
 C {lab_pin.sym} 20 900 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MP8 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MP8 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -208,7 +208,7 @@ C {lab_pin.sym} 220 930 0 0 {name=l65 lab=x6}
 C {lab_pin.sym} 220 870 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 180 900 0 0 {name=l67 lab=en}
 C {lab_pin.sym} 220 900 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MP9 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MP9 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -244,7 +244,7 @@ C {lab_pin.sym} 820 870 0 0 {name=l77 lab=x7}
 C {lab_pin.sym} 820 930 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 780 900 0 0 {name=l79 lab=clk}
 C {lab_pin.sym} 820 900 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP10 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP10 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -256,7 +256,7 @@ C {lab_pin.sym} 20 1230 0 0 {name=l81 lab=g}
 C {lab_pin.sym} 20 1170 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l83 lab=l}
 C {lab_pin.sym} 20 1200 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP11 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP11 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -280,7 +280,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l89 lab=gclk}
 C {lab_pin.sym} 420 1230 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 380 1200 0 0 {name=l91 lab=g}
 C {lab_pin.sym} 420 1200 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP12 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MP12 L=0.18 W=3 nf=1 mult=1
 ad=0.87 pd=6.58 as=0.87 ps=6.58
 nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
@@ -297,3 +297,4 @@ C {ipin.sym} -400 -260 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=gclk}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
+T {pfets 0.18 um long, since at 0.15 um they leak about 44 nA per um of width at ff and 85 C, and at 0.18 um 0.14 nA} -400 -400 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ckb}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -40,7 +40,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=d}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=ckb}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP2 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -76,7 +76,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l21 lab=x1}
 C {lab_pin.sym} 20 330 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l23 lab=rn}
 C {lab_pin.sym} 20 300 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MP3 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -88,7 +88,7 @@ C {lab_pin.sym} 220 330 0 0 {name=l25 lab=b}
 C {lab_pin.sym} 220 270 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 180 300 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 220 300 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP4 L=0.18 W=0.84 nf=1 mult=1
 ad=0.2436 pd=2.26 as=0.2436 ps=2.26
 nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
@@ -112,7 +112,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l33 lab=af}
 C {lab_pin.sym} 620 330 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 580 300 0 0 {name=l35 lab=b}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP5 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP5 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -136,7 +136,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l41 lab=a}
 C {lab_pin.sym} 20 630 0 0 {name=l42 lab=af}
 C {lab_pin.sym} -20 600 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 20 600 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP6 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP6 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -160,7 +160,7 @@ C {lab_pin.sym} 420 570 0 0 {name=l49 lab=c}
 C {lab_pin.sym} 420 630 0 0 {name=l50 lab=b}
 C {lab_pin.sym} 380 600 0 0 {name=l51 lab=clk}
 C {lab_pin.sym} 420 600 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP7 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP7 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -184,7 +184,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l57 lab=q}
 C {lab_pin.sym} 820 630 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 780 600 0 0 {name=l59 lab=c}
 C {lab_pin.sym} 820 600 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP8 L=0.15 W=1.28 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP8 L=0.18 W=1.28 nf=1 mult=1
 ad=0.3712 pd=3.14 as=0.3712 ps=3.14
 nrd=0.2266 nrs=0.2266
 sa=0 sb=0 sd=0
@@ -220,7 +220,7 @@ C {lab_pin.sym} 420 870 0 0 {name=l69 lab=x2}
 C {lab_pin.sym} 420 930 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 380 900 0 0 {name=l71 lab=rn}
 C {lab_pin.sym} 420 900 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MP9 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MP9 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -232,7 +232,7 @@ C {lab_pin.sym} 620 930 0 0 {name=l73 lab=f}
 C {lab_pin.sym} 620 870 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 580 900 0 0 {name=l75 lab=q}
 C {lab_pin.sym} 620 900 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MP10 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MP10 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -256,7 +256,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l81 lab=c}
 C {lab_pin.sym} 20 1230 0 0 {name=l82 lab=f}
 C {lab_pin.sym} -20 1200 0 0 {name=l83 lab=ckb}
 C {lab_pin.sym} 20 1200 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP11 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MP11 L=0.18 W=0.42 nf=1 mult=1
 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -274,3 +274,4 @@ C {ipin.sym} -400 -220 0 0 {name=p3 lab=rn}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=q}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
+T {pfets 0.18 um long, since at 0.15 um they leak about 44 nA per um of width at ff and 85 C, and at 0.18 um 0.14 nA} -400 -400 0 0 0.2 0.2 {}

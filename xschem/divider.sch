@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -100 0 0 {name=MPI1 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -600 -100 0 0 {name=MPI1 L=0.18 W=2 nf=1 mult=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
@@ -20,7 +20,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {minimum, drives two small gates} -540 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MPI2 L=0.15 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MPI2 L=0.18 W=8 nf=1 mult=1
 ad=2.32 pd=16.58 as=2.32 ps=16.58
 nrd=0.0363 nrs=0.0363
 sa=0 sb=0 sd=0
@@ -36,7 +36,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {half the pfet} -240 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPK L=0.15 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPK L=0.18 W=16 nf=1 mult=1
 ad=4.64 pd=32.58 as=4.64 ps=32.58
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
@@ -169,3 +169,4 @@ C {ipin.sym} -400 -220 0 0 {name=p2 lab=pre}
 C {opin.sym} -400 -180 0 0 {name=p3 lab=vcm}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p5 lab=vss}
+T {pfets 0.18 um long, since at 0.15 um they leak about 44 nA per um of width at ff and 85 C in power-down, and at 0.18 um 0.14 nA} -400 -440 0 0 0.2 0.2 {}

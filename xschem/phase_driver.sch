@@ -88,14 +88,14 @@ C {lab_pin.sym} 220 270 0 0 {name=l25 lab=t1}
 C {lab_pin.sym} 220 330 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 180 300 0 0 {name=l27 lab=eb}
 C {lab_pin.sym} 220 300 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP4 L=0.15 W=1.3 nf=1 mult=1
-ad=0.377 pd=3.18 as=0.377 ps=3.18
-nrd=0.2231 nrs=0.2231
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP4 L=0.18 W=1.6 nf=1 mult=1
+ad=0.464 pd=3.78 as=0.464 ps=3.78
+nrd=0.1813 nrs=0.1813
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {about twice the nfet} 440 230 0 0 0 0.2 0.2 {}
+T {off in power-down, so 0.18 um long, and wider for the same drive} 440 230 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 330 0 0 {name=l29 lab=t1}
 C {lab_pin.sym} 420 270 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=l31 lab=eb}
@@ -136,14 +136,14 @@ C {lab_pin.sym} 20 570 0 0 {name=l41 lab=on}
 C {lab_pin.sym} 20 630 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} -20 600 0 0 {name=l43 lab=t2}
 C {lab_pin.sym} 20 600 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP6 L=0.15 W=18 nf=1 mult=1
-ad=5.22 pd=36.58 as=5.22 ps=36.58
-nrd=0.0161 nrs=0.0161
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP6 L=0.18 W=22 nf=1 mult=1
+ad=6.38 pd=44.58 as=6.38 ps=44.58
+nrd=0.0132 nrs=0.0132
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {nearly four times the nfet, the rise into the nfet gates was the slow edge} 240 530 0 0 0 0.2 0.2 {}
+T {off in power-down, where 18 um at 0.15 um leaked 0.77 uA at ff and 85 C, so 0.18 um long and 22 um wide to keep the rise into the nfet gates} 240 530 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 630 0 0 {name=l45 lab=on}
 C {lab_pin.sym} 220 570 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 180 600 0 0 {name=l47 lab=t2}
@@ -160,14 +160,14 @@ C {lab_pin.sym} 420 570 0 0 {name=l49 lab=c1}
 C {lab_pin.sym} 420 630 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 380 600 0 0 {name=l51 lab=eb}
 C {lab_pin.sym} 420 600 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP7 L=0.15 W=2.4 nf=1 mult=1
-ad=0.696 pd=5.38 as=0.696 ps=5.38
-nrd=0.1208 nrs=0.1208
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP7 L=0.18 W=2.9 nf=1 mult=1
+ad=0.841 pd=6.38 as=0.841 ps=6.38
+nrd=0.1 nrs=0.1
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {about twice the nfet} 640 530 0 0 0 0.2 0.2 {}
+T {off in power-down, so 0.18 um long, and wider for the same drive} 640 530 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 630 0 0 {name=l53 lab=c1}
 C {lab_pin.sym} 620 570 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l55 lab=eb}

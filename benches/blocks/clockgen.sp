@@ -172,8 +172,10 @@ end
 let supply = -v(vdd)*i(vdd)
 let power = -1
 meas tran power avg supply from=119.8n to=244.8n
+* idle supply over six whole clock periods before run, so that the clock gate's
+* capacitive currents cancel
 let idle = -1
-meas tran idle avg i(vdd) from=10n to=50n
+meas tran idle avg i(vdd) from=13.5n to=51n
 if power < 0
   let failures = failures + 1
 end

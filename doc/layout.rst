@@ -1,0 +1,149 @@
+Kernel layout
+=============
+
+The kernel (``spice/kernel.spice``, subcircuit ``kernel``) is drawn by one
+Magic Tcl script, ``layout/kernel.tcl``. ``make layout`` runs it in batch and
+writes ``build/layout/kernel.gds``; ``make layout-png`` redraws
+``doc/kernel_layout.png`` from that GDS. Every device comes from the kit's
+own generators (``magic::gencell``), and the script paints the wires, vias
+and labels itself.
+
+.. image:: kernel_layout.png
+   :width: 300
+
+Floorplan
+---------
+
+A horizontal switch row runs through the middle of a MIM array of 12
+columns by 30 rows. The p half of every switch sits above the row's axis and
+the n half is its mirror image below it. Each of the ten rotating nodes owns
+one column (ra0, rb0, ra1, ... rb4 from left to right), so its two units sit
+directly above and below its own switches, mirror-symmetric about the axis.
+A met4 strip 0.8 um wide joins the two units through the switch row, 57 um
+from plate to plate.
+
+From the axis outward, each half of the switch row holds:
+
+* the bus band, eight met3 lines (vinp, ch1p, ch2p, ch3p, ch3n, ch2n, ch1n,
+  vinn from top to bottom),
+* the nfet row (W=10, L=0.15, one finger) with its vss rail,
+* the pfet row (W=5, L=0.35, one finger) in one n-well with its vdd rail,
+* the 24 phase lines in met1, which run under the rotating units, where the
+  units' bottom plates shield them from the rotating nodes.
+
+True and complement phases are neighbouring lines, and the two copies of each
+line (p half and n half) are joined at the left end, where the ports are
+labelled. A switch is built from legs of one nfet and one pfet. The sample
+switch is two legs in parallel (W=20 and W=10 in all), so both device rows are
+only as tall as a share switch. A node column holds five legs a half: the two
+sample legs, then the legs to ch1, ch2 and ch3. The pair shorts sit in the
+left dummy column and the precharge switches, whose common side is ``vcm``,
+in the right one.
+
+Unit counts
+-----------
+
+The counts sit at the top of ``layout/kernel.tcl``. Changing Ch to 44 units
+is the one line ``set history_units 44`` there, plus two more units in
+``history_cap`` of ``spice/kernel.spice``. The array then grows by one row a
+half, and such a build matches its schematic.
+
+============================ ============ ===================
+units                        count        where
+============================ ============ ===================
+rotating, 2 a capacitor      20           rows next to the switch row
+history, 42 a capacitor      252          13 rows a half behind them
+spare history slots          8            dummies, outer end of an end column
+dummy ring                   80           outer columns and outer rows
+============================ ============ ===================
+
+The unit pitch is 25.27 um by 23.81 um, the generator's own array pitch,
+since the bottom plates of neighbouring units must stay 1.2 um apart. The
+bottom plates are joined by met4 lines along the column gaps, which also
+cross the switch row and tie its vss rails. A dummy's top plate is tied to its
+own bottom plate, so LVS drops it.
+
+History capacitors
+------------------
+
+The history units fill the upper half column by column from the axis
+outward, one capacitor after the other (ch1p, ch1n, ch2p, ch2n, ch3p, ch3n,
+21 units each). The lower half is the upper half turned by 180 degrees about
+the array's centre: unit (c, r) below the axis belongs to the capacitor of
+unit (11 - c, r) above it. Every history capacitor is therefore
+point-symmetric about the centre, and a linear gradient moves the p and n
+capacitors alike.
+
+Since a capacitor has more units than a column has rows, a column holds at
+most two capacitors. Each unit reaches a met5 wire over the gap at its left or
+its right, whichever carries its own capacitor, so no history wire crosses a
+plate of another net. The wires run out past the dummy rows to six met4
+collection lines, which meet six met5 trunks at the left edge, and each trunk
+drops onto its bus line in the switch row.
+
+Cross-swap
+----------
+
+Every leg's outer strip has its own met2 strap into the bus band, and the
+procedure ``landing`` picks the bus half that it lands on. Drawn correctly,
+each leg lands on the bus of its own half, and the gate phase (procedure
+``gate``) decides whether capacitor A or B of a pair meets that half in a
+given slot. Because the p lines lie above the n lines in the band, the
+mirrored straps of a p leg and an n leg never overlap. The planted fault
+``tests/faults/layout_straight_cross_swap.patch`` changes the one line in
+``landing`` so that every switch of an A capacitor lands on the p bus and
+every switch of a B capacitor on the n bus. That layout still builds, and its
+wiring is exactly that of ``tests/faults/straight_cross_swap.patch`` applied
+to the schematic (LVS between the two matches).
+
+Area and extraction
+-------------------
+
+The kernel measures 345 um by 811 um, ``kernel.area_um2`` = 280,117 um2. DRC
+(KLayout and Magic) and LVS are clean, from
+``signoff run signoff/kernel.toml --only drc,lvs,pex``.
+
+Magic extracts the met4 of every MIM unit's top contact over the unit's own
+bottom plate as wiring, since the MIM layer does not shield it in Magic's
+plane order: a lone unit gives 43.9 fF from top to bottom plate and 2.3 fF to
+the substrate. Every unit carries that 46.2 fF, rotating and history alike, so
+it raises Cs and Ch by the same 4.6 % and leaves their ratio alone. The table
+gives the extracted capacitance of each node to all other nets (netlist
+``build/extracted/kernel.spice`` from
+``signoff extract signoff/kernel.toml kernel``), and the part left after the
+units' own 46.2 fF each.
+
+========================= ============= ====================
+node                      extracted fF  without the units fF
+========================= ============= ====================
+each of ra0 ... rb4        150.9         58.5
+ten rotating nodes, sum   1509          585
+ch1p                      2340          400
+ch1n                      2466          526
+ch2p                      2389          449
+ch2n                      2457          517
+ch3p                      2487          547
+ch3n                      2357          417
+vinp                      171.4
+vinn                      170.5
+========================= ============= ====================
+
+Of the 58.5 fF on a rotating node, 14.7 fF goes to vss (strip and straps),
+8.4 fF to vdd (straps over the n-well), 5.9 fF each to vinp and vinn (the
+strips of the sample legs beside each other), 18.4 fF to the history nets,
+mostly through the neighbouring units and the share legs, and 5.2 fF to the
+phase lines. The largest coupling between two history nets is 125 fF (ch3p to
+ch3n), about 0.3 % of Ch.
+
+The kernel alone on this extraction (``signoff sim signoff/kernel.toml
+kernel_tones --corner C``) stays inside the 0.9 to 1.1 MHz limit:
+
+========= ============ ================
+corner    f3db (MHz)   rejection (dB)
+========= ============ ================
+tt        1.019        34.1
+slow      1.055        33.9
+fast      0.987        34.2
+========= ============ ================
+
+With the straight cross-swap drawn, the same bench gives 0.459 MHz at tt.

@@ -1,0 +1,517 @@
+# muniir kernel: switch row between two common-centroid MIM arrays
+
+# unit counts and unit size
+set rotating_units 2
+set history_units 42
+set unit_size 22.21
+
+set output build/layout/kernel.gds
+
+# grid of MIM units (um)
+set pitch_x 25.27
+set pitch_y 23.81
+set columns 10
+
+# switch row, y above the axis (the n half mirrors it)
+set bus_pitch 1.6
+set bus_width 0.8
+set nfet_base 7.0
+set pfet_base 20.1
+set array_base 28.0
+set phase_base 29.2
+set phase_pitch 0.8
+set phase_width 0.4
+set slot_offsets {-10.5 -6.9 -3.3 2.7 6.3}
+set strip_offset 0.75
+set strip_width 0.8
+
+set buses {vinp ch1p ch2p ch3p ch3n ch2n ch1n vinn}
+set phases {}
+foreach pair {0 1 2 3 4} {
+    foreach s {1 0} {
+        lappend phases p${pair}s$s p${pair}s${s}_b
+    }
+}
+lappend phases pre pre_b short short_b
+set history {ch1p ch1n ch2p ch2n ch3p ch3n}
+
+# ports in the schematic's order
+set ports [list vinp vinn ch3p ch3n]
+foreach pair {0 1 2 3 4} {
+    lappend ports p${pair}s1 p${pair}s1_b p${pair}s0 p${pair}s0_b
+}
+lappend ports pre pre_b short short_b vcm vdd vss
+
+# drawing helpers, in um
+
+proc units {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [units [expr {min($x1, $x2)}]] [units [expr {min($y1, $y2)}]] \
+        [units [expr {max($x1, $x2)}]] [units [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y width height} {
+    set w [expr {$width / 2.0}]
+    set h [expr {$height / 2.0}]
+    rect $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+}
+
+proc square {layer x y size} {
+    pad $layer $x $y $size $size
+}
+
+# contact cuts with their metal pads; via2 and via3 pads follow the
+# minimum area of met3 and met4
+proc via {level x y} {
+    switch $level {
+        1 { pad metal1 $x $y 0.26 0.32; pad metal2 $x $y 0.26 0.32; square via1 $x $y 0.26 }
+        2 { square metal2 $x $y 0.38; square metal3 $x $y 0.5; square via2 $x $y 0.28 }
+        3 { square metal3 $x $y 0.5; square metal4 $x $y 0.5; square via3 $x $y 0.32 }
+        4 { square metal4 $x $y 1.3; square metal5 $x $y 1.6; square via4 $x $y 1.18 }
+    }
+}
+
+proc stack {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+}
+
+proc hline {layer y width x1 x2} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vline {layer x width y1 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc pin {name layer x y {index ""}} {
+    box [units $x] [units $y] [units $x] [units $y]
+    label $name c $layer
+    if {$index ne ""} {
+        port make $index
+    }
+}
+
+# place a kit device with its bounding box's lower left corner at x y
+proc device {name kind x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$args
+    select cell $name
+    move to [units $x] [units $y]
+    select clear
+}
+
+cellname rename (UNNAMED) kernel
+snap internal
+
+# floorplan
+
+set rotating_rows [expr {$rotating_units / 2}]
+set history_rows [expr {int(ceil(3.0 * $history_units / $columns))}]
+set rows [expr {$rotating_rows + $history_rows + 1}]
+set all_columns [expr {$columns + 2}]
+
+proc column_x {column} {
+    global pitch_x
+    return [expr {12.035 + $column * $pitch_x}]
+}
+
+proc row_y {row} {
+    global pitch_y array_base
+    return [expr {$array_base + 11.305 + $row * $pitch_y}]
+}
+
+proc mirror {half y} {
+    return [expr {$half eq "p" ? $y : -$y}]
+}
+
+# MIM units
+
+# Each unit is placed by its centre; its top plate (met4) is the square
+# x -11.64..10.18, its bottom plate comes up to a met4 strip at x 11.535..12.015.
+# A via4 on the top plate stays 1.5 um inside its edge, since Magic cuts the
+# plate's contact around the via and rejects a sliver under 0.32 um.
+set unit_count 0
+proc unit {x y} {
+    global unit_size unit_count
+    incr unit_count
+    device c$unit_count sky130_fd_pr__cap_mim_m3_1 [expr {$x - 12.035}] [expr {$y - 11.305}] \
+        w $unit_size l $unit_size
+}
+
+# dummy: top plate tied to its own bottom plate
+proc dummy {x y} {
+    unit $x $y
+    rect metal4 [expr {$x + 10.0}] [expr {$y - 3.0}] [expr {$x + 11.7}] [expr {$y + 3.0}]
+}
+
+# rotating nodes: one column each, A and B of a pair side by side
+set nodes {}
+foreach pair {0 1 2 3 4} {
+    lappend nodes a$pair b$pair
+}
+
+# History units fill the columns of the upper half in turn, from the axis
+# outward, one capacitor after another; unit (c, r) below the axis mirrors
+# (columns+1-c, r) above it, so every history capacitor is point-symmetric
+# about the array's centre. A capacitor holds more units than a column, so
+# a column never holds more than two of them.
+set per_half [expr {$history_units / 2}]
+if {$per_half < $history_rows} {
+    error "a history capacitor must fill at least one column"
+}
+set owner [dict create]
+set index 0
+for {set c 1} {$c <= $columns} {incr c} {
+    for {set r $rotating_rows} {$r < $rotating_rows + $history_rows} {incr r} {
+        if {$index < 6 * $per_half} {
+            set cap [lindex $history [expr {$index / $per_half}]]
+            dict set owner p,$c,$r $cap
+            dict set owner n,[expr {$columns + 1 - $c}],$r $cap
+        }
+        incr index
+    }
+}
+
+# Each history unit reaches a met5 wire over the gap at its left or right,
+# on the side where its capacitor continues into the next column; wire b runs
+# over the gap between columns b and b+1.
+set wire [dict create]
+proc present {half c cap} {
+    global owner rotating_rows history_rows
+    for {set r $rotating_rows} {$r < $rotating_rows + $history_rows} {incr r} {
+        if {[dict exists $owner $half,$c,$r] && [dict get $owner $half,$c,$r] eq $cap} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc side {half c cap} {
+    global wire
+    if {[present $half [expr {$c - 1}] $cap]} {
+        set b [expr {$c - 1}]
+    } elseif {[dict exists $wire $half,[expr {$c - 1}]] && [dict get $wire $half,[expr {$c - 1}]] eq $cap} {
+        set b [expr {$c - 1}]
+    } else {
+        set b $c
+    }
+    if {[dict exists $wire $half,$b] && [dict get $wire $half,$b] ne $cap} {
+        error "gap $b of the $half half is already taken"
+    }
+    dict set wire $half,$b $cap
+    return $b
+}
+
+proc wire_x {b} {
+    return [expr {[column_x $b] + 11.905}]
+}
+
+set array_top [expr {[row_y [expr {$rows - 1}]] + 11.305}]
+
+# collection lines beyond the outer dummy row, and trunks at the left
+proc collection_y {half cap} {
+    global array_top history
+    return [mirror $half [expr {$array_top + 3.0 + 3.5 * [lsearch $history $cap]}]]
+}
+
+set trunk_x {}
+foreach cap $history {
+    lappend trunk_x [expr {-4.0 - 3.6 * [lsearch $history $cap]}]
+}
+
+foreach half {p n} {
+    set low [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [mirror $half [row_y $r]]
+        for {set c 0} {$c < $all_columns} {incr c} {
+            set x [column_x $c]
+            if {$c == 0 || $c == $all_columns - 1 || $r == $rows - 1} {
+                dummy $x $y
+            } elseif {$r < $rotating_rows} {
+                unit $x $y
+            } elseif {[dict exists $owner $half,$c,$r]} {
+                set cap [dict get $owner $half,$c,$r]
+                unit $x $y
+                set b [side $half $c $cap]
+                if {$b == $c} {
+                    via 4 [expr {$x + 8.0}] $y
+                    hline metal5 $y 1.6 [expr {$x + 8.0}] [wire_x $b]
+                } else {
+                    via 4 [expr {$x - 9.5}] $y
+                    hline metal5 $y 1.6 [wire_x $b] [expr {$x - 9.5}]
+                }
+                if {![dict exists $low $b]} {
+                    dict set low $b $y
+                }
+            } else {
+                dummy $x $y
+            }
+        }
+    }
+
+    # wires out to the collection lines
+    dict for {b y} $low {
+        set cap [dict get $wire $half,$b]
+        set end [collection_y $half $cap]
+        vline metal5 [wire_x $b] 1.6 [expr {$y - [mirror $half 0.8]}] $end
+        via 4 [wire_x $b] $end
+    }
+    foreach cap $history tx $trunk_x {
+        set cy [collection_y $half $cap]
+        hline metal4 $cy 2.0 [expr {$tx - 1.0}] [expr {[wire_x $columns] + 1.0}]
+        via 4 $tx $cy
+    }
+
+    # bottom plates: join the met4 strips of each column into one vss line
+    for {set c 0} {$c < $all_columns} {incr c} {
+        set x [expr {[column_x $c] + 11.775}]
+        vline metal4 $x 0.48 [mirror $half [row_y 0]] [mirror $half [row_y [expr {$rows - 1}]]]
+    }
+}
+
+# vss lines through the switch row
+for {set c 0} {$c < $all_columns} {incr c} {
+    set x [expr {[column_x $c] + 11.775}]
+    vline metal4 $x 0.48 [expr {-[row_y 0]}] [row_y 0]
+}
+
+# history trunks
+foreach cap $history tx $trunk_x {
+    vline metal5 $tx 1.6 [collection_y n $cap] [collection_y p $cap]
+}
+
+# buses and phase lines
+
+set left_end [expr {[lindex $trunk_x end] - 3.0}]
+set joiner_x [expr {$left_end - 1.0}]
+set right_end [expr {[column_x [expr {$all_columns - 1}]] + 12.035}]
+
+proc bus_y {bus} {
+    global buses bus_pitch
+    return [expr {(3.5 - [lsearch $buses $bus]) * $bus_pitch}]
+}
+
+proc phase_y {half phase} {
+    global phases phase_base phase_pitch
+    return [mirror $half [expr {$phase_base + [lsearch $phases $phase] * $phase_pitch}]]
+}
+
+foreach bus $buses {
+    hline metal3 [bus_y $bus] $bus_width $left_end $right_end
+}
+foreach cap $history tx $trunk_x {
+    stack 3 5 $tx [bus_y $cap]
+}
+
+# Phase lines run in met1 under the rotating row, where the units' bottom
+# plates shield them from the nodes; each is drawn in both halves and the two
+# copies are joined at the left end.
+set i 0
+foreach phase $phases {
+    set x [expr {$joiner_x - 0.6 * $i - 1.0}]
+    foreach half {p n} {
+        hline metal1 [phase_y $half $phase] $phase_width [expr {$x - 0.3}] $right_end
+        via 1 $x [phase_y $half $phase]
+    }
+    vline metal2 $x 0.2 [phase_y n $phase] [phase_y p $phase]
+    incr i
+}
+set far_left [expr {$joiner_x - 0.6 * $i - 3.0}]
+
+# switches
+
+# Every switch is built from legs of one nfet (W=10, L=0.15) and one pfet
+# (W=5, L=0.35), nf=1 as in the schematic. The sample switch is two legs in
+# parallel, which keeps both device rows as low as a share switch's and the
+# node strip short. The nfet's strips sit 0.22 um either side of its gate and
+# the pfet's 0.32 um; the pfet sits 2 um right of the nfet.
+set leg_count 0
+
+# One leg at slot x (the nfet's centre). The left strips (a side) go up to
+# the column's node strap, or with a_bus jog aside and run in to that bus; the
+# right strips (b side) run in to b_bus; the gates run out to on and on_b.
+proc leg {half x on b_bus {a_bus ""}} {
+    global leg_count nfet_base pfet_base
+    incr leg_count
+    set sign [expr {$half eq "p" ? 1 : -1}]
+    set common {nf 1 topc 1 botc 1 viagt 100 viagb 100}
+
+    # devices, each aligned at its inner ring edge
+    set base [expr {$half eq "p" ? $nfet_base : -$nfet_base - 12.1}]
+    device mn$leg_count sky130_fd_pr__nfet_01v8_lvt [expr {$x - 1.055}] $base \
+        w 10 l 0.15 {*}$common
+    set xp [expr {$x + 2.0}]
+    set base [expr {$half eq "p" ? $pfet_base : -$pfet_base - 7.19}]
+    device mp$leg_count sky130_fd_pr__pfet_01v8_lvt [expr {$xp - 1.155}] $base \
+        w 5 l 0.35 {*}$common
+    set inner [mirror $half [expr {$nfet_base + 1.05}]]
+    set outer [mirror $half [expr {$nfet_base + 11.05}]]
+    set pinner [mirror $half [expr {$pfet_base + 1.095}]]
+    set pouter [mirror $half [expr {$pfet_base + 6.095}]]
+
+    # Gates: outer contacts, straps out to the phase lines. The via's wide
+    # enclosure runs along the contact, clear of the strips. The inner contacts
+    # stay unused, and their met1 is padded up to the minimum area.
+    set gate_n [expr {$outer + $sign * 0.275}]
+    set gate_p [expr {$pouter + $sign * 0.32}]
+    foreach gx [list $x $xp] gy [list [expr {$inner - $sign * 0.275}] [expr {$pinner - $sign * 0.32}]] {
+        pad metal1 $gx $gy 0.32 0.26
+    }
+    foreach gx [list $x $xp] gy [list $gate_n $gate_p] line [list [phase_y $half $on] [phase_y $half ${on}_b]] {
+        pad metal1 $gx $gy 0.32 0.26
+        pad metal2 $gx $gy 0.32 0.26
+        square via1 $gx $gy 0.26
+        vline metal2 $gx 0.2 $gy $line
+        via 1 $gx $line
+    }
+
+    # b side: drains in to the bus
+    set by [bus_y $b_bus]
+    foreach dx [list [expr {$x + 0.22}] [expr {$xp + 0.32}]] dy [list [expr {$inner + $sign * 0.4}] [expr {$pinner + $sign * 0.4}]] {
+        via 1 $dx $dy
+        vline metal2 $dx 0.2 $dy $by
+        via 2 $dx $by
+    }
+
+    # a side: sources up to the node strap, or jogged out and in to a bus
+    set sn [mirror $half [expr {$nfet_base + 7.05}]]
+    set sp [mirror $half [expr {$pfet_base + 3.595}]]
+    if {$a_bus eq ""} {
+        stack 1 3 [expr {$x - 0.22}] $sn
+        stack 1 3 [expr {$xp - 0.32}] $sp
+    } else {
+        set ay [bus_y $a_bus]
+        foreach sx [list [expr {$x - 0.22}] [expr {$xp - 0.32}]] sy [list $sn $sp] jog [list [expr {$x - 0.75}] [expr {$xp - 0.9}]] {
+            via 1 $sx $sy
+            hline metal2 $sy 0.32 [expr {$jog - 0.1}] $sx
+            vline metal2 $jog 0.2 $sy $ay
+            via 2 $jog $ay
+        }
+    }
+}
+
+# node straps of a column: met3 across the sources, via3 to the node strip
+proc node_straps {x half} {
+    global slot_offsets strip_offset nfet_base pfet_base
+    set first [expr {$x + [lindex $slot_offsets 0] - 0.5}]
+    set last [expr {$x + [lindex $slot_offsets end] + 1.9}]
+    set strip [expr {$x + $strip_offset}]
+    foreach y [list [expr {$nfet_base + 7.05}] [expr {$pfet_base + 3.595}]] {
+        set y [mirror $half $y]
+        hline metal3 $y 0.5 $first $last
+        via 3 $strip $y
+    }
+}
+
+# The cross-swap: the bus half that a capacitor's switch lands on. Each
+# switch of half h lands on the h bus, and the gate phase alone decides
+# whether capacitor A or B of a pair meets that half in a given slot.
+proc landing {side half} {
+    return $half
+}
+
+# gate phase of capacitor side (a or b) of pair k, stage j, in half h; a
+# journey that runs past slot 4 has crossed the flip of S
+proc gate {side pair stage half} {
+    set s [expr {($half eq "p") ^ ($side eq "b") ^ ($pair + $stage >= 5)}]
+    return p[expr {($pair + $stage) % 5}]s$s
+}
+
+# slots of a node column: the sample switch's two legs, then ch1, ch2, ch3
+set stages {vin vin ch1 ch2 ch3}
+set column 1
+foreach node $nodes {
+    set side [string index $node 0]
+    set pair [string index $node 1]
+    set x [column_x $column]
+    set strip [expr {$x + $strip_offset}]
+    foreach half {p n} {
+        foreach stage $stages offset $slot_offsets {
+            set j [lsearch {vin ch1 ch2 ch3} $stage]
+            leg $half [expr {$x + $offset}] [gate $side $pair $j $half] $stage[landing $side $half]
+        }
+        node_straps $x $half
+    }
+
+    # node strip from unit to unit through the switch row
+    set reach [row_y [expr {$rotating_rows - 1}]]
+    vline metal4 $strip $strip_width [expr {-$reach}] $reach
+    pin r$node metal4 $strip 0
+    incr column
+}
+
+# pair shorts in the left column, precharge switches in the right one
+set x [column_x 0]
+foreach stage {ch1 ch2 ch3} offset [lrange $slot_offsets 0 2] {
+    leg p [expr {$x + $offset}] short ${stage}n ${stage}p
+}
+
+set x [column_x [expr {$all_columns - 1}]]
+foreach half {p n} {
+    foreach stage {ch1 ch2 ch3} offset [lrange $slot_offsets 0 2] {
+        leg $half [expr {$x + $offset}] pre $stage$half
+    }
+    node_straps $x $half
+}
+set vcm_strip [expr {$x + $strip_offset}]
+set reach [expr {$pfet_base + 3.9}]
+vline metal4 $vcm_strip $strip_width [expr {-$reach}] $reach
+
+# supplies: ring rails of each device row, n-wells, and the vdd end line
+
+set row_left [expr {[column_x 0] - 12.035}]
+foreach half {p n} {
+    set vss_y [mirror $half [expr {$nfet_base + 0.265}]]
+    set vdd_y [mirror $half [expr {$pfet_base + 0.265}]]
+    hline metal1 [expr {$vss_y - [mirror $half 0.2]}] 0.7 $row_left $right_end
+    hline metal1 [expr {$vdd_y - [mirror $half 0.2]}] 0.7 $far_left $right_end
+    set well_low [mirror $half [expr {$pfet_base - 0.1}]]
+    set well_high [mirror $half [expr {$pfet_base + 7.3}]]
+    rect nwell $row_left $well_low $right_end $well_high
+    for {set c 0} {$c < $all_columns} {incr c} {
+        stack 1 4 [expr {[column_x $c] + 11.775}] [expr {$vss_y - [mirror $half 0.2]}]
+    }
+    stack 1 4 [expr {$far_left + 1.0}] [expr {$vdd_y - [mirror $half 0.2]}]
+}
+vline metal4 [expr {$far_left + 1.0}] 1.2 [expr {-$pfet_base}] $pfet_base
+
+# labels
+
+set names [dict create]
+foreach bus {vinp vinn} {
+    dict set names $bus [list metal3 [expr {$left_end + 0.5}] [bus_y $bus]]
+}
+foreach cap $history tx $trunk_x {
+    dict set names $cap [list metal5 $tx 0]
+}
+foreach phase $phases {
+    dict set names $phase [list metal1 [expr {$joiner_x + 0.5}] [phase_y p $phase]]
+}
+dict set names vcm [list metal4 $vcm_strip 0]
+dict set names vdd [list metal4 [expr {$far_left + 1.0}] 0]
+dict set names vss [list metal4 [expr {[column_x 0] + 11.775}] [row_y 0]]
+
+set index 1
+foreach port $ports {
+    lassign [dict get $names $port] layer x y
+    pin $port $layer $x $y $index
+    incr index
+}
+foreach cap {ch1p ch1n ch2p ch2n} {
+    lassign [dict get $names $cap] layer x y
+    pin $cap $layer $x $y
+}
+
+select top cell
+file mkdir [file dirname $output]
+gds write $output
+puts "kernel: $unit_count units, $leg_count switch legs, $history_rows history rows a half"
+quit -noprompt

@@ -98,13 +98,19 @@ ends in `SIGNOFF OPEN`, and every item still open is listed with its reason in
 
 ## Set-up
 
-Two commands do the whole set-up from a clone (xschem, ngspice, Icarus
-Verilog and the SKY130 PDK under `$PDK_ROOT` are taken from the machine):
+The machine must already have xschem, ngspice (with KLU and XSPICE's
+d_cosim), Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` (default
+`/opt/pdk`), `signoff`, make, and python3 with pip. Everything else is built
+or installed from the clone by two commands, which also install the Python
+packages of `requirements.txt` through pip:
 
 | command | what it does |
 |---|---|
-| `make tones` | builds the netlists and the sequencer image, then runs the main job: the tones bench of the whole filter at typical |
+| `make tones` | builds the netlists and the sequencer image, then runs the main job: the tones bench of the whole filter at typical (about 15 CPU minutes) |
 | `make test` | builds the same and runs the project's tests; `.ci/run` calls it, then runs `signoff run` on every configuration |
+
+An empty HOME is fine, since the netlist rule makes xschem's `~/.xschem`
+folder itself.
 
 ## Layout of the repository
 
