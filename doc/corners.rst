@@ -32,3 +32,103 @@ phase gaps, edges and follower load at each crossing come from the
 ``clockgen`` and ``follower`` benches at that crossing
 (``muniir/kernel_tones.py``). Each row is judged against its own limit; the
 table is written to ``build/crossings/table.rst``.
+
+Every row holds at every crossing. The run below was made with the design of
+commit 2a529a3 (schematic blocks, kernel extracted from its layout) and took
+15.5 CPU minutes (about 15 minutes of wall time, two benches at a time beside other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row
+     - limit
+     - cold_high
+     - hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - clockgen
+     - clock_edges
+     - at most 200 ps
+     - 124.7
+     - 155.8
+     - 173.8
+     - 139.9
+   * - clockgen
+     - clock_gap_max
+     - at most 1 ns
+     - 0.479
+     - 0.4925
+     - 0.7476
+     - 0.3627
+   * - clockgen
+     - clock_gap_min
+     - at least 0.25 ns
+     - 0.457
+     - 0.471
+     - 0.6974
+     - 0.3523
+   * - clockgen
+     - clock_reopened
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - follower
+     - follower_gain
+     - at least 0.9
+     - 0.9669
+     - 0.9626
+     - 0.9648
+     - 0.9619
+   * - follower
+     - follower_hd3
+     - at most -60 dBc
+     - -92.62
+     - -99.26
+     - -86.01
+     - -93.74
+   * - follower
+     - follower_headroom
+     - at least 0.3 V
+     - 0.6151
+     - 0.7543
+     - 0.3778
+     - 0.9922
+   * - divider
+     - divider_vcm
+     - at least -1, at most 1 %
+     - -0.2485
+     - -0.1041
+     - -0.6405
+     - 0.02642
+   * - sequencer
+     - bridge_levels
+     - at most 1 %
+     - 4.006e-08
+     - 1.477e-05
+     - 4.41e-08
+     - 1.917e-05
+   * - sequencer
+     - pin_edges
+     - at most 200 ps
+     - 110.6
+     - 127.5
+     - 165.3
+     - 105.4
+   * - kernel_tones
+     - f3db
+     - at least 0.9, at most 1.1 MHz
+     - 1.041
+     - 0.999
+     - 1.012
+     - 1.036
+
+The follower's headroom is least at ss_rc_low (0.378 V, the same as at the
+slow corner, since the follower has no resistor), and its output common mode
+is highest at cold_high (1.37 V, 0.62 V of headroom at 1.98 V). The kernel's
+-3 dB frequency moves less with the passives than with the transistors: 1.012
+and 1.036 MHz at ss_rc_low and ff_rc_high, against 1.056 and 0.988 MHz at slow
+and fast.
+

@@ -4,9 +4,13 @@ Design review
 Before design work the plan was broken on purpose: concrete cases were worked
 through it from the specification and the plan alone (headroom, range, mode
 changes, budgets, CPU time), and each fault that could be shown was fixed in
-the plan. A second reading of the plan added cases 13 to 15. Each case is kept
-below with the fix that the design carries and the test or run that covers it.
-Where a run has not been made yet, the table says so.
+the plan. A second reading of the plan added cases 13 to 15, and a reading of
+the first whole circuit's netlists and held samples, with the plan for the
+drawn kernel, added cases 16 to 23. Each case is kept below with the fix that
+the design carries and the test or run that covers it. Where a run has not been
+made yet, the table says so. Runs of cases 16 to 23 are ``signoff sim`` at
+commit 2a529a3, schematic blocks with the kernel extracted from its layout,
+unless a case says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +25,10 @@ Where a run has not been made yet, the table says so.
      - The 1 pF ADC sampler folds the follower's wideband noise into the band,
        which puts the noise figure at 14 to 16 dB.
      - serious
-     - Each follower output carries 20 pF of MIM, which limits its noise
-       bandwidth to about 11 MHz. The noise figure counts source, kernel
-       switches and follower at the 32 MHz output samples.
+     - Each follower output carries MIM, first 20 pF, now 60 pF (case 23),
+       which limits the noise bandwidth that the sampler folds. The noise
+       figure counts source, kernel switches and follower at the 32 MHz output
+       samples.
      - Open: ``model.nf_db`` at three corners needs the model, which is not
        built yet (listed in ``signoff/pending``).
    * - 2
@@ -35,8 +40,9 @@ Where a run has not been made yet, the table says so.
        1.00 MHz at tt, so Ch needed no re-centring.
      - ``tones.f3db_mhz`` on the schematic with junction areas and
        ``spice/wire_loads.spice``: 1.00, 1.04 and 0.96 MHz at tt, slow and
-       fast. The extracted rerun and the cap-low and cap-high crossings wait
-       for the layout and are listed.
+       fast. On the extracted kernel: 1.018, 1.061 and 0.983 MHz (case 21);
+       the kernel alone at the cap-low and cap-high crossings is in
+       ``doc/corners.rst``.
    * - 3
      - The sequencer left precharge and settle only on their counts, so an
        ``en`` drop still led to ready, and a one-cycle ``en`` pulse caused a
@@ -54,9 +60,9 @@ Where a run has not been made yet, the table says so.
      - A series switch opens the ``ibias`` leg, the clock is gated by ``en``
        at the macro's input and by ``run`` at the generator's input.
      - ``wake.standby_ua`` at the fast corner with the reference left on:
-       13.9 uA, of which 10.7 uA leaks through the clock generator's drivers
-       (stretch row, missed and listed). The sequencer's own leakage from its
-       flow is still open.
+       13.9 uA at first, of which 10.7 uA leaked through the clock
+       generator's drivers; 0.15 uA since their pfets are 0.18 um long (case
+       20). The sequencer's own leakage from its flow is still open.
    * - 5
      - The model had no effective on-time and no node capacitance, each worth
        0.6 to 1 dB at 2 MHz.
@@ -113,9 +119,12 @@ Where a run has not been made yet, the table says so.
      - The offset budget closes only with W L of about 240 um2 per follower
        device.
      - note
-     - Each follower device is 10 x 24/1 um.
+     - Each follower device was 10 x 24/1 um, and is now 50 x 14/1 um
+       (700 um2, case 23).
      - ``offset.offset_mv``, 30 samples at typical: mean and three sigma
-       span -3.7 to +3.1 mV.
+       spanned -3.7 to +3.1 mV with the first follower; the current figures,
+       and 30 samples each at slow and fast, are in the README and
+       ``doc/corners.rst``.
    * - 13
      - If ``clk`` stops as ``en`` falls, the sequencer never sees ``en`` low,
        stays in ready, and resumes without a short, precharge or settle.
@@ -133,8 +142,8 @@ Where a run has not been made yet, the table says so.
        keeps ``vcm`` with a 20 pF decoupling capacitor.
      - ``tones``, ``thd``, ``offset`` and ``wake`` (source referred to
        ``vcm``), and the ``vcm_hold`` row of ``signoff/muniir.toml``: 6.7,
-       6.0 and 19.2 mV at tt, slow and fast against 15 mV, missed at fast and
-       listed.
+       6.0 and 19.2 mV at tt, slow and fast against 15 mV at first, now 1.7,
+       1.0 and 3.2 mV (case 17).
    * - 15
      - In power-down the sequencer kept its clock, whose flip-flops draw tens
        of uA that the d_cosim bench cannot show.
@@ -143,3 +152,111 @@ Where a run has not been made yet, the table says so.
        sequencer and the clock generator.
      - ``benches/blocks/sequencer.sp`` prints no ``clk_on`` edge while ``en``
        is low. The sequencer's leakage from its flow is open.
+   * - 16
+     - THD was held at 300 mVpp of source EMF, which puts only about 150 mVpp
+       differential on the input pins, where the mixer drives the macro.
+     - serious
+     - The ``thd`` bench drives 860 mVpp of EMF, which leaves at least
+       300 mVpp on the pins at every corner, and prints the pins' fitted
+       amplitude as ``thd_in_mvpp``; the project's row ``thd_input`` holds it
+       to at least 300 mVpp.
+     - ``thd`` at tt, slow and fast: 316.9, 316.9 and 332.8 mVpp on the pins,
+       THD -65.3, -60.2 and -84.8 dBc. ``tests/test_measure.py``
+       (``test_thd_pin_amplitude_is_differential_peak_to_peak``) fits a known
+       320 mVpp pin tone; a record without pins fails.
+   * - 17
+     - The held output common mode drifted about 9 mV across the tones window
+       at tt, and ``vcm`` missed ``vcm_hold`` at fast (19.2 mV), from a
+       common-mode current of the kernel through the source resistors.
+     - serious
+     - The cause was the rotating capacitors floating through precharge with
+       stale charge, dumped into the history nodes when the clocks started
+       (``doc/failures.rst``). The switch clocks now run through precharge.
+       This was the third recorded attempt, after the 80 uA keeper and the
+       300 ohm precharge leg, which both stay.
+     - ``wake``: ``vcm_hold`` 1.7, 1.0 and 3.2 mV at tt, slow and fast
+       (limit 15 mV). Held output common mode across the tones window
+       (2.6 to 6.55 us): 3.2, 4.3 and 3.5 mV of drift at tt, slow and fast.
+       ``seq_bench`` checks that the clocks run in precharge.
+   * - 18
+     - The straight cross-swap fault was aimed at ``function_tt``, which
+       cannot see it, and its tones rerun was CI's serial tail. With the
+       kernel drawn, a patch to ``spice/kernel.spice`` changes no simulated
+       figure.
+     - minor
+     - In ``signoff/kernel.toml`` the schematic slip is aimed at ``lvs``, and
+       the same slip drawn (one line of the layout script's ``landing``
+       procedure, ``tests/faults/layout_straight_cross_swap.patch``) is aimed
+       at the kernel's ``f3db``. The wiring test stays. The entry in
+       ``signoff/muniir.toml`` stays as the listed miss.
+     - ``signoff run signoff/kernel.toml`` (one core, 12 minutes in all,
+       SIGNOFF PASS): the schematic slip fails ``lvs`` (ten rotating nets
+       wired differently); the drawn slip gives 0.458, 0.437 and 0.479 MHz at
+       tt, slow and fast on the kernel-alone bench (limit 0.9 to 1.1 MHz).
+       The entry in ``signoff/muniir.toml`` reruns ``function_tt`` on the
+       unpatched extraction, which gives the clean figure, and stays listed
+       in ``signoff/pending``.
+   * - 19
+     - ``.ci/run`` took 2837 s against the 30-minute aim, and a second
+       configuration and the extracted kernel would add more.
+     - minor
+     - ``signoff/kernel.toml`` runs on one core beside the whole filter's
+       configuration on seven, every kernel fault reruns the kernel-alone
+       bench (about 1.2 CPU minutes a corner), and the README records the wall
+       time and each bench's CPU minutes.
+     - ``.ci/run`` on a clean clone: see the README's CPU time section.
+   * - 20
+     - Standby at fast was 13.9 uA, 10.7 uA of it leaking through the clock
+       generator's phase drivers. A switched supply for the generator would
+       let the ``_b`` lines fall and join ``vinp`` to ``vinn``.
+     - minor (stretch row)
+     - Every pfet that is off in power-down in the clock generator's cells,
+       the interface inverters, the clock enable gate and the divider's
+       switch drivers and keeper switch is 0.18 um long (0.14 nA per um at
+       ff, 85 C, against 44 nA at 0.15 um). The generator keeps its supply, so
+       every phase stays defined.
+     - ``clockgen`` at fast: ``idle_ua`` 0.12 uA; gaps 0.47 to 0.48, 0.70 to
+       0.75 and 0.35 to 0.36 ns and edges 133, 174 and 140 ps at tt, slow and
+       fast, no phase reopened. ``wake`` at fast: 0.15 uA in power-down and
+       0.19 uA after ready (limit 1 uA).
+   * - 21
+     - Wiring on the rotating nodes acts as part of Cs; about 135 fF each in a
+       careless floorplan would push f3db past 1.1 MHz at slow.
+     - serious
+     - The rotating units sit in the rows next to the switch row, each
+       capacitor's two units mirror-symmetric about the array's axis, with the
+       history units in common centroid behind them (``doc/layout.rst``).
+       Each rotating node carries 150.9 fF in the extraction, 58.5 fF of it
+       wiring once the units' own 46.2 fF is taken off. Ch stays at 42 units:
+       the extraction gives 1.018 MHz at tt, and 44 units would move the worst
+       margin from slow (0.039 MHz) to fast (about 0.04 MHz, estimated, not
+       run) without widening it.
+     - ``kernel_tones`` on the extraction: 1.020, 1.056 and 0.988 MHz at tt,
+       slow and fast, ``rotating_ff`` = 1509 fF summed over the ten nodes.
+       ``tones`` on the extraction: 1.018, 1.061 and 0.983 MHz.
+   * - 22
+     - The own row ``follower_output_cm`` (1.0 to 1.35 V) failed at the
+       crossings with nothing wrong.
+     - minor
+     - Restated as what it protects: ``follower_headroom``, supply less the
+       output common mode, at least 0.3 V.
+     - ``follower`` at tt, slow and fast: 0.695, 0.378 and 0.992 V; at the
+       crossings in ``doc/corners.rst``. The output common mode itself still
+       matters to the ADC's switch (case 23).
+   * - 23
+     - The follower's folded noise on 20 pF would break the noise-figure row.
+     - serious
+     - 60 pF of MIM per output and 150 uA per follower, 50 x 14/1 um
+       pfet_01v8_lvt. The output pole sits near 5.3 MHz, where the 32 MHz
+       sampler folds about 9 % above the white density. The gm of
+       2 pi 16 MHz CL asked for is out of reach within the 1.5 mW power row
+       (``doc/failures.rst``). A 0.35 um gate at 200 uA gave 3.3 mS but an
+       output near 1.05 V at slow, where the ADC's switch took THD to
+       -29.8 dBc, and 1.65 mW at fast; the 1 um gate at 150 uA keeps the
+       output at 1.10, 1.24 and 0.99 V.
+     - ``follower`` at tt, slow and fast: gm 2.09, 2.41 and 1.92 mS, pole
+       5.21, 5.34 and 5.38 MHz, output noise 3.31, 2.61 and 3.88 nV/rtHz at
+       1 MHz (``.noise``, default solver), folded 3.45, 2.73 and 4.05 nV/rtHz.
+       ``tones``, ``thd`` and ``wake`` hold every row at the three corners
+       (active power 1.20, 0.98 and 1.45 mW). Open: the noise figure needs
+       the model, which is not built yet.

@@ -99,7 +99,7 @@ to the schematic (LVS between the two matches).
 Area and extraction
 -------------------
 
-The kernel measures 345 um by 811 um, ``kernel.area_um2`` = 280,117 um2. DRC
+The kernel measures 345 um by 811 um, ``kernel.area_um2`` = 2.8012e5 um2 (as signoff prints it). DRC
 (KLayout and Magic) and LVS are clean, from
 ``signoff run signoff/kernel.toml --only drc,lvs,pex``.
 
@@ -136,14 +136,22 @@ phase lines. The largest coupling between two history nets is 125 fF (ch3p to
 ch3n), about 0.3 % of Ch.
 
 The kernel alone on this extraction (``signoff sim signoff/kernel.toml
-kernel_tones --corner C``) stays inside the 0.9 to 1.1 MHz limit:
+kernel_tones --corner C`` at commit 2a529a3, each output loaded with the
+follower's input capacitance of 109, 98 and 113 fF) stays inside the 0.9 to
+1.1 MHz limit:
 
 ========= ============ ================
 corner    f3db (MHz)   rejection (dB)
 ========= ============ ================
-tt        1.019        34.1
-slow      1.055        33.9
-fast      0.987        34.2
+tt        1.020        34.1
+slow      1.056        33.9
+fast      0.988        34.2
 ========= ============ ================
 
-With the straight cross-swap drawn, the same bench gives 0.459 MHz at tt.
+The whole circuit on the same extraction gives 1.018, 1.061 and 0.983 MHz
+(``tones``); its rejection is higher, 36.6 to 37.1 dB, since the followers'
+output pole near 5.3 MHz and the ADC's sampling add to the kernel's.
+
+With the straight cross-swap drawn, the same bench gives 0.458, 0.437 and
+0.479 MHz at tt, slow and fast (fault ``layout_straight_cross_swap`` of
+``signoff run signoff/kernel.toml``).

@@ -26,7 +26,7 @@ GROUPS = [
 KERNEL_LAYOUT = "build/layout/kernel.gds"
 OUT = "build/crossings"
 
-ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed) on the (?P<netlist>[a-z ]+?): "
+ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed)(?: on the (?P<netlist>[a-z ]+?))?: "
                  r"(?P<value>\S+)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>\w+)$")
 OTHER_ROW = re.compile(r"^row (?P<name>\w+), (?P<text>.*)$")
 

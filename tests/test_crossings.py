@@ -57,3 +57,12 @@ def test_rows_follow_includes():
     assert owners["follower_headroom"] == "follower"
     assert owners["clock_edges"] == "clockgen"
     assert owners["f3db"] == "tones"
+
+
+def test_row_of_a_drawn_cell_is_read():
+    # kind analog prints no netlist after the verdict
+    text = ("row f3db, met: 1.04085 MHz (at least 0.9, at most 1.1) at cold_high\n"
+            "row f3db_low, missed: 0.459 MHz (at least 0.9, at most 1.1) at cold_high\n")
+    found = crossings.parse_rows(text, "cold_high")
+    assert found["f3db"] == crossings.Row(1.04085, "MHz", "at least 0.9, at most 1.1", False)
+    assert found["f3db_low"].missed and found["f3db_low"].value == pytest.approx(0.459)

@@ -6,6 +6,8 @@ import pytest
 from muniir import kernel_tones, post
 from muniir.measure import MeasureError
 
+import known_signals
+
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
@@ -71,15 +73,8 @@ def write_kernel_record(path, response, other=1.0):
 
 
 def test_kernel_figures_on_a_known_filter(tmp_path):
-    fc, loss = 1.0e6, 0.5
-
-    def response(t):
-        total = np.zeros_like(t)
-        for f in post.TONE_FREQS:
-            h = loss / (1 + 1j * f / fc)
-            total += post.TONE_EMF * abs(h) * np.sin(2 * np.pi * f * t + np.angle(h))
-        return total
-
+    response = known_signals.first_order_tones
+    loss = known_signals.LOSS
     path = tmp_path / kernel_tones.RECORD
     write_kernel_record(path, response)
     figures = kernel_tones.figures_from_record(str(path))

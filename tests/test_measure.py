@@ -6,6 +6,8 @@ import pytest
 from muniir import measure, post
 from muniir.measure import MeasureError
 
+import known_signals
+
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
@@ -89,15 +91,8 @@ def write_record(folder, name, signal_p, signal_n, pins=None):
 
 
 def test_tones_post_on_a_known_filter(tmp_path):
-    fc, loss = 1.0e6, 0.5
-
-    def response(t):
-        total = np.zeros_like(t)
-        for f in post.TONE_FREQS:
-            h = loss / (1 + 1j * f / fc)
-            total += post.TONE_EMF * abs(h) * np.sin(2 * np.pi * f * t + np.angle(h))
-        return total
-
+    response = known_signals.first_order_tones
+    loss = known_signals.LOSS
     write_record(tmp_path, "tones.dat", lambda t: 1.2 + response(t) / 2, lambda t: 1.2 - response(t) / 2)
     figures = post.tones(str(tmp_path))
     assert figures["gain_250k_db"] == pytest.approx(20 * np.log10(loss / np.sqrt(1 + 0.0625)), abs=1e-3)
