@@ -132,3 +132,25 @@ is highest at cold_high (1.37 V, 0.62 V of headroom at 1.98 V). The kernel's
 and 1.036 MHz at ss_rc_low and ff_rc_high, against 1.056 and 0.988 MHz at slow
 and fast.
 
+
+Mismatch at slow and fast
+-------------------------
+
+Command: ``make mismatch``, which runs ``signoff sim signoff/muniir.toml
+offset --corner slow --samples 30 -j 4`` and the same at fast (fixed seeds
+1 to 30, the whole circuit with the kernel extracted from its layout), then
+``python3 -m muniir.mismatch build/mismatch``. It was run once, at commit
+2a529a3, on four workers beside other runs: 184.2 CPU minutes at slow and
+165.7 at fast (6.1 and 5.5 a sample), about 95 minutes of wall time.
+
+======== ======== ========= ========== =========== =========== =====================
+corner   samples  mean mV   sigma mV   mean - 3s   mean + 3s   extreme samples (mV)
+======== ======== ========= ========== =========== =========== =====================
+slow     30       0.027     0.712      -2.111      +2.164      -1.372 and +1.741
+fast     30       0.028     0.721      -2.134      +2.191      -1.401 and +1.763
+======== ======== ========= ========== =========== =========== =====================
+
+Sigma is the sample standard deviation of the 30 offsets. Against the
+offset row's -6 to 6 mV, which the specification asks for at typical only,
+both corners keep a margin of about 3.8 mV. CI keeps its 30 samples at tt
+(README).

@@ -204,7 +204,13 @@ unless a case says otherwise.
        configuration on seven, every kernel fault reruns the kernel-alone
        bench (about 1.2 CPU minutes a corner), and the README records the wall
        time and each bench's CPU minutes.
-     - ``.ci/run`` on a clean clone: see the README's CPU time section.
+     - ``.ci/run`` on a clean clone of commit 3cb568d: 4035 s of wall time,
+       which misses the 45-minute target: 50 minutes for the whole filter's
+       rows (tones runs of 22 CPU minutes each on the extracted kernel, 168
+       for the 30 offset samples) and a serial tail of 16.5 minutes for the
+       listed straight cross-swap fault's tones rerun. The kernel's
+       configuration took 11.3 minutes on its one core beside it. Per-bench
+       CPU minutes are in the README.
    * - 20
      - Standby at fast was 13.9 uA, 10.7 uA of it leaking through the clock
        generator's phase drivers. A switched supply for the generator would
@@ -249,7 +255,7 @@ unless a case says otherwise.
      - 60 pF of MIM per output and 150 uA per follower, 50 x 14/1 um
        pfet_01v8_lvt. The output pole sits near 5.3 MHz, where the 32 MHz
        sampler folds about 9 % above the white density. The gm of
-       2 pi 16 MHz CL asked for is out of reach within the 1.5 mW power row
+       2 pi 16 MHz CL of the first sizing is out of reach within the 1.5 mW power row
        (``doc/failures.rst``). A 0.35 um gate at 200 uA gave 3.3 mS but an
        output near 1.05 V at slow, where the ADC's switch took THD to
        -29.8 dBc, and 1.65 mW at fast; the 1 um gate at 150 uA keeps the

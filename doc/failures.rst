@@ -139,7 +139,7 @@ Follower resized for noise lowered its output below the ADC's switch
   follower.
 
 Follower output pole at 16 MHz out of reach
-  The noise sizing asked for gm of at least 2 pi 16 MHz CL. On 60 pF that is
+  The first noise sizing set gm at 2 pi 16 MHz CL or more. On 60 pF that is
   6.0 mS, and on 45 pF 4.5 mS: 40 and 30 mS per mA at the 150 uA that the
   power row leaves, beyond what a pfet gives even in weak inversion (about
   28 per mA at 27 C). The short-gate follower at 200 uA reached 3.3 mS,
@@ -179,4 +179,14 @@ History wires over other capacitors' plates
   3 pF. Fix: each unit reaches a met5 wire over the column gap at its side
   that carries its own capacitor, so no history wire crosses a plate of
   another net; the largest coupling between two history nets is then 125 fF.
+
+CI over its time target with the extracted kernel
+  ``.ci/run`` took 4035 s on a clean clone, against a 45-minute target. The
+  whole-circuit benches grew with the extraction (a tones run from 14.5 to
+  about 22 CPU minutes, an offset sample from 4.0 to 5.6), and the listed
+  straight cross-swap fault of ``signoff/muniir.toml`` still reruns the tones
+  bench at tt after every row has finished, 16.5 minutes with seven cores
+  idle, although with the kernel drawn its patch changes no simulated figure.
+  Not fixed: the entry stays, and the kernel's own configuration runs beside
+  the rows on one core.
 

@@ -29,7 +29,9 @@ def collect(root):
             continue
         at = parts.index("spec")
         corner = parts[at + 2].split("_sample_")[0]
-        key = (parts[0], parts[at + 1], corner)
+        # a planted fault's runs (NAME/faults/FAULT/run/spec/...) count apart from the rows'
+        run = f"{parts[0]} fault {parts[2]}" if at >= 3 and parts[1] == "faults" else parts[0]
+        key = (run, parts[at + 1], corner)
         with open(os.path.join(folder, "run.log"), errors="replace") as handle:
             seconds = analysis_seconds(handle.read())
         entry = table[key]
@@ -49,9 +51,9 @@ def main(argv):
     if not table:
         print(f"no bench run logs under {argv[1]}")
         return 1
-    print(f"{'run':32} {'bench':12} {'corner':8} {'runs':>5} {'CPU min':>8}  unread")
+    print(f"{'run':48} {'bench':12} {'corner':8} {'runs':>5} {'CPU min':>8}  unread")
     for (run, bench, corner), (seconds, count, unread) in sorted(table.items()):
-        print(f"{run:32} {bench:12} {corner:8} {count:5d} {seconds / 60:8.2f}  {unread}")
+        print(f"{run:48} {bench:12} {corner:8} {count:5d} {seconds / 60:8.2f}  {unread}")
     return 0
 
 

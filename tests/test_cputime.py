@@ -32,3 +32,13 @@ def test_samples_add_up(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert cputime.main(["cputime", str(tmp_path)]) == 1
+
+
+def test_fault_runs_count_apart(tmp_path):
+    write(tmp_path, ["muniir", "spec", "tones", "tt"], LOG)
+    write(tmp_path, ["muniir", "faults", "straight_cross_swap", "run", "spec", "tones", "tt"],
+          LOG.replace("874.25", "60"))
+    table = cputime.collect(str(tmp_path))
+    assert table[("muniir", "tones", "tt")] == [pytest.approx(874.25), 1, 0]
+    assert table[("muniir fault straight_cross_swap", "tones", "tt")] == [pytest.approx(60.0), 1, 0]
+

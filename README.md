@@ -43,11 +43,11 @@ Specification rows (limits from `signoff/muniir.limits.toml`):
 | rejection, 250 kHz over 5 MHz (dB) | at least 30 | 37.1 | 36.6 | 37.1 |
 | function_tt (dB) | at least 30 | 37.1 | | |
 | thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -65.3 | -60.2 | -84.8 |
-| offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | OFFSET_TT | | |
-| settling error 3 us after enable (%) | at most 1 | 0.011 | SETTLE_SLOW | 0.007 |
+| offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | -2.12 to +2.18 | -2.11 to +2.16 (outside CI) | -2.13 to +2.19 (outside CI) |
+| settling error 3 us after enable (%) | at most 1 | 0.011 | 0.019 | 0.007 |
 | ready_time (us) | at most 3 | 2.51 | 2.51 | 2.51 |
-| active_power (mW) | at most 1.5 | 1.20 | 0.98 | 1.45 |
-| standby_current, stretch (uA) | at most 1 | below 0.1 | STANDBY_SLOW | 0.15 |
+| active_power (mW), judged at tt | at most 1.5 | 1.20 | 0.98 | 1.45 |
+| standby_current, stretch, judged at fast (uA) | at most 1 | -0.07 | 0.05 | 0.15 |
 | noise_figure, noise_figure_stretch, model gains, noise_optimum | | not built | | |
 | sequencer_bench (failures), sequencer_reset (unknown outputs) | 0 | 0, 0 | | |
 | sequencer_route, setup, hold, derate | | not built | | |
@@ -77,11 +77,11 @@ the rows above rest on (block benches on the schematic):
 | follower_gain | at least 0.9 | 0.964 | 0.963 | 0.964 |
 | follower_hd3 at 80 mVpp (dBc) | at most -60 | -96.1 | -89.0 | -100.0 |
 | follower_headroom (V) | at least 0.3 | 0.695 | 0.378 | 0.992 |
-| divider_vcm (%) | -1 to 1 | DIV_TT | -0.48 | +0.03 |
-| bridge_levels (% of vdd) | at most 1 | BRIDGE_TT | 0.00000 | 0.00002 |
-| pin_edges (ps) | at most 200 | PIN_TT | 165 | 105 |
-| vcm_hold once ready (mV) | at most 15 | 1.7 | VCM_SLOW | 3.2 |
-| standby_again, stretch (uA) | at most 1 | below 0.1 | AGAIN_SLOW | 0.19 |
+| divider_vcm (%) | -1 to 1 | -0.21 | -0.48 | +0.03 |
+| bridge_levels (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 |
+| pin_edges (ps) | at most 200 | 119 | 165 | 105 |
+| vcm_hold once ready (mV) | at most 15 | 1.7 | 1.7 | 3.2 |
+| standby_again, stretch, judged at fast (uA) | at most 1 | -0.05 | 0.08 | 0.19 |
 
 The follower block bench also prints its output pole, gm and noise, which the
 noise figure will rest on: gm 2.09, 2.41 and 1.92 mS, pole 5.21, 5.34 and
@@ -98,10 +98,18 @@ samples):
 | slow | -8.65 | -8.78 | -9.45 | -11.05 | -13.49 | -16.34 | -21.97 | -45.27 |
 | fast | -6.34 | -6.68 | -7.64 | -9.47 | -11.97 | -14.76 | -20.27 | -43.43 |
 
-FIGURES_SOURCE Standby at tt and slow is within 0.1 uA of zero, which is as
-far as the bench resolves it: the average over 30 clock periods reads a few
-hundredths of a uA either side of zero. The crossings of the corner ranges and
-the mismatch runs at slow and fast, outside CI, are in `doc/corners.rst`.
+Every figure above, except the offsets at slow and fast, comes from one run
+of `.ci/run` on a clean clone of commit 3cb568d with an empty HOME
+(`signoff run signoff/muniir.toml` and `signoff run signoff/kernel.toml`;
+`build/signoff/NAME/spec/values.csv` lists each row at each corner, and the
+figures at corners that a row does not judge are read from the same runs'
+logs). None comes from the model, which is not built yet. The offsets at slow
+and fast come from `make mismatch` at commit 2a529a3, with the same design
+(`doc/corners.rst`), as do the crossings of the corner ranges. Standby at tt
+and slow is within 0.1 uA of zero, as far as the bench resolves it: the
+average over 30 clock periods reads a few hundredths of a uA either side of
+zero. Active power is judged at tt; at fast it is 1.45 mW, 3 % under the
+limit, since the followers' 150 uA was chosen for it (`doc/failures.rst`).
 
 ## Layout
 
@@ -139,7 +147,7 @@ packages of `requirements.txt` through pip:
 
 | command | what it does |
 |---|---|
-| `make tones` | builds the netlists, the sequencer image and the kernel's layout, then runs the main job: the tones bench of the whole filter at typical on the extracted kernel (about 16 CPU minutes) |
+| `make tones` | builds the netlists, the sequencer image and the kernel's layout, then runs the main job: the tones bench of the whole filter at typical on the extracted kernel (about 22 CPU minutes) |
 | `make test` | builds the netlists and the sequencer image and runs the project's tests; `.ci/run` calls it, draws the layout and runs `signoff run` on both configurations |
 
 An empty HOME is fine, since the netlist rule makes xschem's `~/.xschem`
@@ -171,23 +179,33 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 
 ## CPU time
 
-CPU minutes of each whole-circuit bench, from ngspice's own count in the same
-`.ci/run` (one thread a run, 8 cores):
+CPU minutes of each bench, from ngspice's own count in the same `.ci/run` on a
+clean clone of commit 3cb568d (one thread a run, 8 cores: the whole filter's
+configuration on seven, the kernel's on one beside it), as
+`python3 -m muniir.cputime build/signoff` reads them:
 
 | bench | simulated | tt | slow | fast |
 |---|---|---|---|---|
-| tones | 6.6 us | 14.5 | 14.5 | 14.6 |
-| thd | 4.6 us | 9.2 | 9.7 | 9.7 |
-| wake | 4.6 us | 9.3 | 9.1 | 9.2 |
-| offset, 30 samples | 1.7 us each | 119.9 (4.0 a sample) | | |
-| tones under the straight cross-swap fault | 6.6 us | 14.5 | | |
+| tones | 6.6 us | 22.6 | 22.1 | 22.3 |
+| thd | 4.6 us | 15.6 | 15.3 | 14.6 |
+| wake | 4.6 us | 11.6 | 11.0 | 10.9 |
+| offset, 30 samples | 1.7 us each | 167.7 (5.6 a sample) | | |
+| tones under the straight cross-swap fault | 6.6 us | 16.0 | | |
+| kernel_tones (drawn kernel alone) | 5.5 us | 0.71 | 0.65 | 0.68 |
+| kernel_tones under the drawn cross-swap fault | 5.5 us | 0.62 | 0.67 | 0.70 |
 
 The block benches (`clockgen`, `follower`, `divider`, `sequencer`) take about
-2 CPU minutes or less each; their decks print no run statistics. The whole
-`.ci/run` took 2837 s of wall time: 32 minutes for the rows, 15 minutes for
-the planted faults, and about a minute to build and test. Two settings made
-this fit: the KLU solver, and ngspice's `trtol` put back to 7 (`option
+2 CPU minutes or less each; their decks print no run statistics. The
+kernel's configuration took 11.3 minutes on its one core (DRC 159 s, LVS and
+extraction 33 s, the three `kernel_tones` runs 284 s, both faults 198 s) and
+ended in `SIGNOFF PASS`. The whole `.ci/run` took 4035 s of wall time, against
+a recorded target of 45 minutes, which it misses: 50 minutes for the whole
+filter's rows, then 16.5 minutes for its planted faults, almost all of it the
+serial tones rerun of the listed straight cross-swap fault, which no longer
+changes any figure since the kernel is drawn. The whole-circuit benches also
+grew with the extracted kernel: a tones run takes 20 to 23 CPU minutes on it
+(22.6 at tt in this run, 19.9 in a run beside seven others, 22.6 in `make
+tones` on a fresh clone), against 14.5 on the schematic kernel. Two settings
+keep the rest in reach: the KLU solver, and ngspice's `trtol` put back to 7 (`option
 xtrtol=7`), since ngspice cuts it to 1 whenever an XSPICE device is present,
-which doubled the time points of every whole-circuit run. The gains at tt
-moved by at most 0.02 dB with it. The whole circuit now takes about 2.2 CPU
-minutes per simulated microsecond while the kernel runs.
+which doubled the time points of every whole-circuit run.
