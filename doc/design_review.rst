@@ -143,7 +143,7 @@ unless a case says otherwise.
      - ``tones``, ``thd``, ``offset`` and ``wake`` (source referred to
        ``vcm``), and the ``vcm_hold`` row of ``signoff/muniir.toml``: 6.7,
        6.0 and 19.2 mV at tt, slow and fast against 15 mV at first, now 1.7,
-       1.0 and 3.2 mV (case 17).
+       1.7 and 3.2 mV (case 17).
    * - 15
      - In power-down the sequencer kept its clock, whose flip-flops draw tens
        of uA that the d_cosim bench cannot show.
@@ -174,7 +174,7 @@ unless a case says otherwise.
        (``doc/failures.rst``). The switch clocks now run through precharge.
        This was the third recorded attempt, after the 80 uA keeper and the
        300 ohm precharge leg, which both stay.
-     - ``wake``: ``vcm_hold`` 1.7, 1.0 and 3.2 mV at tt, slow and fast
+     - ``wake``: ``vcm_hold`` 1.7, 1.7 and 3.2 mV at tt, slow and fast
        (limit 15 mV). Held output common mode across the tones window
        (2.6 to 6.55 us): 3.2, 4.3 and 3.5 mV of drift at tt, slow and fast.
        ``seq_bench`` checks that the clocks run in precharge.

@@ -52,7 +52,8 @@ Clock generator leakage at the fast corner
   inverters (eight pfets 12 um wide), the clock enable gate and the divider's
   switch inverters and keeper switch. Their pfets are 0.18 um long too; the
   interface inverters' slowest edge grew from 133 to 165 ps at slow (limit
-  200 ps, ``benches/blocks/sequencer.sp``).
+  200 ps, ``benches/blocks/sequencer.sp``). Standby at fast is then 0.15 uA
+  (``wake``).
 
 Whole-circuit simulation three times slower than planned
   The first tones run at typical (default solver, 0.25 ns step limit) had not
@@ -94,8 +95,9 @@ Rotating capacitors floating through precharge
   capacitors on 2.5 kohm. Fix: ``run`` is high through precharge as well
   (``rtl/sequencer.sv``), so every rotating capacitor is switched to the
   precharged nodes and the sources during precharge and starts at the common
-  mode. ``vcm_hold`` is then 3.9 mV at fast and 1.0 mV at slow (``wake``,
-  schematic blocks, extracted kernel), against 19.2 and 6.0 mV.
+  mode. ``vcm_hold`` is then 1.7, 1.7 and 3.2 mV at tt, slow and fast
+  (``wake``, schematic blocks, extracted kernel, with the final follower),
+  against 6.7, 6.0 and 19.2 mV.
 
 Bench drivers counted as the macro's supply current
   The first ``wake`` run printed 15.9 uA of standby at tt, because the bench's
@@ -189,4 +191,18 @@ CI over its time target with the extracted kernel
   idle, although with the kernel drawn its patch changes no simulated figure.
   Not fixed: the entry stays, and the kernel's own configuration runs beside
   the rows on one core.
+
+Fault copies without the layout
+  A planted fault runs in a fresh copy of the project, which holds no
+  ``build/`` folder, so the first fault runs stopped at "there is no file
+  build/layout/kernel.gds" and their clean reference failed the same way.
+  Fix: every fault whose rows simulate the kernel draws the layout in its copy
+  (``build = "make -s layout"``) before it runs.
+
+Crossings table without the kernel's figures
+  The first ``make crossings`` wrote "no figure" for the kernel at every
+  crossing, because a drawn cell's rows print no netlist after the verdict
+  ("met:" rather than "met on the schematic:"), and the runner's pattern
+  wanted one. Fix: the netlist is optional in the pattern, with a test on a
+  drawn cell's line.
 
