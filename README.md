@@ -99,7 +99,9 @@ samples):
 | fast | -6.34 | -6.68 | -7.64 | -9.47 | -11.97 | -14.76 | -20.27 | -43.43 |
 
 Every figure above, except the offsets at slow and fast, comes from one run
-of `.ci/run` on a clean clone of commit 3cb568d with an empty HOME
+of `.ci/run` on a clean clone of commit 3cb568d with an empty HOME, and a
+second run on a clean clone of 4fab722 (whose changes were to the documents
+and the CPU-time table) gave every row the same value
 (`signoff run signoff/muniir.toml` and `signoff run signoff/kernel.toml`;
 `build/signoff/NAME/spec/values.csv` lists each row at each corner, and the
 figures at corners that a row does not judge are read from the same runs'
