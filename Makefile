@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist rtl seq-bench seq-reset test tones mismatch layout layout-png crossings clean
+.PHONY: all netlist rtl seq-bench seq-reset test tones mismatch layout layout-png crossings plots clean
 
 all: netlist rtl layout
 
@@ -51,6 +51,21 @@ seq-bench seq-reset: seq-%: build/rtl/seq_%.vvp
 	@vvp -n $< > build/rtl/seq_$*.log || { cat build/rtl/seq_$*.log; exit 1; }
 	@grep -E '^[a-z_]+ = [0-9]+$$' build/rtl/seq_$*.log | tail -n 1 | grep . || { cat build/rtl/seq_$*.log; exit 1; }
 
+# the sequencer through the stock OpenROAD flow on sky130hd, then its figures
+# The flow starts afresh each time, so that no figure comes from an older run.
+.PHONY: seq-flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_CORES ?= 2
+
+seq-flow:
+	@rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/sequencer/config.mk \
+	  WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) > $(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -n 40 $(FLOW_WORK)/flow.log; echo "seq-flow: the flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
+	@$(PYTHON) -m muniir.seq_flow $(FLOW_WORK)
+
 # offset with 30 fixed-seed mismatch samples at slow and at fast, outside CI
 # (about 4 CPU minutes a sample, on four workers)
 mismatch: netlist rtl layout
@@ -73,6 +88,14 @@ layout:
 # picture of the layout for the documentation
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/kernel.gds doc/kernel_layout.png
+
+# datasheet plots from a run's spec folder (PLOT_FLAGS=--no-model leaves out the model's files)
+RUN ?= build/signoff/muniir/spec
+PLOT_FLAGS ?=
+
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) doc/plots.py $(RUN) --out doc $(PLOT_FLAGS)
 
 clean:
 	rm -rf build

@@ -206,3 +206,36 @@ Crossings table without the kernel's figures
   wanted one. Fix: the netlist is optional in the pattern, with a test on a
   drawn cell's line.
 
+
+Noise figure at the fast corner
+  The model's first estimate at fast (ff, 85 C, cap low) was 8.97 dB against
+  9 dB, with the follower at 150 uA: the kernel alone gives 7.58 dB, and the
+  follower adds 1.4 dB because its noise is referred to the input through the
+  kernel's 6 to 7 dB of in-band loss. Its current source adds nearly as much
+  noise as the follower device itself (``.noise`` contributions 3.6 and 4.2
+  in the same units), and a larger overdrive to quiet it would cost the 0.3 V
+  of headroom at slow. Fix: twenty mirror units, 200 uA a follower, which
+  gives 8.82 dB at fast (``signoff sim signoff/muniir.toml model --corner
+  fast``, both runs on the same netlists otherwise), THD -61.4 dBc at slow
+  and headroom 0.360 V at slow. The margin stays short of the 0.5 dB aimed
+  at. A sampling capacitor of 1.8 pF a node with Ch re-tuned takes about
+  0.7 dB more off (model), but needs a MIM unit other than the 22.21 um one
+  that ``layout/kernel.tcl`` draws its offsets for, so it is not done.
+
+Model bench on a starved follower
+  The first run of the follower fault (one mirror unit) stopped in the
+  model's block runs instead of giving a noise figure: the output pole fell
+  to 0.5 MHz, the pole fit over 1 kHz to 10 MHz then saw the ADC sampler's
+  own pole (a bend of 817 %), and next the accepted range of the pole began
+  at 1 MHz. Fix: the fit band ends at twice the measured -3 dB frequency when
+  that is below 5 MHz, and the ranges only reject what no follower of this
+  kind can give (pole 10 kHz to 50 MHz, gain 0.5 to 1).
+
+Clock edges on the extracted phase lines
+  The model's clock run loads the clock generator with the extracted kernel
+  and the phase wires, and there the opening edges are 334, 427 and 310 ps
+  and the gap at slow 1.016 ns, over the 200 ps and 1.0 ns budgets that the
+  clock block bench meets on its estimated loads (133, 174 and 140 ps). The
+  extraction adds 140 to 190 fF of wiring to each phase line. Every
+  whole-circuit row holds with these edges, and the model takes its on-time
+  from this run. Not fixed: listed in ``signoff/pending``.

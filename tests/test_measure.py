@@ -7,6 +7,7 @@ from muniir import measure, post
 from muniir.measure import MeasureError
 
 import known_signals
+from known_signals import track_and_hold, write_record
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -58,36 +59,11 @@ def test_settle_error_picks_the_worst_in_either_order(errors):
     assert measure.settle_error_pct(t, v, t[10], 5e-7) == pytest.approx(2.0, rel=1e-9)
 
 
-def track_and_hold(signal, rate=32e6, step=0.25e-9, length=4.2e-6):
-    """A sampled record as the bench writes it: track high for half a period."""
-    time = np.arange(0, length, step)
-    period = 1 / rate
-    phase = np.mod(time, period)
-    track = np.where(phase < period / 2, 1.8, 0.0)
-    opened = time - (phase - period / 2)
-    held = np.where(phase < period / 2, signal(time), signal(opened))
-    return time, track, held
-
-
 def test_held_samples_take_the_falling_edge():
     time, track, held = track_and_hold(lambda t: t * 1e6)
     edges, values = measure.held_samples(time, track, held)
     assert np.allclose(edges[:3], [15.625e-9, 46.875e-9, 78.125e-9], atol=0.2e-9)
     assert np.allclose(values, edges * 1e6, atol=1e-3)
-
-
-def write_record(folder, name, signal_p, signal_n, pins=None):
-    time, track, held_p = track_and_hold(signal_p, length=6.7e-6)
-    _, _, held_n = track_and_hold(signal_n, length=6.7e-6)
-    columns = [time, track, held_p, held_n]
-    names = "time v(track) v(holdp) v(holdn)"
-    if pins:
-        columns += [pins[0](time), pins[1](time)]
-        names += " v(vinp) v(vinn)"
-    with open(os.path.join(folder, name), "w") as handle:
-        handle.write(names + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def test_tones_post_on_a_known_filter(tmp_path):

@@ -1,0 +1,7 @@
+# Port budgets against the built tree, then timing repair at both corners
+
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

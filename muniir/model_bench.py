@@ -1,0 +1,206 @@
+"""Command benches of the kernel's model: `model` at each corner, `sweep` at the reference conditions.
+
+    python3 -m muniir.model_bench model    block runs, the model, and its agreement with a tone run
+    python3 -m muniir.model_bench sweep    noise figure against Zeq/Rs, and the optimum
+"""
+
+import csv
+import os
+import sys
+from dataclasses import replace
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from muniir import model
+from muniir.measure import MeasureError
+
+KERNEL_NETLIST = "spice/kernel.spice"
+AGREEMENT = {"250k": 250e3, "1m": 1e6, "2m": 2e6}
+# the harness's track pulse: high for 15.425 ns between 100 ps edges, through the
+# clock driver, so the switch is closed for about 15.5 ns of each 31.25 ns
+ADC_TRACK = 15.525e-9
+CURVE_FREQS = np.concatenate([np.linspace(50e3, 2e6, 40), np.linspace(2.25e6, 8e6, 24)])
+SWEEP_RATIOS = np.round(np.arange(0.6, 4.01, 0.2), 2)
+# the reference paper's conditions: switch resistance 0.02 Rs, spot noise figure well
+# below the band edge, every device at 290 K, no gap between slots, Ch re-tuned for 1 MHz
+REFERENCE_SWITCH = 0.02 * model.SOURCE_R
+REFERENCE_SPOT = 0.1e6
+BANDWIDTH = 1e6
+ZEQ_BOUNDS = (1.0, 3.0)
+
+
+def design_kernel(blocks, temp_c, schedule):
+    """The kernel as built, from the block runs at one corner and sample."""
+    history = list(blocks.c_history_f)
+    # the followers' gates load ch3p and ch3n
+    history[-2] += blocks.follower_cin_f
+    history[-1] += blocks.follower_cin_f
+    follower_c = blocks.follower_cload_f
+    follower = model.Follower(
+        gain=blocks.follower_gain,
+        r_out=1 / (2 * np.pi * blocks.follower_pole_hz * follower_c),
+        c_load=follower_c - blocks.mim_unit_f,
+        en_white=blocks.follower_en_white_v2hz,
+        flicker_corner=blocks.follower_flicker_corner_hz,
+    )
+    adc = model.Adc(c_hold=blocks.mim_unit_f, r_on=blocks.adc_r_on_ohm,
+                    sample_in_slot=blocks.sample_after_edge_s - blocks.phase_delay_s,
+                    track=ADC_TRACK)
+    return model.Kernel(
+        c_rotating=tuple(blocks.c_rotating_f), c_history=tuple(history),
+        r_sample=blocks.r_sample_ohm, r_share=blocks.r_share_ohm, t_on=blocks.t_on_s,
+        temp_k=temp_c + 273.15, schedule=schedule, follower=follower, adc=adc)
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" for value in row])
+
+
+def nf_sweep(make_kernel, ratios, freqs):
+    """Noise figure (noise factor averaged over freqs) at each Zeq/Rs, Ch re-tuned."""
+    figures = []
+    for ratio in ratios:
+        kernel = model.tune_history(make_kernel(model.sampling_cap(ratio)), BANDWIDTH)
+        parts = model.kernel_noise_factors(kernel, freqs)
+        figures.append(float(model.noise_figure_db({name: np.mean(value) for name, value in parts.items()})))
+    return np.array(figures)
+
+
+def reference_kernel(cs):
+    return model.ideal_kernel(cs, 19 * cs, REFERENCE_SWITCH)
+
+
+def reference_optimum():
+    """Zeq/Rs at the least spot noise figure, with the reference paper's conditions."""
+    def figure(ratio):
+        return nf_sweep(reference_kernel, [ratio], [REFERENCE_SPOT])[0]
+
+    found = minimize_scalar(figure, bounds=ZEQ_BOUNDS, method="bounded", options={"xatol": 0.005})
+    if not found.success or min(abs(found.x - bound) for bound in ZEQ_BOUNDS) < 0.02:
+        raise model.ModelError(f"no noise-figure minimum inside Zeq/Rs {ZEQ_BOUNDS}")
+    return found.x, found.fun
+
+
+def model_bench(env):
+    from muniir import model_runs
+
+    folder = env["SIGNOFF_DIR"]
+    temp_c = float(env["SIGNOFF_TEMP"])
+    schedule = model.netlist_schedule(KERNEL_NETLIST)
+    blocks = model_runs.block_parameters(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                         float(env["SIGNOFF_VDD"]), folder)
+    measured = model_runs.transistor_gains(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                           float(env["SIGNOFF_VDD"]), folder)
+    kernel = design_kernel(blocks, temp_c, schedule)
+    figures = {}
+
+    # agreement with the transistors
+    freqs = np.array(list(AGREEMENT.values()))
+    modelled = model.gain_db(kernel, freqs)
+    for (name, f), gain_db in zip(AGREEMENT.items(), modelled):
+        if f not in measured:
+            raise MeasureError(f"the tone run gave no gain at {f:g} Hz")
+        transistor_db = 20 * np.log10(abs(measured[f]))
+        figures[f"gain_{name}_db"] = gain_db
+        figures[f"tran_{name}_db"] = transistor_db
+        figures[f"err_{name}_db"] = abs(gain_db - transistor_db)
+
+    # noise figure, a model estimate
+    nf_db, parts = model.band_noise_figure_db(kernel)
+    figures["nf_db"] = nf_db
+    for name in ("source", "sampling", "sharing", "follower", "adc"):
+        if name not in parts:
+            raise model.ModelError(f"the model has no {name} noise")
+        figures[f"nf_part_{name}_db"] = 10 * np.log10(parts[name])
+    figures["nf_without_follower_db"] = model.noise_figure_db(
+        {name: value for name, value in parts.items() if name != "follower"})
+    figures["nf_with_adc_db"] = 10 * np.log10(sum(parts.values()))
+    figures["zeq_over_rs"] = model.zeq_over_rs(float(np.mean(kernel.c_rotating)))
+    figures["f3db_mhz"] = model.minus_3db(kernel) / 1e6
+    rejection = model.gain_db(kernel, [250e3, 5e6])
+    figures["rejection_db"] = rejection[0] - rejection[1]
+
+    # curves for the datasheet
+    gains = model.gain_db(kernel, CURVE_FREQS)
+    nf_freqs = CURVE_FREQS[CURVE_FREQS <= 2e6]
+    spot = model.kernel_noise_factors(kernel, nf_freqs)
+    rows = []
+    for k, f in enumerate(CURVE_FREQS):
+        if f <= 2e6:
+            values = [model.noise_figure_db({n: v[k] for n, v in spot.items()})]
+            values += [10 * np.log10(spot[n][k]) for n in ("source", "sampling", "sharing", "follower")]
+        else:
+            values = [np.nan] * 5
+        rows.append([f, gains[k], *values])
+    write_csv(os.path.join(folder, "model_curves.csv"),
+              ["freq_hz", "gain_db", "nf_db", "nf_source_db", "nf_sampling_db",
+               "nf_sharing_db", "nf_follower_db"], rows)
+
+    # the same sweep at this design's own conditions, band-averaged
+    def own_conditions(cs):
+        scale = cs / float(np.mean(kernel.c_rotating))
+        return replace(kernel, c_rotating=tuple(np.array(kernel.c_rotating) * scale))
+
+    # A point whose Ch cannot bring the bandwidth to 1 MHz (a follower whose own pole
+    # sits below it) is left out of the curve and counted.
+    band = np.linspace(0.1e6, 1e6, 10)
+    reached = []
+    for ratio in SWEEP_RATIOS:
+        try:
+            reached.append((ratio, nf_sweep(own_conditions, [ratio], band)[0]))
+        except ValueError:
+            continue
+    write_csv(os.path.join(folder, "sweep_design.csv"), ["zeq_over_rs", "nf_design_db"], reached)
+    figures["sweep_design_missed"] = len(SWEEP_RATIOS) - len(reached)
+
+    for name, value in blocks.__dict__.items():
+        if isinstance(value, (tuple, list)):
+            for k, item in enumerate(value):
+                figures[f"{name}_{k}"] = item
+        else:
+            figures[name] = value
+    return figures
+
+
+def sweep_bench(env):
+    folder = env["SIGNOFF_DIR"]
+    optimum, least = reference_optimum()
+    figures = {"zeq_opt": optimum, "nf_min_db": least}
+    curve = nf_sweep(reference_kernel, SWEEP_RATIOS, [REFERENCE_SPOT])
+    write_csv(os.path.join(folder, "sweep.csv"), ["zeq_over_rs", "nf_ref_db"], zip(SWEEP_RATIOS, curve))
+    return figures
+
+
+BENCHES = {"model": (model_bench, ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                   "SIGNOFF_VDD", "SIGNOFF_TEMP")),
+           "sweep": (sweep_bench, ("SIGNOFF_DIR",))}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m muniir.model_bench {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench, needed = BENCHES[argv[1]]
+    try:
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            raise MeasureError(f"not set: {', '.join(missing)}")
+        figures = bench(os.environ)
+        bad = [name for name, value in figures.items() if not np.isfinite(value)]
+        if bad:
+            raise MeasureError(f"figures that are not finite: {bad}")
+    except (MeasureError, model.ModelError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

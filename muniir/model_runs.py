@@ -1,0 +1,923 @@
+"""Block runs behind the kernel's model, and its short transistor tone run."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from muniir.kernel_tones import HISTORY, PHASES, ROTATING, SLOT, SOURCE_R, logical_lines, spice_number
+from muniir.measure import MeasureError, fit_tones, held_samples, read_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CLOCKGEN = os.path.join(ROOT, "spice", "clockgen.spice")
+WIRE_LOADS = os.path.join(ROOT, "spice", "wire_loads.spice")
+HARNESS = os.path.join(ROOT, "benches", "harness.spice")
+
+MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1"
+MIM_SIDE = 22.21
+
+# clock and ADC track sources of benches/tones.sp
+CLOCK_SOURCE = "pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)"
+TRACK_SOURCE = "pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)"
+CLOCK_HALF = 1.05e-9
+# run rises 0.4 ns after this clk edge, as the sequencer's flop raises it in
+# benches/blocks/clockgen.sp, so that p4 falls in the slot that the ADC samples
+RUN_EDGE = 2
+RUN_AT = CLOCK_HALF + RUN_EDGE * SLOT + 0.35e-9
+FIRST_SLOT = CLOCK_HALF + (RUN_EDGE + 1) * SLOT
+
+# clock generator run: two whole periods after the first journey
+CLOCK_RECORD = (FIRST_SLOT + 5 * SLOT - 1e-9, FIRST_SLOT + 27 * SLOT)
+
+# switch runs
+PROBE_STEP = 0.005
+NODE_C = 2e-12
+GATE_FALLS_AT = 2e-9
+AC_FREQ = 1e6
+
+# follower runs
+FOLLOWER_SWEEP = (1e3, 100e6)
+POLE_FIT = (1e3, 10e6)
+BEND_LIMIT = 0.25
+NOISE_POINTS = (10e3, 100e3, 3e6)
+NOISE_FIT_LIMIT = 0.05
+
+# tone run
+MODEL_FREQS = (250e3, 1e6, 2e6)
+MODEL_PHASES = (0.00, 3.53, 1.57)
+TONE_EMF = 0.005
+# From vcm the held samples are within 2 uV of their steady state after 1.5 us at tt.
+# A 1 us window then gives every gain within 0.01 dB of a 2 us window after 3 us.
+SETTLE = 1.5e-6
+WINDOW = 1.0e-6
+TONE_RECORD = "tones.dat"
+
+# accepted range of every figure, in SI units
+RANGES = {
+    "r_sample_ohm": (10, 1e3),
+    "r_share_ohm": (10, 2e3),
+    "q_inject_c": (-500e-15, 500e-15),
+    "c_rotating_f": (1.5e-12, 3e-12),
+    "c_history_f": (35e-12, 55e-12),
+    "mim_unit_f": (0.8e-12, 1.2e-12),
+    "t_on_s": (4e-9, SLOT),
+    "gap_s": (0.1e-9, 2e-9),
+    "phase_delay_s": (0.3e-9, 4e-9),
+    "edge_s": (20e-12, 1e-9),
+    "follower_gain": (0.5, 1.0),
+    "follower_pole_hz": (10e3, 50e6),
+    "follower_cin_f": (20e-15, 5e-12),
+    "follower_cload_f": (40e-12, 100e-12),
+    "follower_en_white_v2hz": (1e-19, 1e-13),
+    "follower_flicker_corner_hz": (1.0, 10e6),
+    "adc_r_on_ohm": (10, 50e3),
+    "sample_after_edge_s": (0.0, SLOT),
+}
+# the plain and MIM capacitance of a node, against its simulated total, leaves its
+# switch junctions, which must come out positive and small
+JUNCTION_MAX = 0.25e-12
+
+
+@dataclass(frozen=True)
+class Blocks:
+    r_sample_ohm: float
+    r_share_ohm: float
+    q_inject_c: float
+    c_rotating_f: tuple
+    c_history_f: tuple
+    mim_unit_f: float
+    t_on_s: float
+    gap_s: float
+    phase_delay_s: float
+    edge_s: float
+    follower_gain: float
+    follower_pole_hz: float
+    follower_cin_f: float
+    follower_cload_f: float
+    follower_en_white_v2hz: float
+    follower_flicker_corner_hz: float
+    adc_r_on_ohm: float
+    sample_after_edge_s: float
+
+
+@dataclass(frozen=True)
+class ToneRun:
+    gains: dict
+    sample_after_edge_s: float
+
+
+@dataclass(frozen=True)
+class ClockTiming:
+    t_on_s: float
+    gap_s: float
+    phase_delay_s: float
+    edge_s: float
+    sample_after_edge_s: float
+
+
+def checked(name, value, limits=None):
+    low, high = limits or RANGES[name]
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise MeasureError(f"{name} is not a number: {value!r}")
+    if not low <= value <= high:
+        raise MeasureError(f"{name} = {value:.6g} lies outside {low:.3g} to {high:.3g}")
+    return value
+
+
+# ngspice runs
+
+def run_deck(folder, name, text, records=()):
+    """Run one deck in its own folder; its log, with the rusage, goes to run.log there."""
+    os.makedirs(folder, exist_ok=True)
+    deck_path = os.path.join(folder, f"{name}.sp")
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    for record in records:
+        if os.path.exists(os.path.join(folder, record)):
+            os.remove(os.path.join(folder, record))
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasureError(f"cannot start ngspice: {error}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    missing = [record for record in records if not os.path.exists(os.path.join(folder, record))]
+    if result.returncode != 0 or errors or missing:
+        tail = "\n".join(log.splitlines()[-30:])
+        raise MeasureError(f"{name}: ngspice failed (exit {result.returncode}, records missing: "
+                           f"{missing}):\n" + "\n".join(errors) + "\n" + tail)
+    print(f"model_runs: {name} took {cpu / 60:.2f} CPU minutes", file=sys.stderr)
+    return log
+
+
+def echoed_values(log, names):
+    """Values that a deck printed as `name = number`, each exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*([a-z_][a-z0-9_]*) = (\S+)\s*", line)
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in found:
+            raise MeasureError(f"{match.group(1)} printed twice")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{match.group(1)} is not a number: {match.group(2)}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the run printed no {', '.join(missing)}")
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"the run printed non-finite {', '.join(bad)}")
+    return found
+
+
+def includes(header, netlist, *more):
+    return [f".include {path}" for path in (header, netlist) + more]
+
+
+# waveform measures
+
+def crossings(time, values, level, rising):
+    """Times where a waveform crosses a level, by linear interpolation."""
+    above = np.asarray(values) > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pulses(time, values, level):
+    """(rise, fall) of every whole pulse above a level in the record."""
+    rises = crossings(time, values, level, True)
+    falls = crossings(time, values, level, False)
+    whole = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            whole.append((rise, later[0]))
+    return whole
+
+
+def last_before(times, instant, what):
+    earlier = times[times < instant]
+    if not len(earlier):
+        raise MeasureError(f"no {what} before {instant:.4g} s")
+    return earlier[-1]
+
+
+def edge_times(time, values, vdd, rising):
+    """10-90 % time of every whole edge in one direction."""
+    start, end = (0.1 * vdd, 0.9 * vdd) if rising else (0.9 * vdd, 0.1 * vdd)
+    starts = crossings(time, values, start, rising)
+    ends = crossings(time, values, end, rising)
+    found = []
+    for instant in starts:
+        later = ends[ends > instant]
+        if len(later):
+            found.append(later[0] - instant)
+    return found
+
+
+def clock_timing(table, vdd):
+    """Width, gap, delay from clk and opening edge of the gated phases, and the ADC's instant.
+
+    Pulses of the ten true nets must follow in the ring's order, one a slot.
+    """
+    time = table["time"]
+    half = vdd / 2
+    clock = crossings(time, table["v(clk)"], half, True)
+    if len(clock) < 10:
+        raise MeasureError(f"only {len(clock)} rising clk edges in the record")
+
+    found = []
+    for index, phase in enumerate(PHASES):
+        found += [(rise, fall, index) for rise, fall in pulses(time, table[f"v({phase})"], half)]
+    found.sort()
+    if len(found) < 2 * len(PHASES):
+        raise MeasureError(f"only {len(found)} whole phase pulses in the record")
+    order = [index for _, _, index in found]
+    if any((b - a) % len(PHASES) != 1 for a, b in zip(order, order[1:])):
+        raise MeasureError(f"phase pulses out of order: {[PHASES[i] for i in order]}")
+    starts = np.array([rise for rise, _, _ in found])
+    if np.any(np.abs(np.diff(starts) - SLOT) > 0.1 * SLOT):
+        raise MeasureError("phase pulses do not start one slot apart")
+
+    widths = [fall - rise for rise, fall, _ in found]
+    gaps = [following[0] - fall for (_, fall, _), following in zip(found, found[1:])]
+    delays = [rise - last_before(clock, rise, "rising clk edge") for rise, _, _ in found]
+    if min(gaps) <= 0:
+        raise MeasureError("consecutive phases overlap at half swing")
+
+    edges = []
+    for phase in PHASES:
+        edges += edge_times(time, table[f"v({phase})"], vdd, rising=False)
+        edges += edge_times(time, table[f"v({phase}_b)"], vdd, rising=True)
+    if len(edges) < 2 * len(found) - 2 * len(PHASES):
+        raise MeasureError(f"only {len(edges)} opening edges for {len(found)} pulses")
+
+    return ClockTiming(t_on_s=float(np.mean(widths)), gap_s=float(np.mean(gaps)),
+                       phase_delay_s=float(np.mean(delays)), edge_s=float(np.mean(edges)),
+                       sample_after_edge_s=sample_after_edge(table, vdd))
+
+
+def sample_after_edge(table, vdd):
+    """Time from the clk edge that starts each p4 slot to the ADC's opening in that slot."""
+    time = table["time"]
+    half = vdd / 2
+    clock = crossings(time, table["v(clk)"], half, True)
+    opens = crossings(time, table["v(track)"], half, False)
+    p4 = sorted(pulses(time, table["v(p4s0)"], half) + pulses(time, table["v(p4s1)"], half))
+    delays = []
+    for instant in opens:
+        inside = [(rise, fall) for rise, fall in p4 if rise < instant < fall]
+        if not inside:
+            if p4 and p4[0][0] < instant < p4[-1][1]:
+                raise MeasureError(f"the ADC opens at {instant:.6g} s outside a p4 pulse")
+            continue
+        delays.append(instant - last_before(clock, inside[0][0], "rising clk edge"))
+    if len(delays) < 2:
+        raise MeasureError(f"only {len(delays)} ADC openings inside p4 pulses")
+    if max(delays) - min(delays) > 0.02e-9:
+        raise MeasureError(f"the ADC's instant wanders by {(max(delays) - min(delays)) * 1e12:.1f} ps")
+    return float(np.mean(delays))
+
+
+# clock generator
+
+def phase_ports():
+    return " ".join(f"p{k}s1 p{k}s1_b p{k}s0 p{k}s0_b" for k in range(5))
+
+
+def start_at_vcm(vdd):
+    """.ic lines that start every history and rotating node at vcm."""
+    vcm = vdd / 3
+    nodes = [node for node in HISTORY + ROTATING if node not in ("ch3p", "ch3n")]
+    return ([".ic", f"+ v(ch3p)={vcm:.6g} v(ch3n)={vcm:.6g}"]
+            + [f"+ v(xker.{node})={vcm:.6g}" for node in nodes])
+
+
+def clock_path():
+    """Clock driver, run, generator, phase wires and the ADC track of benches/tones.sp."""
+    return [
+        "* 160 MHz clock through the bench driver",
+        f"Vclk clk_src 0 {CLOCK_SOURCE}",
+        "Xclkdrv clk_src clk vdrv 0 clock_driver",
+        "",
+        f"Vrun run 0 pwl(0 0 {RUN_AT:.6g} 0 {RUN_AT + 0.1e-9:.6g} {{vdd}})",
+        f"Xclk clk run {phase_ports()} vdd 0 clockgen",
+        f"Xphw {phase_ports()} 0 phase_wires",
+        "",
+        "* ADC track at 32 MHz",
+        f"Vtrk trk_src 0 {TRACK_SOURCE}",
+        "Xtrkdrv trk_src track vdrv 0 clock_driver",
+        "",
+        "* precharge and pair shorts held off",
+        "Vpre pre 0 0",
+        "Vpre_b pre_b 0 {vdd}",
+        "Vshort short 0 0",
+        "Vshort_b short_b 0 {vdd}",
+    ]
+
+
+def clockgen_deck(header, netlist, vdd):
+    saved = " ".join(["v(clk)", "v(track)"] + [f"v({p}) v({p}_b)" for p in PHASES])
+    return "\n".join([
+        "model_runs clockgen: gated phases on the kernel's own switches, and the ADC's instant",
+        *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        "Vcm cm 0 {vdd/3}",
+        "",
+        *clock_path(),
+        "",
+        "* the kernel and the ADC samplers as the phase and track loads, held at vcm",
+        f"Xker cm cm ch3p ch3n {phase_ports()} pre pre_b short short_b cm vdd 0 kernel",
+        "Xadcp cm track holdp vdrv 0 adc_sampler",
+        "Xadcn cm track holdn vdrv 0 adc_sampler",
+        "",
+        *start_at_vcm(vdd),
+        "",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        f"save {saved}",
+        # At a 50 ps step, width, delay and edges come within 11 ps of a 20 ps run at tt.
+        # The tone run's 1 ns step puts p4 about 45 ps later.
+        f"tran 0.05n {CLOCK_RECORD[1]:.6g} {CLOCK_RECORD[0]:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata clockgen.dat {saved}",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def clock_run(header, netlist, vdd, folder):
+    folder = os.path.join(folder, "clockgen")
+    run_deck(folder, "clockgen", clockgen_deck(header, netlist, vdd), ["clockgen.dat"])
+    columns = ["time", "v(clk)", "v(track)"] + [f"v({p})" for p in PHASES] + [f"v({p}_b)" for p in PHASES]
+    return clock_timing(read_table(os.path.join(folder, "clockgen.dat"), columns), vdd)
+
+
+# switches and capacitance
+
+def netlist_capacitance(path, nodes):
+    """Plain capacitance and MIM units on each node of the kernel's subcircuit.
+
+    A capacitor between two listed nodes counts on both. MIM units inside a
+    subcircuit of the file (the schematic's rotating_cap, history_cap) count on
+    the instance's nodes.
+    """
+    try:
+        with open(path) as handle:
+            lines = logical_lines(handle.read())
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist {path}: {error}") from error
+
+    subcircuits = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 2:
+            current = words[1]
+            subcircuits[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current:
+            subcircuits[current][1].append(words)
+    if "kernel" not in subcircuits:
+        raise MeasureError(f"{path} holds no subcircuit kernel")
+
+    def units(name):
+        ports, body = subcircuits[name]
+        counted = Counter()
+        for words in body:
+            if words[0].startswith("x"):
+                counted.update(instance_units(words, ports))
+        return counted
+
+    def instance_units(words, scope):
+        terms = [word for word in words[1:] if "=" not in word]
+        model = terms[-1]
+        if model == MIM_UNIT:
+            sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if any(spice_number(sizes.get(key, "")) != MIM_SIDE for key in ("w", "l")):
+                raise MeasureError(f"{path}: a MIM that is not a unit: {' '.join(words)}")
+            return Counter(node for node in terms[:2] if node in scope)
+        if model in subcircuits:
+            inner = units(model)
+            ports = subcircuits[model][0]
+            return Counter({node: inner[port] for node, port in zip(terms[:-1], ports)
+                            if node in scope and inner[port]})
+        return Counter()
+
+    ports, body = subcircuits["kernel"]
+    inside = set(ports) | {word for words in body for word in words[1:]}
+    absent = [node for node in nodes if node not in inside]
+    if absent:
+        raise MeasureError(f"{path}: nodes {absent} do not appear in the kernel")
+
+    plain = dict.fromkeys(nodes, 0.0)
+    mim = Counter()
+    for words in body:
+        if words[0].startswith("c"):
+            if len(words) < 4:
+                raise MeasureError(f"{path}: capacitor line too short: {' '.join(words)}")
+            value = spice_number(words[3])
+            if value is None:
+                raise MeasureError(f"{path}: capacitor value not read: {' '.join(words)}")
+            for node in set(words[1:3]) & set(nodes):
+                plain[node] += value
+        elif words[0].startswith("x"):
+            mim.update(instance_units(words, set(nodes)))
+    return plain, {node: mim[node] for node in nodes}
+
+
+def switches_deck(header, netlist, vdd, edge):
+    kernel_nodes = ROTATING + HISTORY
+    ramp = edge / 0.8
+    off = " ".join(["off on"] * 10)
+    lines = [
+        "model_runs switches: on-resistance, charge injection and node capacitance",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vcm cm 0 {vdd/3}",
+        "Von on 0 {vdd}",
+        "Voff off 0 0",
+        "",
+        "* each gate on, with a small DC step across it about vcm",
+        f"Vsa sa cm {PROBE_STEP / 2:g}",
+        f"Vsb cm sb {PROBE_STEP / 2:g}",
+        "Xsample sa sb on off vdd 0 sample_tg",
+        f"Vha ha cm {PROBE_STEP / 2:g}",
+        f"Vhb cm hb {PROBE_STEP / 2:g}",
+        "Xshare ha hb on off vdd 0 share_tg",
+        "",
+        "* a sampling gate opening on a 2 pF node, with the source's resistance and the corner's edge",
+        f"Vgate gate 0 pwl(0 {{vdd}} {GATE_FALLS_AT:.6g} {{vdd}} {GATE_FALLS_AT + ramp:.6g} 0)",
+        f"Vgate_b gate_b 0 pwl(0 0 {GATE_FALLS_AT:.6g} 0 {GATE_FALLS_AT + ramp:.6g} {{vdd}})",
+        f"Rsrc cm qa {SOURCE_R:g}",
+        "Xinject qa qb gate gate_b vdd 0 sample_tg",
+        f"Cnode qb 0 {NODE_C:g}",
+        "",
+        "* kernel with every switch open, each node held at vcm by its own probe",
+        f"Xker cm cm ch3p ch3n {off} off on off on cm vdd 0 kernel",
+        *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0 ac 0"
+          for node in kernel_nodes],
+        "Vc_mim mim cm dc 0 ac 0",
+        f"Xmim mim 0 {MIM_UNIT} W={MIM_SIDE} L={MIM_SIDE}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        "op",
+        f"let r_sample_up = {PROBE_STEP:g}/(-i(Vsa))",
+        f"let r_share_up = {PROBE_STEP:g}/(-i(Vha))",
+        'echo "r_sample_up = $&r_sample_up"',
+        'echo "r_share_up = $&r_share_up"',
+        f"alter Vsa dc=-{PROBE_STEP / 2:g}",
+        f"alter Vsb dc=-{PROBE_STEP / 2:g}",
+        f"alter Vha dc=-{PROBE_STEP / 2:g}",
+        f"alter Vhb dc=-{PROBE_STEP / 2:g}",
+        "op",
+        f"let r_sample_down = -{PROBE_STEP:g}/(-i(Vsa))",
+        f"let r_share_down = -{PROBE_STEP:g}/(-i(Vha))",
+        'echo "r_sample_down = $&r_sample_down"',
+        'echo "r_share_down = $&r_share_down"',
+        "",
+    ]
+    for node in kernel_nodes + ["mim"]:
+        lines += [
+            f"alter Vc_{node} acmag=1",
+            f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+            f"let c_{node} = imag(-i(Vc_{node}))/(2*pi*{AC_FREQ:g})",
+            f'echo "c_{node} = $&c_{node}"',
+            f"alter Vc_{node} acmag=0",
+        ]
+    stop = GATE_FALLS_AT + ramp + 4e-9
+    lines += [
+        "",
+        "save v(qb) v(gate)",
+        f"tran 10p {stop:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata inject.dat v(qb) v(gate)",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def resistance(values, name):
+    """On-resistance from the steps both ways, which must agree within 5 %."""
+    up, down = values[f"{name}_up"], values[f"{name}_down"]
+    if up <= 0 or down <= 0 or abs(up - down) > 0.05 * min(up, down):
+        raise MeasureError(f"{name}: {up:.6g} and {down:.6g} ohm from the two steps")
+    return 0.5 * (up + down)
+
+
+def injected_charge(table, falls_at, ramp):
+    """Charge left on the node: its step across the opening, times the node's capacitor."""
+    time, node = table["time"], table["v(qb)"]
+    before_at = falls_at - 0.1e-9
+    after = (falls_at + ramp + 2e-9, falls_at + ramp + 3e-9)
+    if time[0] > before_at or time[-1] < after[1]:
+        raise MeasureError("the injection record does not cover the opening")
+    before = np.interp(before_at, time, node)
+    settled = np.interp(np.linspace(*after, 11), time, node)
+    step = settled.mean() - before
+    if np.ptp(settled) > 0.02 * abs(step) + 20e-6:
+        raise MeasureError("the node does not hold after the gate opens")
+    return NODE_C * step
+
+
+def switch_run(header, netlist, vdd, folder, edge):
+    folder = os.path.join(folder, "switches")
+    names = ["r_sample_up", "r_sample_down", "r_share_up", "r_share_down", "c_mim"]
+    names += [f"c_{node}" for node in ROTATING + HISTORY]
+    log = run_deck(folder, "switches", switches_deck(header, netlist, vdd, edge), ["inject.dat"])
+    values = echoed_values(log, names)
+    inject = read_table(os.path.join(folder, "inject.dat"), ["time", "v(qb)", "v(gate)"])
+    return values, injected_charge(inject, GATE_FALLS_AT, edge / 0.8)
+
+
+def node_capacitance(values, plain, units):
+    """Simulated node capacitance, checked against the netlist's capacitors and MIM units."""
+    mim = checked("mim_unit_f", values["c_mim"])
+    measured = {}
+    for node, count in units.items():
+        total = values[f"c_{node}"]
+        if count == 0:
+            raise MeasureError(f"no MIM unit on {node}")
+        junctions = total - count * mim - plain[node]
+        if not -1e-15 <= junctions <= JUNCTION_MAX:
+            raise MeasureError(f"{node}: {total * 1e12:.4g} pF simulated against {count} units and "
+                               f"{plain[node] * 1e15:.1f} fF of wiring in the netlist")
+        measured[node] = total
+    return measured, mim
+
+
+# follower
+
+def follower_deck(header, netlist, vdd):
+    return "\n".join([
+        "model_runs follower: gain, pole, capacitance and noise of a follower on its mirror",
+        *includes(header, netlist, HARNESS),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        "Vref vref 0 {vdd}",
+        "Ven bias_en 0 {vdd}",
+        "",
+        "* 10 uA reference, sunk by an NMOS mirror, as in benches/blocks/follower.sp",
+        "Iref vref rg 10u",
+        "XR1 rg rg 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        "XR2 ibias rg 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        "XB ibias bias_en vbp vdd 0 bias_mirror",
+        "",
+        "* two halves on the one mirror, each with an ADC sampler tracking",
+        "Vina ina 0 DC {vdd/3} AC 1",
+        "Vinb inb 0 DC {vdd/3} AC 0",
+        "Xfa ina outa vbp vdd 0 follower",
+        "Xfb inb outb vbp vdd 0 follower",
+        "Vtrk track 0 {vdd}",
+        "Xadca outa track holda vdrv 0 adc_sampler",
+        "Xadcb outb track holdb vdrv 0 adc_sampler",
+        "Iinj 0 outa DC 0 AC 0",
+        "",
+        "* a third sampler switch, stepped about the follower's output",
+        "Vadca adca 0 DC 1",
+        "Vadcb adcb 0 DC 1",
+        "Xadcr adca track adcb vdrv 0 adc_sampler",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* Each op makes a new plot, so values are echoed at once and the output's",
+        "* level is carried in a variable.",
+        "op",
+        "let vout = v(outa)",
+        "set vout = $&vout",
+        f"alter Vadca dc = $vout + {PROBE_STEP / 2:g}",
+        f"alter Vadcb dc = $vout - {PROBE_STEP / 2:g}",
+        "op",
+        f"let adc_r_up = {PROBE_STEP:g}/(-i(Vadca))",
+        'echo "adc_r_up = $&adc_r_up"',
+        f"alter Vadca dc = $vout - {PROBE_STEP / 2:g}",
+        f"alter Vadcb dc = $vout + {PROBE_STEP / 2:g}",
+        "op",
+        f"let adc_r_down = -{PROBE_STEP:g}/(-i(Vadca))",
+        'echo "adc_r_down = $&adc_r_down"',
+        "",
+        f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+        f"let cin = imag(-i(Vina))/(2*pi*{AC_FREQ:g})",
+        'echo "cin = $&cin"',
+        "alter Vina acmag=0",
+        "alter Iinj acmag=1",
+        f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+        f"let cload = imag(1/v(outa))/(2*pi*{AC_FREQ:g})",
+        'echo "cload = $&cload"',
+        "alter Iinj acmag=0",
+        "alter Vina acmag=1",
+        "",
+        f"ac dec 20 {FOLLOWER_SWEEP[0]:g} {FOLLOWER_SWEEP[1]:g}",
+        "let h_re = real(v(outa)/v(ina))",
+        "let h_im = imag(v(outa)/v(ina))",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata follower_ac.dat h_re h_im",
+        "",
+        "* The mirror's noise is common to both halves and drops out of the difference,",
+        "* as it does in the macro, so the difference is taken and halved in power.",
+        f"noise v(outa,outb) Vina lin {int(round(NOISE_POINTS[-1] / NOISE_POINTS[0]))} "
+        f"{NOISE_POINTS[0]:g} {NOISE_POINTS[-1]:g} 1",
+        "print all",
+        "setplot previous",
+        "wrdata follower_noise.dat inoise_spectrum",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def single_pole(freqs, response, band):
+    """Gain and pole of G / (1 + j f / fp), fitted as 1/H = a + c f^2 + j b f over the band.
+
+    The c f^2 term takes up the ADC sampler's switch and capacitor, which bend the
+    response above a few MHz without moving the pole.
+    """
+    keep = (freqs >= band[0]) & (freqs <= band[1])
+    if np.count_nonzero(keep) < 4:
+        raise MeasureError("too few points in the pole's band")
+    f, inverse = freqs[keep], 1 / response[keep]
+    (a, c), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(f), f * f]), inverse.real, rcond=None)
+    b = float(np.sum(f * inverse.imag) / np.sum(f * f))
+    if a <= 0 or b <= 0:
+        raise MeasureError("the response is not a low-pass")
+    if abs(c) * band[1] ** 2 > BEND_LIMIT * a:
+        raise MeasureError(f"a second pole bends the response by {100 * c * band[1] ** 2 / a:.0f} % "
+                           f"at {band[1]:g} Hz")
+    fitted = 1 / (a + c * f * f + 1j * b * f)
+    error = np.max(np.abs(fitted - response[keep]) / np.abs(response[keep]))
+    if error > 0.01:
+        raise MeasureError(f"the pole's fit misses the response by {100 * error:.1f} %")
+    return float(1 / a), float(a / b)
+
+
+def pole_band(freqs, response):
+    """The fit band, cut to twice the -3 dB frequency where the output pole is low,
+    so that the ADC sampler's own pole stays out of it."""
+    magnitude = np.abs(response)
+    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise MeasureError("the follower's response never falls 3 dB")
+    return POLE_FIT[0], min(POLE_FIT[1], 2 * freqs[below[0]])
+
+
+def white_and_flicker(freqs, inoise, points=NOISE_POINTS):
+    """White density and flicker corner of one follower from the difference of two.
+
+    inoise is the spectral density (V/rtHz) of the difference referred to one input,
+    so one follower has half its power. The fit weighs each point by its own size.
+    """
+    picked = []
+    for point in points:
+        at = np.nonzero(np.abs(freqs - point) <= 1e-6 * point)[0]
+        if len(at) != 1:
+            raise MeasureError(f"the noise record has no point at {point:g} Hz")
+        picked.append(at[0])
+    f = freqs[picked]
+    density = inoise[picked] ** 2 / 2
+    if np.any(density <= 0):
+        raise MeasureError("the noise density is not positive")
+    basis = np.column_stack([1 / density, 1 / (f * density)])
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise MeasureError("the noise does not fit white plus flicker")
+    fitted = white + flicker / f
+    error = np.max(np.abs(fitted / density - 1))
+    if error > NOISE_FIT_LIMIT:
+        raise MeasureError(f"white plus flicker misses the noise by {100 * error:.1f} %")
+    return float(white), float(flicker / white)
+
+
+def noise_contributions(log):
+    """Integrated output noise of each device from the noise summary, checked.
+
+    Every resistor must make noise (a kit poly resistor can come out silent in
+    ngspice), and no contribution may be negative or not a number.
+    """
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*onoise_total[._](\S+) = (\S+)\s*", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"noise of {match.group(1)} is not a number: {match.group(2)}") from None
+    if not found:
+        raise MeasureError("the noise run printed no contributions")
+    bad = [name for name, value in found.items() if not math.isfinite(value) or value < 0]
+    if bad:
+        raise MeasureError(f"negative or non-finite noise from {', '.join(bad)}")
+    resistors = [name for name in found if name.startswith("r") and not name.endswith(("_1overf", "_thermal"))]
+    silent = [name for name in resistors if found[name] <= 0]
+    if silent:
+        raise MeasureError(f"resistors that make no noise: {', '.join(silent)}")
+    return found
+
+
+def follower_run(header, netlist, vdd, folder):
+    folder = os.path.join(folder, "follower")
+    log = run_deck(folder, "follower", follower_deck(header, netlist, vdd),
+                   ["follower_ac.dat", "follower_noise.dat"])
+    values = echoed_values(log, ["adc_r_up", "adc_r_down", "cin", "cload"])
+    noise_contributions(log)
+    response = read_table(os.path.join(folder, "follower_ac.dat"), ["frequency", "h_re", "h_im"])
+    spectrum = read_table(os.path.join(folder, "follower_noise.dat"), ["frequency", "inoise_spectrum"])
+    h = response["h_re"] + 1j * response["h_im"]
+    gain, pole = single_pole(response["frequency"], h, pole_band(response["frequency"], h))
+    low = float(abs(h[0]))
+    if abs(low - gain) > 0.01 * gain:
+        raise MeasureError(f"gain {low:.5g} at {response['frequency'][0]:g} Hz against {gain:.5g} fitted")
+    white, corner = white_and_flicker(spectrum["frequency"], spectrum["inoise_spectrum"])
+    return {"follower_gain": low, "follower_pole_hz": pole, "follower_cin_f": values["cin"],
+            "follower_cload_f": values["cload"], "follower_en_white_v2hz": white,
+            "follower_flicker_corner_hz": corner, "adc_r_on_ohm": resistance(values, "adc_r")}
+
+
+def block_parameters(header, netlist, vdd, folder):
+    timing = clock_run(header, netlist, vdd, folder)
+    edge = checked("edge_s", timing.edge_s)
+    values, charge = switch_run(header, netlist, vdd, folder, edge)
+    plain, units = netlist_capacitance(netlist, ROTATING + HISTORY)
+    capacitance, mim = node_capacitance(values, plain, units)
+    follower = follower_run(header, netlist, vdd, folder)
+
+    figures = {
+        "r_sample_ohm": resistance(values, "r_sample"),
+        "r_share_ohm": resistance(values, "r_share"),
+        "q_inject_c": charge,
+        "c_rotating_f": tuple(capacitance[node] for node in ROTATING),
+        "c_history_f": tuple(capacitance[node] for node in HISTORY),
+        "mim_unit_f": mim,
+        "t_on_s": timing.t_on_s,
+        "gap_s": timing.gap_s,
+        "phase_delay_s": timing.phase_delay_s,
+        "edge_s": edge,
+        "sample_after_edge_s": timing.sample_after_edge_s,
+        **follower,
+    }
+    for name, value in figures.items():
+        for item in value if isinstance(value, tuple) else (value,):
+            checked(name, float(item))
+    if abs(timing.t_on_s + timing.gap_s - SLOT) > 0.02 * SLOT:
+        raise MeasureError(f"width {timing.t_on_s:.4g} s and gap {timing.gap_s:.4g} s do not fill a slot")
+    return Blocks(**figures)
+
+
+# tone run
+
+def tone_deck(header, netlist, vdd, settle, window, record_from):
+    terms = [f"{TONE_EMF:g}*sin({2 * math.pi * f:.10g}*time + {phase:.2f})"
+             for f, phase in zip(MODEL_FREQS, MODEL_PHASES)]
+    stop = settle + window + 2 * SLOT
+    saved = "v(clk) v(p4s0) v(p4s1) v(track) v(holdp) v(holdn)"
+    return "\n".join([
+        "model_runs tones: kernel, clock generator and followers, three-tone transient",
+        *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "* bench drivers on their own supply",
+        "Vdrv vdrv 0 {vdd}",
+        "Xref ibias 0 ref_sink",
+        "",
+        "* source common mode from a bench divider at a third of the supply, also the kernel's vcm",
+        "Rcmt vdrv cm 2k",
+        "Rcmb cm 0 1k",
+        "",
+        "* three 10 mVpp differential tones",
+        f"Bsrcp srcp cm V = 0.5*({' + '.join(terms)})",
+        "Bsrcn srcn cm V = -(V(srcp) - V(cm))",
+        f"Rsp srcp vinp {SOURCE_R:g}",
+        f"Rsn srcn vinn {SOURCE_R:g}",
+        "",
+        *clock_path(),
+        "",
+        f"Xker vinp vinn ch3p ch3n {phase_ports()} pre pre_b short short_b cm vdd 0 kernel",
+        "",
+        "* followers on the bias mirror, bias held on",
+        "Ven bias_en 0 {vdd}",
+        "Xbias ibias bias_en vbp vdd 0 bias_mirror",
+        "Xbufp ch3p voutp vbp vdd 0 follower",
+        "Xbufn ch3n voutn vbp vdd 0 follower",
+        "Xadcp voutp track holdp vdrv 0 adc_sampler",
+        "Xadcn voutn track holdn vdrv 0 adc_sampler",
+        "",
+        "* history and rotating nodes start at vcm, so no precharge is simulated",
+        *start_at_vcm(vdd),
+        "",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        f"save {saved}",
+        f"tran 1n {stop:.6g} {record_from:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {TONE_RECORD} {saved}",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def tone_gains(table, settle, window):
+    """Complex gain at each tone: held differential samples over the source EMF."""
+    times, held_p = held_samples(table["time"], table["v(track)"], table["v(holdp)"])
+    _, held_n = held_samples(table["time"], table["v(track)"], table["v(holdn)"])
+    keep = (times >= settle) & (times < settle + window)
+    if times[0] > settle or times[-1] < settle + window - 2 * 5 * SLOT:
+        raise MeasureError("the samples do not cover the fit window")
+    amplitudes, phases = fit_tones(times[keep], (held_p - held_n)[keep], MODEL_FREQS)
+    gains = {}
+    for f, source_phase, amplitude, phase in zip(MODEL_FREQS, MODEL_PHASES, amplitudes, phases):
+        gains[f] = complex(amplitude / TONE_EMF * np.exp(1j * (phase - source_phase)))
+    return gains
+
+
+def tone_run(header, netlist, vdd, folder, settle=SETTLE, window=WINDOW, record_from=None):
+    """The tone run's gains and ADC instant. The record starts two samples ahead of
+    the fit window unless record_from is given."""
+    if record_from is None:
+        record_from = settle - 2 * 5 * SLOT
+    run_deck(folder, "tones", tone_deck(header, netlist, vdd, settle, window, record_from), [TONE_RECORD])
+    table = read_table(os.path.join(folder, TONE_RECORD),
+                       ["time", "v(clk)", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)"])
+    instant = checked("sample_after_edge_s", sample_after_edge(table, vdd))
+    gains = tone_gains(table, settle, window)
+    for f, gain in gains.items():
+        checked(f"gain at {f:g} Hz", abs(gain), (0.01, 1.0))
+    return ToneRun(gains=gains, sample_after_edge_s=instant)
+
+
+def transistor_gains(header, netlist, vdd, folder):
+    return tone_run(header, netlist, vdd, folder).gains
+
+
+def main():
+    env = os.environ
+    try:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not env.get(name)]
+        if missing:
+            raise MeasureError(f"not set: {', '.join(missing)}")
+        header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+        vdd = float(env["SIGNOFF_VDD"])
+        blocks = block_parameters(header, netlist, vdd, folder)
+        tones = tone_run(header, netlist, vdd, folder)
+        # The clock generator's run places the ADC's instant with the same sources and
+        # drivers, so the two must agree.
+        if abs(tones.sample_after_edge_s - blocks.sample_after_edge_s) > 0.01e-9:
+            raise MeasureError(f"the ADC opens {tones.sample_after_edge_s * 1e9:.4f} ns after the edge "
+                               f"in the tone run, {blocks.sample_after_edge_s * 1e9:.4f} ns in the "
+                               "clock generator's")
+    except (MeasureError, ValueError) as error:
+        print(f"model_runs: {error}", file=sys.stderr)
+        return 1
+
+    for field in fields(Blocks):
+        value = getattr(blocks, field.name)
+        if isinstance(value, tuple):
+            for index, item in enumerate(value):
+                print(f"{field.name}_{index} = {item:.6g}")
+        else:
+            print(f"{field.name} = {value:.6g}")
+    for f, gain in tones.gains.items():
+        label = f"{f / 1e6:g}m" if f >= 1e6 else f"{f / 1e3:g}k"
+        print(f"gain_{label}_db = {20 * np.log10(abs(gain)):.6g}")
+        print(f"phase_{label}_deg = {np.degrees(np.angle(gain)):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

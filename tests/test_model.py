@@ -1,0 +1,208 @@
+import os
+import shutil
+import subprocess
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from muniir import model
+from muniir.measure import fit_tones
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KERNEL = os.path.join(ROOT, "spice", "kernel.spice")
+
+
+def single_node(capacitance, conductances, signal_g, noise, duration, samples=2):
+    """One capacitor node, split into equal segments with an output sample at each."""
+    segment = model.Segment(
+        duration=duration / samples,
+        matrix=np.array([[-sum(conductances) / capacitance]]),
+        signal=np.array([signal_g / capacitance]),
+        noise={name: (np.array([[g / capacitance]]), np.array([density]))
+               for name, (g, density) in noise.items()},
+    )
+    return model.PeriodicSystem([segment] * samples, np.array([1.0]), list(range(samples)),
+                                [k * duration / samples for k in range(samples)])
+
+
+# folding
+
+@pytest.mark.parametrize("ratio", [0.05, 0.3, 2.0])
+def test_single_pole_sampled_density_is_s0_x_coth_x(ratio):
+    fs = 32e6
+    fp = ratio * fs
+    r, c = 1e3, 1 / (2 * np.pi * fp * 1e3)
+    s0 = 4 * model.BOLTZMANN * 300 * r
+    system = single_node(c, [1 / r], 1 / r, {"source_r": (1 / r, s0)}, 2 / fs)
+    maps, covariances = model.sample_covariances(system, "source_")
+    density = model.output_density(system, maps, covariances, [1.0])[0]
+    x = np.pi * fp / fs
+    assert density == pytest.approx(s0 * x / np.tanh(x), rel=1e-6)
+
+
+def test_single_pole_density_falls_with_frequency_as_the_folded_sum():
+    fs = 32e6
+    fp = 0.1 * fs
+    r, c = 1e3, 1 / (2 * np.pi * fp * 1e3)
+    system = single_node(c, [1 / r], 1 / r, {"source_r": (1 / r, 1.0)}, 2 / fs)
+    maps, covariances = model.sample_covariances(system, "source_")
+    f = 5e6
+    density = model.output_density(system, maps, covariances, [f])[0]
+    folded = sum(1 / (1 + ((f - k * fs) / fp) ** 2) for k in range(-4000, 4001))
+    assert density == pytest.approx(folded, rel=1e-3)
+
+
+# noise figure of a resistive network
+
+@pytest.mark.parametrize("rs, rp", [(50.0, 150.0), (150.0, 50.0)])
+def test_resistive_attenuator_noise_figure_is_its_loss(rs, rp):
+    fs = 32e6
+    t0 = model.T0
+    # pole 1000 times below the sample rate, so folding adds nothing visible
+    c = 1 / (2 * np.pi * (fs / 1000) * (rs * rp / (rs + rp)))
+    system = single_node(c, [1 / rs, 1 / rp], 1 / rs,
+                         {"source_r": (1 / rs, 4 * model.BOLTZMANN * t0 * rs),
+                          "shunt_r": (1 / rp, 4 * model.BOLTZMANN * t0 * rp)}, 2 / fs)
+    parts = model.noise_factors(system, [1e3], 4 * model.BOLTZMANN * t0 * rs)
+    loss_db = 10 * np.log10((rs + rp) / rp)
+    assert model.noise_figure_db(parts)[0] == pytest.approx(loss_db, abs=0.005)
+    assert model.noise_figure_db({"source": parts["source"]})[0] == pytest.approx(0, abs=0.005)
+
+
+def test_adc_part_is_left_out_of_the_noise_figure():
+    parts = {"source": np.array([1.0]), "sharing": np.array([1.0]), "adc": np.array([100.0])}
+    assert model.noise_figure_db(parts)[0] == pytest.approx(10 * np.log10(2))
+
+
+# state space against known responses
+
+@pytest.mark.parametrize("cs, ch", [(1e-12, 9e-12), (3e-12, 5e-12)])
+def test_reset_kernel_with_one_history_capacitor_is_first_order(cs, ch):
+    kernel = model.ideal_kernel(cs, ch, r_switch=0.5, feedback=0, history=1)
+    kernel = replace(kernel, r_source=0.5)
+    freqs = np.array([0.25e6, 1e6, 2e6, 8e6])
+    response = np.abs(model.gain(model.kernel_system(kernel), freqs))
+    beta1, beta2 = cs / (cs + ch), ch / (cs + ch)
+    expected = beta1 / np.abs(1 - beta2 * np.exp(-2j * np.pi * freqs * model.SLOT))
+    assert 20 * np.log10(response) == pytest.approx(20 * np.log10(expected), abs=0.01)
+
+
+def test_inverting_kernel_has_complex_poles_and_in_band_loss():
+    cs = model.sampling_cap(1.2)
+    kernel = model.ideal_kernel(cs, 19 * cs, r_switch=50)
+    gains = model.gain_db(kernel, [0.1e6, 5e6])
+    # eq. (25): feedback -1 gives the complex pair, and Fig. 10 about 3 dB of in-band loss
+    assert -7 < gains[0] < -3
+    assert gains[0] - gains[1] > 30
+
+
+def behavioural_gains(kernel, freqs, settle=4e-6, window=8e-6, steps=60):
+    """Slot by slot, in the time domain: sampling by small steps, sharing in closed form."""
+    rot = np.zeros(len(kernel.c_rotating))
+    hist = {name: 0.0 for name in model.history_nodes()}
+    cap_r = np.array(kernel.c_rotating)
+    cap_h = dict(zip(model.history_nodes(), kernel.c_history))
+    source = kernel.r_source + kernel.r_sample
+    period = len(kernel.schedule)
+
+    def emf(t):
+        return sum(0.005 * np.sin(2 * np.pi * f * t) for f in freqs)
+
+    times, values = [], []
+    slot = 0
+    while slot * kernel.slot < settle + window:
+        start = slot * kernel.slot
+        for switch in kernel.schedule[slot % period]:
+            r = switch.rotating
+            if switch.kind == "sample":
+                side = 1 if switch.node == "vinp" else -1
+                tau = source * cap_r[r]
+                h = kernel.t_on / steps
+                v = rot[r]
+                for n in range(steps):
+                    t = start + n * h
+
+                    def slope(time, volts):
+                        return (side * 0.5 * emf(time) - volts) / tau
+                    k1 = slope(t, v)
+                    k2 = slope(t + h / 2, v + h / 2 * k1)
+                    k3 = slope(t + h / 2, v + h / 2 * k2)
+                    k4 = slope(t + h, v + h * k3)
+                    v += h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+                rot[r] = v
+            elif switch.kind == "share":
+                a, b = cap_r[r], cap_h[switch.node]
+                final = (a * rot[r] + b * hist[switch.node]) / (a + b)
+                decay = np.exp(-kernel.t_on / (kernel.r_share * a * b / (a + b)))
+                diff = (rot[r] - hist[switch.node]) * decay
+                rot[r] = final + diff * b / (a + b)
+                hist[switch.node] = final - diff * a / (a + b)
+        if slot % period in kernel.output_slots and start >= settle:
+            times.append(start + kernel.slot)
+            values.append(hist["ch3p"] - hist["ch3n"])
+        slot += 1
+    amplitudes, _ = fit_tones(np.array(times), np.array(values), freqs)
+    return 20 * np.log10(amplitudes / 0.005)
+
+
+def test_model_gains_match_an_independent_slot_by_slot_simulation():
+    kernel = model.Kernel(c_rotating=(2.1e-12, 2.2e-12) * 5,
+                          c_history=(41e-12, 43e-12, 42e-12, 42.5e-12, 42.2e-12, 41.8e-12),
+                          r_sample=150.0, r_share=250.0, t_on=5.6e-9, temp_k=300.0)
+    freqs = np.array([0.25e6, 1e6, 2e6])
+    modelled = model.gain_db(kernel, freqs)
+    simulated = behavioural_gains(kernel, freqs)
+    assert modelled == pytest.approx(simulated, abs=0.02)
+    # a wrong feedback factor is told apart
+    straight = replace(kernel, schedule=model.rotating_schedule(feedback=1))
+    assert np.max(np.abs(model.gain_db(straight, freqs) - simulated)) > 1.0
+
+
+def test_follower_and_adc_scale_the_gain_and_add_their_pole():
+    kernel = model.ideal_kernel(2e-12, 40e-12, r_switch=100)
+    follower = model.Follower(gain=0.9, r_out=1 / 2e-3, c_load=60e-12, en_white=0, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=300, sample_in_slot=3e-9, track=15.6e-9)
+    bare = model.gain_db(kernel, [0.1e6, 2e6])
+    loaded = model.gain_db(replace(kernel, follower=follower, adc=adc), [0.1e6, 2e6])
+    assert loaded[0] - bare[0] == pytest.approx(20 * np.log10(0.9), abs=0.02)
+    pole = 1 / (2 * np.pi * 500 * 61e-12)
+    assert loaded[1] - bare[1] - (loaded[0] - bare[0]) == pytest.approx(
+        -10 * np.log10(1 + (2e6 / pole) ** 2), abs=0.15)
+
+
+# schedule against the netlist
+
+def test_netlist_schedule_is_the_cross_swap():
+    assert model.same_schedule(model.netlist_schedule(KERNEL), model.rotating_schedule())
+    assert not model.same_schedule(model.netlist_schedule(KERNEL), model.rotating_schedule(feedback=1))
+
+
+def test_straight_cross_swap_patch_reads_as_feedback_plus_one(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "spice"), tmp_path / "spice")
+    patch = os.path.join(ROOT, "tests", "faults", "straight_cross_swap.patch")
+    subprocess.run(["patch", "-s", "-p1", "-i", patch], cwd=tmp_path, check=True)
+    schedule = model.netlist_schedule(str(tmp_path / "spice" / "kernel.spice"))
+    assert model.same_schedule(schedule, model.rotating_schedule(feedback=1))
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.netlist_schedule(str(tmp_path / "none.spice"))
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt kernel a b\nXs1 vinp ra0 p0s1 p0s1_b vdd vss sample_tg\n"
+                       "Xs2 vinp nowhere p1s1 p1s1_b vdd vss sample_tg\n.ends\n")
+    with pytest.raises(model.ModelError):
+        model.netlist_schedule(str(garbled))
+    with pytest.raises(model.ModelError):
+        model.netlist_schedule(os.path.join(ROOT, "tests", "cases", "garbled_tones.dat"))
+
+
+def test_bad_parameters_fail():
+    with pytest.raises(model.ModelError):
+        model.kernel_system(model.ideal_kernel(2e-12, -1e-12, 100))
+    with pytest.raises(model.ModelError):
+        model.kernel_system(model.ideal_kernel(2e-12, 40e-12, 100, t_on=7e-9))
+    with pytest.raises(model.ModelError):
+        model.rotating_schedule(feedback=2)

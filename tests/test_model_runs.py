@@ -1,0 +1,375 @@
+import os
+
+import numpy as np
+import pytest
+
+from muniir import model_runs
+from muniir.kernel_tones import PHASES, SLOT
+from muniir.measure import MeasureError, read_table
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def read_case(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+# printed values
+
+def test_echoed_values_are_read():
+    values = model_runs.echoed_values(read_case("model_runs_switches.log"),
+                                      ["r_sample_up", "r_share_down", "c_ra0", "c_mim"])
+    assert values["r_sample_up"] == pytest.approx(68.7745)
+    assert values["r_share_down"] == pytest.approx(137.554)
+    assert values["c_ra0"] == pytest.approx(2.2375e-12)
+
+
+def test_missing_or_garbled_value_fails():
+    with pytest.raises(MeasureError, match="r_share_down"):
+        model_runs.echoed_values(read_case("garbled_model_runs.log"), ["r_sample_up", "r_share_down"])
+    with pytest.raises(MeasureError, match="r_share_up"):
+        model_runs.echoed_values(read_case("garbled_model_runs.log"), ["r_sample_up", "r_share_up"])
+
+
+def test_value_printed_twice_fails():
+    text = read_case("model_runs_switches.log") + "c_mim = 1.1E-12\n"
+    with pytest.raises(MeasureError, match="twice"):
+        model_runs.echoed_values(text, ["c_mim"])
+
+
+def test_resistance_from_both_steps():
+    values = model_runs.echoed_values(read_case("model_runs_switches.log"),
+                                      ["r_sample_up", "r_sample_down", "r_share_up", "r_share_down"])
+    assert model_runs.resistance(values, "r_sample") == pytest.approx(68.83785)
+    assert model_runs.resistance(values, "r_share") == pytest.approx(137.7795)
+
+
+@pytest.mark.parametrize("up, down", [(100.0, 120.0), (120.0, 100.0), (-100.0, -100.0)])
+def test_unequal_or_negative_resistance_fails(up, down):
+    with pytest.raises(MeasureError):
+        model_runs.resistance({"r_up": up, "r_down": down}, "r")
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), 5e3, -1.0])
+def test_checked_figure_out_of_range_fails(value):
+    with pytest.raises(MeasureError):
+        model_runs.checked("r_sample_ohm", value)
+    assert model_runs.checked("r_sample_ohm", 68.8) == 68.8
+
+
+# node capacitance against the netlist
+
+def test_flat_netlist_capacitance():
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel.spice"), ["ra0", "rb0", "ch1p"])
+    assert units == {"ra0": 2, "rb0": 1, "ch1p": 3}
+    assert plain["ra0"] == pytest.approx(155e-15)
+    assert plain["rb0"] == pytest.approx(20e-15)
+    assert plain["ch1p"] == pytest.approx(2.005e-12)
+
+
+def test_hierarchical_netlist_capacitance():
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_schematic.spice"),
+                                                  ["ra0", "rb0", "ch1p", "ch3p"])
+    assert units == {"ra0": 2, "rb0": 2, "ch1p": 3, "ch3p": 3}
+    assert all(value == 0 for value in plain.values())
+
+
+def test_netlist_without_a_node_fails():
+    with pytest.raises(MeasureError, match="ch2n"):
+        model_runs.netlist_capacitance(case("model_runs_kernel.spice"), ["ra0", "ch2n"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_runs.netlist_capacitance(str(tmp_path / "none.spice"), ["ra0"])
+
+
+def test_mim_of_another_size_fails(tmp_path):
+    path = tmp_path / "kernel.spice"
+    path.write_text(read_case("model_runs_kernel.spice").replace("l=22.21 w=22.21\nX3", "l=20 w=22.21\nX3"))
+    with pytest.raises(MeasureError, match="unit"):
+        model_runs.netlist_capacitance(str(path), ["ra0"])
+
+
+def simulated(units, plain, mim, junctions):
+    values = {"c_mim": mim}
+    for node in units:
+        values[f"c_{node}"] = units[node] * mim + plain[node] + junctions
+    return values
+
+
+def test_node_capacitance_agrees_with_the_netlist():
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel.spice"), ["ra0", "rb0", "ch1p"])
+    values = simulated(units, plain, 1.0e-12, 0.08e-12)
+    measured, mim = model_runs.node_capacitance(values, plain, units)
+    assert mim == pytest.approx(1.0e-12)
+    assert measured["ra0"] == pytest.approx(2.235e-12)
+    assert measured["ch1p"] == pytest.approx(5.085e-12)
+
+
+@pytest.mark.parametrize("junctions", [-0.05e-12, 0.5e-12])
+def test_node_capacitance_off_the_netlist_fails(junctions):
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel.spice"), ["ra0", "rb0"])
+    with pytest.raises(MeasureError):
+        model_runs.node_capacitance(simulated(units, plain, 1.0e-12, junctions), plain, units)
+
+
+# clock generator
+
+def trapezoid(time, rises, falls, ramp, low=0.0, high=VDD):
+    """Pulses whose half-swing crossings are at rises and falls, with linear ramps."""
+    points = [(time[0], low)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - ramp / 2, low), (rise + ramp / 2, high), (fall - ramp / 2, high), (fall + ramp / 2, low)]
+    points.append((time[-1], low))
+    at, level = zip(*points)
+    return np.interp(time, at, level)
+
+
+def clock_record(width=5.6e-9, delay=1.5e-9, edge=0.3e-9, sample=4.05e-9, slots=24, swap=None):
+    time = np.arange(0, (slots + 2) * SLOT, 5e-12)
+    ramp = edge / 0.8
+    edges = 1.05e-9 + SLOT * np.arange(slots + 1)
+    table = {"time": time, "v(clk)": trapezoid(time, edges, edges + SLOT / 2, 0.1e-9)}
+    for index, phase in enumerate(PHASES):
+        rises = [edges[j] + delay for j in range(slots) if j % len(PHASES) == index]
+        falls = [rise + width for rise in rises]
+        table[f"v({phase})"] = trapezoid(time, rises, falls, ramp)
+        table[f"v({phase}_b)"] = VDD - table[f"v({phase})"]
+    if swap:
+        first, second = swap
+        table[f"v({first})"], table[f"v({second})"] = table[f"v({second})"], table[f"v({first})"]
+    opens = [edges[j] + sample for j in range(slots) if j % 5 == 4]
+    table["v(track)"] = VDD - trapezoid(time, opens, [instant + 15.6e-9 for instant in opens], 0.1e-9)
+    return table
+
+
+def test_clock_timing_of_a_known_record():
+    timing = model_runs.clock_timing(clock_record(), VDD)
+    assert timing.t_on_s == pytest.approx(5.6e-9, abs=1e-12)
+    assert timing.gap_s == pytest.approx(SLOT - 5.6e-9, abs=1e-12)
+    assert timing.phase_delay_s == pytest.approx(1.5e-9, abs=1e-12)
+    assert timing.edge_s == pytest.approx(0.3e-9, abs=1e-12)
+    assert timing.sample_after_edge_s == pytest.approx(4.05e-9, abs=1e-12)
+
+
+def test_clock_timing_of_another_record():
+    timing = model_runs.clock_timing(clock_record(width=5.2e-9, delay=1.0e-9, edge=0.15e-9, sample=4.5e-9), VDD)
+    assert timing.t_on_s == pytest.approx(5.2e-9, abs=1e-12)
+    assert timing.phase_delay_s == pytest.approx(1.0e-9, abs=1e-12)
+    assert timing.edge_s == pytest.approx(0.15e-9, abs=1e-12)
+    assert timing.sample_after_edge_s == pytest.approx(4.5e-9, abs=1e-12)
+
+
+def test_phases_out_of_order_fail():
+    with pytest.raises(MeasureError, match="order"):
+        model_runs.clock_timing(clock_record(swap=("p1s0", "p2s0")), VDD)
+
+
+def test_adc_opening_outside_p4_fails():
+    with pytest.raises(MeasureError, match="p4"):
+        model_runs.sample_after_edge(clock_record(sample=-1.0e-9), VDD)
+
+
+def test_overlapping_phases_fail():
+    with pytest.raises(MeasureError):
+        model_runs.clock_timing(clock_record(width=6.5e-9), VDD)
+
+
+def test_clock_record_without_a_phase_fails(tmp_path):
+    table = clock_record(slots=12)
+    names = ["time", "v(clk)", "v(track)"] + [f"v({p})" for p in PHASES if p != "p3s1"]
+    path = tmp_path / "clockgen.dat"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    columns = ["time", "v(clk)", "v(track)"] + [f"v({p})" for p in PHASES]
+    with pytest.raises(MeasureError, match="p3s1"):
+        read_table(str(path), columns)
+
+
+# charge injection
+
+def injection_record(step, drift=0.0):
+    time = np.arange(0, 7e-9, 10e-12)
+    ramp = 0.4e-9
+    node = 0.6 + step * np.clip((time - 2e-9) / ramp, 0, 1) + drift * np.clip(time - 2.5e-9, 0, None) / 1e-9
+    return {"time": time, "v(qb)": node, "v(gate)": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("step", [-10e-3, 4e-3])
+def test_injected_charge_keeps_its_sign(step):
+    charge = model_runs.injected_charge(injection_record(step), 2e-9, 0.4e-9)
+    assert charge == pytest.approx(2e-12 * step, rel=1e-6)
+
+
+def test_node_that_does_not_hold_fails():
+    with pytest.raises(MeasureError, match="hold"):
+        model_runs.injected_charge(injection_record(-10e-3, drift=2e-3), 2e-9, 0.4e-9)
+
+
+def test_short_injection_record_fails():
+    record = injection_record(-10e-3)
+    short = {name: values[:300] for name, values in record.items()}
+    with pytest.raises(MeasureError):
+        model_runs.injected_charge(short, 2e-9, 0.4e-9)
+
+
+# follower
+
+def follower_response(gain=0.97, pole=5.3e6, bend=2e-16):
+    freqs = np.logspace(3, 8, 101)
+    return freqs, 1 / (1 / gain + bend * freqs ** 2 + 1j * freqs / (gain * pole))
+
+
+def test_pole_and_gain_of_a_known_response():
+    freqs, response = follower_response()
+    gain, pole = model_runs.single_pole(freqs, response, model_runs.POLE_FIT)
+    assert gain == pytest.approx(0.97, rel=1e-6)
+    assert pole == pytest.approx(5.3e6, rel=1e-6)
+
+
+def test_low_pole_is_fitted_below_the_sampler_pole():
+    # a starved follower: pole at 0.5 MHz, the ADC sampler's own pole at 40 MHz
+    freqs = np.logspace(3, 8, 101)
+    response = 0.9 / ((1 + 1j * freqs / 0.5e6) * (1 + 1j * freqs / 40e6))
+    band = model_runs.pole_band(freqs, response)
+    assert band[1] == pytest.approx(1e6, rel=0.15)
+    gain, pole = model_runs.single_pole(freqs, response, band)
+    assert pole == pytest.approx(0.5e6, rel=0.02)
+    # the nominal follower keeps the whole band
+    freqs, response = follower_response()
+    assert model_runs.pole_band(freqs, response)[1] == model_runs.POLE_FIT[1]
+
+
+def test_flat_response_has_no_pole_band():
+    freqs = np.logspace(3, 8, 101)
+    with pytest.raises(MeasureError):
+        model_runs.pole_band(freqs, np.full(len(freqs), 0.9 + 0j))
+
+
+def test_two_close_poles_fail():
+    freqs = np.logspace(3, 8, 101)
+    response = 0.97 / ((1 + 1j * freqs / 5e6) * (1 + 1j * freqs / 8e6))
+    with pytest.raises(MeasureError, match="pole"):
+        model_runs.single_pole(freqs, response, model_runs.POLE_FIT)
+
+
+def test_garbled_response_record_fails():
+    with pytest.raises(MeasureError):
+        read_table(case("garbled_model_runs_ac.dat"), ["frequency", "h_re", "h_im"])
+
+
+def noise_spectrum(white=1.07e-17, corner=44e3, slope=1.0):
+    freqs = 10e3 * np.arange(1, 301)
+    return freqs, np.sqrt(2 * white * (1 + (corner / freqs) ** slope))
+
+
+def test_white_and_flicker_of_a_known_spectrum():
+    white, corner = model_runs.white_and_flicker(*noise_spectrum())
+    assert white == pytest.approx(1.07e-17, rel=1e-6)
+    assert corner == pytest.approx(44e3, rel=1e-6)
+
+
+def test_white_and_flicker_of_another_spectrum():
+    white, corner = model_runs.white_and_flicker(*noise_spectrum(white=4e-18, corner=200e3))
+    assert white == pytest.approx(4e-18, rel=1e-6)
+    assert corner == pytest.approx(200e3, rel=1e-6)
+
+
+def test_steeper_flicker_fails():
+    with pytest.raises(MeasureError, match="flicker"):
+        model_runs.white_and_flicker(*noise_spectrum(slope=2.0))
+
+
+def test_noise_record_without_its_points_fails():
+    freqs, inoise = noise_spectrum()
+    with pytest.raises(MeasureError, match="3e"):
+        model_runs.white_and_flicker(freqs[:-1], inoise[:-1])
+
+
+def test_noise_contributions_are_read():
+    found = model_runs.noise_contributions(read_case("model_runs_noise.log"))
+    assert found["rsrc"] == pytest.approx(4.070133e-06)
+    assert found["r.xr1.rbody"] == pytest.approx(8.731415e-07)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("onoise_total_rsrc = 4.070133e-06", "onoise_total_rsrc = 0.000000e+00"),
+    ("onoise_total_r.xr1.rbody = 8.731415e-07", "onoise_total_r.xr1.rbody = 0.000000e+00"),
+    ("lvt.id = 2.267130e-06", "lvt.id = -2.267130e-06"),
+    ("lvt.1overf = 1.104210e-06", "lvt.1overf = nan"),
+])
+def test_silent_resistor_or_bad_noise_fails(old, new):
+    text = read_case("model_runs_noise.log")
+    assert old in text
+    with pytest.raises(MeasureError):
+        model_runs.noise_contributions(text.replace(old, new))
+
+
+def test_noise_run_without_a_summary_fails():
+    with pytest.raises(MeasureError):
+        model_runs.noise_contributions(read_case("model_runs_switches.log"))
+
+
+# tone run
+
+GAINS = {250e3: 0.43 * np.exp(-0.35j), 1e6: 0.31 * np.exp(-1.75j), 2e6: 0.089 * np.exp(2.97j)}
+
+
+def tone_record(gains, length=3.2e-6, step=0.25e-9):
+    time = np.arange(0, length, step)
+    period = 5 * SLOT
+    phase = np.mod(time, period)
+    track = np.where(phase < period / 2, VDD, 0.0)
+    sampled = np.where(phase < period / 2, time, time - (phase - period / 2))
+    diff = np.zeros_like(time)
+    for f, source_phase in zip(model_runs.MODEL_FREQS, model_runs.MODEL_PHASES):
+        gain = gains[f]
+        diff += model_runs.TONE_EMF * abs(gain) * np.sin(2 * np.pi * f * sampled + source_phase + np.angle(gain))
+    return {"time": time, "v(track)": track, "v(holdp)": 1.1 + diff / 2, "v(holdn)": 1.1 - diff / 2}
+
+
+def test_gains_of_a_known_record():
+    gains = model_runs.tone_gains(tone_record(GAINS), 1e-6, 2e-6)
+    for f, expected in GAINS.items():
+        assert abs(gains[f]) == pytest.approx(abs(expected), rel=1e-4)
+        assert np.angle(gains[f] / expected) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_inverted_record_turns_every_phase_half_round():
+    record = tone_record(GAINS)
+    record["v(holdp)"], record["v(holdn)"] = record["v(holdn)"], record["v(holdp)"]
+    gains = model_runs.tone_gains(record, 1e-6, 2e-6)
+    for f, expected in GAINS.items():
+        assert gains[f] == pytest.approx(-expected, rel=1e-4)
+
+
+def test_record_shorter_than_the_window_fails():
+    with pytest.raises(MeasureError, match="window"):
+        model_runs.tone_gains(tone_record(GAINS, length=2.0e-6), 1e-6, 2e-6)
+
+
+def test_garbled_tone_record_fails():
+    with pytest.raises(MeasureError):
+        read_table(case("garbled_tones.dat"), ["time", "v(track)", "v(holdp)", "v(holdn)"])
+
+
+# the command
+
+def test_command_without_its_environment_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_runs.main() == 1
+
+
+def test_missing_run_folder_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(str(tmp_path / model_runs.TONE_RECORD), ["time", "v(track)"])
