@@ -29,8 +29,10 @@ unless a case says otherwise.
        which limits the noise bandwidth that the sampler folds. The noise
        figure counts source, kernel switches and follower at the 32 MHz output
        samples.
-     - Open: ``model.nf_db`` at three corners needs the model, which is not
-       built yet (listed in ``signoff/pending``).
+     - ``model.nf_db`` (model estimate, CI run of 37f9b23): 8.45, 8.11 and
+       8.82 dB at tt, slow and fast against 9 dB; the ADC's own kT/C, left
+       out, would give 16.9, 16.4 and 17.3 dB. Without the follower's
+       60 pF the sampler folds its noise, as the case says.
    * - 2
      - Switch diffusion and wire on each rotating node add to Cs, and the MIM
        spreads -12 to +13 %, so with Ch = 38 units the -3 dB frequency is
@@ -68,7 +70,11 @@ unless a case says otherwise.
        0.6 to 1 dB at 2 MHz.
      - serious
      - The model takes both from block runs and the kernel netlist.
-     - Open: the model rows are in ``signoff/pending``.
+     - ``model`` bench: on-time 5.62, 5.23 and 5.77 ns from a clock run
+       loaded by the extracted kernel, rotating nodes 2.24, 2.49 and 1.99 pF
+       and history nodes 44.4 to 49.8 pF from the extracted kernel's own
+       run; agreement with its tone run 0.26, 0.09 and 0.12 dB at tt (250 kHz,
+       1 MHz, 2 MHz), at most 0.30 dB at any corner.
    * - 6
      - CPU time did not close: about 245 CPU minutes on the schematic.
      - serious
@@ -83,13 +89,20 @@ unless a case says otherwise.
      - Band-averaged, the noise optimum falls at Zeq/Rs = 1.9 to 2.2.
      - serious
      - The sweep uses the reference paper's conditions.
-     - Open: ``sweep.zeq_opt`` needs the model.
+     - ``sweep.zeq_opt`` = 1.76 at the reference conditions (least figure
+       5.09 dB). Band-averaged at this design's own conditions the least
+       figure, 6.95 dB, falls at 2.4 (``model`` bench at tt,
+       ``doc/datasheet.md``), which the case foresaw.
    * - 8
      - The kernel alone is 6.9 to 7.4 dB band-averaged, which leaves little
        room under 9 dB.
      - minor
      - Cs between 1.7 and 2 pF is the knob, picked with the model.
-     - Open: needs the model.
+     - Kernel alone (``nf_without_follower_db``): 7.30, 7.09 and 7.58 dB.
+       Cs stays at two 1 pF units: 1.8 pF a node would take about 0.7 dB off
+       but needs another MIM unit in the layout script; the row is met with
+       0.18 dB to spare at fast (``noise_figure_margin`` in
+       ``signoff/pending``).
    * - 9
      - The THD budget rested on the sampling switch, whose PMOS is off at
        ss and -40 C.
@@ -264,5 +277,8 @@ unless a case says otherwise.
        5.21, 5.34 and 5.38 MHz, output noise 3.31, 2.61 and 3.88 nV/rtHz at
        1 MHz (``.noise``, default solver), folded 3.45, 2.73 and 4.05 nV/rtHz.
        ``tones``, ``thd`` and ``wake`` hold every row at the three corners
-       (active power 1.20, 0.98 and 1.45 mW). Open: the noise figure needs
-       the model, which is not built yet.
+       (active power 1.20, 0.98 and 1.45 mW). The model then gave 8.97 dB at
+       fast, so the follower went to 200 uA (twenty mirror units): gm 2.64,
+       3.07 and 2.41 mS, pole 6.57, 6.79 and 6.74 MHz, headroom 0.360 V at
+       slow, active power 1.38 mW at tt, noise figure 8.45, 8.11 and 8.82 dB
+       (CI run of 37f9b23, ``doc/failures.rst``).

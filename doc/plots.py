@@ -47,7 +47,7 @@ DPI = 100
 READY_LINE = re.compile(r"^ready_us\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def read_curves(path, columns):
+def read_curves(path, columns, finite=None):
     """Named columns of a CSV of numbers under one header line, the first of them rising."""
     try:
         with open(path) as handle:
@@ -72,16 +72,17 @@ def read_curves(path, columns):
     if len(rows) < 2:
         raise MeasureError(f"{path} has {len(rows)} rows of numbers, need at least two")
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
     table = {name: data[:, header.index(name)] for name in columns}
+    if not all(np.all(np.isfinite(table[name])) for name in (finite or columns)):
+        raise MeasureError(f"{path} holds a value that is not finite")
     if np.any(np.diff(table[columns[0]]) <= 0):
         raise MeasureError(f"{path}: {columns[0]} does not rise")
     return table
 
 
 def model_curves(run):
-    return {corner: read_curves(os.path.join(run, "model", corner, "model_curves.csv"), MODEL_COLUMNS)
+    return {corner: read_curves(os.path.join(run, "model", corner, "model_curves.csv"), MODEL_COLUMNS,
+                           finite=MODEL_COLUMNS[:2])
             for corner in CORNERS}
 
 

@@ -10,7 +10,7 @@ Five pairs of 2 pF rotating capacitors take turns at sampling the input, one
 pair in each 6.25 ns slot of the 160 MHz clock. Each capacitor then shares
 charge with three 42 pF history capacitors of its half and crosses to the other
 half for its next journey, which inverts its residue and gives the complex pole
-pair. A pfet source follower per half, 150 uA on 60 pF of MIM, drives the ADC's
+pair. A pfet source follower per half, 200 uA on 60 pF of MIM, drives the ADC's
 sampler from the last history capacitor. The macro powers down between receive
 slots, and a wake sequencer written in SystemVerilog brings it back in about
 402 clock cycles (2.51 us).
@@ -20,13 +20,13 @@ slots, and a wake sequencer written in SystemVerilog brings it back in about
 ```
                  +-------------------------- kernel --------------------------+
  vinp o--------->| sampling TGs --> 10 rotating Cs of 2 pF, cross-swapped     |       follower
- vinn o--------->| share TGs -----> Ch1, Ch2, Ch3 of 42 pF in each half       |-ch3p-> 150 uA -o voutp
-                 | pair shorts (short), precharge to vcm (pre)                |-ch3n-> 150 uA -o voutn
+ vinn o--------->| share TGs -----> Ch1, Ch2, Ch3 of 42 pF in each half       |-ch3p-> 200 uA -o voutp
+                 | pair shorts (short), precharge to vcm (pre)                |-ch3n-> 200 uA -o voutn
                  +------------------------------------------------------------+       60 pF each
                        ^ 20 phase lines: p0..p4 gated by S, true and complement
  clk o--[gated by en]--> clock generator: one-hot ring, toggle S, feedback non-overlap
  en, rst_n o----------> sequencer: run, short, pre, div_en, bias_en -----------------------o ready
- ibias o--------------> bias mirror, 1:15 to each follower, opened by bias_en
+ ibias o--------------> bias mirror, 1:20 to each follower, opened by bias_en
                         divider: res_high_po to vdd/3, keeper and precharge legs ----------o vcm
 ```
 
@@ -37,7 +37,7 @@ The top level is `spice/muniir.spice`, subcircuit `muniir`.
 | pin | direction | level | function |
 |---|---|---|---|
 | vinp, vinn | input | analog, common mode at `vcm` | differential baseband from the mixer, 2.5 kohm source a side |
-| voutp, voutn | output | analog, common mode 1.10 V at tt (1.24 V slow, 0.99 V fast) | follower outputs to the ADC's 1 pF switched sampler |
+| voutp, voutn | output | analog, common mode 1.13 V at tt (1.26 V slow, 1.01 V fast) | follower outputs to the ADC's 1 pF switched sampler |
 | clk | input | CMOS, 0 to vdd, 160 MHz | slot clock, gated by `en` at the input, five slots per output sample |
 | en | input | CMOS | high wakes the macro, low powers it down at once without a clock edge |
 | rst_n | input | CMOS, active low | clears the sequencer at once, release synchronised to `clk` |
@@ -48,7 +48,7 @@ The top level is `spice/muniir.spice`, subcircuit `muniir`.
 | vss | ground | 0 V | |
 
 The output common mode is `vout_cm_v` of the follower block bench in run
-CI-4fab722 (below). The source's common mode must be taken from `vcm`, since
+CI-37f9b23 (below). The source's common mode must be taken from `vcm`, since
 nothing else in the macro sets the signal common mode while it receives.
 
 ## Operating conditions
@@ -107,22 +107,22 @@ The held differential output of the `wake` bench at tt, with 100 mV
 differential DC at the source, from `spice/muniir.spice` with schematic blocks
 and the extracted kernel. The bench does not write `ready` into `wake.dat`, so
 its rising edge is marked where the deck's own measure (`ready_us` in the run's
-log) found it. Drawn by `python3 doc/plots.py RUN --no-model --out doc` from
-the spec folder of run CI-4fab722.
+log) found it. Drawn by `python3 doc/plots.py RUN --out doc` from
+the spec folder of run CI-37f9b23.
 
 ## Runs and netlists
 
-Every value below comes from run CI-4fab722 unless its row names another run.
+Every value below comes from run CI-37f9b23 unless its row names another run.
 
 | run | command | commit |
 |---|---|---|
-| CI-4fab722 | `.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/muniir.toml` and `signoff run signoff/kernel.toml` | 4fab722 |
+| CI-37f9b23 | `.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/muniir.toml` (with the `model`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 37f9b23 |
 | mismatch-2a529a3 | `make mismatch`, 30 fixed-seed samples of the offset bench at slow and at fast | 2a529a3 |
 | crossings-2a529a3 | `make crossings`, each block's shortest bench at four crossings of the corner ranges | 2a529a3 |
 
-The circuits, benches and layout are the same at 2a529a3 and 4fab722. Only
-the sign-off configurations, the documents and the CPU-time reader changed in
-between.
+The kernel and its layout are the same at 2a529a3 and 37f9b23. The followers
+ran at 150 uA in the mismatch and crossings runs and at 200 uA since 37f9b23,
+and neither run was repeated with them.
 
 | netlist | what is simulated |
 |---|---|
@@ -130,7 +130,8 @@ between.
 | extraction | the drawn kernel alone, driven through 2.5 kohm a side by bench phases with the clock generator's gaps and edges at each corner, each output loaded with a follower's input capacitance |
 | schematic | one block bench on its schematic |
 | RTL | the sequencer in Icarus |
-| model | the Python model of the kernel, not built yet |
+| model | the Python model of the kernel, with parameters from the `model` bench's block runs at the same corner |
+| flow | the sequencer through the stock OpenROAD flow on sky130hd, at its slow and fast Liberty |
 
 Note that signoff's own table (`values.csv`, `table.md`) prints the
 whole-circuit rows as "on the schematic", because the configuration is of kind
@@ -148,25 +149,28 @@ Limits from `signoff/muniir.limits.toml`.
 
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 1.018 | 1.061 | 0.983 | schematic + extraction | CI-4fab722 |
-| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 37.1 | 36.6 | 37.1 | schematic + extraction | CI-4fab722 |
-| function_tt, rejection at tt (dB) | at least 30 | 37.1 | | | schematic + extraction | CI-4fab722 |
-| thd at 500 kHz (dBc) | at most -50 | -65.3 | -60.2 | -84.8 | schematic + extraction | CI-4fab722 |
-| offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -2.12 to +2.18 | (-2.11 to +2.16) | (-2.13 to +2.19) | schematic + extraction | CI-4fab722, slow and fast mismatch-2a529a3 |
-| settling, error 3 us after `en` (%) | at most 1 | 0.011 | 0.019 | 0.007 | schematic + extraction | CI-4fab722 |
-| ready_time, `en` to `ready` (us) | at most 3 | 2.514 | 2.514 | 2.514 | schematic + extraction, RTL in d_cosim | CI-4fab722 |
-| active_power (mW) | at most 1.5 at tt | 1.20 | (0.98) | (1.45) | schematic + extraction | CI-4fab722 |
-| standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.15 | schematic + extraction | CI-4fab722 |
-| sequencer_bench (failures) | 0 | 0 | | | RTL | CI-4fab722 |
-| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL | CI-4fab722 |
+| f3db (MHz) | 0.9 to 1.1 | 1.023 | 1.067 | 0.989 | schematic + extraction | CI-37f9b23 |
+| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 36.2 | 35.7 | 36.3 | schematic + extraction | CI-37f9b23 |
+| function_tt, rejection at tt (dB) | at least 30 | 36.2 | | | schematic + extraction | CI-37f9b23 |
+| thd at 500 kHz (dBc) | at most -50 | -65.7 | -61.4 | -86.0 | schematic + extraction | CI-37f9b23 |
+| offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -2.06 to +2.11 | (-2.11 to +2.16) | (-2.13 to +2.19) | schematic + extraction | CI-37f9b23, slow and fast mismatch-2a529a3 |
+| settling, error 3 us after `en` (%) | at most 1 | 0.011 | 0.021 | 0.008 | schematic + extraction | CI-37f9b23 |
+| ready_time, `en` to `ready` (us) | at most 3 | 2.514 | 2.514 | 2.514 | schematic + extraction, RTL in d_cosim | CI-37f9b23 |
+| active_power (mW) | at most 1.5 at tt | 1.38 | (1.13) | (1.65) | schematic + extraction | CI-37f9b23 |
+| standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.15 | schematic + extraction | CI-37f9b23 |
+| sequencer_bench (failures) | 0 | 0 | | | RTL | CI-37f9b23 |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL | CI-37f9b23 |
 
 The thd row is taken with 860 mVpp of source EMF, which leaves 316.9, 316.9
 and 332.8 mVpp differential on the input pins (row `thd_input`). Active power
-includes the 10 uA reference. At fast it is 1.45 mW, 3 % under the limit,
-because the followers' 150 uA was set by that corner. Standby at tt and slow
+includes the 10 uA reference. At fast it is 1.65 mW, above the 1.5 mW that
+the specification sets at typical only, since the followers run at 200 uA for
+the noise figure (`doc/failures.rst`). Standby at tt and slow
 is within the bench's resolution of zero: the average over 30 clock periods
-reads a few hundredths of a uA either side of it. Standby does not yet include
-the sequencer's own flip-flop leakage (see the section on pending rows).
+reads a few hundredths of a uA either side of it. The bench simulates the
+sequencer in Icarus, so its flip-flops' leakage comes from the sequencer's
+flow: 0.57 uA at ff_100C_1v95 (`seq_flow.leakage_fast_ua`), which makes about
+0.73 uA of standby at fast for the whole macro, under the 1 uA stretch limit.
 
 ### Project rows
 
@@ -175,19 +179,19 @@ specification rows rest on.
 
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| thd_input, tone on the pins (mVpp) | at least 300 | 316.9 | 316.9 | 332.8 | schematic + extraction | CI-4fab722 |
-| clock_gap_min (ns) | at least 0.25 | 0.465 | 0.697 | 0.352 | schematic | CI-4fab722 |
-| clock_gap_max (ns) | at most 1.0 | 0.485 | 0.748 | 0.363 | schematic | CI-4fab722 |
-| clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 133 | 174 | 140 | schematic | CI-4fab722 |
-| clock_reopened (phases) | 0 | 0 | 0 | 0 | schematic | CI-4fab722 |
-| follower_gain at 500 kHz | at least 0.9 | 0.964 | 0.963 | 0.964 | schematic | CI-4fab722 |
-| follower_hd3 at 80 mVpp (dBc) | at most -60 | -96.1 | -89.0 | -100.0 | schematic | CI-4fab722 |
-| follower_headroom (V) | at least 0.3 | 0.695 | 0.378 | 0.992 | schematic | CI-4fab722 |
-| divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | +0.03 | schematic | CI-4fab722 |
-| bridge_levels, worst pin from its rail (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 | schematic | CI-4fab722 |
-| pin_edges, rise of `pre` (ps) | at most 200 | 119 | 165 | 105 | schematic | CI-4fab722 |
-| vcm_hold once ready (mV) | at most 15 | 1.7 | 1.7 | 3.2 | schematic + extraction | CI-4fab722 |
-| standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.05) | (0.08) | 0.19 | schematic + extraction | CI-4fab722 |
+| thd_input, tone on the pins (mVpp) | at least 300 | 316.9 | 316.9 | 332.8 | schematic + extraction | CI-37f9b23 |
+| clock_gap_min (ns) | at least 0.25 | 0.465 | 0.697 | 0.352 | schematic | CI-37f9b23 |
+| clock_gap_max (ns) | at most 1.0 | 0.485 | 0.748 | 0.363 | schematic | CI-37f9b23 |
+| clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 133 | 174 | 140 | schematic | CI-37f9b23 |
+| clock_reopened (phases) | 0 | 0 | 0 | 0 | schematic | CI-37f9b23 |
+| follower_gain at 500 kHz | at least 0.9 | 0.969 | 0.968 | 0.969 | schematic | CI-37f9b23 |
+| follower_hd3 at 80 mVpp (dBc) | at most -60 | -106.7 | -80.3 | -107.3 | schematic | CI-37f9b23 |
+| follower_headroom (V) | at least 0.3 | 0.674 | 0.360 | 0.969 | schematic | CI-37f9b23 |
+| divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | +0.03 | schematic | CI-37f9b23 |
+| bridge_levels, worst pin from its rail (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 | schematic | CI-37f9b23 |
+| pin_edges, rise of `pre` (ps) | at most 200 | 119 | 165 | 105 | schematic | CI-37f9b23 |
+| vcm_hold once ready (mV) | at most 15 | 1.7 | 1.6 | 3.3 | schematic + extraction | CI-37f9b23 |
+| standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.09) | 0.20 | schematic + extraction | CI-37f9b23 |
 
 ### Drawn kernel
 
@@ -196,15 +200,15 @@ signoff/kernel.toml`.
 
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 1.020 | 1.056 | 0.988 | extraction | CI-4fab722 |
-| rejection, printed (dB) | | 34.1 | 33.9 | 34.2 | extraction | CI-4fab722 |
-| DRC errors, KLayout and Magic | 0 | 0 | | | layout | CI-4fab722 |
-| LVS | match | match | | | layout and schematic | CI-4fab722 |
-| area, `kernel.area_um2` (um2) | | 2.8012e5 | | | layout | CI-4fab722 |
+| f3db (MHz) | 0.9 to 1.1 | 1.020 | 1.056 | 0.988 | extraction | CI-37f9b23 |
+| rejection, printed (dB) | | 34.1 | 33.9 | 34.2 | extraction | CI-37f9b23 |
+| DRC errors, KLayout and Magic | 0 | 0 | | | layout | CI-37f9b23 |
+| LVS | match | match | | | layout and schematic | CI-37f9b23 |
+| area, `kernel.area_um2` (um2) | | 2.8012e5 | | | layout | CI-37f9b23 |
 
 The kernel measures 345 um by 811 um. Its rejection is lower than that of the
 whole macro because the followers' output pole near 5.3 MHz and the ADC's
-sampling add to the whole macro's. Each rotating node carries 150.9 fF in the
+sampling add to the whole macro's (the followers' pole is near 6.6 MHz). Each rotating node carries 150.9 fF in the
 extraction (`rotating_max_ff` of `kernel_tones`), so its total capacitance Cs
 is 2.15 pF.
 
@@ -218,33 +222,33 @@ The kernel's layout, drawn by `make layout-png` at commit 2a529a3 from
 
 Gain of the whole macro from the source EMF to the held ADC samples, from the
 `tones` bench (eight 10 mVpp tones at once, fitted over 4 us after ready), on
-schematic + extraction in run CI-4fab722.
+schematic + extraction in run CI-37f9b23.
 
 | corner | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -7.34 | -7.59 | -8.43 | -10.16 | -12.65 | -15.48 | -21.06 | -44.41 |
-| slow | -8.65 | -8.78 | -9.45 | -11.05 | -13.49 | -16.33 | -21.97 | -45.27 |
-| fast | -6.34 | -6.68 | -7.64 | -9.47 | -11.97 | -14.76 | -20.27 | -43.43 |
+| tt | -7.33 | -7.57 | -8.39 | -10.11 | -12.56 | -15.35 | -20.84 | -43.51 |
+| slow | -8.64 | -8.77 | -9.42 | -10.99 | -13.41 | -16.22 | -21.77 | -44.39 |
+| fast | -6.33 | -6.67 | -7.61 | -9.41 | -11.89 | -14.64 | -20.06 | -42.59 |
 
 ![gain against frequency](gain.png)
 
 The same gains at tt, slow and fast, computed from each corner's `tones.dat`
 by the tones post script's own fit. Drawn by `python3 doc/plots.py RUN
---no-model --out doc` from the spec folder of run CI-4fab722. The model's
-curves are not drawn (`--no-model`), since that run holds no model files.
+--out doc` from the spec folder of run CI-37f9b23, with the model's gain
+(lines, `model/CORNER/model_curves.csv`) beside the tones (markers).
 
 ### Further printed figures
 
-These are printed by the benches of run CI-4fab722 and are held by no row.
+These are printed by the benches of run CI-37f9b23 and are held by no row.
 
 | figure | tt | slow | fast | netlist |
 |---|---|---|---|---|
-| follower output common mode, `vout_cm_v` (V) | 1.105 | 1.242 | 0.988 | schematic |
-| follower gm (mS) | 2.09 | 2.41 | 1.92 | schematic |
-| follower output pole on 60 pF and the sampler (MHz) | 5.21 | 5.34 | 5.38 | schematic |
-| follower input capacitance (fF) | 109 | 98 | 113 | schematic |
+| follower output common mode, `vout_cm_v` (V) | 1.126 | 1.260 | 1.011 | schematic |
+| follower gm (mS) | 2.64 | 3.07 | 2.41 | schematic |
+| follower output pole on 60 pF and the sampler (MHz) | 6.57 | 6.79 | 6.74 | schematic |
+| follower input capacitance (fF) | 90 | 82 | 94 | schematic |
 | divider keeper current (uA) | 81 | 67 | 100 | schematic |
-| gain at 500 kHz in the thd bench, 860 mVpp EMF (dB) | -7.58 | -8.79 | -6.68 | schematic + extraction |
+| gain at 500 kHz in the thd bench, 860 mVpp EMF (dB) | -7.57 | -8.78 | -6.67 | schematic + extraction |
 
 ### Crossings and mismatch
 
@@ -257,50 +261,130 @@ low passives (0.378 V). Run mismatch-2a529a3 gave a sigma of 0.71 mV at slow
 and 0.72 mV at fast, with the ranges given in the offset row above.
 `doc/corners.rst` holds both tables.
 
-## Pending rows
+## Model and noise figure
 
-The rows below come from parts that are being built now: the Python model of
-the kernel (state space, adjoint network and noise folding, with parameters
-from block runs at the same corner), its sampling-capacitor sweep, and the
-sequencer's OpenROAD flow. Their values are not in run CI-4fab722, and each
-row stands in `signoff/pending`. The values will be filled in from the next
-CI run. Every noise figure here is a model estimate, taken against 5 kohm
-differential and averaged over 0.1 to 1 MHz at the 32 MHz output samples,
-counting the source, the kernel's switches and the follower.
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient, so the noise figure of this clocked circuit comes from a model. The
+Python model of the kernel (`muniir/model.py`) follows "Selectivity Versus
+Noise Trade-Offs in Resistively Driven Passive Switched-Capacitor Infinite
+Impulse Response Low-Pass Filters" (Plompen et al., IEEE Transactions on
+Circuits and Systems I, 2025). Its state is the voltage of every capacitor
+(ten rotating, six history, both followers' outputs and both ADC capacitors),
+as in the paper's Section II-B. Each 6.25 ns slot is the RC network of the
+switches that are on, with their measured resistance and on-time, and its
+matrix exponential gives the slot's state matrix. Ten slots make the period of
+the cross-swap, and the switch schedule is read from `spice/kernel.spice`
+itself. The gain is the periodic steady state under a tone (Section II-D). The
+noise is the state covariance driven by the white noise of the source, the
+sampling and sharing switches, the followers and the ADC switch, summed over
+the period, so every clock harmonic is folded in (Section II-E). The
+followers' flicker noise is added at baseband. The noise figure is the
+paper's eq. (22): all output noise over the source's own, referred through
+the gain. The source is two 2.5 kohm resistors at 290 K and every device is at
+the corner's temperature. The figure for the band is the noise factor averaged
+on ten even steps from 0.1 to 1 MHz, in dB. The ADC's kT/C on its own 1 pF
+belongs to the ADC and is left out, and it is reported beside the figure.
+
+The model takes its parameters at each corner from the `model` bench's own
+block runs (`muniir/model_runs.py`): the switches' resistance at the common
+mode, the charge that a sampling gate leaves, the total capacitance of every
+rotating and history node of the extracted kernel at the corner, the
+on-time, gap and delay of the phases from a run of the clock generator loaded
+by the extracted kernel, the follower's gain, output pole, load and input
+capacitance from `.ac`, and its input-referred noise from `.noise` (two
+followers on one mirror, so the mirror's common noise drops out, as it does
+in the macro). The same bench makes a short tone run of the extracted kernel
+with the clock generator, followers and ADC samplers (three tones, no
+sequencer, history nodes started at `vcm`), and the agreement rows compare
+the model's gain with it.
+
+All figures below are from run CI-37f9b23 (`model` bench, kernel extracted,
+other blocks on their schematics), and every noise figure is a model estimate.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| noise_figure, model estimate (dB) | at most 9 | pending | pending | pending | model |
-| noise_figure_stretch, model estimate, stretch (dB) | at most 7 | pending | pending | pending | model |
-| model_gain_250k, model against transistors (dB) | at most 0.5 | pending | pending | pending | model |
-| model_gain_1m, model against transistors (dB) | at most 0.5 | pending | pending | pending | model |
-| model_gain_2m, model against transistors (dB) | at most 0.5 | pending | pending | pending | model |
-| noise_optimum, Zeq/Rs at the noise-figure minimum, model estimate | 1.5 to 1.9 | pending | | | model |
+| noise_figure, model estimate (dB) | at most 9 | 8.45 | 8.11 | 8.82 | model |
+| noise_figure_stretch, model estimate, stretch (dB) | at most 7 | 8.45 | 8.11 | 8.82 | model, missed |
+| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.26 | 0.22 | 0.30 | model and schematic + extraction |
+| model_gain_1m (dB) | at most 0.5 | 0.09 | 0.08 | 0.06 | model and schematic + extraction |
+| model_gain_2m (dB) | at most 0.5 | 0.12 | 0.11 | 0.09 | model and schematic + extraction |
+| noise_optimum, Zeq/Rs at the least noise figure | 1.5 to 1.9 | 1.76 | | | model at the reference conditions |
 
-The noise optimum is judged at the reference paper's conditions (switch
-resistance 0.02 Rs, noise figure taken well below the band edge, Ch re-tuned
-for a constant bandwidth), so it has no process corner. For comparison, this
-design sits at Zeq/Rs = 1 / (5 x 32 MHz x Cs x 2.5 kohm) = 1.16 with the
-extracted Cs of 2.15 pF.
+The noise figure is met at every corner, with least margin at fast (0.18 dB),
+where the devices are at 85 C and the capacitors are low. The noise factor
+splits as follows (each part in dB of its share of the noise factor, model
+estimate):
 
-The sequencer's flow covers its own slow and fast corners, so each of its rows
-has one value.
-
-| row | limit | slow and fast | netlist |
+| part | tt | slow | fast |
 |---|---|---|---|
-| sequencer_route, detailed-route violations | 0 | pending | flow |
-| sequencer_setup, worst setup slack (ns) | at least 0 | pending | flow |
-| sequencer_hold, worst hold slack (ns) | at least 0 | pending | flow |
-| sequencer_derate, on-chip variation derate (%) | at least 5 | pending | flow |
-| sequencer leakage from the flow's power report, to be added to standby_current (uA) | | pending | flow |
+| source, with its folded images | 0.79 | 1.00 | 0.77 |
+| sampling switches | -14.7 | -15.0 | -14.3 |
+| sharing switches | 6.16 | 5.83 | 6.53 |
+| followers, white and flicker | 2.11 | 1.29 | 2.79 |
+| noise figure without the followers (dB) | 7.30 | 7.09 | 7.58 |
+| ADC's kT/C, left out of the figure | 16.2 | 15.7 | 16.6 |
+| noise figure with the ADC's kT/C (dB) | 16.9 | 16.4 | 17.3 |
 
-Two plots will be drawn from the next run by `make plots` once the model's
-files are in its spec folder: `doc/noise_figure.png` (noise figure against
-frequency at the three corners, model estimate, with the 9 dB limit) and
-`doc/sweep.png` (noise figure against Zeq/Rs at the reference paper's and this
-design's conditions, model estimate, with the optimum and this design's point
-marked).
-`doc/gain.png` will then carry the model's gain curves beside the tones.
+The parameters that the block runs gave:
+
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| sampling switch, share switch at vcm (ohm) | 68.8, 138.0 | 77.8, 156.8 | 63.4, 126.9 |
+| rotating node, total (pF) | 2.238 | 2.493 | 1.995 |
+| history nodes, total (pF) | 44.44 to 44.59 | 49.68 to 49.82 | 39.50 to 39.64 |
+| phase on-time, gap (ns) | 5.62, 0.63 | 5.23, 1.02 | 5.77, 0.47 |
+| follower gain, output pole (MHz) | 0.985, 6.75 | 0.983, 6.95 | 0.985, 6.96 |
+| follower input-referred white noise (nV/rtHz), flicker corner (kHz) | 2.99, 48 | 2.35, 59 | 3.51, 40 |
+| charge left by a sampling gate (fC) | -21.1 | -16.0 | -23.1 |
+| Zeq/Rs of the design | 1.12 | 1.00 | 1.25 |
+
+The transistor gains that the agreement rows compare with are those of the
+`model` bench's own tone run: -7.32, -10.08 and -20.82 dB at 250 kHz, 1 MHz and
+2 MHz at tt, within 0.03 dB of the whole macro's tones bench.
+
+![noise figure against frequency](noise_figure.png)
+
+The model's noise figure against frequency at the three corners, with the
+band over which the row takes its mean. Above the band the gain falls and the
+folded noise does not, so the figure rises steeply. Drawn by `python3
+doc/plots.py RUN --out doc` from `model/CORNER/model_curves.csv` of run
+CI-37f9b23.
+
+![noise figure against Zeq/Rs](sweep.png)
+
+The sampling capacitor swept with Ch re-tuned for 1 MHz. At the reference
+paper's conditions (switch resistance 0.02 Rs, spot figure at 100 kHz, every
+device at 290 K, no gap between slots, the `sweep` bench) the least noise
+figure, 5.09 dB, falls at Zeq/Rs = 1.76, as the paper's Fig. 9 has it for the
+inverting topology (near 1.7 and 4.9 dB). At this design's own conditions
+(switches, gaps, parasitics and followers at tt, averaged over the band, from
+the `model` bench) the curve is flatter and its least value, 6.95 dB, falls at
+2.4. The design sits at 1.12, where the figure is about 1.5 dB higher: a
+smaller sampling capacitor trades rejection for noise figure (about 0.7 dB
+better and 1.5 dB less rejection at 1.8 pF a node), but the kernel is drawn
+with 1 pF units and would need another unit size.
+
+A planted fault checks that the model follows the circuit: with the
+follower's current source drawn as one mirror unit instead of twenty, the
+`model` bench gives 12.5, 12.8 and 13.1 dB (tt, slow, fast), and the
+agreement rows still hold, because the model takes the starved follower's
+pole and noise from its own block runs.
+
+## Sequencer flow
+
+The sequencer goes through the stock OpenROAD flow on sky130hd
+(`make seq-flow`, design files in `flow/sequencer/`, described in
+`doc/sequencer_flow.rst`), timed at 160 MHz at ss_n40C_1v60 and ff_100C_1v95
+with a 5 % on-chip variation derate. Figures from the `seq_flow` bench of run
+CI-37f9b23:
+
+| row | limit | value |
+|---|---|---|
+| sequencer_route, detailed-route violations | 0 | 0 |
+| sequencer_setup, worst setup slack (ns) | at least 0 | 0.78 |
+| sequencer_hold, worst hold slack (ns) | at least 0 | 0.17 |
+| sequencer_derate, derate applied (%) | at least 5 | 5 |
+| leakage at ff_100C_1v95, from the flow's power report (uA) | | 0.57 |
 
 ## Plots
 
@@ -308,7 +392,7 @@ marked).
 
 ```
 python3 doc/plots.py build/signoff/muniir/spec --out doc
-make plots RUN=build/signoff/muniir/spec PLOT_FLAGS=--no-model
+make plots RUN=build/signoff/muniir/spec
 ```
 
 | plot | drawn from |
@@ -316,7 +400,7 @@ make plots RUN=build/signoff/muniir/spec PLOT_FLAGS=--no-model
 | `gain.png` | `tones/CORNER/tones.dat`, and `model/CORNER/model_curves.csv` unless `--no-model` |
 | `wake.png` | `wake/tt/wake.dat` and `ready_us` in `wake/tt/run.log` |
 | `noise_figure.png` | `model/CORNER/model_curves.csv` |
-| `sweep.png` | `sweep/tt/sweep.csv` |
+| `sweep.png` | `sweep/tt/sweep.csv` and `model/tt/sweep_design.csv` |
 
 Without `--no-model` the script stops with an error when a model file is
 missing, and it reads every input before it writes any plot.
