@@ -196,5 +196,8 @@ if failures = 0
   echo "power_mw = $&power_mw"
   echo "idle_ua = $&idle_ua"
 end
+
+* run statistics, read by muniir.cputime
+rusage all
 .endc
 .end

@@ -48,5 +48,8 @@ alter vpre dc = $vdd_now
 tran 1n 0.5u uic
 let pre_05us_err_pct = (v(vcm)[length(v(vcm))-1]/($vdd_now/3)-1)*100
 echo "pre_05us_err_pct = $&pre_05us_err_pct"
+
+* run statistics, read by muniir.cputime
+rusage all
 .endc
 .end

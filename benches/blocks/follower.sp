@@ -129,5 +129,8 @@ alter Ven dc = 0
 op
 let off_na = -(i(vdd)+i(vdf)+i(vdg)+i(vdh))*1e9
 echo "off_na = $&off_na"
+
+* run statistics, read by muniir.cputime
+rusage all
 .endc
 .end

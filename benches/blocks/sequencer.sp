@@ -88,6 +88,9 @@ let idle = (time lt 0.19u) * (v(clk_on) gt half)
 let steps = abs(idle[1, points - 1] - idle[0, points - 2])
 let clk_on_idle = mean(steps) * (points - 1)
 echo "clk_on_idle = $&clk_on_idle"
+
+* run statistics, read by muniir.cputime
+rusage all
 quit
 .endc
 .end
