@@ -40,21 +40,21 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=y}
 C {lab_pin.sym} 420 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l11 lab=c}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1
-ad=0.2436 pd=2.26 as=0.2436 ps=2.26
-nrd=0.3452 nrs=0.3452
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP1 L=0.15 W=1.5 nf=1 mult=1
+ad=0.435 pd=3.58 as=0.435 ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {stack of three kept weak, its slow rise sets part of the gap} 640 -70 0 0 0 0.2 0.2 {}
+T {stack of three, whose rise into two drivers' nands sets most of the gap, sized for 0.75 ns at slow and 0.37 ns at fast} 640 -70 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 30 0 0 {name=l13 lab=x1}
 C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l15 lab=a}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1
-ad=0.2436 pd=2.26 as=0.2436 ps=2.26
-nrd=0.3452 nrs=0.3452
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP2 L=0.15 W=1.5 nf=1 mult=1
+ad=0.435 pd=3.58 as=0.435 ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -64,9 +64,9 @@ C {lab_pin.sym} 820 30 0 0 {name=l17 lab=x2}
 C {lab_pin.sym} 820 -30 0 0 {name=l18 lab=x1}
 C {lab_pin.sym} 780 0 0 0 {name=l19 lab=b}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1
-ad=0.2436 pd=2.26 as=0.2436 ps=2.26
-nrd=0.3452 nrs=0.3452
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=0.15 W=1.5 nf=1 mult=1
+ad=0.435 pd=3.58 as=0.435 ps=3.58
+nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

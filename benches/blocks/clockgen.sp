@@ -1,9 +1,12 @@
-clockgen: phase gaps, edges, reopened phases, power and idle current
+clockgen: phase gaps, edges, reopened phases, power and idle current on the drawn kernel
 .include ../../spice/clockgen.spice
+.include ../../spice/wire_loads.spice
+.include ../../spice/kernel.spice
 Vdd vdd 0 {vdd}
 Vclkbuf vclk 0 {vdd}
 Vload vload 0 {vdd}
-Vmid mid 0 0.6
+Vmid mid 0 {vdd/3}
+Vlow low 0 0
 
 * 160 MHz clock, 100 ps edges, through two inverters
 Vsrc clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
@@ -16,33 +19,27 @@ Vrun run 0 pwl(0 0 51.4n 0 51.5n {vdd})
 Xdut clk run p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b
 + p2s1 p2s1_b p2s0 p2s0_b p3s1 p3s1_b p3s0 p3s0_b p4s1 p4s1_b p4s0 p4s0_b vdd 0 clockgen
 
-* switch gates of one phase, plus 50 fF of wire on each net
-.subckt phase_load on on_b mid vload
-Xsample1 mid mid on on_b vload 0 sample_tg
-Xsample2 mid mid on on_b vload 0 sample_tg
-Xshare1 mid mid on on_b vload 0 share_tg
-Xshare2 mid mid on on_b vload 0 share_tg
-Xshare3 mid mid on on_b vload 0 share_tg
-Xshare4 mid mid on on_b vload 0 share_tg
-Xshare5 mid mid on on_b vload 0 share_tg
-Xshare6 mid mid on on_b vload 0 share_tg
-Cwire on 0 50f
-Cwire_b on_b 0 50f
-.ends phase_load
+* estimated wire from the generator to the kernel's edge
+Xwires p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b p2s1 p2s1_b p2s0 p2s0_b
++ p3s1 p3s1_b p3s0 p3s0_b p4s1 p4s1_b p4s0 p4s0_b 0 phase_wires
 
-Xl0s1 p0s1 p0s1_b mid vload phase_load
-Xl0s0 p0s0 p0s0_b mid vload phase_load
-Xl1s1 p1s1 p1s1_b mid vload phase_load
-Xl1s0 p1s0 p1s0_b mid vload phase_load
-Xl2s1 p2s1 p2s1_b mid vload phase_load
-Xl2s0 p2s0 p2s0_b mid vload phase_load
-Xl3s1 p3s1 p3s1_b mid vload phase_load
-Xl3s0 p3s0 p3s0_b mid vload phase_load
-Xl4s1 p4s1 p4s1_b mid vload phase_load
-Xl4s0 p4s0 p4s0_b mid vload phase_load
+* The drawn kernel is the load: signoff puts its extraction here, so every phase
+* line carries its own switch gates, wiring and coupling to the other lines. The
+* signal nodes are held at vcm, precharge and pair shorts are off, and the
+* kernel's wells sit on vload so that i(Vdd) is the generator's alone.
+Xker mid mid mid mid p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b
++ p2s1 p2s1_b p2s0 p2s0_b p3s1 p3s1_b p3s0 p3s0_b p4s1 p4s1_b p4s0 p4s0_b
++ low vload low vload mid vload 0 kernel
+
+* floating rotating and history nodes start at vcm
+.ic v(xker.ra0)={vdd/3} v(xker.rb0)={vdd/3} v(xker.ra1)={vdd/3} v(xker.rb1)={vdd/3}
++ v(xker.ra2)={vdd/3} v(xker.rb2)={vdd/3} v(xker.ra3)={vdd/3} v(xker.rb3)={vdd/3}
++ v(xker.ra4)={vdd/3} v(xker.rb4)={vdd/3}
++ v(xker.ch1p)={vdd/3} v(xker.ch1n)={vdd/3} v(xker.ch2p)={vdd/3} v(xker.ch2n)={vdd/3}
 
 .control
 set num_threads=1
+option klu
 save v(vdd) i(vdd) v(p0s1) v(p0s1_b) v(p0s0) v(p0s0_b) v(p1s1) v(p1s1_b) v(p1s0) v(p1s0_b)
 + v(p2s1) v(p2s1_b) v(p2s0) v(p2s0_b) v(p3s1) v(p3s1_b) v(p3s0) v(p3s0_b)
 + v(p4s1) v(p4s1_b) v(p4s0) v(p4s0_b)
@@ -196,5 +193,7 @@ if failures = 0
   echo "power_mw = $&power_mw"
   echo "idle_ua = $&idle_ua"
 end
+
+rusage all
 .endc
 .end
