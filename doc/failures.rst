@@ -233,9 +233,32 @@ Model bench on a starved follower
 
 Clock edges on the extracted phase lines
   The model's clock run loads the clock generator with the extracted kernel
-  and the phase wires, and there the opening edges are 334, 427 and 310 ps
+  and the phase wires, and there the opening edges were 334, 427 and 310 ps
   and the gap at slow 1.016 ns, over the 200 ps and 1.0 ns budgets that the
-  clock block bench meets on its estimated loads (133, 174 and 140 ps). The
-  extraction adds 140 to 190 fF of wiring to each phase line. Every
-  whole-circuit row holds with these edges, and the model takes its on-time
-  from this run. Not fixed: listed in ``signoff/pending``.
+  clock block bench met on its estimated loads (133, 174 and 140 ps). Each
+  switch gate was in the estimate, but the extraction adds 140 to 190 fF of
+  wiring to each phase line. About 50 fF of that couples the line to its own
+  complement, which swings the other way at the same time and so counts
+  twice. Fix: ``benches/blocks/clockgen.sp`` drives the extracted
+  kernel itself, with its signal nodes held at vcm and the 50 fF wire
+  estimates still on the lines. With the old drivers it gave edges of 411,
+  579 and 342 ps (tt, slow, fast). The phase drivers' output stages are now
+  about two and a half times wider (true line 11/56 um, complement 10/38 um,
+  with the stages before them scaled to match), which gives 150, 174 and
+  149 ps with gaps of 0.47 to 0.50, 0.69 to 0.74 and 0.37 to 0.39 ns. The
+  clock generator's power in that bench rose from 0.480 to 0.579 mW at tt,
+  nearly all of it the drivers' own gate capacitance, and the whole macro's
+  from 1.38 to 1.48 mW (``tones`` at tt, limit 1.5 mW). ``idle_ua`` at fast
+  rose from 0.12 to 0.16 uA, mostly from the wider 0.18 um pfet of the true
+  line's output stage.
+
+Gap past 1 ns after the first driver resize
+  The first resize scaled every stage of the phase driver about two-fold,
+  the enable nand too. The edges then held at slow (193 ps), but the gap
+  grew to 0.97 to 1.03 ns. The gap is timed by the ready detector (``nor3``),
+  whose weak stack of three pfets now had to raise the larger ready inputs
+  of two nands, and ready sat at the rail end of the nand's stack, so the
+  nand's inner nodes were discharged only after ready arrived. Fix: ready is
+  next to the nand's output and the ring bit at the rail end, and the
+  detector's pfets are 1.5 um wide instead of 0.84 um. The gap is then 0.69
+  to 0.74 ns at slow and 0.37 to 0.39 ns at fast.

@@ -119,6 +119,7 @@ Every value below comes from run CI-37f9b23 unless its row names another run.
 | CI-37f9b23 | `.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/muniir.toml` (with the `model`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 37f9b23 |
 | mismatch-2a529a3 | `make mismatch`, 30 fixed-seed samples of the offset bench at slow and at fast | 2a529a3 |
 | crossings-2a529a3 | `make crossings`, each block's shortest bench at four crossings of the corner ranges | 2a529a3 |
+| clockgen-c89ecf8 | `signoff sim signoff/muniir.toml BENCH --corner CORNER`: `clockgen` at tt, slow and fast, `tones` at tt, `model` at slow | c89ecf8 |
 
 The kernel and its layout are the same at 2a529a3 and 37f9b23. The followers
 ran at 150 uA in the mismatch and crossings runs and at 200 uA since 37f9b23,
@@ -129,6 +130,7 @@ and neither run was repeated with them.
 | schematic + extraction | the whole macro: every block its schematic with junction areas, the kernel its extracted layout (capacitance only), and the phase lines with their estimated wire loads |
 | extraction | the drawn kernel alone, driven through 2.5 kohm a side by bench phases with the clock generator's gaps and edges at each corner, each output loaded with a follower's input capacitance |
 | schematic | one block bench on its schematic |
+| schematic, extracted load | the clock generator's schematic driving the extracted kernel and the estimated phase wires |
 | RTL | the sequencer in Icarus |
 | model | the Python model of the kernel, with parameters from the `model` bench's block runs at the same corner |
 | flow | the sequencer through the stock OpenROAD flow on sky130hd, at its slow and fast Liberty |
@@ -156,7 +158,7 @@ Limits from `signoff/muniir.limits.toml`.
 | offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -2.06 to +2.11 | (-2.11 to +2.16) | (-2.13 to +2.19) | schematic + extraction | CI-37f9b23, slow and fast mismatch-2a529a3 |
 | settling, error 3 us after `en` (%) | at most 1 | 0.011 | 0.021 | 0.008 | schematic + extraction | CI-37f9b23 |
 | ready_time, `en` to `ready` (us) | at most 3 | 2.514 | 2.514 | 2.514 | schematic + extraction, RTL in d_cosim | CI-37f9b23 |
-| active_power (mW) | at most 1.5 at tt | 1.38 | (1.13) | (1.65) | schematic + extraction | CI-37f9b23 |
+| active_power (mW) | at most 1.5 at tt | 1.48 | (1.13) | (1.65) | schematic + extraction | tt clockgen-c89ecf8, slow and fast CI-37f9b23 |
 | standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.15 | schematic + extraction | CI-37f9b23 |
 | sequencer_bench (failures) | 0 | 0 | | | RTL | CI-37f9b23 |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | RTL | CI-37f9b23 |
@@ -180,10 +182,10 @@ specification rows rest on.
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
 | thd_input, tone on the pins (mVpp) | at least 300 | 316.9 | 316.9 | 332.8 | schematic + extraction | CI-37f9b23 |
-| clock_gap_min (ns) | at least 0.25 | 0.465 | 0.697 | 0.352 | schematic | CI-37f9b23 |
-| clock_gap_max (ns) | at most 1.0 | 0.485 | 0.748 | 0.363 | schematic | CI-37f9b23 |
-| clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 133 | 174 | 140 | schematic | CI-37f9b23 |
-| clock_reopened (phases) | 0 | 0 | 0 | 0 | schematic | CI-37f9b23 |
+| clock_gap_min (ns) | at least 0.25 | 0.465 | 0.687 | 0.366 | schematic, extracted load | clockgen-c89ecf8 |
+| clock_gap_max (ns) | at most 1.0 | 0.499 | 0.743 | 0.388 | schematic, extracted load | clockgen-c89ecf8 |
+| clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 150 | 174 | 149 | schematic, extracted load | clockgen-c89ecf8 |
+| clock_reopened (phases) | 0 | 0 | 0 | 0 | schematic, extracted load | clockgen-c89ecf8 |
 | follower_gain at 500 kHz | at least 0.9 | 0.969 | 0.968 | 0.969 | schematic | CI-37f9b23 |
 | follower_hd3 at 80 mVpp (dBc) | at most -60 | -106.7 | -80.3 | -107.3 | schematic | CI-37f9b23 |
 | follower_headroom (V) | at least 0.3 | 0.674 | 0.360 | 0.969 | schematic | CI-37f9b23 |
@@ -192,6 +194,61 @@ specification rows rest on.
 | pin_edges, rise of `pre` (ps) | at most 200 | 119 | 165 | 105 | schematic | CI-37f9b23 |
 | vcm_hold once ready (mV) | at most 15 | 1.7 | 1.6 | 3.3 | schematic + extraction | CI-37f9b23 |
 | standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.09) | 0.20 | schematic + extraction | CI-37f9b23 |
+
+### Clock generator
+
+The clock generator drives twenty phase lines, the ten gated phases in true
+and complement form, each into the gates of eight transmission gates spread
+across the kernel. Its block bench (`benches/blocks/clockgen.sp`) loads the
+lines with the drawn kernel itself. The deck instantiates `kernel`, and
+because the kernel has its `layout` key, signoff simulates the extraction of
+`build/layout/kernel.gds` that it makes for that run, so a redrawn kernel is
+picked up without any change to the bench. Each line then carries its switch
+gates, its wiring and its coupling to the other lines as drawn: 141 to 190 fF
+of wiring besides the gates, about 50 fF of it to the line's own complement,
+which swings the other way and so counts twice. The kernel's signal nodes
+are held at vdd/3, precharge and the pair shorts are off, and the 50 fF wire
+estimate from the generator to the kernel's edge (`spice/wire_loads.spice`)
+stays on each line until the generator and the top are drawn. Only the
+generator is on the measured supply.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gap between consecutive phases, `gap_min_ns` to `gap_max_ns` (ns) | 0.465 to 0.499 | 0.687 to 0.743 | 0.366 to 0.388 |
+| slowest 10-90 % edge, `edge_max_ps` (ps) | 150 | 174 | 149 |
+| power, `power_mw` (mW) | 0.579 | 0.458 | 0.734 |
+| supply current with `run` low, `idle_ua` (uA) | -0.0004 | 0.0007 | 0.155 |
+
+All from run clockgen-c89ecf8, schematic with the extracted load. The same
+bench with the drivers of commit cf94aa7 gave edges of 411, 579 and 342 ps
+(tt, slow, fast) and gaps of 0.59 to 0.64, 0.88 to 0.95 and 0.46 to 0.48 ns,
+so the output
+stages were widened about two and a half times: an 11 um nfet and a 56 um
+pfet on the true line (the pfet is 0.18 um long because it is off in
+power-down) and 10 um and 38 um on the complement, with each stage before
+them scaled for a fan-out of three to five. The gap is timed by the ready
+detector, a `nor3` whose three-pfet stack raises the ready inputs of two
+drivers' enable nands once the previous phase is seen off. Its pfets are
+1.5 um wide, which places the gap between 0.37 ns at fast and 0.74 ns at
+slow, well inside 0.25 to 1.0 ns.
+
+The wider drivers cost power through their own gate capacitance. The
+generator draws 0.579 mW in its bench at tt, against 0.480 mW with the
+drivers of cf94aa7 on the same load, and the whole macro draws 1.48 mW in the
+`tones` bench at tt (1.38 mW in run CI-37f9b23), 0.02 mW under the specification's
+1.5 mW. The same tones run gives 1.015 MHz and 36.2 dB of rejection at tt.
+With `run` low the generator leaks 0.155 uA at fast, against 0.117 uA with
+the drivers of cf94aa7, most of the difference in the wider output pfets.
+
+The `model` bench takes the phase timing for the model from its own clock
+run, which drives the same extracted load together with the ADC samplers. At
+slow it now reads a mean opening edge of 164 ps, a mean gap of 0.80 ns and
+an on-time of 5.45 ns (427 ps, 1.02 ns and 5.23 ns in run CI-37f9b23), and
+the noise figure at slow is 7.85 dB (model estimate, 8.11 dB in run
+CI-37f9b23). Every contributor to the noise factor falls by about the same
+ratio, as it does when the in-band loss that they are referred through
+falls. The phase timing is the only model parameter that the drivers
+change, and a longer on-time lowers that loss.
 
 ### Drawn kernel
 
