@@ -10,7 +10,8 @@ noise figure. We keep the switches' finite resistance and on-time in every slot 
 the paper's settled charge sharing, so each slot is a continuous-time RC network whose
 matrix exponential gives the slot's A matrix, and the ten slots of the cross-swap period
 (two journeys of every rotating capacitor) compose into the period's A matrix. The
-follower and the ADC's sampling capacitor are states of the same description.
+follower and the ADC's sampling capacitor are states of the same description, and so are
+the input nodes between the source's resistors and the sampling gates.
 """
 
 import re
@@ -25,6 +26,8 @@ SLOT = 6.25e-9
 SOURCE_R = 2.5e3
 HISTORY = 3
 PAIRS = HISTORY + 2
+# the sampling gate's charge is put on its node over this short step after the window
+INJECTION_STEP = 1e-15
 
 
 class ModelError(Exception):
@@ -146,6 +149,7 @@ class Adc:
     r_on: float
     sample_in_slot: float     # after the rise of the slot's phase
     track: float              # switch closed for this long before each sample
+    gain: float = 1.0         # held sample over the tracked level, from the switch's charge
 
 
 @dataclass(frozen=True)
@@ -162,6 +166,12 @@ class Kernel:
     follower: Follower = None
     adc: Adc = None
     output_slots: tuple = (PAIRS - 1, 2 * PAIRS - 1)
+    # The sampling gates conduct for t_sample, centred in the phase's on-time, and on
+    # opening add sample_injection times the node's voltage to it. None takes t_on.
+    t_sample: float = None
+    sample_injection: float = 0.0
+    # capacitance of each input node, between the source's resistor and its gates
+    c_input: float = None
 
     @property
     def output_rate(self):
@@ -211,6 +221,8 @@ def kernel_system(kernel):
         names += ["outp", "outn"]
     if kernel.adc:
         names += ["adcp", "adcn"]
+    if kernel.c_input is not None:
+        names += ["vinp", "vinn"]
     index = {name: i for i, name in enumerate(names)}
     size = len(names)
 
@@ -221,18 +233,32 @@ def kernel_system(kernel):
         capacitance[index["outp"]] = capacitance[index["outn"]] = kernel.follower.c_load
     if kernel.adc:
         capacitance[index["adcp"]] = capacitance[index["adcn"]] = kernel.adc.c_hold
+    if kernel.c_input is not None:
+        capacitance[index["vinp"]] = capacitance[index["vinn"]] = kernel.c_input
     if np.any(capacitance <= 0):
         raise ModelError("every capacitance must be positive")
 
     slot, t_on = kernel.slot, kernel.t_on
     if not 0 < t_on <= slot:
         raise ModelError(f"on-time {t_on} s does not fit the slot {slot} s")
+    t_sample = t_on if kernel.t_sample is None else kernel.t_sample
+    if not 0 < t_sample <= t_on:
+        raise ModelError(f"sampling time {t_sample} s does not fit the on-time {t_on} s")
+    if not -0.5 < kernel.sample_injection < 0.5:
+        raise ModelError(f"sampling gate's charge {kernel.sample_injection} of its node's voltage")
+    sample_from = 0.5 * (t_on - t_sample)
+    sample_end = sample_from + t_sample
+    injecting = kernel.sample_injection != 0
+    if injecting and sample_end + INJECTION_STEP > slot:
+        raise ModelError("no room in the slot for the sampling gate's charge")
     period = len(kernel.schedule) * slot
 
-    # breakpoints: each slot's on-time and gap, each ADC sample and track start
+    # breakpoints: each slot's on-time, sampling window and gap, each ADC sample and track start
     times = {0.0, period}
     for t in range(len(kernel.schedule)):
-        times |= {t * slot, t * slot + t_on}
+        times |= {t * slot, t * slot + t_on, t * slot + sample_from, t * slot + sample_end}
+        if injecting:
+            times.add(t * slot + sample_end + INJECTION_STEP)
     sample_times = []
     if kernel.adc:
         for t in kernel.output_slots:
@@ -256,7 +282,10 @@ def kernel_system(kernel):
         middle = 0.5 * (start + stop)
         t = int(middle // slot)
         on = middle - t * slot < t_on
+        sampling = sample_from < middle - t * slot < sample_end
+        injection = injecting and sample_end < middle - t * slot < sample_end + INJECTION_STEP
         conductance = np.zeros((size, size))
+        growth = np.zeros(size)
         signal = np.zeros(size)
         noise = {}
 
@@ -265,10 +294,35 @@ def kernel_system(kernel):
             columns.append(column)
             densities.append(density)
 
+        if kernel.c_input is not None:
+            g = 1.0 / kernel.r_source
+            for node, side in (("vinp", 0.5), ("vinn", -0.5)):
+                i = index[node]
+                conductance[i, i] += g
+                signal[i] += g * side
+                column = np.zeros(size)
+                column[i] = g
+                inject(f"source_{node}", column, 4 * BOLTZMANN * T0 * kernel.r_source)
+
+        for switch in kernel.schedule[t] if injection else ():
+            if switch.kind == "sample":
+                growth[switch.rotating] += np.log1p(kernel.sample_injection) / INJECTION_STEP
+
         if on:
             for switch in kernel.schedule[t]:
                 r = switch.rotating
-                if switch.kind == "sample":
+                if switch.kind == "sample" and not sampling:
+                    continue
+                if switch.kind == "sample" and kernel.c_input is not None:
+                    i = index[switch.node]
+                    g = 1.0 / kernel.r_sample
+                    conductance[[r, i], [r, i]] += g
+                    conductance[r, i] -= g
+                    conductance[i, r] -= g
+                    column = np.zeros(size)
+                    column[r], column[i] = g, -g
+                    inject(f"sampling_{switch.node}", column, thermal * kernel.r_sample)
+                elif switch.kind == "sample":
                     g = 1.0 / (kernel.r_source + kernel.r_sample)
                     conductance[r, r] += g
                     side = 0.5 if switch.node == "vinp" else -0.5
@@ -321,7 +375,7 @@ def kernel_system(kernel):
         scale = 1.0 / capacitance
         segments.append(Segment(
             duration=stop - start,
-            matrix=-scale[:, None] * conductance,
+            matrix=-scale[:, None] * conductance + np.diag(growth),
             signal=scale * signal,
             noise={name: (scale[:, None] * np.column_stack(columns), np.array(densities))
                    for name, (columns, densities) in noise.items()},
@@ -339,7 +393,8 @@ def kernel_system(kernel):
 
     output = np.zeros(size)
     last = "adc" if kernel.adc else ("out" if kernel.follower else f"ch{len(history) // 2}")
-    output[index[f"{last}p"]], output[index[f"{last}n"]] = 1.0, -1.0
+    held = kernel.adc.gain if kernel.adc else 1.0
+    output[index[f"{last}p"]], output[index[f"{last}n"]] = held, -held
     return PeriodicSystem(segments, output, samples, [first + offset for offset in offsets])
 
 
@@ -534,6 +589,15 @@ def band_noise_figure_db(kernel, low=0.1e6, high=1.0e6, points=10):
     parts = kernel_noise_factors(kernel, freqs)
     mean = {name: float(np.mean(value)) for name, value in parts.items()}
     return noise_figure_db(mean), mean
+
+
+def sized_adc(kernel, c_hold):
+    """The same kernel with another ADC sampling capacitor, its switch scaled to keep the
+    tracking time constant."""
+    adc = kernel.adc
+    if adc is None or c_hold <= 0:
+        raise ModelError(f"no ADC sampler of {c_hold} F for this kernel")
+    return replace(kernel, adc=replace(adc, c_hold=c_hold, r_on=adc.r_on * adc.c_hold / c_hold))
 
 
 # Bandwidth and the equivalent impedance (Section III, eq. 23)

@@ -28,6 +28,8 @@ REFERENCE_SWITCH = 0.02 * model.SOURCE_R
 REFERENCE_SPOT = 0.1e6
 BANDWIDTH = 1e6
 ZEQ_BOUNDS = (1.0, 3.0)
+# ADC samplers for the integrator's table, in units of the harness's 1 pF sampler
+ADC_UNITS = (1, 2, 4, 8)
 
 
 def design_kernel(blocks, temp_c, schedule):
@@ -46,11 +48,26 @@ def design_kernel(blocks, temp_c, schedule):
     )
     adc = model.Adc(c_hold=blocks.mim_unit_f, r_on=blocks.adc_r_on_ohm,
                     sample_in_slot=blocks.sample_after_edge_s - blocks.phase_delay_s,
-                    track=ADC_TRACK)
+                    track=ADC_TRACK, gain=blocks.adc_gain)
     return model.Kernel(
         c_rotating=tuple(blocks.c_rotating_f), c_history=tuple(history),
         r_sample=blocks.r_sample_ohm, r_share=blocks.r_share_ohm, t_on=blocks.t_on_s,
-        temp_k=temp_c + 273.15, schedule=schedule, follower=follower, adc=adc)
+        temp_k=temp_c + 273.15, schedule=schedule, follower=follower, adc=adc,
+        t_sample=blocks.t_sample_s, sample_injection=blocks.sample_injection,
+        c_input=blocks.c_input_f)
+
+
+def adc_noise_figures(kernel, units=ADC_UNITS):
+    """Noise figure with ADC samplers of 1, 2, 4 and 8 units, each with its own kT/C, in dB."""
+    if kernel.adc is None:
+        raise model.ModelError("the kernel has no ADC sampler")
+    figures = {}
+    for count in units:
+        _, parts = model.band_noise_figure_db(model.sized_adc(kernel, count * kernel.adc.c_hold))
+        if "adc" not in parts:
+            raise model.ModelError("the model has no ADC noise")
+        figures[f"nf_adc_{count}pf_db"] = 10 * np.log10(sum(parts.values()))
+    return figures
 
 
 def write_csv(path, header, rows):
@@ -120,6 +137,7 @@ def model_bench(env):
     figures["nf_without_follower_db"] = model.noise_figure_db(
         {name: value for name, value in parts.items() if name != "follower"})
     figures["nf_with_adc_db"] = 10 * np.log10(sum(parts.values()))
+    figures.update(adc_noise_figures(kernel))
     figures["zeq_over_rs"] = model.zeq_over_rs(float(np.mean(kernel.c_rotating)))
     figures["f3db_mhz"] = model.minus_3db(kernel) / 1e6
     rejection = model.gain_db(kernel, [250e3, 5e6])

@@ -48,6 +48,15 @@ BEND_LIMIT = 0.25
 NOISE_POINTS = (10e3, 100e3, 3e6)
 NOISE_FIT_LIMIT = 0.05
 
+# sampling gate and ADC sampler runs: each gate line replayed from the clock
+# generator's record, one whole pulse, with this much of the record either side
+REPLAY_MARGIN = 1.5e-9
+SAMPLING_STEP = 5e-3
+SAMPLING_RECORD = "sampling.dat"
+# the node is read over the end of the record, where it must hold within this
+HOLD_WINDOW = 0.3e-9
+HOLD_LIMIT = 20e-6
+
 # tone run
 MODEL_FREQS = (250e3, 1e6, 2e6)
 MODEL_PHASES = (0.00, 3.53, 1.57)
@@ -70,6 +79,11 @@ RANGES = {
     "gap_s": (0.1e-9, 2e-9),
     "phase_delay_s": (0.3e-9, 4e-9),
     "edge_s": (20e-12, 1e-9),
+    "t_sample_s": (3e-9, SLOT),
+    "sample_injection": (-0.05, 0.05),
+    "c_input_f": (20e-15, 2e-12),
+    "adc_gain": (0.95, 1.05),
+    "follower_out_cm_v": (0.3, 1.9),
     "follower_gain": (0.5, 1.0),
     "follower_pole_hz": (10e3, 50e6),
     "follower_cin_f": (20e-15, 5e-12),
@@ -96,6 +110,11 @@ class Blocks:
     gap_s: float
     phase_delay_s: float
     edge_s: float
+    t_sample_s: float
+    sample_injection: float
+    c_input_f: float
+    adc_gain: float
+    follower_out_cm_v: float
     follower_gain: float
     follower_pole_hz: float
     follower_cin_f: float
@@ -615,6 +634,7 @@ def follower_deck(header, netlist, vdd):
         "* level is carried in a variable.",
         "op",
         "let vout = v(outa)",
+        'echo "vout_cm = $&vout"',
         "set vout = $&vout",
         f"alter Vadca dc = $vout + {PROBE_STEP / 2:g}",
         f"alter Vadcb dc = $vout - {PROBE_STEP / 2:g}",
@@ -750,7 +770,7 @@ def follower_run(header, netlist, vdd, folder):
     folder = os.path.join(folder, "follower")
     log = run_deck(folder, "follower", follower_deck(header, netlist, vdd),
                    ["follower_ac.dat", "follower_noise.dat"])
-    values = echoed_values(log, ["adc_r_up", "adc_r_down", "cin", "cload"])
+    values = echoed_values(log, ["adc_r_up", "adc_r_down", "cin", "cload", "vout_cm"])
     noise_contributions(log)
     response = read_table(os.path.join(folder, "follower_ac.dat"), ["frequency", "h_re", "h_im"])
     spectrum = read_table(os.path.join(folder, "follower_noise.dat"), ["frequency", "inoise_spectrum"])
@@ -762,7 +782,195 @@ def follower_run(header, netlist, vdd, folder):
     white, corner = white_and_flicker(spectrum["frequency"], spectrum["inoise_spectrum"])
     return {"follower_gain": low, "follower_pole_hz": pole, "follower_cin_f": values["cin"],
             "follower_cload_f": values["cload"], "follower_en_white_v2hz": white,
-            "follower_flicker_corner_hz": corner, "adc_r_on_ohm": resistance(values, "adc_r")}
+            "follower_flicker_corner_hz": corner, "adc_r_on_ohm": resistance(values, "adc_r"),
+            "follower_out_cm_v": values["vout_cm"]}
+
+
+# sampling gates and the ADC's sampler on the clock generator's own edges
+
+def replay_window(time, values, vdd, margin=REPLAY_MARGIN):
+    """The last whole pulse of a gate line with a margin either side inside the record:
+    (start, stop, width at half swing)."""
+    whole = [(rise, fall) for rise, fall in pulses(time, values, vdd / 2)
+             if rise - margin >= time[0] and fall + margin <= time[-1]]
+    if not whole:
+        raise MeasureError("no whole pulse with its margins in the record")
+    rise, fall = whole[-1]
+    start, stop = rise - margin, fall + margin
+    ends = np.interp([start, stop], time, values)
+    if np.any(ends > 0.1 * vdd):
+        raise MeasureError("the line is not low at both ends of its pulse's window")
+    return start, stop, fall - rise
+
+
+def replay_source(name, node, time, values, start, stop):
+    """A PWL source that plays the record from start to stop, from time zero."""
+    # record points within a picosecond of either end are dropped, so that times rise
+    inside = (time > start + 1e-12) & (time < stop - 1e-12)
+    at = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(at, time, values)
+    points = " ".join(f"{t - start:.9g} {v:.6g}" for t, v in zip(at, level))
+    return f"V{name} {node} 0 pwl({points})"
+
+
+def sampling_deck(header, netlist, vdd, table, c_node, vout_cm):
+    """Deck of the sampling and ADC-sampler runs, and the width of each replayed pulse."""
+    step = SAMPLING_STEP / 2
+    time = table["time"]
+    lines, widths, stops = [], {}, []
+    for phase in PHASES:
+        start, stop, widths[phase] = replay_window(time, table[f"v({phase})"], vdd)
+        lines += [replay_source(phase, phase, time, table[f"v({phase})"], start, stop),
+                  replay_source(f"{phase}_b", f"{phase}_b", time, table[f"v({phase}_b)"], start, stop)]
+        stops.append(stop - start)
+    start, stop, _ = replay_window(time, table["v(track)"], vdd)
+    lines.append(replay_source("track", "track", time, table["v(track)"], start, stop))
+    stops.append(stop - start)
+
+    gates, levels = [], []
+    for phase in PHASES:
+        for case, source in (("hold", 0.0), ("level", step)):
+            for half, sign in (("p", 1), ("n", -1)):
+                node = f"{case}_{phase}_{half}"
+                gates += [f"Vs_{node} s_{node} cm {sign * source:g}",
+                          f"Rs_{node} s_{node} i_{node} {SOURCE_R:g}",
+                          f"X_{node} i_{node} {node} {phase} {phase}_b vdd 0 sample_tg",
+                          f"C_{node} {node} 0 {c_node:.6g}"]
+                levels.append(f"v({node})={vdd / 3 + sign * step:.9g}")
+    adc = []
+    for half, sign in (("p", 1), ("n", -1)):
+        adc += [f"Vs_adc_{half} s_adc_{half} 0 {vout_cm + sign * step:.9g}",
+                f"X_adc_{half} s_adc_{half} track adc_{half} vdrv 0 adc_sampler"]
+        levels.append(f"v(adc_{half})={vout_cm + sign * step:.9g}")
+
+    saved = " ".join(f"v({case}_{phase}_{half})" for phase in PHASES for case in ("hold", "level")
+                     for half in "pn") + " v(adc_p) v(adc_n)"
+    deck = "\n".join([
+        "model_runs sampling: sampling gates and ADC sampler on replayed edges",
+        *includes(header, netlist, HARNESS),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vdrv vdrv 0 {vdd}",
+        "Vcm cm 0 {vdd/3}",
+        "Voff off 0 0",
+        "Von on 0 {vdd}",
+        "",
+        "* gate lines and the ADC's track, one pulse each, from the clock generator's run",
+        *lines,
+        "",
+        "* gate pairs: nodes held a step apart about vcm, sources at vcm or at the same step",
+        *gates,
+        "",
+        "* ADC samplers tracking a step about the follower's output level",
+        *adc,
+        "",
+        ".ic " + " ".join(levels),
+        "",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        f"save {saved}",
+        f"tran 10p {max(stops):.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {SAMPLING_RECORD} {saved}",
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return deck, widths
+
+
+def input_deck(header, netlist):
+    """The kernel's input nodes with every switch open and every other node held at vcm."""
+    return "\n".join([
+        "model_runs input: capacitance of the kernel's input nodes",
+        *includes(header, netlist),
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Vcm cm 0 {vdd/3}",
+        "Voff off 0 0",
+        "Von on 0 {vdd}",
+        f"Xker vinp vinn ch3p ch3n {' '.join(['off on'] * 10)} off on off on cm vdd 0 kernel",
+        "Vc_vinp vinp cm dc 0 ac 0",
+        "Vc_vinn vinn cm dc 0 ac 0",
+        *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0"
+          for node in ROTATING + HISTORY],
+        "",
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        *[line for node in ("vinp", "vinn") for line in (
+            f"alter Vc_{node} acmag=1",
+            f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+            f"let c_{node} = imag(-i(Vc_{node}))/(2*pi*{AC_FREQ:g})",
+            f'echo "c_{node} = $&c_{node}"',
+            f"alter Vc_{node} acmag=0")],
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def input_capacitance(values):
+    """Mean of the two input nodes, which must agree within 10 %."""
+    plus, minus = values["c_vinp"], values["c_vinn"]
+    if min(plus, minus) <= 0 or abs(plus - minus) > 0.1 * max(plus, minus):
+        raise MeasureError(f"input nodes of {plus:.4g} and {minus:.4g} F")
+    return 0.5 * (plus + minus)
+
+
+def held_level(table, column, window=HOLD_WINDOW):
+    """Mean of a node over the end of the record, where it must hold."""
+    time = table["time"]
+    end = table[column][time >= time[-1] - window]
+    if len(end) < 2:
+        raise MeasureError(f"{column}: too few points at the end of the record")
+    if np.ptp(end) > HOLD_LIMIT:
+        raise MeasureError(f"{column} does not hold at the end of the record")
+    return float(np.mean(end))
+
+
+def sampling_figures(table, widths, t_on, r_total, c_node, step=SAMPLING_STEP):
+    """Sampling window and charge of the gates, and the ADC sampler's held gain.
+
+    A gate pair whose nodes start a step apart with its sources at vcm keeps beta of the
+    step, and one whose sources stand at the same step ends at (1 + e) of it, e from the
+    gate's own channel charge. beta / (1 + e) is exp(-t / (r_total c_node)) for the time t
+    that the gate conducts, which falls short of the pulse's width at half swing.
+    """
+    losses, injections = [], []
+    for phase, width in widths.items():
+        held = held_level(table, f"v(hold_{phase}_p)") - held_level(table, f"v(hold_{phase}_n)")
+        level = held_level(table, f"v(level_{phase}_p)") - held_level(table, f"v(level_{phase}_n)")
+        beta, gain = held / step, level / step
+        if not 0.9 < gain < 1.1:
+            raise MeasureError(f"{phase}: the gate leaves {gain:.4g} of a held level")
+        if not 0 < beta < gain:
+            raise MeasureError(f"{phase}: the gate keeps {beta:.4g} of its node's step")
+        losses.append(width + np.log(beta / gain) * r_total * c_node)
+        injections.append(gain - 1)
+    adc = (held_level(table, "v(adc_p)") - held_level(table, "v(adc_n)")) / step
+    return {"t_sample_s": t_on - float(np.mean(losses)), "sample_injection": float(np.mean(injections)),
+            "adc_gain": adc}
+
+
+def sampling_run(header, netlist, vdd, folder, r_total, c_node, vout_cm, t_on):
+    table = read_table(os.path.join(folder, "clockgen", "clockgen.dat"),
+                       ["time", "v(track)"] + [f"v({p})" for p in PHASES] + [f"v({p}_b)" for p in PHASES])
+    deck, widths = sampling_deck(header, netlist, vdd, table, c_node, vout_cm)
+    log = run_deck(os.path.join(folder, "input"), "input", input_deck(header, netlist))
+    values = echoed_values(log, ["c_vinp", "c_vinn"])
+    folder = os.path.join(folder, "sampling")
+    run_deck(folder, "sampling", deck, [SAMPLING_RECORD])
+    columns = ["time"] + [f"v({case}_{phase}_{half})" for phase in PHASES for case in ("hold", "level")
+                          for half in "pn"] + ["v(adc_p)", "v(adc_n)"]
+    figures = sampling_figures(read_table(os.path.join(folder, SAMPLING_RECORD), columns), widths,
+                               t_on, r_total, c_node)
+    figures["c_input_f"] = input_capacitance(values)
+    return figures
 
 
 def block_parameters(header, netlist, vdd, folder):
@@ -772,6 +980,9 @@ def block_parameters(header, netlist, vdd, folder):
     plain, units = netlist_capacitance(netlist, ROTATING + HISTORY)
     capacitance, mim = node_capacitance(values, plain, units)
     follower = follower_run(header, netlist, vdd, folder)
+    sampling = sampling_run(header, netlist, vdd, folder, SOURCE_R + resistance(values, "r_sample"),
+                            float(np.mean([capacitance[node] for node in ROTATING])),
+                            checked("follower_out_cm_v", follower["follower_out_cm_v"]), timing.t_on_s)
 
     figures = {
         "r_sample_ohm": resistance(values, "r_sample"),
@@ -786,12 +997,16 @@ def block_parameters(header, netlist, vdd, folder):
         "edge_s": edge,
         "sample_after_edge_s": timing.sample_after_edge_s,
         **follower,
+        **sampling,
     }
     for name, value in figures.items():
         for item in value if isinstance(value, tuple) else (value,):
             checked(name, float(item))
     if abs(timing.t_on_s + timing.gap_s - SLOT) > 0.02 * SLOT:
         raise MeasureError(f"width {timing.t_on_s:.4g} s and gap {timing.gap_s:.4g} s do not fill a slot")
+    if not figures["t_sample_s"] <= timing.t_on_s:
+        raise MeasureError(f"the sampling gates conduct for {figures['t_sample_s']:.4g} s, longer than "
+                           f"the phases' {timing.t_on_s:.4g} s")
     return Blocks(**figures)
 
 

@@ -160,6 +160,132 @@ def test_model_gains_match_an_independent_slot_by_slot_simulation():
     assert np.max(np.abs(model.gain_db(straight, freqs) - simulated)) > 1.0
 
 
+def sampled_node_gains(kernel, freqs, settle=3e-6, window=4e-6, steps=10):
+    """Slot by slot, with an input node on each side: the input node charges through the
+    source all the time, and shares with the rotating capacitor through the gate in the
+    sampling window, after which the gate's charge scales the capacitor's voltage. Each
+    step is solved exactly for a source that moves linearly across it."""
+    from scipy.linalg import expm
+
+    rot = np.zeros(len(kernel.c_rotating))
+    hist = {name: 0.0 for name in model.history_nodes()}
+    node = {"vinp": 0.0, "vinn": 0.0}
+    cap_h = dict(zip(model.history_nodes(), kernel.c_history))
+    c_in, c_s, r_s, r_g = kernel.c_input, kernel.c_rotating[0], kernel.r_source, kernel.r_sample
+    sample_from = 0.5 * (kernel.t_on - kernel.t_sample)
+    spans = [(0.0, sample_from, False), (sample_from, sample_from + kernel.t_sample, True),
+             (sample_from + kernel.t_sample, kernel.slot, False)]
+    period = len(kernel.schedule)
+
+    def stepper(h, sampling):
+        # state: input node, capacitor, source level, source slope
+        g = 1 / r_g if sampling else 0.0
+        m = np.zeros((4, 4))
+        m[0, :3] = [-(1 / r_s + g) / c_in, g / c_in, 1 / (r_s * c_in)]
+        m[1, :2] = [g / c_s, -g / c_s]
+        m[2, 3] = 1.0
+        return expm(m * h)
+
+    steppers = [stepper((end - begin) / steps, sampling) for begin, end, sampling in spans]
+
+    def emf(t):
+        return sum(0.005 * np.sin(2 * np.pi * f * t) for f in freqs)
+
+    times, values = [], []
+    slot = 0
+    while slot * kernel.slot < settle + window:
+        start = slot * kernel.slot
+        samples = {switch.node: switch.rotating for switch in kernel.schedule[slot % period]
+                   if switch.kind == "sample"}
+        for (begin, end, sampling), step in zip(spans, steppers):
+            h = (end - begin) / steps
+            for name, side in (("vinp", 0.5), ("vinn", -0.5)):
+                r = samples[name]
+                x = np.array([node[name], rot[r]])
+                for n in range(steps):
+                    t = start + begin + n * h
+                    level = side * emf(t)
+                    x = (step @ np.array([x[0], x[1], level, (side * emf(t + h) - level) / h]))[:2]
+                node[name] = x[0]
+                if sampling:
+                    rot[r] = x[1] * (1 + kernel.sample_injection)
+        for switch in kernel.schedule[slot % period]:
+            if switch.kind == "share":
+                r = switch.rotating
+                a, b = c_s, cap_h[switch.node]
+                rot[r] = hist[switch.node] = (a * rot[r] + b * hist[switch.node]) / (a + b)
+        if slot % period in kernel.output_slots and start >= settle:
+            times.append(start + kernel.slot)
+            values.append(hist["ch3p"] - hist["ch3n"])
+        slot += 1
+    amplitudes, _ = fit_tones(np.array(times), np.array(values), freqs)
+    return 20 * np.log10(amplitudes / 0.005)
+
+
+def test_sampling_window_and_charge_give_the_inverting_kernel_its_dc_gain():
+    # settled shares: the capacitor leaves at the history level V, crosses to -V and
+    # samples to (1 + e) (Vin (1 - b) - V b), so V / Vin = (1 + e)(1 - b) / (1 + (1 + e) b)
+    for t_sample, injection in ((None, 0.0), (5.0e-9, 0.0), (5.0e-9, 0.01), (4.2e-9, -0.02)):
+        kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100, t_on=5.6e-9), r_share=1.0,
+                         t_sample=t_sample, sample_injection=injection)
+        b = np.exp(-(t_sample or 5.6e-9) / ((model.SOURCE_R + 100) * 2e-12))
+        expected = (1 + injection) * (1 - b) / (1 + (1 + injection) * b)
+        assert abs(model.gain(model.kernel_system(kernel), [1.0])[0]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_model_with_input_nodes_matches_a_slot_by_slot_simulation():
+    kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100, t_on=5.6e-9), r_share=1e-3,
+                     t_sample=5.2e-9, sample_injection=0.01, c_input=0.4e-12)
+    freqs = np.array([0.25e6, 1e6, 2e6])
+    simulated = sampled_node_gains(kernel, freqs)
+    assert model.gain_db(kernel, freqs) == pytest.approx(simulated, abs=1e-3)
+    # the input nodes move the gain by far more than that
+    assert np.max(np.abs(model.gain_db(replace(kernel, c_input=None), freqs) - simulated)) > 0.03
+
+
+def test_tiny_input_nodes_give_the_series_source():
+    kernel = model.ideal_kernel(2e-12, 40e-12, r_switch=100, t_on=5.6e-9)
+    freqs = [0.25e6, 2e6]
+    assert model.gain_db(replace(kernel, c_input=1e-17), freqs) == pytest.approx(
+        model.gain_db(kernel, freqs), abs=1e-4)
+
+
+def test_held_gain_scales_signal_and_noise_alike():
+    follower = model.Follower(gain=0.98, r_out=400.0, c_load=60e-12, en_white=1e-17, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100), follower=follower, adc=adc)
+    held = replace(kernel, adc=replace(adc, gain=1.01))
+    freqs = [0.25e6, 1e6]
+    assert model.gain_db(held, freqs) - model.gain_db(kernel, freqs) == pytest.approx(
+        [20 * np.log10(1.01)] * 2, abs=1e-9)
+    one = model.kernel_noise_factors(kernel, freqs)
+    other = model.kernel_noise_factors(held, freqs)
+    for name in one:
+        assert other[name] == pytest.approx(one[name], rel=1e-9)
+
+
+@pytest.mark.parametrize("c_hold", [1e-12, 2e-12])
+def test_adc_sampler_holds_kt_over_c(c_hold):
+    # a stiff follower, so each half holds kT/C of its own capacitor, sample by sample
+    follower = model.Follower(gain=1.0, r_out=1.0, c_load=60e-12, en_white=0, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=300, sample_in_slot=3e-9, track=15.6e-9)
+    kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100), follower=follower, adc=adc)
+    sized = model.sized_adc(kernel, c_hold)
+    assert sized.adc.r_on * sized.adc.c_hold == pytest.approx(300 * 1e-12)
+    density = model.noise(model.kernel_system(sized), [0.3e6])["adc"][0]
+    expected = 2 * (2 * model.BOLTZMANN * kernel.temp_k / c_hold) / kernel.output_rate
+    assert density == pytest.approx(expected, rel=0.015)
+
+
+def test_doubling_the_adc_capacitor_halves_its_noise():
+    follower = model.Follower(gain=1.0, r_out=1.0, c_load=60e-12, en_white=0, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=300, sample_in_slot=3e-9, track=15.6e-9)
+    kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100), follower=follower, adc=adc)
+    small, large = (model.noise(model.kernel_system(model.sized_adc(kernel, c)), [0.3e6])["adc"][0]
+                    for c in (2e-12, 4e-12))
+    assert small / large == pytest.approx(2.0, rel=0.01)
+
+
 def test_follower_and_adc_scale_the_gain_and_add_their_pole():
     kernel = model.ideal_kernel(2e-12, 40e-12, r_switch=100)
     follower = model.Follower(gain=0.9, r_out=1 / 2e-3, c_load=60e-12, en_white=0, flicker_corner=0)
@@ -206,3 +332,10 @@ def test_bad_parameters_fail():
         model.kernel_system(model.ideal_kernel(2e-12, 40e-12, 100, t_on=7e-9))
     with pytest.raises(model.ModelError):
         model.rotating_schedule(feedback=2)
+    kernel = model.ideal_kernel(2e-12, 40e-12, 100, t_on=5.6e-9)
+    for bad in ({"t_sample": 5.7e-9}, {"t_sample": 0.0}, {"sample_injection": 0.6},
+                {"c_input": 0.0}, {"c_input": -0.3e-12}):
+        with pytest.raises(model.ModelError):
+            model.kernel_system(replace(kernel, **bad))
+    with pytest.raises(model.ModelError):
+        model.sized_adc(kernel, 2e-12)

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -7,6 +9,8 @@ from muniir.model_runs import Blocks
 BLOCKS = Blocks(r_sample_ohm=70.0, r_share_ohm=140.0, q_inject_c=-2e-14,
                 c_rotating_f=(2.2e-12,) * 10, c_history_f=(44e-12, 44.5e-12) * 3, mim_unit_f=1e-12,
                 t_on_s=5.6e-9, gap_s=0.65e-9, phase_delay_s=1.5e-9, edge_s=0.33e-9,
+                t_sample_s=5.4e-9, sample_injection=0.008, c_input_f=0.35e-12, adc_gain=1.003,
+                follower_out_cm_v=1.13,
                 follower_gain=0.98, follower_pole_hz=5e6, follower_cin_f=0.1e-12,
                 follower_cload_f=64e-12, follower_en_white_v2hz=1e-17,
                 follower_flicker_corner_hz=4e4, adc_r_on_ohm=3e3, sample_after_edge_s=4.0e-9)
@@ -23,6 +27,10 @@ def test_design_kernel_takes_each_block_figure_to_its_place():
     assert follower.c_load == pytest.approx(63e-12)
     assert kernel.adc.sample_in_slot == pytest.approx(2.5e-9)
     assert kernel.adc.c_hold == pytest.approx(1e-12)
+    assert kernel.adc.gain == pytest.approx(1.003)
+    assert kernel.t_sample == pytest.approx(5.4e-9)
+    assert kernel.sample_injection == pytest.approx(0.008)
+    assert kernel.c_input == pytest.approx(0.35e-12)
 
 
 @pytest.mark.parametrize("argv", [["model_bench"], ["model_bench", "nothing"]])
@@ -35,3 +43,21 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main(["model_bench", "model"]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_adc_table_halves_the_samplers_kt_over_c_at_each_step():
+    follower = model.Follower(gain=1.0, r_out=50.0, c_load=60e-12, en_white=0, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100), follower=follower, adc=adc)
+    figures = model_bench.adc_noise_figures(kernel)
+    assert list(figures) == ["nf_adc_1pf_db", "nf_adc_2pf_db", "nf_adc_4pf_db", "nf_adc_8pf_db"]
+    _, parts = model.band_noise_figure_db(kernel)
+    assert figures["nf_adc_1pf_db"] == pytest.approx(10 * np.log10(sum(parts.values())), abs=1e-9)
+    others = sum(value for name, value in parts.items() if name != "adc")
+    adc_parts = [10 ** (figures[f"nf_adc_{count}pf_db"] / 10) - others for count in (1, 2, 4, 8)]
+    assert np.array(adc_parts[:-1]) / np.array(adc_parts[1:]) == pytest.approx([2.0] * 3, rel=0.03)
+
+
+def test_adc_table_without_an_adc_fails():
+    with pytest.raises(model.ModelError):
+        model_bench.adc_noise_figures(model.ideal_kernel(2e-12, 40e-12, r_switch=100))

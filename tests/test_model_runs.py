@@ -319,6 +319,120 @@ def test_noise_run_without_a_summary_fails():
         model_runs.noise_contributions(read_case("model_runs_switches.log"))
 
 
+# sampling gates and the ADC sampler
+
+def test_replay_window_of_a_known_record():
+    table = clock_record()
+    start, stop, width = model_runs.replay_window(table["time"], table["v(p2s0)"], VDD)
+    margin = model_runs.REPLAY_MARGIN
+    # p2s0's last whole pulse is the one of slot 22
+    assert start == pytest.approx(1.05e-9 + 22 * SLOT + 1.5e-9 - margin, abs=1e-12)
+    assert width == pytest.approx(5.6e-9, abs=1e-12)
+    assert stop - start == pytest.approx(width + 2 * margin, abs=1e-12)
+
+
+def test_replay_window_without_a_clean_pulse_fails():
+    time = np.arange(0, 30e-9, 5e-12)
+    with pytest.raises(MeasureError, match="whole pulse"):
+        model_runs.replay_window(time, np.zeros_like(time), VDD)
+    close = trapezoid(time, [8e-9, 17.5e-9], [16.5e-9, 24e-9], 0.2e-9)
+    with pytest.raises(MeasureError, match="low"):
+        model_runs.replay_window(time, close, VDD)
+
+
+def test_replay_source_plays_the_window_from_zero():
+    table = clock_record()
+    time, values = table["time"], table["v(p2s0)"]
+    start, stop, _ = model_runs.replay_window(time, values, VDD)
+    line = model_runs.replay_source("p2s0", "p2s0", time, values, start, stop)
+    assert line.startswith("Vp2s0 p2s0 0 pwl(0 0 ")
+    points = np.array(line[line.index("(") + 1:-1].split(), dtype=float)
+    at, level = points[0::2], points[1::2]
+    assert at[-1] == pytest.approx(stop - start, rel=1e-5)
+    assert np.all(np.diff(at) > 0)
+    assert np.max(level) == pytest.approx(VDD)
+    assert np.interp(3e-9, at, level) == pytest.approx(VDD)
+
+
+def test_sampling_deck_replays_every_line_once():
+    deck, widths = model_runs.sampling_deck("header.spice", "cells.spice", VDD, clock_record(), 2.2e-12, 1.13)
+    assert deck.splitlines()[0].startswith("model_runs sampling:")
+    assert set(widths) == set(PHASES)
+    assert all(width == pytest.approx(5.6e-9, abs=1e-12) for width in widths.values())
+    sources = [line.split()[0] for line in deck.splitlines() if " pwl(" in line]
+    assert sorted(sources) == sorted([f"V{p}" for p in PHASES] + [f"V{p}_b" for p in PHASES] + ["Vtrack"])
+    levels = next(line for line in deck.splitlines() if line.startswith(".ic")).split()[1:]
+    assert len(levels) == 4 * len(PHASES) + 2
+    assert "v(level_p0s1_n)=0.5975" in levels
+    assert "v(adc_p)=1.1325" in levels
+
+
+def sampled_record(betas, injections, adc_gain=1.003, step=model_runs.SAMPLING_STEP, end_drift=0.0):
+    time = np.arange(0, 10e-9, 10e-12)
+    table = {"time": time}
+    opened = np.clip((time - 6e-9) / 0.4e-9, 0, 1)
+    for phase, beta, injection in zip(PHASES, betas, injections):
+        for case, final in (("hold", beta * (1 + injection)), ("level", 1 + injection)):
+            for half, sign in (("p", 1), ("n", -1)):
+                level = 0.6 + sign * step / 2 * (1 + (final - 1) * opened)
+                table[f"v({case}_{phase}_{half})"] = level + end_drift * time / 1e-9
+    for half, sign in (("p", 1), ("n", -1)):
+        table[f"v(adc_{half})"] = 1.13 + sign * step / 2 * (1 + (adc_gain - 1) * opened)
+    return table
+
+
+BETAS = np.linspace(0.36, 0.40, len(PHASES))
+INJECTIONS = np.linspace(0.012, 0.006, len(PHASES))
+WIDTHS = dict(zip(PHASES, np.linspace(5.55e-9, 5.65e-9, len(PHASES))))
+
+
+def test_sampling_figures_of_a_known_record():
+    r_total, c_node, t_on = 2570.0, 2.24e-12, 5.62e-9
+    figures = model_runs.sampling_figures(sampled_record(BETAS, INJECTIONS), WIDTHS, t_on, r_total, c_node)
+    conducting = -np.log(BETAS) * r_total * c_node
+    expected = t_on - np.mean(np.array(list(WIDTHS.values())) - conducting)
+    assert figures["t_sample_s"] == pytest.approx(expected, abs=1e-13)
+    assert figures["sample_injection"] == pytest.approx(np.mean(INJECTIONS), abs=1e-9)
+    assert figures["adc_gain"] == pytest.approx(1.003, abs=1e-9)
+    # the gate's own charge is told apart from a shorter window
+    plain = model_runs.sampling_figures(sampled_record(BETAS, 0 * INJECTIONS), WIDTHS, t_on, r_total, c_node)
+    assert plain["t_sample_s"] == pytest.approx(figures["t_sample_s"], abs=1e-13)
+    assert plain["sample_injection"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("column", ["v(hold_p3s0_p)", "v(level_p1s1_p)"])
+def test_swapped_gate_pair_fails(column):
+    table = sampled_record(BETAS, INJECTIONS)
+    other = column.replace("_p)", "_n)")
+    table[column], table[other] = table[other], table[column]
+    with pytest.raises(MeasureError, match="gate"):
+        model_runs.sampling_figures(table, WIDTHS, 5.62e-9, 2570.0, 2.24e-12)
+
+
+def test_node_that_drifts_after_the_gate_opens_fails():
+    with pytest.raises(MeasureError, match="hold"):
+        model_runs.sampling_figures(sampled_record(BETAS, INJECTIONS, end_drift=1e-3), WIDTHS,
+                                    5.62e-9, 2570.0, 2.24e-12)
+
+
+def test_sampling_record_without_a_gate_fails():
+    table = sampled_record(BETAS, INJECTIONS)
+    del table["v(level_p4s1_n)"]
+    with pytest.raises(KeyError):
+        model_runs.sampling_figures(table, WIDTHS, 5.62e-9, 2570.0, 2.24e-12)
+
+
+@pytest.mark.parametrize("plus, minus", [(0.34e-12, 0.35e-12), (0.35e-12, 0.34e-12)])
+def test_input_capacitance_is_the_mean(plus, minus):
+    assert model_runs.input_capacitance({"c_vinp": plus, "c_vinn": minus}) == pytest.approx(0.345e-12)
+
+
+@pytest.mark.parametrize("plus, minus", [(0.30e-12, 0.40e-12), (0.40e-12, 0.30e-12), (-0.3e-12, -0.3e-12)])
+def test_unequal_or_negative_input_capacitance_fails(plus, minus):
+    with pytest.raises(MeasureError):
+        model_runs.input_capacitance({"c_vinp": plus, "c_vinn": minus})
+
+
 # tone run
 
 GAINS = {250e3: 0.43 * np.exp(-0.35j), 1e6: 0.31 * np.exp(-1.75j), 2e6: 0.089 * np.exp(2.97j)}
