@@ -210,8 +210,9 @@ class PeriodicSystem:
         return sum(segment.duration for segment in self.segments)
 
 
-def kernel_system(kernel):
-    """The kernel's segments over the period of its schedule, and its output row."""
+def kernel_system(kernel, probe=None):
+    """The kernel's segments over the period of its schedule, and its output row: the
+    held ADC samples, or the differential pair probe (ch3, out, adc) at their instants."""
     pairs = len(kernel.c_rotating) // 2
     history = history_nodes(len(kernel.c_history) // 2)
     n_rot = len(kernel.c_rotating)
@@ -393,7 +394,10 @@ def kernel_system(kernel):
 
     output = np.zeros(size)
     last = "adc" if kernel.adc else ("out" if kernel.follower else f"ch{len(history) // 2}")
-    held = kernel.adc.gain if kernel.adc else 1.0
+    held = kernel.adc.gain if kernel.adc and probe is None else 1.0
+    last = probe or last
+    if f"{last}p" not in index:
+        raise ModelError(f"the model has no node {last}p to probe")
     output[index[f"{last}p"]], output[index[f"{last}n"]] = held, -held
     return PeriodicSystem(segments, output, samples, [first + offset for offset in offsets])
 
@@ -602,8 +606,8 @@ def sized_adc(kernel, c_hold):
 
 # Bandwidth and the equivalent impedance (Section III, eq. 23)
 
-def gain_db(kernel, freqs):
-    return 20 * np.log10(np.abs(gain(kernel_system(kernel), freqs)))
+def gain_db(kernel, freqs, probe=None):
+    return 20 * np.log10(np.abs(gain(kernel_system(kernel, probe), freqs)))
 
 
 def minus_3db(kernel, low=1e3, high=15e6):

@@ -111,8 +111,9 @@ def model_bench(env):
     schedule = model.netlist_schedule(KERNEL_NETLIST)
     blocks = model_runs.block_parameters(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                          float(env["SIGNOFF_VDD"]), folder)
-    measured = model_runs.transistor_gains(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                           float(env["SIGNOFF_VDD"]), folder)
+    tones = model_runs.tone_run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                float(env["SIGNOFF_VDD"]), folder)
+    measured = tones.gains
     kernel = design_kernel(blocks, temp_c, schedule)
     figures = {}
 
@@ -126,6 +127,11 @@ def model_bench(env):
         figures[f"gain_{name}_db"] = gain_db
         figures[f"tran_{name}_db"] = transistor_db
         figures[f"err_{name}_db"] = abs(gain_db - transistor_db)
+
+    # model less transistors at ch3 and at the followers' outputs, at the ADC's instants
+    for probe, found in tones.probes.items():
+        for (name, f), gain_db in zip(AGREEMENT.items(), model.gain_db(kernel, freqs, probe)):
+            figures[f"diff_{probe}_{name}_db"] = gain_db - 20 * np.log10(abs(found[f]))
 
     # noise figure, a model estimate
     nf_db, parts = model.band_noise_figure_db(kernel)

@@ -12,7 +12,7 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 from muniir.kernel_tones import HISTORY, PHASES, ROTATING, SLOT, SOURCE_R, logical_lines, spice_number
-from muniir.measure import MeasureError, fit_tones, held_samples, read_table
+from muniir.measure import MeasureError, falling_edges, fit_tones, held_samples, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCKGEN = os.path.join(ROOT, "spice", "clockgen.spice")
@@ -66,6 +66,8 @@ TONE_EMF = 0.005
 SETTLE = 1.5e-6
 WINDOW = 1.0e-6
 TONE_RECORD = "tones.dat"
+# nodes read at the ADC's instants as well, to show where a difference from the model sits
+PROBES = {"ch3": ("v(ch3p)", "v(ch3n)"), "out": ("v(voutp)", "v(voutn)")}
 
 # accepted range of every figure, in SI units
 RANGES = {
@@ -129,6 +131,7 @@ class Blocks:
 class ToneRun:
     gains: dict
     sample_after_edge_s: float
+    probes: dict = None       # gains at ch3 and at the followers' outputs, by probe
 
 
 @dataclass(frozen=True)
@@ -1016,7 +1019,7 @@ def tone_deck(header, netlist, vdd, settle, window, record_from):
     terms = [f"{TONE_EMF:g}*sin({2 * math.pi * f:.10g}*time + {phase:.2f})"
              for f, phase in zip(MODEL_FREQS, MODEL_PHASES)]
     stop = settle + window + 2 * SLOT
-    saved = "v(clk) v(p4s0) v(p4s1) v(track) v(holdp) v(holdn)"
+    saved = " ".join(["v(clk) v(p4s0) v(p4s1) v(track) v(holdp) v(holdn)", *sum(PROBES.values(), ())])
     return "\n".join([
         "model_runs tones: kernel, clock generator and followers, three-tone transient",
         *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
@@ -1066,14 +1069,21 @@ def tone_deck(header, netlist, vdd, settle, window, record_from):
     ])
 
 
-def tone_gains(table, settle, window):
-    """Complex gain at each tone: held differential samples over the source EMF."""
-    times, held_p = held_samples(table["time"], table["v(track)"], table["v(holdp)"])
-    _, held_n = held_samples(table["time"], table["v(track)"], table["v(holdn)"])
+def tone_gains(table, settle, window, probe=None):
+    """Complex gain at each tone: held differential samples over the source EMF, or a
+    probe's pair of nodes read at the instants that the ADC opens."""
+    if probe is None:
+        times, held_p = held_samples(table["time"], table["v(track)"], table["v(holdp)"])
+        _, held_n = held_samples(table["time"], table["v(track)"], table["v(holdn)"])
+        diff = held_p - held_n
+    else:
+        plus, minus = PROBES[probe]
+        times = falling_edges(table["time"], table["v(track)"])
+        diff = np.interp(times, table["time"], table[plus] - table[minus])
     keep = (times >= settle) & (times < settle + window)
     if times[0] > settle or times[-1] < settle + window - 2 * 5 * SLOT:
         raise MeasureError("the samples do not cover the fit window")
-    amplitudes, phases = fit_tones(times[keep], (held_p - held_n)[keep], MODEL_FREQS)
+    amplitudes, phases = fit_tones(times[keep], diff[keep], MODEL_FREQS)
     gains = {}
     for f, source_phase, amplitude, phase in zip(MODEL_FREQS, MODEL_PHASES, amplitudes, phases):
         gains[f] = complex(amplitude / TONE_EMF * np.exp(1j * (phase - source_phase)))
@@ -1087,16 +1097,14 @@ def tone_run(header, netlist, vdd, folder, settle=SETTLE, window=WINDOW, record_
         record_from = settle - 2 * 5 * SLOT
     run_deck(folder, "tones", tone_deck(header, netlist, vdd, settle, window, record_from), [TONE_RECORD])
     table = read_table(os.path.join(folder, TONE_RECORD),
-                       ["time", "v(clk)", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)"])
+                       ["time", "v(clk)", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)",
+                        *sum(PROBES.values(), ())])
     instant = checked("sample_after_edge_s", sample_after_edge(table, vdd))
     gains = tone_gains(table, settle, window)
-    for f, gain in gains.items():
+    probes = {probe: tone_gains(table, settle, window, probe) for probe in PROBES}
+    for f, gain in [*gains.items(), *(item for found in probes.values() for item in found.items())]:
         checked(f"gain at {f:g} Hz", abs(gain), (0.01, 1.0))
-    return ToneRun(gains=gains, sample_after_edge_s=instant)
-
-
-def transistor_gains(header, netlist, vdd, folder):
-    return tone_run(header, netlist, vdd, folder).gains
+    return ToneRun(gains=gains, sample_after_edge_s=instant, probes=probes)
 
 
 def main():

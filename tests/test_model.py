@@ -286,6 +286,20 @@ def test_doubling_the_adc_capacitor_halves_its_noise():
     assert small / large == pytest.approx(2.0, rel=0.01)
 
 
+def test_probes_read_each_stage_at_the_adc_instants():
+    follower = model.Follower(gain=0.9, r_out=1 / 2e-3, c_load=60e-12, en_white=0, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=300, sample_in_slot=3e-9, track=15.6e-9, gain=1.01)
+    kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100), follower=follower, adc=adc)
+    freqs = [0.1e6, 1e6]
+    held = model.gain_db(kernel, freqs)
+    assert model.gain_db(kernel, freqs, "adc") == pytest.approx(held - 20 * np.log10(1.01), abs=1e-9)
+    # the follower's gain of 0.9 lies between ch3 and its output
+    assert model.gain_db(kernel, [0.1e6], "out")[0] - model.gain_db(kernel, [0.1e6], "ch3")[0] == pytest.approx(
+        20 * np.log10(0.9), abs=0.02)
+    with pytest.raises(model.ModelError):
+        model.gain_db(kernel, freqs, "vin")
+
+
 def test_follower_and_adc_scale_the_gain_and_add_their_pole():
     kernel = model.ideal_kernel(2e-12, 40e-12, r_switch=100)
     follower = model.Follower(gain=0.9, r_out=1 / 2e-3, c_load=60e-12, en_white=0, flicker_corner=0)

@@ -438,17 +438,29 @@ def test_unequal_or_negative_input_capacitance_fails(plus, minus):
 GAINS = {250e3: 0.43 * np.exp(-0.35j), 1e6: 0.31 * np.exp(-1.75j), 2e6: 0.089 * np.exp(2.97j)}
 
 
-def tone_record(gains, length=3.2e-6, step=0.25e-9):
+PROBED = {"ch3": {250e3: 0.44 * np.exp(-0.30j), 1e6: 0.32 * np.exp(-1.60j), 2e6: 0.095 * np.exp(3.0j)},
+          "out": {250e3: 0.435 * np.exp(-0.31j), 1e6: 0.315 * np.exp(-1.65j), 2e6: 0.091 * np.exp(2.9j)}}
+
+
+def tone_record(gains, length=3.2e-6, step=0.25e-9, probed=PROBED):
     time = np.arange(0, length, step)
     period = 5 * SLOT
     phase = np.mod(time, period)
     track = np.where(phase < period / 2, VDD, 0.0)
     sampled = np.where(phase < period / 2, time, time - (phase - period / 2))
-    diff = np.zeros_like(time)
-    for f, source_phase in zip(model_runs.MODEL_FREQS, model_runs.MODEL_PHASES):
-        gain = gains[f]
-        diff += model_runs.TONE_EMF * abs(gain) * np.sin(2 * np.pi * f * sampled + source_phase + np.angle(gain))
-    return {"time": time, "v(track)": track, "v(holdp)": 1.1 + diff / 2, "v(holdn)": 1.1 - diff / 2}
+
+    def tones(at, found):
+        diff = np.zeros_like(at)
+        for f, source_phase in zip(model_runs.MODEL_FREQS, model_runs.MODEL_PHASES):
+            diff += model_runs.TONE_EMF * abs(found[f]) * np.sin(2 * np.pi * f * at + source_phase + np.angle(found[f]))
+        return diff
+
+    diff = tones(sampled, gains)
+    table = {"time": time, "v(track)": track, "v(holdp)": 1.1 + diff / 2, "v(holdn)": 1.1 - diff / 2}
+    for probe, (plus, minus) in model_runs.PROBES.items():
+        diff = tones(time, probed[probe])
+        table[plus], table[minus] = 0.6 + diff / 2, 0.6 - diff / 2
+    return table
 
 
 def test_gains_of_a_known_record():
@@ -464,6 +476,30 @@ def test_inverted_record_turns_every_phase_half_round():
     gains = model_runs.tone_gains(record, 1e-6, 2e-6)
     for f, expected in GAINS.items():
         assert gains[f] == pytest.approx(-expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("probe", ["ch3", "out"])
+def test_probe_gains_of_a_known_record(probe):
+    gains = model_runs.tone_gains(tone_record(GAINS), 1e-6, 2e-6, probe)
+    for f, expected in PROBED[probe].items():
+        assert abs(gains[f]) == pytest.approx(abs(expected), rel=1e-3)
+        assert np.angle(gains[f] / expected) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_probe_swapped_with_the_other_is_told_apart():
+    record = tone_record(GAINS)
+    record["v(ch3p)"], record["v(voutp)"] = record["v(voutp)"], record["v(ch3p)"]
+    gains = model_runs.tone_gains(record, 1e-6, 2e-6, "ch3")
+    assert abs(gains[2e6]) != pytest.approx(abs(PROBED["ch3"][2e6]), rel=1e-2)
+
+
+def test_unknown_or_missing_probe_fails():
+    record = tone_record(GAINS)
+    with pytest.raises(KeyError):
+        model_runs.tone_gains(record, 1e-6, 2e-6, "vin")
+    del record["v(voutn)"]
+    with pytest.raises(KeyError):
+        model_runs.tone_gains(record, 1e-6, 2e-6, "out")
 
 
 def test_record_shorter_than_the_window_fails():
