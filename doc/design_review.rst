@@ -32,7 +32,11 @@ unless a case says otherwise.
      - ``model.nf_db`` (model estimate, CI run of 37f9b23): 8.45, 8.11 and
        8.82 dB at tt, slow and fast against 9 dB; the ADC's own kT/C, left
        out, would give 16.9, 16.4 and 17.3 dB. Without the follower's
-       60 pF the sampler folds its noise, as the case says.
+       60 pF the sampler folds its noise, as the case says. With the
+       sampling gates' window and charge and the input nodes in the model
+       (``model`` bench, run model-e0f70f8 in ``doc/datasheet.md``): 8.64,
+       8.24 and 9.04 dB, missed at fast and listed in ``signoff/pending``;
+       17.0, 16.6 and 17.4 dB with the ADC's kT/C.
    * - 2
      - Switch diffusion and wire on each rotating node add to Cs, and the MIM
        spreads -12 to +13 %, so with Ch = 38 units the -3 dB frequency is
@@ -74,7 +78,13 @@ unless a case says otherwise.
        loaded by the extracted kernel, rotating nodes 2.24, 2.49 and 1.99 pF
        and history nodes 44.4 to 49.8 pF from the extracted kernel's own
        run; agreement with its tone run 0.26, 0.09 and 0.12 dB at tt (250 kHz,
-       1 MHz, 2 MHz), at most 0.30 dB at any corner.
+       1 MHz, 2 MHz), at most 0.30 dB at any corner. The sampling gates
+       conduct 0.20, 0.30 and 0.17 ns less than the on-time on the drawn
+       kernel's edges; with that window, their channel charge, the input
+       nodes' 0.33 to 0.36 pF and the ADC switch's held gain, each from a
+       sampling run on the clock run's own edges, the agreement is 0.038,
+       0.007 and 0.032 dB at tt and at most 0.055 dB at any corner (run
+       model-e0f70f8).
    * - 6
      - CPU time did not close: about 245 CPU minutes on the schematic.
      - serious
@@ -100,9 +110,11 @@ unless a case says otherwise.
      - Cs between 1.7 and 2 pF is the knob, picked with the model.
      - Kernel alone (``nf_without_follower_db``): 7.30, 7.09 and 7.58 dB.
        Cs stays at two 1 pF units: 1.8 pF a node would take about 0.7 dB off
-       but needs another MIM unit in the layout script; the row is met with
+       but needs another MIM unit in the layout script; the row was met with
        0.18 dB to spare at fast (``noise_figure_margin`` in
-       ``signoff/pending``).
+       ``signoff/pending``). With the sampling terms (run model-e0f70f8)
+       the kernel alone gives 7.49, 7.22 and 7.81 dB, and the row is missed
+       at fast by 0.04 dB.
    * - 9
      - The THD budget rested on the sampling switch, whose PMOS is off at
        ss and -40 C.

@@ -239,3 +239,27 @@ Clock edges on the extracted phase lines
   extraction adds 140 to 190 fF of wiring to each phase line. Every
   whole-circuit row holds with these edges, and the model takes its on-time
   from this run. Not fixed: listed in ``signoff/pending``.
+
+Model gain above the transistors in the passband
+  The model's held samples were 0.26, 0.22 and 0.30 dB above its own
+  transistor tone run at 250 kHz (tt, slow, fast) and 0.06 to 0.12 dB at 1
+  and 2 MHz, nearly all of it at ch3. The model took each sampling gate as
+  conducting for the phase's whole width at half swing. On the drawn kernel's
+  310 to 427 ps edges a transmission gate at ``vcm`` conducts for 0.20, 0.30
+  and 0.17 ns less, and the inverting kernel's in-band gain follows that
+  window closely (0.26 dB at tt). A DC run of the drawn kernel alone on the
+  replayed phases gave the same low-frequency gain as the tone fit, so the
+  fit was not the cause. Fix: a sampling run replays one pulse of each gate
+  line and of the ADC's track from the model's clock run and measures the
+  gates' window and channel charge and the ADC switch's held gain, a probe
+  run measures the input nodes (0.33 to 0.36 pF), and the model takes all
+  four. The agreement is then 0.038 to 0.055 dB at 250 kHz and at most
+  0.032 dB at 1 and 2 MHz (``signoff sim signoff/muniir.toml model``, three
+  corners). What stays sits in the kernel's low-frequency gain.
+
+Noise figure over the limit at fast with the sampling terms
+  With the sampling terms the model refers the same kT/C noise to a gain
+  0.2 to 0.3 dB lower, and the noise figure rose to 8.64, 8.24 and 9.04 dB
+  (tt, slow, fast), so the row is missed at fast by 0.04 dB. Not fixed: a
+  smaller sampling capacitor takes about 0.7 dB off but needs a second MIM
+  size in the layout. Listed in ``signoff/pending``.

@@ -48,8 +48,8 @@ Specification rows (limits from `signoff/muniir.limits.toml`):
 | ready_time (us) | at most 3 | 2.51 | 2.51 | 2.51 |
 | active_power (mW), judged at tt | at most 1.5 | 1.38 | 1.13 | 1.65 |
 | standby_current, stretch, judged at fast (uA) | at most 1 | -0.07 | 0.05 | 0.15, 0.73 with the sequencer's leakage |
-| noise_figure, model estimate (dB) | at most 9 (stretch 7) | 8.45 | 8.11 | 8.82 |
-| model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.26, 0.09, 0.12 | 0.22, 0.08, 0.11 | 0.30, 0.06, 0.09 |
+| noise_figure, model estimate (dB) | at most 9 (stretch 7) | 8.64 | 8.24 | 9.04, missed |
+| model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.038, 0.007, 0.032 | 0.041, 0.003, 0.024 | 0.055, 0.014, 0.029 |
 | noise_optimum, Zeq/Rs (reference conditions) | 1.5 to 1.9 | 1.76 | | |
 | sequencer_bench (failures), sequencer_reset (unknown outputs) | 0 | 0, 0 | | |
 | sequencer_route, setup (ns), hold (ns), derate (%) | 0, at least 0, at least 0, at least 5 | 0, 0.78, 0.17, 5 (slow and fast in the flow) | | |
@@ -100,8 +100,13 @@ samples):
 | slow | -8.64 | -8.77 | -9.42 | -10.99 | -13.41 | -16.22 | -21.77 | -44.39 |
 | fast | -6.33 | -6.67 | -7.61 | -9.41 | -11.89 | -14.64 | -20.06 | -42.59 |
 
-Every figure above, except the offsets at slow and fast, comes from one run
-of `.ci/run` on a clean clone of commit 37f9b23 with an empty HOME
+The noise figure and the agreement rows come from `signoff sim
+signoff/muniir.toml model` at each corner on commit e0f70f8, since the model
+took the sampling gates' window and charge and the input nodes into account
+(`doc/datasheet.md`). The noise figure row is missed at fast and listed in
+`signoff/pending`. Every other figure above, except the offsets at slow and
+fast, comes from one run of `.ci/run` on a clean clone of commit 37f9b23
+with an empty HOME
 (`signoff run signoff/muniir.toml`: SIGNOFF OPEN, every row met and only the
 listed straight_cross_swap fault open; `signoff run signoff/kernel.toml`:
 SIGNOFF PASS; 2972 s of wall time).

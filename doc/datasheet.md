@@ -119,6 +119,7 @@ Every value below comes from run CI-37f9b23 unless its row names another run.
 | CI-37f9b23 | `.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/muniir.toml` (with the `model`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 37f9b23 |
 | mismatch-2a529a3 | `make mismatch`, 30 fixed-seed samples of the offset bench at slow and at fast | 2a529a3 |
 | crossings-2a529a3 | `make crossings`, each block's shortest bench at four crossings of the corner ranges | 2a529a3 |
+| model-e0f70f8 | `signoff sim signoff/muniir.toml model --corner CORNER` at tt, slow and fast, one corner a run | e0f70f8 |
 
 The kernel and its layout are the same at 2a529a3 and 37f9b23. The followers
 ran at 150 uA in the mismatch and crossings runs and at 200 uA since 37f9b23,
@@ -269,61 +270,85 @@ Python model of the kernel (`muniir/model.py`) follows "Selectivity Versus
 Noise Trade-Offs in Resistively Driven Passive Switched-Capacitor Infinite
 Impulse Response Low-Pass Filters" (Plompen et al., IEEE Transactions on
 Circuits and Systems I, 2025). Its state is the voltage of every capacitor
-(ten rotating, six history, both followers' outputs and both ADC capacitors),
-as in the paper's Section II-B. Each 6.25 ns slot is the RC network of the
-switches that are on, with their measured resistance and on-time, and its
-matrix exponential gives the slot's state matrix. Ten slots make the period of
-the cross-swap, and the switch schedule is read from `spice/kernel.spice`
-itself. The gain is the periodic steady state under a tone (Section II-D). The
-noise is the state covariance driven by the white noise of the source, the
-sampling and sharing switches, the followers and the ADC switch, summed over
-the period, so every clock harmonic is folded in (Section II-E). The
-followers' flicker noise is added at baseband. The noise figure is the
-paper's eq. (22): all output noise over the source's own, referred through
-the gain. The source is two 2.5 kohm resistors at 290 K and every device is at
-the corner's temperature. The figure for the band is the noise factor averaged
-on ten even steps from 0.1 to 1 MHz, in dB. The ADC's kT/C on its own 1 pF
-belongs to the ADC and is left out, and it is reported beside the figure.
+(ten rotating, six history, the two input nodes, both followers' outputs and
+both ADC capacitors), as in the paper's Section II-B. Each 6.25 ns slot is the
+RC network of the switches that are on, with their measured resistance and
+on-time, and its matrix exponential gives the slot's state matrix. A sampling
+gate conducts for its own measured window, centred in the on-time, and on
+opening it adds its measured channel charge to the rotating capacitor in
+proportion to the capacitor's voltage. Ten slots make the period of the
+cross-swap, and the switch schedule is read from `spice/kernel.spice` itself.
+The gain is the periodic steady state under a tone (Section II-D), read from
+the ADC capacitors at the instants that the ADC opens, times the ADC switch's
+own held gain. The noise is the state covariance driven by the white noise of
+the source, the sampling and sharing switches, the followers and the ADC
+switch, summed over the period, so every clock harmonic is folded in (Section
+II-E). The followers' flicker noise is added at baseband. The noise figure is
+the paper's eq. (22): all output noise over the source's own, referred
+through the gain. The source is two 2.5 kohm resistors at 290 K and every
+device is at the corner's temperature. The figure for the band is the noise
+factor averaged on ten even steps from 0.1 to 1 MHz, in dB. The ADC's kT/C on
+its own 1 pF belongs to the ADC and is left out, and it is reported beside the
+figure.
 
 The model takes its parameters at each corner from the `model` bench's own
 block runs (`muniir/model_runs.py`): the switches' resistance at the common
 mode, the charge that a sampling gate leaves, the total capacitance of every
-rotating and history node of the extracted kernel at the corner, the
-on-time, gap and delay of the phases from a run of the clock generator loaded
-by the extracted kernel, the follower's gain, output pole, load and input
-capacitance from `.ac`, and its input-referred noise from `.noise` (two
-followers on one mirror, so the mirror's common noise drops out, as it does
-in the macro). The same bench makes a short tone run of the extracted kernel
-with the clock generator, followers and ADC samplers (three tones, no
-sequencer, history nodes started at `vcm`), and the agreement rows compare
-the model's gain with it.
+rotating and history node of the extracted kernel at the corner and of its two
+input nodes with every switch open, the on-time, gap and delay of the phases
+from a run of the clock generator loaded by the extracted kernel, the
+follower's gain, output pole, load and input capacitance from `.ac`, and its
+input-referred noise from `.noise` (two followers on one mirror, so the
+mirror's common noise drops out, as it does in the macro). A sampling run
+replays one pulse of each of the ten gate lines, and one of the ADC's track,
+from that clock run. Each line drives two pairs of sampling gates through
+2.5 kohm onto ideal nodes of the rotating capacitance: one pair keeps its
+node's step with the source at `vcm`, which gives the window, and the other
+starts at the source's own level, which gives the channel charge. The track
+drives the harness's ADC samplers, which give the held gain. The same bench
+makes a short tone run of the extracted kernel with the clock generator,
+followers and ADC samplers (three tones, no sequencer, history nodes started
+at `vcm`), and the agreement rows compare the model's gain with it.
 
-All figures below are from run CI-37f9b23 (`model` bench, kernel extracted,
-other blocks on their schematics), and every noise figure is a model estimate.
+All figures below are from run model-e0f70f8 (`model` bench, kernel
+extracted, other blocks on their schematics) unless a row names another run,
+and every noise figure is a model estimate.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| noise_figure, model estimate (dB) | at most 9 | 8.45 | 8.11 | 8.82 | model |
-| noise_figure_stretch, model estimate, stretch (dB) | at most 7 | 8.45 | 8.11 | 8.82 | model, missed |
-| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.26 | 0.22 | 0.30 | model and schematic + extraction |
-| model_gain_1m (dB) | at most 0.5 | 0.09 | 0.08 | 0.06 | model and schematic + extraction |
-| model_gain_2m (dB) | at most 0.5 | 0.12 | 0.11 | 0.09 | model and schematic + extraction |
-| noise_optimum, Zeq/Rs at the least noise figure | 1.5 to 1.9 | 1.76 | | | model at the reference conditions |
+| noise_figure, model estimate (dB) | at most 9 | 8.64 | 8.24 | 9.04 | model, missed at fast |
+| noise_figure_stretch, model estimate, stretch (dB) | at most 7 | 8.64 | 8.24 | 9.04 | model, missed |
+| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.038 | 0.041 | 0.055 | model and schematic + extraction |
+| model_gain_1m (dB) | at most 0.5 | 0.007 | 0.003 | 0.014 | model and schematic + extraction |
+| model_gain_2m (dB) | at most 0.5 | 0.032 | 0.024 | 0.029 | model and schematic + extraction |
+| noise_optimum, Zeq/Rs at the least noise figure | 1.5 to 1.9 | 1.76 | | | model at the reference conditions, CI-37f9b23 |
 
-The noise figure is met at every corner, with least margin at fast (0.18 dB),
-where the devices are at 85 C and the capacitors are low. The noise factor
-splits as follows (each part in dB of its share of the noise factor, model
-estimate):
+The noise figure misses its row at fast by 0.04 dB, and the row stands in
+`signoff/pending`. Run CI-37f9b23 gave 8.45, 8.11 and 8.82 dB with the model
+that took every sampling gate as on for the whole phase width and had no
+input nodes. That model put the kernel's in-band gain 0.2 to 0.3 dB above the
+transistors (next section), while the switches' kT/C noise is the same in
+both, so it referred the noise to too high a gain. The smaller sampling
+capacitor (1.8 pF a node, Ch re-tuned, about 0.7 dB less in the model) is
+the fix, and it needs a second MIM size in the layout.
+
+The noise factor splits as follows (each part in dB of its share of the noise
+factor, model estimate):
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| source, with its folded images | 0.79 | 1.00 | 0.77 |
-| sampling switches | -14.7 | -15.0 | -14.3 |
-| sharing switches | 6.16 | 5.83 | 6.53 |
-| followers, white and flicker | 2.11 | 1.29 | 2.79 |
-| noise figure without the followers (dB) | 7.30 | 7.09 | 7.58 |
-| ADC's kT/C, left out of the figure | 16.2 | 15.7 | 16.6 |
-| noise figure with the ADC's kT/C (dB) | 16.9 | 16.4 | 17.3 |
+| source, with its folded images | 0.43 | 0.55 | 0.45 |
+| sampling switches | -7.5 | -7.9 | -6.7 |
+| sharing switches | 6.36 | 6.00 | 6.74 |
+| followers, white and flicker | 2.29 | 1.44 | 2.96 |
+| noise figure without the followers (dB) | 7.49 | 7.22 | 7.81 |
+| ADC's kT/C, left out of the figure | 16.4 | 15.9 | 16.8 |
+| noise figure with the ADC's kT/C (dB) | 17.0 | 16.6 | 17.4 |
+
+The input nodes take part of the source's wideband noise off before it
+folds, and the sampling gate's own noise now charges them too, which is why
+the source's part fell and the sampling gates' part rose against run
+CI-37f9b23. Their sum moved by about 4 % at tt.
 
 The parameters that the block runs gave:
 
@@ -332,15 +357,116 @@ The parameters that the block runs gave:
 | sampling switch, share switch at vcm (ohm) | 68.8, 138.0 | 77.8, 156.8 | 63.4, 126.9 |
 | rotating node, total (pF) | 2.238 | 2.493 | 1.995 |
 | history nodes, total (pF) | 44.44 to 44.59 | 49.68 to 49.82 | 39.50 to 39.64 |
+| input node, every switch open (pF) | 0.345 | 0.357 | 0.331 |
 | phase on-time, gap (ns) | 5.62, 0.63 | 5.23, 1.02 | 5.77, 0.47 |
+| sampling gate's window, `t_sample_s` (ns) | 5.42 | 4.94 | 5.60 |
+| sampling gate's charge, of its node's voltage, `sample_injection` (%) | 0.86 | 0.53 | 1.59 |
+| ADC sampler's held sample over its input, `adc_gain` | 1.0029 | 1.0024 | 1.0038 |
 | follower gain, output pole (MHz) | 0.985, 6.75 | 0.983, 6.95 | 0.985, 6.96 |
+| follower output common mode (V) | 1.129 | 1.265 | 1.011 |
 | follower input-referred white noise (nV/rtHz), flicker corner (kHz) | 2.99, 48 | 2.35, 59 | 3.51, 40 |
 | charge left by a sampling gate (fC) | -21.1 | -16.0 | -23.1 |
 | Zeq/Rs of the design | 1.12 | 1.00 | 1.25 |
 
-The transistor gains that the agreement rows compare with are those of the
-`model` bench's own tone run: -7.32, -10.08 and -20.82 dB at 250 kHz, 1 MHz and
-2 MHz at tt, within 0.03 dB of the whole macro's tones bench.
+### Agreement with the transistors
+
+The agreement rows compare the model's held samples with the `model`
+bench's own tone run: -7.32, -10.08 and -20.82 dB at 250 kHz, 1 MHz and
+2 MHz at tt, within 0.03 dB of the whole macro's tones bench. In the same run
+the bench reads ch3 and the followers' outputs at the ADC's instants, and
+prints the model less the transistors there (`diff_ch3_*`, `diff_out_*`), so
+that a difference can be placed in the kernel, the followers or the ADC's
+sampler. Model less transistors, in dB, run model-e0f70f8:
+
+| read at | tt: 250 kHz, 1 MHz, 2 MHz | slow | fast |
+|---|---|---|---|
+| ch3, the kernel's output | +0.037, +0.002, +0.012 | +0.042, -0.000, +0.015 | +0.054, +0.007, +0.001 |
+| followers' outputs | +0.038, +0.006, +0.031 | +0.041, +0.003, +0.023 | +0.054, +0.014, +0.028 |
+| held ADC samples (agreement rows) | +0.038, +0.007, +0.032 | +0.041, +0.003, +0.024 | +0.055, +0.014, +0.029 |
+
+Run CI-37f9b23 had the model 0.26, 0.09 and 0.12 dB above the transistors at
+tt, and 0.22 and 0.30 dB at 250 kHz at slow and fast. Nearly all of it was in
+the kernel, and most of it came from the sampling gates. The clock
+generator drives the drawn kernel's phase lines with 310 to 427 ps edges
+(10 to 90 %), and a transmission gate at `vcm` conducts well enough to matter
+against the source's 2.5 kohm only once its nfet has some overdrive, which is
+well past half swing on the rising edge and well before it on the falling
+one. So the gate conducts for less than the phase's width at half swing: at
+tt a gate on a replayed p0s0 pulse of 5.61 ns keeps 0.390 of its node's step
+once its channel charge is taken out, where 5.61 ns through 2.57 kohm onto
+2.24 pF would keep 0.376, so it conducts for about 5.41 ns. The inverting
+kernel's in-band gain rests on that window, because its low-frequency gain is
+tanh(a/2) with a the window over (Rs + Ron) Cs, and 3.5 % off the window takes
+about 0.26 dB off the gain. The window is 0.20, 0.30 and 0.17 ns shorter
+than the on-time (tt, slow, fast).
+
+Three smaller terms come from the same block runs. The gate's channel
+charge leaves the node 0.5 to 1.6 % above the level it sampled, which raises
+the gain. Each input node carries 0.33 to 0.36 pF of gate diffusion and
+wiring, which shares charge with every capacitor that a gate connects to it.
+The ADC's switch leaves each held sample 0.24 to 0.38 % above the follower's
+output. The agreement at 250 kHz as each term is added (model less
+transistors, dB):
+
+| model | tt | slow | fast |
+|---|---|---|---|
+| run CI-37f9b23's terms | +0.258 | +0.218 | +0.296 |
+| with the sampling gates' window | -0.004 | -0.226 | +0.087 |
+| and their channel charge | +0.052 | -0.194 | +0.194 |
+| and the input nodes | +0.013 | +0.021 | +0.022 |
+| and the ADC sampler's held gain (model-e0f70f8) | +0.038 | +0.041 | +0.055 |
+
+The window alone would leave the model far under the transistors at slow and
+above them at fast. Only with the input nodes does it agree within 0.03 dB at
+every corner, which is the evidence that they belong in the model.
+
+What stays, 0.04 to 0.055 dB at 250 kHz and at most 0.03 dB at 1 and 2 MHz,
+sits in the kernel: at ch3 the model is 0.037 to 0.054 dB above the
+transistors at 250 kHz, and the followers and the ADC's sampler add at most
+0.03 dB at any tone. It is a difference of the kernel's low-frequency gain
+and not of the tone fit. A DC run of the drawn kernel alone at tt, on phases
+replayed from the model bench's clock run, with 10 mV differential held for
+2 us and no tones, settled at ch3 to 0.4379 of the input, against 0.4400 in
+the model with every term above (0.04 dB). That run was made once outside
+the bench, with the model bench's tt netlists. Its cause has not been
+isolated. Terms that the model leaves out are the share gates' own channel
+charge (an isolated share gate at tt leaves the rotating node 0.22 % above
+the level it shared) and the sampling gate's charge when it opens onto the
+input node rather than onto an ideal source.
+
+The follower's gain in these runs is 0.985, and in the tone run the
+followers give the model's gain from ch3 to their outputs within 0.007 dB at
+250 kHz and 1 MHz and within 0.03 dB at 2 MHz. The follower block bench's `follower_gain`
+of 0.969 is taken with another load. Its ADC sampler is reset to vdd/2
+between samples, which draws about 1 pF times 32 MHz (32 uS) against the
+follower's 2.64 mS, so 0.985 times 0.988 gives 0.973, and at 500 kHz the
+output pole takes 0.3 % more. The harness's sampler in the whole-filter
+benches keeps its last sample instead, so the gains above are those of an
+ADC that does not reset its capacitor. By the same estimate, not simulated,
+one that does would lower them by about 0.1 dB.
+
+### ADC sampler size
+
+The ADC's own sampling capacitor adds its kT/C to the filter's noise, and the
+noise figure row leaves it out. The table gives the noise figure with it
+included, for a sampler of 1, 2, 4 and 8 units of the harness's 1 pF MIM, to
+size the ADC. Each sampler's switch is scaled with its capacitor, so that it
+tracks with the harness's 3 ns time constant for half of each 31.25 ns
+period, and it keeps its last sample between tracks as the harness's does.
+Figures `nf_adc_1pf_db` to `nf_adc_8pf_db` of the `model` bench, model
+estimate, run model-e0f70f8:
+
+| ADC sampler | tt | slow | fast |
+|---|---|---|---|
+| none (the noise_figure row) | 8.64 | 8.24 | 9.04 |
+| 1 pF | 17.03 | 16.56 | 17.45 |
+| 2 pF | 14.62 | 14.15 | 15.01 |
+| 4 pF | 12.60 | 12.15 | 12.97 |
+| 8 pF | 11.07 | 10.63 | 11.42 |
+
+Each doubling halves the sampler's own part, so the gain from a larger
+capacitor shrinks as the filter's own noise takes over. At 8 pF the ADC still
+adds 2.4 dB at tt.
 
 ![noise figure against frequency](noise_figure.png)
 
@@ -358,15 +484,15 @@ device at 290 K, no gap between slots, the `sweep` bench) the least noise
 figure, 5.09 dB, falls at Zeq/Rs = 1.76, as the paper's Fig. 9 has it for the
 inverting topology (near 1.7 and 4.9 dB). At this design's own conditions
 (switches, gaps, parasitics and followers at tt, averaged over the band, from
-the `model` bench) the curve is flatter and its least value, 6.95 dB, falls at
-2.4. The design sits at 1.12, where the figure is about 1.5 dB higher: a
+the `model` bench of run CI-37f9b23) the curve is flatter and its least value,
+6.95 dB, falls at 2.4. The design sits at 1.12, where the figure is about 1.5 dB higher: a
 smaller sampling capacitor trades rejection for noise figure (about 0.7 dB
 better and 1.5 dB less rejection at 1.8 pF a node), but the kernel is drawn
 with 1 pF units and would need another unit size.
 
 A planted fault checks that the model follows the circuit: with the
 follower's current source drawn as one mirror unit instead of twenty, the
-`model` bench gives 12.5, 12.8 and 13.1 dB (tt, slow, fast), and the
+`model` bench of run CI-37f9b23 gave 12.5, 12.8 and 13.1 dB (tt, slow, fast), and the
 agreement rows still hold, because the model takes the starved follower's
 pole and noise from its own block runs.
 
