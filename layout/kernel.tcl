@@ -1,15 +1,16 @@
 # muniir kernel: switch row between two common-centroid MIM arrays
 
-# unit counts and unit size
+# unit counts and sizes (um): two MIM sizes, the smaller one for the rotating capacitors
 set rotating_units 2
-set history_units 42
-set unit_size 22.21
+set rotating_size 19.75
+set history_units 31
+set history_size 22.21
 
 set output build/layout/kernel.gds
 
-# grid of MIM units (um)
+# grid of MIM units (um); rows keep 1.2 um between bottom plates
 set pitch_x 25.27
-set pitch_y 23.81
+set plate_gap 1.2
 set columns 10
 
 # switch row, y above the axis (the n half mirrors it)
@@ -113,19 +114,46 @@ snap internal
 
 # floorplan
 
+# Rows of a half from the axis outward: the rotating row, a dummy row of the
+# small size and one of the large size where the two sizes meet, the history
+# rows, and an outer dummy row.
 set rotating_rows [expr {$rotating_units / 2}]
 set history_rows [expr {int(ceil(3.0 * $history_units / $columns))}]
-set rows [expr {$rotating_rows + $history_rows + 1}]
+set first_history [expr {$rotating_rows + 2}]
+set row_sizes {}
+for {set r 0} {$r <= $rotating_rows} {incr r} {
+    lappend row_sizes $rotating_size
+}
+for {set r 0} {$r < $history_rows + 2} {incr r} {
+    lappend row_sizes $history_size
+}
+set rows [llength $row_sizes]
 set all_columns [expr {$columns + 2}]
+
+# the kit's MIM cell is its capacitor plus 1.86 um in x and 0.4 um in y
+proc half_width {size} {
+    return [expr {($size + 1.86) / 2.0}]
+}
+
+proc half_height {size} {
+    return [expr {($size + 0.4) / 2.0}]
+}
 
 proc column_x {column} {
     global pitch_x
     return [expr {12.035 + $column * $pitch_x}]
 }
 
+set row_centres {}
+set bottom $array_base
+foreach size $row_sizes {
+    lappend row_centres [expr {$bottom + [half_height $size]}]
+    set bottom [expr {$bottom + 2 * [half_height $size] + $plate_gap}]
+}
+
 proc row_y {row} {
-    global pitch_y array_base
-    return [expr {$array_base + 11.305 + $row * $pitch_y}]
+    global row_centres
+    return [lindex $row_centres $row]
 }
 
 proc mirror {half y} {
@@ -134,21 +162,23 @@ proc mirror {half y} {
 
 # MIM units
 
-# Each unit is placed by its centre; its top plate (met4) is the square
-# x -11.64..10.18, its bottom plate comes up to a met4 strip at x 11.535..12.015.
-# A via4 on the top plate stays 1.5 um inside its edge, since Magic cuts the
-# plate's contact around the via and rejects a sliver under 0.32 um.
+# Each unit is placed by its column's x and its row's centre y, with its right
+# edge at x + 12.035 whatever its size, so that the bottom plate's met4 strip
+# (x 11.535..12.015) lies on the column's vss line. The top plate (met4) of a
+# large unit is the square x -11.64..10.18 and that of a small one starts
+# further right. A via4 on the top plate stays 1.5 um inside its edge, since
+# Magic cuts the plate's contact around the via and rejects a sliver under 0.32 um.
 set unit_count 0
-proc unit {x y} {
-    global unit_size unit_count
+proc unit {size x y} {
+    global unit_count
     incr unit_count
-    device c$unit_count sky130_fd_pr__cap_mim_m3_1 [expr {$x - 12.035}] [expr {$y - 11.305}] \
-        w $unit_size l $unit_size
+    device c$unit_count sky130_fd_pr__cap_mim_m3_1 [expr {$x + 12.035 - 2 * [half_width $size]}] \
+        [expr {$y - [half_height $size]}] w $size l $size
 }
 
 # dummy: top plate tied to its own bottom plate
-proc dummy {x y} {
-    unit $x $y
+proc dummy {size x y} {
+    unit $size $x $y
     rect metal4 [expr {$x + 10.0}] [expr {$y - 3.0}] [expr {$x + 11.7}] [expr {$y + 3.0}]
 }
 
@@ -161,21 +191,32 @@ foreach pair {0 1 2 3 4} {
 # History units fill the columns of the upper half in turn, from the axis
 # outward, one capacitor after another; unit (c, r) below the axis mirrors
 # (columns+1-c, r) above it, so every history capacitor is point-symmetric
-# about the array's centre. A capacitor holds more units than a column, so
+# about the array's centre. With an odd count the upper half holds one unit
+# more of each p capacitor than of its n partner, and the image of that last
+# unit goes to the partner, so each pair still has equal counts and is
+# point-symmetric as a pair. A capacitor holds more units than a column, so
 # a column never holds more than two of them.
-set per_half [expr {$history_units / 2}]
-if {$per_half < $history_rows} {
+set upper [expr {($history_units + 1) / 2}]
+set lower [expr {$history_units / 2}]
+if {$lower < $history_rows} {
     error "a history capacitor must fill at least one column"
+}
+set slots {}
+for {set c 1} {$c <= $columns} {incr c} {
+    for {set r $first_history} {$r < $first_history + $history_rows} {incr r} {
+        lappend slots [list $c $r]
+    }
 }
 set owner [dict create]
 set index 0
-for {set c 1} {$c <= $columns} {incr c} {
-    for {set r $rotating_rows} {$r < $rotating_rows + $history_rows} {incr r} {
-        if {$index < 6 * $per_half} {
-            set cap [lindex $history [expr {$index / $per_half}]]
-            dict set owner p,$c,$r $cap
-            dict set owner n,[expr {$columns + 1 - $c}],$r $cap
-        }
+foreach cap $history {
+    set partner [string range $cap 0 end-1][expr {[string index $cap end] eq "p" ? "n" : "p"}]
+    set count [expr {[string index $cap end] eq "p" ? $upper : $lower}]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $slots $index] c r
+        dict set owner p,$c,$r $cap
+        set image [expr {$i == $lower ? $partner : $cap}]
+        dict set owner n,[expr {$columns + 1 - $c}],$r $image
         incr index
     }
 }
@@ -185,8 +226,8 @@ for {set c 1} {$c <= $columns} {incr c} {
 # over the gap between columns b and b+1.
 set wire [dict create]
 proc present {half c cap} {
-    global owner rotating_rows history_rows
-    for {set r $rotating_rows} {$r < $rotating_rows + $history_rows} {incr r} {
+    global owner first_history history_rows
+    for {set r $first_history} {$r < $first_history + $history_rows} {incr r} {
         if {[dict exists $owner $half,$c,$r] && [dict get $owner $half,$c,$r] eq $cap} {
             return 1
         }
@@ -214,7 +255,7 @@ proc wire_x {b} {
     return [expr {[column_x $b] + 11.905}]
 }
 
-set array_top [expr {[row_y [expr {$rows - 1}]] + 11.305}]
+set array_top [expr {[row_y [expr {$rows - 1}]] + [half_height $history_size]}]
 
 # collection lines beyond the outer dummy row, and trunks at the left
 proc collection_y {half cap} {
@@ -231,15 +272,16 @@ foreach half {p n} {
     set low [dict create]
     for {set r 0} {$r < $rows} {incr r} {
         set y [mirror $half [row_y $r]]
+        set size [lindex $row_sizes $r]
         for {set c 0} {$c < $all_columns} {incr c} {
             set x [column_x $c]
             if {$c == 0 || $c == $all_columns - 1 || $r == $rows - 1} {
-                dummy $x $y
+                dummy $size $x $y
             } elseif {$r < $rotating_rows} {
-                unit $x $y
+                unit $size $x $y
             } elseif {[dict exists $owner $half,$c,$r]} {
                 set cap [dict get $owner $half,$c,$r]
-                unit $x $y
+                unit $size $x $y
                 set b [side $half $c $cap]
                 if {$b == $c} {
                     via 4 [expr {$x + 8.0}] $y
@@ -252,7 +294,7 @@ foreach half {p n} {
                     dict set low $b $y
                 }
             } else {
-                dummy $x $y
+                dummy $size $x $y
             }
         }
     }

@@ -1,13 +1,12 @@
 * muniir kernel: charge-rotating IIR, five rotating pairs cross-swapped every journey
 
-* 2 pF rotating capacitor, two 1 pF MIM units
+* rotating capacitor, two 19.75 um MIM units (0.78 pF each at tt)
 .subckt rotating_cap top bot
-XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=19.75 L=19.75
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=19.75 L=19.75
 .ends rotating_cap
 
-* 42 pF history capacitor, 42 units; 42 rather than 38 because
-* about 0.1 pF of switch diffusion and wire on each rotating node acts as part of Cs
+* history capacitor, 31 units of 1 pF, tuned on the extraction for 1.0 MHz at tt
 .subckt history_cap top bot
 XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
@@ -40,17 +39,6 @@ XC27 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC28 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC29 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC30 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC31 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC32 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC33 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC34 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC35 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC36 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC37 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC38 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC39 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC40 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC41 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 .ends history_cap
 
 .subckt kernel vinp vinn ch3p ch3n
