@@ -2,8 +2,8 @@
 
 # unit counts and sizes (um): two MIM sizes, the smaller one for the rotating capacitors
 set rotating_units 2
-set rotating_size 19.75
-set history_units 31
+set rotating_size 19.6
+set history_units 32
 set history_size 22.21
 
 set output build/layout/kernel.gds

@@ -14,6 +14,7 @@ from scipy.optimize import minimize_scalar
 
 from muniir import model
 from muniir.measure import MeasureError
+from muniir.model_runs import ADC_MIM
 
 KERNEL_NETLIST = "spice/kernel.spice"
 AGREEMENT = {"250k": 250e3, "1m": 1e6, "2m": 2e6}
@@ -37,14 +38,15 @@ def design_kernel(blocks, temp_c, schedule):
     history[-2] += blocks.follower_cin_f
     history[-1] += blocks.follower_cin_f
     follower_c = blocks.follower_cload_f
+    adc_c = blocks.mim_unit(ADC_MIM)
     follower = model.Follower(
         gain=blocks.follower_gain,
         r_out=1 / (2 * np.pi * blocks.follower_pole_hz * follower_c),
-        c_load=follower_c - blocks.mim_unit_f,
+        c_load=follower_c - adc_c,
         en_white=blocks.follower_en_white_v2hz,
         flicker_corner=blocks.follower_flicker_corner_hz,
     )
-    adc = model.Adc(c_hold=blocks.mim_unit_f, r_on=blocks.adc_r_on_ohm,
+    adc = model.Adc(c_hold=adc_c, r_on=blocks.adc_r_on_ohm,
                     sample_in_slot=blocks.sample_after_edge_s - blocks.phase_delay_s,
                     track=ADC_TRACK)
     return model.Kernel(

@@ -20,7 +20,8 @@ WIRE_LOADS = os.path.join(ROOT, "spice", "wire_loads.spice")
 HARNESS = os.path.join(ROOT, "benches", "harness.spice")
 
 MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1"
-MIM_SIDE = 22.21
+# the ADC sampler holds on one MIM of this width and length (benches/harness.spice)
+ADC_MIM = (22.21, 22.21)
 
 # clock and ADC track sources of benches/tones.sp
 CLOCK_SOURCE = "pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)"
@@ -63,9 +64,12 @@ RANGES = {
     "r_sample_ohm": (10, 1e3),
     "r_share_ohm": (10, 2e3),
     "q_inject_c": (-500e-15, 500e-15),
-    "c_rotating_f": (1.5e-12, 3e-12),
-    "c_history_f": (35e-12, 55e-12),
-    "mim_unit_f": (0.8e-12, 1.2e-12),
+    "c_rotating_f": (1.3e-12, 3e-12),
+    "c_history_f": (12e-12, 55e-12),
+    "mim_w_um": (2.0, 30.0),
+    "mim_l_um": (2.0, 30.0),
+    "mim_unit_f": (8e-15, 2e-12),
+    "mim_density_f_um2": (1.5e-15, 2.5e-15),
     "t_on_s": (4e-9, SLOT),
     "gap_s": (0.1e-9, 2e-9),
     "phase_delay_s": (0.3e-9, 4e-9),
@@ -91,7 +95,9 @@ class Blocks:
     q_inject_c: float
     c_rotating_f: tuple
     c_history_f: tuple
-    mim_unit_f: float
+    mim_w_um: tuple
+    mim_l_um: tuple
+    mim_unit_f: tuple
     t_on_s: float
     gap_s: float
     phase_delay_s: float
@@ -104,6 +110,13 @@ class Blocks:
     follower_flicker_corner_hz: float
     adc_r_on_ohm: float
     sample_after_edge_s: float
+
+    def mim_unit(self, size):
+        """Simulated capacitance of one MIM of the given (width, length) in um."""
+        for width, length, value in zip(self.mim_w_um, self.mim_l_um, self.mim_unit_f):
+            if (width, length) == tuple(size):
+                return value
+        raise MeasureError(f"no block run of a {size[0]:g} x {size[1]:g} um MIM")
 
 
 @dataclass(frozen=True)
@@ -377,12 +390,21 @@ def clock_run(header, netlist, vdd, folder):
 
 # switches and capacitance
 
+def mim_size(words, path):
+    """(width, length) in um of a MIM instance line."""
+    sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    size = tuple(spice_number(sizes.get(key, "")) for key in ("w", "l"))
+    if None in size:
+        raise MeasureError(f"{path}: MIM size not read: {' '.join(words)}")
+    return tuple(round(value, 4) for value in size)
+
+
 def netlist_capacitance(path, nodes):
-    """Plain capacitance and MIM units on each node of the kernel's subcircuit.
+    """Plain capacitance on each node of the kernel's subcircuit, and its MIM units by size.
 
     A capacitor between two listed nodes counts on both. MIM units inside a
     subcircuit of the file (the schematic's rotating_cap, history_cap) count on
-    the instance's nodes.
+    the instance's nodes. Units are counted for each (width, length) in um.
     """
     try:
         with open(path) as handle:
@@ -404,6 +426,7 @@ def netlist_capacitance(path, nodes):
     if "kernel" not in subcircuits:
         raise MeasureError(f"{path} holds no subcircuit kernel")
 
+    # counters keyed by (node, size)
     def units(name):
         ports, body = subcircuits[name]
         counted = Counter()
@@ -416,15 +439,17 @@ def netlist_capacitance(path, nodes):
         terms = [word for word in words[1:] if "=" not in word]
         model = terms[-1]
         if model == MIM_UNIT:
-            sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            if any(spice_number(sizes.get(key, "")) != MIM_SIDE for key in ("w", "l")):
-                raise MeasureError(f"{path}: a MIM that is not a unit: {' '.join(words)}")
-            return Counter(node for node in terms[:2] if node in scope)
+            size = mim_size(words, path)
+            return Counter((node, size) for node in terms[:2] if node in scope)
         if model in subcircuits:
             inner = units(model)
             ports = subcircuits[model][0]
-            return Counter({node: inner[port] for node, port in zip(terms[:-1], ports)
-                            if node in scope and inner[port]})
+            counted = Counter()
+            for node, port in zip(terms[:-1], ports):
+                if node in scope:
+                    counted.update({(node, size): count for (inner_port, size), count in inner.items()
+                                    if inner_port == port})
+            return counted
         return Counter()
 
     ports, body = subcircuits["kernel"]
@@ -446,11 +471,20 @@ def netlist_capacitance(path, nodes):
                 plain[node] += value
         elif words[0].startswith("x"):
             mim.update(instance_units(words, set(nodes)))
-    return plain, {node: mim[node] for node in nodes}
+    by_node = {node: Counter() for node in nodes}
+    for (node, size), count in mim.items():
+        by_node[node][size] += count
+    return plain, by_node
 
 
-def switches_deck(header, netlist, vdd, edge):
+def mim_sizes(units):
+    """Every MIM size on the nodes, and the ADC's own, in order."""
+    return sorted({size for counted in units.values() for size in counted} | {ADC_MIM})
+
+
+def switches_deck(header, netlist, vdd, edge, sizes):
     kernel_nodes = ROTATING + HISTORY
+    probes = [f"mim{index}" for index in range(len(sizes))]
     ramp = edge / 0.8
     off = " ".join(["off on"] * 10)
     lines = [
@@ -481,8 +515,9 @@ def switches_deck(header, netlist, vdd, edge):
         f"Xker cm cm ch3p ch3n {off} off on off on cm vdd 0 kernel",
         *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0 ac 0"
           for node in kernel_nodes],
-        "Vc_mim mim cm dc 0 ac 0",
-        f"Xmim mim 0 {MIM_UNIT} W={MIM_SIDE} L={MIM_SIDE}",
+        "* one MIM of each size",
+        *[line for probe, (width, length) in zip(probes, sizes)
+          for line in (f"Vc_{probe} {probe} cm dc 0 ac 0", f"X{probe} {probe} 0 {MIM_UNIT} W={width:g} L={length:g}")],
         "",
         ".control",
         "set num_threads=1",
@@ -503,7 +538,7 @@ def switches_deck(header, netlist, vdd, edge):
         'echo "r_share_down = $&r_share_down"',
         "",
     ]
-    for node in kernel_nodes + ["mim"]:
+    for node in kernel_nodes + probes:
         lines += [
             f"alter Vc_{node} acmag=1",
             f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
@@ -550,30 +585,49 @@ def injected_charge(table, falls_at, ramp):
     return NODE_C * step
 
 
-def switch_run(header, netlist, vdd, folder, edge):
+def switch_run(header, netlist, vdd, folder, edge, sizes):
     folder = os.path.join(folder, "switches")
-    names = ["r_sample_up", "r_sample_down", "r_share_up", "r_share_down", "c_mim"]
+    names = ["r_sample_up", "r_sample_down", "r_share_up", "r_share_down"]
+    names += [f"c_mim{index}" for index in range(len(sizes))]
     names += [f"c_{node}" for node in ROTATING + HISTORY]
-    log = run_deck(folder, "switches", switches_deck(header, netlist, vdd, edge), ["inject.dat"])
+    log = run_deck(folder, "switches", switches_deck(header, netlist, vdd, edge, sizes), ["inject.dat"])
     values = echoed_values(log, names)
     inject = read_table(os.path.join(folder, "inject.dat"), ["time", "v(qb)", "v(gate)"])
     return values, injected_charge(inject, GATE_FALLS_AT, edge / 0.8)
 
 
-def node_capacitance(values, plain, units):
-    """Simulated node capacitance, checked against the netlist's capacitors and MIM units."""
-    mim = checked("mim_unit_f", values["c_mim"])
+def unit_values(values, sizes):
+    """Simulated capacitance of one MIM of each size, each checked against its area."""
+    found = {}
+    for index, (width, length) in enumerate(sizes):
+        value = checked("mim_unit_f", values[f"c_mim{index}"])
+        checked("mim_density_f_um2", value / (width * length))
+        found[(width, length)] = value
+    return found
+
+
+def node_capacitance(values, plain, units, unit_value):
+    """Simulated node capacitance, checked against the netlist's capacitors and MIM units.
+
+    What the simulation finds beyond the units of each size and the wiring is the
+    switches' junctions, which must come out positive and small.
+    """
     measured = {}
-    for node, count in units.items():
+    for node, counted in units.items():
         total = values[f"c_{node}"]
-        if count == 0:
+        if not sum(counted.values()):
             raise MeasureError(f"no MIM unit on {node}")
-        junctions = total - count * mim - plain[node]
+        missing = [size for size in counted if size not in unit_value]
+        if missing:
+            raise MeasureError(f"{node}: no simulated unit of size {missing}")
+        mim = sum(count * unit_value[size] for size, count in counted.items())
+        junctions = total - mim - plain[node]
         if not -1e-15 <= junctions <= JUNCTION_MAX:
-            raise MeasureError(f"{node}: {total * 1e12:.4g} pF simulated against {count} units and "
-                               f"{plain[node] * 1e15:.1f} fF of wiring in the netlist")
+            listed = ", ".join(f"{count} of {w:g} x {l:g} um" for (w, l), count in sorted(counted.items()))
+            raise MeasureError(f"{node}: {total * 1e12:.4g} pF simulated against units ({listed}, "
+                               f"{mim * 1e12:.4g} pF) and {plain[node] * 1e15:.1f} fF of wiring in the netlist")
         measured[node] = total
-    return measured, mim
+    return measured
 
 
 # follower
@@ -768,9 +822,11 @@ def follower_run(header, netlist, vdd, folder):
 def block_parameters(header, netlist, vdd, folder):
     timing = clock_run(header, netlist, vdd, folder)
     edge = checked("edge_s", timing.edge_s)
-    values, charge = switch_run(header, netlist, vdd, folder, edge)
     plain, units = netlist_capacitance(netlist, ROTATING + HISTORY)
-    capacitance, mim = node_capacitance(values, plain, units)
+    sizes = mim_sizes(units)
+    values, charge = switch_run(header, netlist, vdd, folder, edge, sizes)
+    unit_value = unit_values(values, sizes)
+    capacitance = node_capacitance(values, plain, units, unit_value)
     follower = follower_run(header, netlist, vdd, folder)
 
     figures = {
@@ -779,7 +835,9 @@ def block_parameters(header, netlist, vdd, folder):
         "q_inject_c": charge,
         "c_rotating_f": tuple(capacitance[node] for node in ROTATING),
         "c_history_f": tuple(capacitance[node] for node in HISTORY),
-        "mim_unit_f": mim,
+        "mim_w_um": tuple(float(width) for width, _ in sizes),
+        "mim_l_um": tuple(float(length) for _, length in sizes),
+        "mim_unit_f": tuple(unit_value[size] for size in sizes),
         "t_on_s": timing.t_on_s,
         "gap_s": timing.gap_s,
         "phase_delay_s": timing.phase_delay_s,

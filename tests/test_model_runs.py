@@ -1,4 +1,5 @@
 import os
+from collections import Counter
 
 import numpy as np
 import pytest
@@ -24,7 +25,7 @@ def read_case(name):
 
 def test_echoed_values_are_read():
     values = model_runs.echoed_values(read_case("model_runs_switches.log"),
-                                      ["r_sample_up", "r_share_down", "c_ra0", "c_mim"])
+                                      ["r_sample_up", "r_share_down", "c_ra0", "c_mim0"])
     assert values["r_sample_up"] == pytest.approx(68.7745)
     assert values["r_share_down"] == pytest.approx(137.554)
     assert values["c_ra0"] == pytest.approx(2.2375e-12)
@@ -38,9 +39,9 @@ def test_missing_or_garbled_value_fails():
 
 
 def test_value_printed_twice_fails():
-    text = read_case("model_runs_switches.log") + "c_mim = 1.1E-12\n"
+    text = read_case("model_runs_switches.log") + "c_mim0 = 1.1E-12\n"
     with pytest.raises(MeasureError, match="twice"):
-        model_runs.echoed_values(text, ["c_mim"])
+        model_runs.echoed_values(text, ["c_mim0"])
 
 
 def test_resistance_from_both_steps():
@@ -65,9 +66,13 @@ def test_checked_figure_out_of_range_fails(value):
 
 # node capacitance against the netlist
 
+UNIT = (22.21, 22.21)
+SMALL = (19.75, 19.75)
+
+
 def test_flat_netlist_capacitance():
     plain, units = model_runs.netlist_capacitance(case("model_runs_kernel.spice"), ["ra0", "rb0", "ch1p"])
-    assert units == {"ra0": 2, "rb0": 1, "ch1p": 3}
+    assert units == {"ra0": {UNIT: 2}, "rb0": {UNIT: 1}, "ch1p": {UNIT: 3}}
     assert plain["ra0"] == pytest.approx(155e-15)
     assert plain["rb0"] == pytest.approx(20e-15)
     assert plain["ch1p"] == pytest.approx(2.005e-12)
@@ -76,8 +81,24 @@ def test_flat_netlist_capacitance():
 def test_hierarchical_netlist_capacitance():
     plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_schematic.spice"),
                                                   ["ra0", "rb0", "ch1p", "ch3p"])
-    assert units == {"ra0": 2, "rb0": 2, "ch1p": 3, "ch3p": 3}
+    assert units == {"ra0": {UNIT: 2}, "rb0": {UNIT: 2}, "ch1p": {UNIT: 3}, "ch3p": {UNIT: 3}}
     assert all(value == 0 for value in plain.values())
+
+
+def test_two_size_netlist_capacitance():
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_two_sizes.spice"),
+                                                  ["ra0", "rb0", "ch1p", "ch2p"])
+    assert units == {"ra0": {SMALL: 2}, "rb0": {SMALL: 2}, "ch1p": {UNIT: 3},
+                     "ch2p": {UNIT: 1, (16.0, 16.0): 1}}
+    assert plain["ra0"] == pytest.approx(134.9e-15)
+    assert plain["rb0"] == pytest.approx(128e-15)
+    assert plain["ch1p"] == pytest.approx(1.42e-12)
+    assert plain["ch2p"] == pytest.approx(20e-15)
+    assert model_runs.mim_sizes(units) == [(16.0, 16.0), SMALL, UNIT]
+
+
+def test_the_adcs_unit_is_always_simulated():
+    assert model_runs.mim_sizes({"ra0": Counter({SMALL: 2})}) == [SMALL, UNIT]
 
 
 def test_netlist_without_a_node_fails():
@@ -90,34 +111,84 @@ def test_missing_netlist_fails(tmp_path):
         model_runs.netlist_capacitance(str(tmp_path / "none.spice"), ["ra0"])
 
 
-def test_mim_of_another_size_fails(tmp_path):
+@pytest.mark.parametrize("old, new", [("l=22.21 w=22.21\nX3", "l=22,21 w=22.21\nX3"),
+                                      ("l=22.21 w=22.21\nX3", "l=22.21\nX3")])
+def test_mim_without_a_readable_size_fails(tmp_path, old, new):
+    text = read_case("model_runs_kernel.spice")
+    assert old in text
     path = tmp_path / "kernel.spice"
-    path.write_text(read_case("model_runs_kernel.spice").replace("l=22.21 w=22.21\nX3", "l=20 w=22.21\nX3"))
-    with pytest.raises(MeasureError, match="unit"):
+    path.write_text(text.replace(old, new))
+    with pytest.raises(MeasureError, match="size"):
         model_runs.netlist_capacitance(str(path), ["ra0"])
 
 
-def simulated(units, plain, mim, junctions):
-    values = {"c_mim": mim}
-    for node in units:
-        values[f"c_{node}"] = units[node] * mim + plain[node] + junctions
-    return values
+def simulated(units, plain, unit_value, junctions):
+    """Node totals as the switches run would print them, and its MIM probes."""
+    sizes = model_runs.mim_sizes(units)
+    values = {f"c_mim{index}": unit_value[size] for index, size in enumerate(sizes)}
+    for node, counted in units.items():
+        mim = sum(count * unit_value[size] for size, count in counted.items())
+        values[f"c_{node}"] = mim + plain[node] + junctions
+    return values, sizes
 
 
 def test_node_capacitance_agrees_with_the_netlist():
     plain, units = model_runs.netlist_capacitance(case("model_runs_kernel.spice"), ["ra0", "rb0", "ch1p"])
-    values = simulated(units, plain, 1.0e-12, 0.08e-12)
-    measured, mim = model_runs.node_capacitance(values, plain, units)
-    assert mim == pytest.approx(1.0e-12)
+    values, sizes = simulated(units, plain, {UNIT: 1.0e-12}, 0.08e-12)
+    unit_value = model_runs.unit_values(values, sizes)
+    assert unit_value == {UNIT: pytest.approx(1.0e-12)}
+    measured = model_runs.node_capacitance(values, plain, units, unit_value)
     assert measured["ra0"] == pytest.approx(2.235e-12)
     assert measured["ch1p"] == pytest.approx(5.085e-12)
+
+
+TWO_SIZES = {SMALL: 0.79e-12, UNIT: 1.0e-12, (16.0, 16.0): 0.52e-12}
+
+
+def test_node_capacitance_of_two_sizes():
+    nodes = ["ra0", "rb0", "ch1p", "ch2p"]
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_two_sizes.spice"), nodes)
+    values, sizes = simulated(units, plain, TWO_SIZES, 0.087e-12)
+    unit_value = model_runs.unit_values(values, sizes)
+    assert unit_value[SMALL] == pytest.approx(0.79e-12)
+    assert unit_value[UNIT] == pytest.approx(1.0e-12)
+    measured = model_runs.node_capacitance(values, plain, units, unit_value)
+    assert measured["ra0"] == pytest.approx(1.8019e-12)
+    assert measured["rb0"] == pytest.approx(1.795e-12)
+    assert measured["ch1p"] == pytest.approx(4.507e-12)
+    assert measured["ch2p"] == pytest.approx(1.627e-12)
+
+
+def test_sizes_taken_for_each_other_fail():
+    # the two unit values swapped: each node's units then leave a junction part
+    # far from the switches' own, one way or the other
+    nodes = ["ra0", "ch1p"]
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_two_sizes.spice"), nodes)
+    values, sizes = simulated(units, plain, TWO_SIZES, 0.087e-12)
+    swapped = {SMALL: TWO_SIZES[UNIT], UNIT: TWO_SIZES[SMALL]}
+    for node in nodes:
+        with pytest.raises(MeasureError, match=node):
+            model_runs.node_capacitance(values, plain, {node: units[node]}, swapped)
+
+
+def test_node_without_its_units_simulated_fails():
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_two_sizes.spice"), ["ch2p"])
+    with pytest.raises(MeasureError, match="size"):
+        model_runs.node_capacitance({"c_ch2p": 1.6e-12}, plain, units, {UNIT: 1.0e-12})
+
+
+@pytest.mark.parametrize("value", [0.395e-12, 1.58e-12, float("nan")])
+def test_unit_off_its_area_fails(value):
+    with pytest.raises(MeasureError):
+        model_runs.unit_values({"c_mim0": value, "c_mim1": 1.0e-12}, [SMALL, UNIT])
 
 
 @pytest.mark.parametrize("junctions", [-0.05e-12, 0.5e-12])
 def test_node_capacitance_off_the_netlist_fails(junctions):
     plain, units = model_runs.netlist_capacitance(case("model_runs_kernel.spice"), ["ra0", "rb0"])
+    values, sizes = simulated(units, plain, {UNIT: 1.0e-12}, junctions)
     with pytest.raises(MeasureError):
-        model_runs.node_capacitance(simulated(units, plain, 1.0e-12, junctions), plain, units)
+        model_runs.node_capacitance(values, plain, units, model_runs.unit_values(values, sizes))
 
 
 # clock generator
