@@ -32,18 +32,17 @@ class Corner:
 #   phase_delay_ns: rising clk at the clock generator's input to the next phase's rise,
 #     both at half swing, the mean over slots 4, 9 and 10 from the same deck with that
 #     measure added. The sequencer's clock enable gate ahead of it is left out.
-#   follower_cin_ff: benches/blocks/follower.sp (cin_ff), follower of 200 uA on 60 pF
+#   follower_cin_ff: benches/blocks/follower.sp (cin_ff), follower of 150 uA on 60 pF
 #     with a 50 x 14/1 um input device.
 CORNERS = {
-    "tt": Corner(0.465, 0.485, 133, 1.291, 89.9),
-    "slow": Corner(0.697, 0.748, 174, 1.920, 82.2),
-    "fast": Corner(0.352, 0.363, 140, 0.992, 94.0),
+    "tt": Corner(0.465, 0.485, 133, 1.291, 109.2),
+    "slow": Corner(0.697, 0.748, 174, 1.920, 98.0),
+    "fast": Corner(0.352, 0.363, 140, 0.992, 113.1),
     # crossings of the corner ranges (crossings/corners.toml), for `make crossings`:
     # gaps, edges and follower load from the same two block benches at each crossing
     # (`signoff sim crossings/muniir.toml clockgen follower --corner CROSSING`); the
     # phase delay, which only places the ADC's sampling instant inside the hold, is
-    # that of the process corner with the same transistors (ss: slow, ff: fast). The
-    # crossings' follower loads are those of the earlier 150 uA follower.
+    # that of the process corner with the same transistors (ss: slow, ff: fast).
     "cold_high": Corner(0.457, 0.479, 125, 1.920, 89.8),
     "hot_low": Corner(0.471, 0.493, 156, 0.992, 117.8),
     "ss_rc_low": Corner(0.697, 0.748, 174, 1.920, 77.9),

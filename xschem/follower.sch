@@ -11,15 +11,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {700 um2 of gate for offset; wide for about 2.6 mS at 200 uA. 1 um long, since a shorter lvt gate sits 0.2 V lower and leaves the output near 1.05 V at slow, where the ADC's sampling switch distorts: 1 um puts it near 1.26 V} 60 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MS L=2 W=10 nf=1 mult=20
+T {700 um2 of gate for offset; wide for about 2.1 mS at 150 uA. 1 um long, since a shorter lvt gate sits 0.2 V lower and leaves the output near 1.05 V at slow, where the ADC's sampling switch distorts: 1 um puts it near 1.26 V} 60 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MS L=2 W=10 nf=1 mult=15
 ad=2.9 pd=20.58 as=2.9 ps=20.58
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {twenty mirror units for 200 uA, for the noise figure at fast; long, since the current source adds nearly as much noise as the follower itself} 60 -310 0 0 0.2 0.2 {}
+T {fifteen mirror units for 150 uA, which keeps the noise figure at fast under 8.5 dB with the 1.8 pF rotating capacitors; long, since the current source adds nearly as much noise as the follower itself} 60 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=CL model=cap_mim_m3_1 W=22.4 L=22.4 MF=60 spiceprefix=X}
 T {60 pF puts the output pole near 5 MHz, where the 32 MHz sampler folds only about 10 % more than the follower's white density} 60 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -70 0 0 {name=l1 lab=vss}
