@@ -15,7 +15,7 @@ Floorplan
 ---------
 
 A horizontal switch row runs through the middle of a MIM array of 12
-columns by 30 rows. The p half of every switch sits above the row's axis and
+columns by 28 rows. The p half of every switch sits above the row's axis and
 the n half is its mirror image below it. Each of the ten rotating nodes owns
 one column (ra0, rb0, ra1, ... rb4 from left to right), so its two units sit
 directly above and below its own switches, mirror-symmetric about the axis.
@@ -40,39 +40,82 @@ sample legs, then the legs to ch1, ch2 and ch3. The pair shorts sit in the
 left dummy column and the precharge switches, whose common side is ``vcm``,
 in the right one.
 
-Unit counts
------------
+Each half of the array holds, from the axis outward:
 
-The counts sit at the top of ``layout/kernel.tcl``. Changing Ch to 44 units
-is the one line ``set history_units 44`` there, plus two more units in
-``history_cap`` of ``spice/kernel.spice``. The array then grows by one row a
-half, and such a build matches its schematic.
+* the rotating row, ten units of the small size between two small dummies,
+* a row of small dummies,
+* a row of large dummies,
+* ten history rows of large units between two large dummies,
+* an outer row of large dummies.
 
-============================ ============ ===================
+So every rotating unit is ringed by units of its own size (the switch row on
+the fourth side), and every history unit by units of its own size. The two
+dummy rows are where the sizes meet.
+
+Unit sizes and counts
+---------------------
+
+The kernel uses two sizes of the kit's ``sky130_fd_pr__cap_mim_m3_1``. Both
+sizes and both counts sit at the top of ``layout/kernel.tcl``, and
+``rotating_cap`` and ``history_cap`` in ``spice/kernel.spice`` must hold the
+same units, since the schematic is LVS's reference.
+
+============= ========== ============= ===================================
+unit          size (um)  value at tt   used for
+============= ========== ============= ===================================
+small         19.6       0.780 pF      rotating capacitors, 2 a capacitor
+large         22.21      1.000 pF      history capacitors, 32 a capacitor
+============= ========== ============= ===================================
+
+The values are those that the ``model`` bench's block run simulates for one
+unit at tt.
+
+============================ ============ ===================================
 units                        count        where
-============================ ============ ===================
-rotating, 2 a capacitor      20           rows next to the switch row
-history, 42 a capacitor      252          13 rows a half behind them
-spare history slots          8            dummies, outer end of an end column
-dummy ring                   80           outer columns and outer rows
-============================ ============ ===================
+============================ ============ ===================================
+rotating, small              20           row next to the switch row
+small dummies                28           ends of the rotating row, and the
+                                          row beyond it
+history, large               192          10 rows a half
+spare history slots          8            large dummies, outer end of an
+                                          end column
+large dummies                88           the row facing the small dummies,
+                                          outer columns and outer row
+============================ ============ ===================================
 
-The unit pitch is 25.27 um by 23.81 um, the generator's own array pitch,
-since the bottom plates of neighbouring units must stay 1.2 um apart. The
-bottom plates are joined by met4 lines along the column gaps, which also
-cross the switch row and tie its vss rails. A dummy's top plate is tied to its
-own bottom plate, so LVS drops it.
+The kit's MIM cell is its capacitor plus 1.86 um in x and 0.4 um in y. Rows
+keep 1.2 um between bottom plates, so the small rows are 21.2 um apart and
+the large ones 23.81 um. Both sizes share the column pitch of 25.27 um,
+because every rotating unit must sit over its own switch column. Each unit
+is placed with its right edge at the same x whatever its size, so the met4
+strip of its bottom plate lies on its column's vss line. Those lines run along
+the column gaps, cross the switch row and tie its vss rails. A dummy's top
+plate is tied to its own bottom plate, so LVS drops it.
+
+Note that the phase lines reach 47.8 um from the axis and the small units
+cover them up to 48.0 um. A small unit under 19.4 um would leave the outer
+phase lines unshielded.
+
+Changing Ch to 34 units is the line ``set history_units 34`` in the script
+plus two more units in ``history_cap``. A half holds three capacitors' units
+in ten columns, so 34 units take 11 history rows a half instead of 10. The rotating
+capacitors follow ``rotating_size`` and the two units of ``rotating_cap``.
 
 History capacitors
 ------------------
 
 The history units fill the upper half column by column from the axis
 outward, one capacitor after the other (ch1p, ch1n, ch2p, ch2n, ch3p, ch3n,
-21 units each). The lower half is the upper half turned by 180 degrees about
+16 units each). The lower half is the upper half turned by 180 degrees about
 the array's centre: unit (c, r) below the axis belongs to the capacitor of
 unit (11 - c, r) above it. Every history capacitor is therefore
 point-symmetric about the centre, and a linear gradient moves the p and n
 capacitors alike.
+
+An odd count is allowed. With 31 units, say, the upper half holds 16 units
+of each p capacitor and 15 of its n partner, and the image of the sixteenth
+p unit belongs to the n partner. Each pair then has 31 units a side and is
+point-symmetric as a pair, and only that one unit stands off the centroid.
 
 Since a capacitor has more units than a column has rows, a column holds at
 most two capacitors. Each unit reaches a met5 wire over the gap at its left or
