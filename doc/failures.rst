@@ -239,3 +239,45 @@ Clock edges on the extracted phase lines
   extraction adds 140 to 190 fF of wiring to each phase line. Every
   whole-circuit row holds with these edges, and the model takes its on-time
   from this run. Not fixed: listed in ``signoff/pending``.
+
+Block runs that knew one MIM size
+  The model's block runs took every MIM of the kernel for the 22.21 um unit
+  and stopped at any other size, so the model bench could not read a kernel
+  whose rotating capacitors use a smaller unit, and its accepted ranges
+  (rotating node 1.5 to 3 pF, history node 35 to 55 pF) would have rejected
+  the new nodes as well. Fix: units are counted per width and length, the
+  switches run simulates one MIM of each size found (and the ADC's 22.21 um
+  one), a node's junction part is its simulated total less the units of each
+  size and its wiring, and the ranges are 1.3 to 3 pF and 12 to 55 pF, with
+  each unit checked against its area instead.
+
+Odd history count drawn short
+  The layout script gave each history capacitor ``history_units / 2`` units a
+  half, so an odd count such as 31 would have drawn 30 units against the
+  schematic's 31. Found before the first drawing. Fix: with an odd count the
+  upper half holds one unit more of each p capacitor than of its n partner,
+  and the image of that unit goes to the partner.
+
+History count off the estimate
+  With 31 history units and 19.75 um rotating units (about 1.80 pF a node),
+  the kernel alone gave 1.038 MHz at tt, and 33 units gave 0.979 MHz
+  (``kernel_tones``, extraction), against about 1.0 MHz expected from 31. One
+  unit moves the kernel alone by about 3 %. Fix: 32 units, with the rotating
+  unit cut to 19.6 um (1.778 pF a node), which moves it by another 1.7 %. The
+  whole filter then gives 0.992, 1.041 and 0.952 MHz at tt, slow and fast
+  (``tones``, extraction), 0.052 MHz inside the limit at the worst corner.
+  Note that at 1 MHz the whole filter sits within 1 % of the kernel alone,
+  and above it at slow.
+
+Noise-figure margin at fast, second attempt
+  The noise figure at fast stayed 0.18 dB under the limit (see "Noise figure
+  at the fast corner"). Fix:
+  rotating capacitors of two 19.6 um units and 32 history units, which bring
+  Zeq/Rs from 1.12 to 1.41 at tt. The ``model`` bench then gives 7.87, 7.46
+  and 8.32 dB at tt, slow and fast with the follower at 200 uA, and 8.00,
+  7.58 and 8.44 dB at 150 uA (model estimate, extraction). The follower is
+  back at 150 uA (fifteen mirror units), which takes 0.18 mW off at tt
+  (``tones``: 1.375 to 1.199 mW). At 150 uA the THD at slow is -57.3 dBc and
+  the follower's headroom at slow 0.378 V. Note that the model's gain at
+  250 kHz now differs from the transistors by 0.36 to 0.40 dB (0.22 to
+  0.30 dB before), against the 0.5 dB agreement rows.

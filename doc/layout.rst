@@ -98,8 +98,9 @@ phase lines unshielded.
 
 Changing Ch to 34 units is the line ``set history_units 34`` in the script
 plus two more units in ``history_cap``. A half holds three capacitors' units
-in ten columns, so 34 units take 11 history rows a half instead of 10. The rotating
-capacitors follow ``rotating_size`` and the two units of ``rotating_cap``.
+in ten columns, so 34 units take 11 history rows a half instead of 10. The
+rotating capacitors follow ``rotating_size`` and the two units of
+``rotating_cap``.
 
 History capacitors
 ------------------
@@ -142,59 +143,64 @@ to the schematic (LVS between the two matches).
 Area and extraction
 -------------------
 
-The kernel measures 345 um by 811 um, ``kernel.area_um2`` = 2.8012e5 um2 (as signoff prints it). DRC
-(KLayout and Magic) and LVS are clean, from
-``signoff run signoff/kernel.toml --only drc,lvs,pex``.
+The kernel measures 345 um by 753 um, ``kernel.area_um2`` = 2.6006e5 um2 (as
+signoff prints it). The two dummy rows where the sizes meet take 45 um of
+that height a half. DRC (KLayout and Magic) and LVS are clean, from
+``signoff run signoff/kernel.toml`` at commit a7267fc (run kernel-a7267fc).
 
 Magic extracts the met4 of every MIM unit's top contact over the unit's own
 bottom plate as wiring, since the MIM layer does not shield it in Magic's
-plane order: a lone unit gives 43.9 fF from top to bottom plate and 2.3 fF to
-the substrate. Every unit carries that 46.2 fF, rotating and history alike, so
-it raises Cs and Ch by the same 4.6 % and leaves their ratio alone. The table
-gives the extracted capacitance of each node to all other nets (netlist
-``build/extracted/kernel.spice`` from
+plane order. A lone large unit gives 43.9 fF from top to bottom plate and
+2.3 fF to the substrate, 46.2 fF in all, and a lone small unit 34.5 fF and
+2.0 fF, 36.5 fF in all. That is 4.6 % of the large unit and 4.7 % of the small
+one, so it raises Cs and Ch nearly alike and leaves their ratio alone. The
+table gives the extracted capacitance of each node to all other nets
+(netlist ``build/extracted/kernel.spice`` from
 ``signoff extract signoff/kernel.toml kernel``), and the part left after the
-units' own 46.2 fF each.
+units' own 36.5 or 46.2 fF each.
 
 ========================= ============= ====================
 node                      extracted fF  without the units fF
 ========================= ============= ====================
-each of ra0 ... rb4        150.9         58.5
-ten rotating nodes, sum   1509          585
-ch1p                      2340          400
-ch1n                      2466          526
-ch2p                      2389          449
-ch2n                      2457          517
-ch3p                      2487          547
-ch3n                      2357          417
+each of ra0 ... rb4        130.8         57.8
+ten rotating nodes, sum   1308          578
+ch1p                      1851          373
+ch1n                      1957          478
+ch2p                      1895          416
+ch2n                      1956          478
+ch3p                      1890          411
+ch3n                      1853          374
 vinp                      171.4
 vinn                      170.5
 ========================= ============= ====================
 
-Of the 58.5 fF on a rotating node, 14.7 fF goes to vss (strip and straps),
-8.4 fF to vdd (straps over the n-well), 5.9 fF each to vinp and vinn (the
-strips of the sample legs beside each other), 18.4 fF to the history nets,
-mostly through the neighbouring units and the share legs, and 5.2 fF to the
-phase lines. The largest coupling between two history nets is 125 fF (ch3p to
-ch3n), about 0.3 % of Ch.
+Of the 57.8 fF on a rotating node, 15.5 fF goes to vss (strip and straps),
+8.3 fF to vdd (straps over the n-well), 5.9 fF each to vinp and vinn (the
+strips of the sample legs beside each other), 16.8 fF to the history nets,
+mostly through the share legs, and 5.5 fF to the phase lines. The largest
+coupling between two history nets is 99 fF (ch3p to ch3n), about 0.3 % of Ch.
 
-The kernel alone on this extraction (``signoff sim signoff/kernel.toml
-kernel_tones --corner C`` at commit 2a529a3, each output loaded with the
-follower's input capacitance of 109, 98 and 113 fF) stays inside the 0.9 to
-1.1 MHz limit:
+With the units and the switches' junctions, the ``model`` bench's block run
+at tt (run model-a7267fc) finds 1.778 pF on every rotating node and 33.95 to
+34.06 pF on the history nodes.
+
+The kernel alone on this extraction (``kernel_tones`` of run kernel-a7267fc,
+each output loaded with the input capacitance of a 150 uA follower, 109, 98
+and 113 fF) stays inside the 0.9 to 1.1 MHz limit:
 
 ========= ============ ================
 corner    f3db (MHz)   rejection (dB)
 ========= ============ ================
-tt        1.020        34.1
-slow      1.056        33.9
-fast      0.988        34.2
+tt        0.993        33.6
+slow      1.033        33.4
+fast      0.955        33.7
 ========= ============ ================
 
-The whole circuit on the same extraction gives 1.018, 1.061 and 0.983 MHz
-(``tones``); its rejection is higher, 36.6 to 37.1 dB, since the followers'
-output pole near 5.3 MHz and the ADC's sampling add to the kernel's.
+The whole circuit on the same extraction gives 0.992, 1.041 and 0.952 MHz
+(``tones``, run tones-a7267fc). Its rejection is higher, 36.1 to 36.6 dB,
+since the followers' output pole near 5.3 MHz and the ADC's sampling add to
+the kernel's.
 
-With the straight cross-swap drawn, the same bench gives 0.458, 0.437 and
-0.479 MHz at tt, slow and fast (fault ``layout_straight_cross_swap`` of
-``signoff run signoff/kernel.toml``).
+With the straight cross-swap drawn, the kernel alone gives 0.507, 0.479 and
+0.532 MHz at tt, slow and fast (fault ``layout_straight_cross_swap`` of run
+kernel-a7267fc).
