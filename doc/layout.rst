@@ -15,7 +15,7 @@ Floorplan
 ---------
 
 A horizontal switch row runs through the middle of a MIM array of 12
-columns by 30 rows. The p half of every switch sits above the row's axis and
+columns by 28 rows. The p half of every switch sits above the row's axis and
 the n half is its mirror image below it. Each of the ten rotating nodes owns
 one column (ra0, rb0, ra1, ... rb4 from left to right), so its two units sit
 directly above and below its own switches, mirror-symmetric about the axis.
@@ -40,39 +40,83 @@ sample legs, then the legs to ch1, ch2 and ch3. The pair shorts sit in the
 left dummy column and the precharge switches, whose common side is ``vcm``,
 in the right one.
 
-Unit counts
------------
+Each half of the array holds, from the axis outward:
 
-The counts sit at the top of ``layout/kernel.tcl``. Changing Ch to 44 units
-is the one line ``set history_units 44`` there, plus two more units in
-``history_cap`` of ``spice/kernel.spice``. The array then grows by one row a
-half, and such a build matches its schematic.
+* the rotating row, ten units of the small size between two small dummies,
+* a row of small dummies,
+* a row of large dummies,
+* ten history rows of large units between two large dummies,
+* an outer row of large dummies.
 
-============================ ============ ===================
+So every rotating unit is ringed by units of its own size (the switch row on
+the fourth side), and every history unit by units of its own size. The two
+dummy rows are where the sizes meet.
+
+Unit sizes and counts
+---------------------
+
+The kernel uses two sizes of the kit's ``sky130_fd_pr__cap_mim_m3_1``. Both
+sizes and both counts sit at the top of ``layout/kernel.tcl``, and
+``rotating_cap`` and ``history_cap`` in ``spice/kernel.spice`` must hold the
+same units, since the schematic is LVS's reference.
+
+============= ========== ============= ===================================
+unit          size (um)  value at tt   used for
+============= ========== ============= ===================================
+small         19.6       0.780 pF      rotating capacitors, 2 a capacitor
+large         22.21      1.000 pF      history capacitors, 32 a capacitor
+============= ========== ============= ===================================
+
+The values are those that the ``model`` bench's block run simulates for one
+unit at tt.
+
+============================ ============ ===================================
 units                        count        where
-============================ ============ ===================
-rotating, 2 a capacitor      20           rows next to the switch row
-history, 42 a capacitor      252          13 rows a half behind them
-spare history slots          8            dummies, outer end of an end column
-dummy ring                   80           outer columns and outer rows
-============================ ============ ===================
+============================ ============ ===================================
+rotating, small              20           row next to the switch row
+small dummies                28           ends of the rotating row, and the
+                                          row beyond it
+history, large               192          10 rows a half
+spare history slots          8            large dummies, outer end of an
+                                          end column
+large dummies                88           the row facing the small dummies,
+                                          outer columns and outer row
+============================ ============ ===================================
 
-The unit pitch is 25.27 um by 23.81 um, the generator's own array pitch,
-since the bottom plates of neighbouring units must stay 1.2 um apart. The
-bottom plates are joined by met4 lines along the column gaps, which also
-cross the switch row and tie its vss rails. A dummy's top plate is tied to its
-own bottom plate, so LVS drops it.
+The kit's MIM cell is its capacitor plus 1.86 um in x and 0.4 um in y. Rows
+keep 1.2 um between bottom plates, so the small rows are 21.2 um apart and
+the large ones 23.81 um. Both sizes share the column pitch of 25.27 um,
+because every rotating unit must sit over its own switch column. Each unit
+is placed with its right edge at the same x whatever its size, so the met4
+strip of its bottom plate lies on its column's vss line. Those lines run along
+the column gaps, cross the switch row and tie its vss rails. A dummy's top
+plate is tied to its own bottom plate, so LVS drops it.
+
+Note that the phase lines reach 47.8 um from the axis and the small units
+cover them up to 48.0 um. A small unit under 19.4 um would leave the outer
+phase lines unshielded.
+
+Changing Ch to 34 units is the line ``set history_units 34`` in the script
+plus two more units in ``history_cap``. A half holds three capacitors' units
+in ten columns, so 34 units take 11 history rows a half instead of 10. The
+rotating capacitors follow ``rotating_size`` and the two units of
+``rotating_cap``.
 
 History capacitors
 ------------------
 
 The history units fill the upper half column by column from the axis
 outward, one capacitor after the other (ch1p, ch1n, ch2p, ch2n, ch3p, ch3n,
-21 units each). The lower half is the upper half turned by 180 degrees about
+16 units each). The lower half is the upper half turned by 180 degrees about
 the array's centre: unit (c, r) below the axis belongs to the capacitor of
 unit (11 - c, r) above it. Every history capacitor is therefore
 point-symmetric about the centre, and a linear gradient moves the p and n
 capacitors alike.
+
+An odd count is allowed. With 31 units, say, the upper half holds 16 units
+of each p capacitor and 15 of its n partner, and the image of the sixteenth
+p unit belongs to the n partner. Each pair then has 31 units a side and is
+point-symmetric as a pair, and only that one unit stands off the centroid.
 
 Since a capacitor has more units than a column has rows, a column holds at
 most two capacitors. Each unit reaches a met5 wire over the gap at its left or
@@ -99,59 +143,64 @@ to the schematic (LVS between the two matches).
 Area and extraction
 -------------------
 
-The kernel measures 345 um by 811 um, ``kernel.area_um2`` = 2.8012e5 um2 (as signoff prints it). DRC
-(KLayout and Magic) and LVS are clean, from
-``signoff run signoff/kernel.toml --only drc,lvs,pex``.
+The kernel measures 345 um by 753 um, ``kernel.area_um2`` = 2.6006e5 um2 (as
+signoff prints it). The two dummy rows where the sizes meet take 45 um of
+that height a half. DRC (KLayout and Magic) and LVS are clean, from
+``signoff run signoff/kernel.toml`` at commit a7267fc (run kernel-a7267fc).
 
 Magic extracts the met4 of every MIM unit's top contact over the unit's own
 bottom plate as wiring, since the MIM layer does not shield it in Magic's
-plane order: a lone unit gives 43.9 fF from top to bottom plate and 2.3 fF to
-the substrate. Every unit carries that 46.2 fF, rotating and history alike, so
-it raises Cs and Ch by the same 4.6 % and leaves their ratio alone. The table
-gives the extracted capacitance of each node to all other nets (netlist
-``build/extracted/kernel.spice`` from
+plane order. A lone large unit gives 43.9 fF from top to bottom plate and
+2.3 fF to the substrate, 46.2 fF in all, and a lone small unit 34.5 fF and
+2.0 fF, 36.5 fF in all. That is 4.6 % of the large unit and 4.7 % of the small
+one, so it raises Cs and Ch nearly alike and leaves their ratio alone. The
+table gives the extracted capacitance of each node to all other nets
+(netlist ``build/extracted/kernel.spice`` from
 ``signoff extract signoff/kernel.toml kernel``), and the part left after the
-units' own 46.2 fF each.
+units' own 36.5 or 46.2 fF each.
 
 ========================= ============= ====================
 node                      extracted fF  without the units fF
 ========================= ============= ====================
-each of ra0 ... rb4        150.9         58.5
-ten rotating nodes, sum   1509          585
-ch1p                      2340          400
-ch1n                      2466          526
-ch2p                      2389          449
-ch2n                      2457          517
-ch3p                      2487          547
-ch3n                      2357          417
+each of ra0 ... rb4        130.8         57.8
+ten rotating nodes, sum   1308          578
+ch1p                      1851          373
+ch1n                      1957          478
+ch2p                      1895          416
+ch2n                      1956          478
+ch3p                      1890          411
+ch3n                      1853          374
 vinp                      171.4
 vinn                      170.5
 ========================= ============= ====================
 
-Of the 58.5 fF on a rotating node, 14.7 fF goes to vss (strip and straps),
-8.4 fF to vdd (straps over the n-well), 5.9 fF each to vinp and vinn (the
-strips of the sample legs beside each other), 18.4 fF to the history nets,
-mostly through the neighbouring units and the share legs, and 5.2 fF to the
-phase lines. The largest coupling between two history nets is 125 fF (ch3p to
-ch3n), about 0.3 % of Ch.
+Of the 57.8 fF on a rotating node, 15.5 fF goes to vss (strip and straps),
+8.3 fF to vdd (straps over the n-well), 5.9 fF each to vinp and vinn (the
+strips of the sample legs beside each other), 16.8 fF to the history nets,
+mostly through the share legs, and 5.5 fF to the phase lines. The largest
+coupling between two history nets is 99 fF (ch3p to ch3n), about 0.3 % of Ch.
 
-The kernel alone on this extraction (``signoff sim signoff/kernel.toml
-kernel_tones --corner C`` at commit 2a529a3, each output loaded with the
-follower's input capacitance of 109, 98 and 113 fF) stays inside the 0.9 to
-1.1 MHz limit:
+With the units and the switches' junctions, the ``model`` bench's block run
+at tt (run model-a7267fc) finds 1.778 pF on every rotating node and 33.95 to
+34.06 pF on the history nodes.
+
+The kernel alone on this extraction (``kernel_tones`` of run kernel-a7267fc,
+each output loaded with the input capacitance of a 150 uA follower, 109, 98
+and 113 fF) stays inside the 0.9 to 1.1 MHz limit:
 
 ========= ============ ================
 corner    f3db (MHz)   rejection (dB)
 ========= ============ ================
-tt        1.020        34.1
-slow      1.056        33.9
-fast      0.988        34.2
+tt        0.993        33.6
+slow      1.033        33.4
+fast      0.955        33.7
 ========= ============ ================
 
-The whole circuit on the same extraction gives 1.018, 1.061 and 0.983 MHz
-(``tones``); its rejection is higher, 36.6 to 37.1 dB, since the followers'
-output pole near 5.3 MHz and the ADC's sampling add to the kernel's.
+The whole circuit on the same extraction gives 0.992, 1.041 and 0.952 MHz
+(``tones``, run tones-a7267fc). Its rejection is higher, 36.1 to 36.6 dB,
+since the followers' output pole near 5.3 MHz and the ADC's sampling add to
+the kernel's.
 
-With the straight cross-swap drawn, the same bench gives 0.458, 0.437 and
-0.479 MHz at tt, slow and fast (fault ``layout_straight_cross_swap`` of
-``signoff run signoff/kernel.toml``).
+With the straight cross-swap drawn, the kernel alone gives 0.507, 0.479 and
+0.532 MHz at tt, slow and fast (fault ``layout_straight_cross_swap`` of run
+kernel-a7267fc).
