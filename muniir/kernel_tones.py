@@ -24,20 +24,20 @@ class Corner:
     follower_cin_ff: float
 
 
-# Phase timing and follower load at each corner, from block runs on the schematic
-# (`signoff sim signoff/muniir.toml BENCH --corner CORNER`) after the clock generator's
-# drivers were made to leak less and the follower was resized for noise
+# Phase timing and follower load at each corner, from block runs
+# (`signoff sim signoff/muniir.toml BENCH --corner CORNER`) with the phase drivers sized
+# for the extracted phase lines and the follower at 150 uA
 #   gap_min_ns, gap_max_ns, edge_ps: benches/blocks/clockgen.sp (gap_min_ns, gap_max_ns,
-#     edge_max_ps).
+#     edge_max_ps), whose phase lines carry the extracted kernel.
 #   phase_delay_ns: rising clk at the clock generator's input to the next phase's rise,
 #     both at half swing, the mean over slots 4, 9 and 10 from the same deck with that
 #     measure added. The sequencer's clock enable gate ahead of it is left out.
 #   follower_cin_ff: benches/blocks/follower.sp (cin_ff), follower of 150 uA on 60 pF
 #     with a 50 x 14/1 um input device.
 CORNERS = {
-    "tt": Corner(0.465, 0.485, 133, 1.291, 109.2),
-    "slow": Corner(0.697, 0.748, 174, 1.920, 98.0),
-    "fast": Corner(0.352, 0.363, 140, 0.992, 113.1),
+    "tt": Corner(0.464, 0.499, 150, 1.413, 109.2),
+    "slow": Corner(0.686, 0.742, 173, 2.076, 98.0),
+    "fast": Corner(0.366, 0.388, 149, 1.105, 113.1),
     # crossings of the corner ranges (crossings/corners.toml), for `make crossings`:
     # gaps, edges and follower load from the same two block benches at each crossing
     # (`signoff sim crossings/muniir.toml clockgen follower --corner CROSSING`); the
