@@ -56,7 +56,7 @@ seq-bench seq-reset: seq-%: build/rtl/seq_%.vvp
 .PHONY: seq-flow
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/build/flow
-FLOW_CORES ?= 2
+FLOW_CORES ?= 1
 
 seq-flow:
 	@rm -rf $(FLOW_WORK)
