@@ -75,7 +75,7 @@ RANGES = {
     "r_sample_ohm": (10, 1e3),
     "r_share_ohm": (10, 2e3),
     "q_inject_c": (-500e-15, 500e-15),
-    "c_rotating_f": (1.3e-12, 3e-12),
+    "c_rotating_f": (0.8e-12, 3e-12),
     "c_history_f": (12e-12, 55e-12),
     "mim_w_um": (2.0, 30.0),
     "mim_l_um": (2.0, 30.0),

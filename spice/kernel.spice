@@ -1,12 +1,12 @@
 * muniir kernel: charge-rotating IIR, five rotating pairs cross-swapped every journey
 
-* rotating capacitor, two MIM units of 19.6 um (0.78 pF each at tt)
+* rotating capacitor, two MIM units of 16.8 um (0.58 pF each at tt)
 .subckt rotating_cap top bot
-XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=19.6 L=19.6
-XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=19.6 L=19.6
+XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
 .ends rotating_cap
 
-* history capacitor, 32 units of 1 pF, tuned on the extraction for 1.0 MHz at tt
+* history capacitor, 22 units of 1 pF, tuned on the extraction for 1.0 MHz at tt
 .subckt history_cap top bot
 XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
@@ -30,16 +30,6 @@ XC18 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC19 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC20 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC21 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC22 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC23 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC24 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC25 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC26 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC27 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC28 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC29 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC30 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC31 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 .ends history_cap
 
 .subckt kernel vinp vinn ch3p ch3n
