@@ -328,3 +328,24 @@ Noise-figure margin at fast, second attempt
   the follower's headroom at slow 0.378 V. Note that the model's gain at
   250 kHz now differs from the transistors by 0.36 to 0.40 dB (0.22 to
   0.30 dB before), against the 0.5 dB agreement rows.
+
+Noise figure over its budget at fast with the corrected model
+  The model's sampling terms (the gates' conduction window and channel
+  charge, the ADC switch's held gain) brought its gain down to that of the
+  transistors, so the same noise is referred to a lower gain. On the kernel
+  of 19.6 um rotating units and 32 history units the noise figure rose from
+  8.44 to 8.68 dB at fast (8.17, 7.54 and 8.68 dB at tt, slow and fast,
+  model estimate, extraction), over the 8.5 dB budget and 0.32 dB under the
+  limit. The kernel sat at Zeq/Rs 1.41, 1.26 and 1.58, below the model's own
+  band-averaged minimum near 2.2 to 2.6, and the sharing switches carried
+  58 % of the noise factor at fast. Fix: rotating units of 16.8 um (1.348 pF
+  a node at tt) and 22 history units, re-tuned on the extraction
+  (``kernel_tones``: 1.001, 1.041 and 0.967 MHz at tt, slow and fast). The
+  phase lines then had to move to a 0.68 um pitch (0.34 um wide) to stay
+  under the smaller units' bottom plates. The ``model`` bench gives 7.73,
+  7.05 and 8.30 dB at Zeq/Rs 1.85, 1.67 and 2.08, with its gain within
+  0.058 dB of its own tone run. The whole filter gives 0.989, 1.032 and
+  0.955 MHz with 34.6 to 35.1 dB of rejection (``tones``), 1.305 mW at tt,
+  and -53.0 dBc of THD at slow (``thd``, 389 mVpp on the pins, against
+  -57.3 dBc before), all on the extraction with the follower at 150 uA. The
+  kernel measures 0.207 mm2 instead of 0.260 mm2.
