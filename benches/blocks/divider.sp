@@ -5,8 +5,8 @@ Vpre pre 0 0
 Itest 0 vcm DC 0
 XD div_en pre vcm vdd 0 divider
 
-* six 42 pF history nodes, empty at the start of the precharge
-Chist load 0 252p ic=0
+* six 34 pF history nodes, empty at the start of the precharge
+Chist load 0 204p ic=0
 Sload vcm load pre 0 conn
 .model conn sw vt=0.5 vh=0 ron=1 roff=1e12
 
@@ -45,9 +45,9 @@ echo "off_na = $&off_na"
 * precharge of the history load from 0 V, both legs on
 alter ven dc = $vdd_now
 alter vpre dc = $vdd_now
-tran 1n 0.5u uic
-let pre_05us_err_pct = (v(vcm)[length(v(vcm))-1]/($vdd_now/3)-1)*100
-echo "pre_05us_err_pct = $&pre_05us_err_pct"
+tran 1n 0.25u uic
+let pre_err_pct = (v(vcm)[length(v(vcm))-1]/($vdd_now/3)-1)*100
+echo "pre_err_pct = $&pre_err_pct"
 
 * run statistics, read by muniir.cputime
 rusage all
