@@ -35,13 +35,13 @@ set num_threads=1
 * for the sequencer's bridges alone, so the default of 7 is restored.
 option klu xtrtol=7
 save v(holdp) v(holdn)
-tran 1n 1.25u 0.95u
+tran 1n 1.0u 0.7u
 
 * mean of the held difference over four periods of the 16 MHz cross-swap
 * ripple, 0.45 us after precharge ends; it comes within 0.002 mV of the mean
-* over the half microsecond from 1.2 us
+* over the half microsecond from 0.95 us
 let held = v(holdp) - v(holdn)
-meas tran voff avg held from=1.0u to=1.25u
+meas tran voff avg held from=0.75u to=1.0u
 let offset_mv = voff * 1e3
 echo "offset_mv = $&offset_mv"
 

@@ -15,13 +15,13 @@ from muniir.measure import (MeasureError, fit_tones, held_samples, minus_3db_fre
 TONE_FREQS = np.array([0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 5.0]) * 1e6
 TONE_EMF = 0.005
 # 4 us of whole periods of every tone on the 250 kHz grid
-WINDOW = (2.6e-6, 6.6e-6)
+WINDOW = (2.35e-6, 6.35e-6)
 
 THD_FREQ = 0.5e6
 # differential EMF amplitude of benches/thd.sp
 THD_EMF = 0.43
 # one whole period of 500 kHz after ready
-THD_WINDOW = (2.6e-6, 4.6e-6)
+THD_WINDOW = (2.35e-6, 4.35e-6)
 
 WAKE_EN = 0.5e-6
 WAKE_CHECK = 3.0e-6
