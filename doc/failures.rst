@@ -328,3 +328,16 @@ Noise-figure margin at fast, second attempt
   the follower's headroom at slow 0.378 V. Note that the model's gain at
   250 kHz now differs from the transistors by 0.36 to 0.40 dB (0.22 to
   0.30 dB before), against the 0.5 dB agreement rows.
+
+Precharge pin loaded by the divider's switches
+  The sequencer's block bench loaded ``pre`` with the kernel's six precharge
+  gates and a 30 fF wire estimate, but in the macro the pin also drives the
+  divider's precharge nfets (60 um) and the inverter before its pfets. A copy
+  of the bench at slow with the divider added gave a 347 ps rise against the
+  200 ps budget (165 ps printed), and the doubled switches of the 150 ohm leg
+  for the 40-cycle precharge took it to 530 ps. Fix: the divider drives its
+  precharge switches from a chain of three inverters whose first stage is
+  4/2 um, so the pin sees little more than one switch gate, and the bench
+  instantiates the divider. ``pre`` then rises in 130, 180 and 113 ps at tt,
+  slow and fast (``benches/blocks/sequencer.sp``, schematic), and inside the
+  divider the precharge switches' gates move in 0.2 to 1.1 ns at slow.

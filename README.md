@@ -9,7 +9,7 @@ share charge with three 42 pF history capacitors per half, and cross to the
 other half on every journey, which inverts their residue and gives the complex
 pole pair. A pfet source follower per half, 200 uA on 60 pF, drives the ADC.
 The macro powers down between receive slots, and a SystemVerilog sequencer
-wakes it in a fixed 2.5 us: 80 clock cycles of precharge, with the switch
+wakes it in a fixed 2.26 us: 40 clock cycles of precharge, with the switch
 clocks already running, then 320 of settling before `ready`.
 
 ```

@@ -13,7 +13,7 @@ half for its next journey, which inverts its residue and gives the complex pole
 pair. A pfet source follower per half, 200 uA on 60 pF of MIM, drives the ADC's
 sampler from the last history capacitor. The macro powers down between receive
 slots, and a wake sequencer written in SystemVerilog brings it back in about
-402 clock cycles (2.51 us).
+362 clock cycles (2.26 us).
 
 ## Block diagram
 
@@ -79,7 +79,7 @@ from the next state, so each changes on the same clock edge as the state.
 | mode | run | short | pre | div_en, bias_en | ready | lasts |
 |---|---|---|---|---|---|---|
 | power-down | 0 | 1 | 0 | 0 | 0 | while `en` or `rst_n` is low |
-| precharge | 1 | 1 | 1 | 1 | 0 | 80 cycles (0.5 us) |
+| precharge | 1 | 1 | 1 | 1 | 0 | 40 cycles (0.25 us) |
 | settle | 1 | 0 | 0 | 1 | 0 | 320 cycles (2.0 us) |
 | ready | 1 | 0 | 0 | 1 | 1 | until `en` falls |
 
@@ -87,14 +87,18 @@ In power-down the clock is stopped at the macro's input, the clock generator
 holds every phase low, the history pairs are shorted, and the bias leg and the
 divider are off. When `en` rises, a two-flop synchroniser passes it to the
 state machine. Precharge then pulls the six history nodes to `vcm` through a
-300 ohm leg while the pair shorts stay closed. The switch clocks already run
+150 ohm leg while the pair shorts stay closed. The leg draws 2.7 mA for the
+0.25 us and brings the history load from 0 V to within 0.07 % of vdd/3 at tt,
+0.70 % at slow and 0.48 % at fast, most of it the leg's own ratio error
+(`pre_err_pct` of the divider bench in run wake-f217435). The switch clocks already run
 in precharge, so every rotating capacitor starts at the common mode. Settle
 opens the shorts and lets the filter reach its steady state, and `ready`
 rises at the end of it.
 
 `clk` must run for the whole wake, since the sequencer counts its cycles. At
-160 MHz, `ready` rises 2.514 us after `en` at each corner (row `ready_time`
-below), and 3 us after `en` the output is within 0.02 % of its final value.
+160 MHz, `ready` rises 2.264 us after `en` at each corner (row `ready_time`
+below), and 3 us after `en` the output is within 0.02 % of its final value
+(`wake` bench of run wake-f217435).
 
 A low `en` or `rst_n` returns every flop to power-down without a clock edge,
 so the radio may stop `clk` together with `en`. A short `en` pulse, or an `en`
@@ -121,6 +125,7 @@ Every value below comes from run CI-37f9b23 unless its row names another run.
 | crossings-2a529a3 | `make crossings`, each block's shortest bench at four crossings of the corner ranges | 2a529a3 |
 | clockgen-c89ecf8 | `signoff sim signoff/muniir.toml BENCH --corner CORNER`: `clockgen` at tt, slow and fast, `tones` at tt, `model` at slow | c89ecf8 |
 | model-e0f70f8 | `signoff sim signoff/muniir.toml model --corner CORNER` at tt, slow and fast, one corner a run | e0f70f8 |
+| wake-f217435 | `signoff sim signoff/muniir.toml BENCH --corner CORNER`: `wake`, `divider` and `sequencer` at tt, slow and fast | f217435 |
 
 The kernel and its layout are the same at 2a529a3 and 37f9b23. The followers
 ran at 150 uA in the mismatch and crossings runs and at 200 uA since 37f9b23,
@@ -158,7 +163,7 @@ Limits from `signoff/muniir.limits.toml`.
 | thd at 500 kHz (dBc) | at most -50 | -65.7 | -61.4 | -86.0 | schematic + extraction | CI-37f9b23 |
 | offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -2.06 to +2.11 | (-2.11 to +2.16) | (-2.13 to +2.19) | schematic + extraction | CI-37f9b23, slow and fast mismatch-2a529a3 |
 | settling, error 3 us after `en` (%) | at most 1 | 0.011 | 0.021 | 0.008 | schematic + extraction | CI-37f9b23 |
-| ready_time, `en` to `ready` (us) | at most 3 | 2.514 | 2.514 | 2.514 | schematic + extraction, RTL in d_cosim | CI-37f9b23 |
+| ready_time, `en` to `ready` (us) | at most 3 | 2.264 | 2.264 | 2.264 | schematic + extraction, RTL in d_cosim | wake-f217435 |
 | active_power (mW) | at most 1.5 at tt | 1.48 | (1.13) | (1.65) | schematic + extraction | tt clockgen-c89ecf8, slow and fast CI-37f9b23 |
 | standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.15 | schematic + extraction | CI-37f9b23 |
 | sequencer_bench (failures) | 0 | 0 | | | RTL | CI-37f9b23 |
@@ -192,7 +197,7 @@ specification rows rest on.
 | follower_headroom (V) | at least 0.3 | 0.674 | 0.360 | 0.969 | schematic | CI-37f9b23 |
 | divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | +0.03 | schematic | CI-37f9b23 |
 | bridge_levels, worst pin from its rail (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 | schematic | CI-37f9b23 |
-| pin_edges, rise of `pre` (ps) | at most 200 | 119 | 165 | 105 | schematic | CI-37f9b23 |
+| pin_edges, rise of `pre` with the divider's inputs (ps) | at most 200 | 130 | 180 | 113 | schematic | wake-f217435 |
 | vcm_hold once ready (mV) | at most 15 | 1.7 | 1.6 | 3.3 | schematic + extraction | CI-37f9b23 |
 | standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.09) | 0.20 | schematic + extraction | CI-37f9b23 |
 
