@@ -9,12 +9,12 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Xref ibias 0 ref_sink
 
-* source: 860 mVpp differential EMF, common mode from vcm. Each rotating capacitor
+* source: 700 mVpp differential EMF, common mode from vcm. Each rotating capacitor
 * arrives with the other half's residue, so the kernel loads the source heavily and
-* the pins carry only about 37 % of the EMF at 500 kHz (36.6 % at slow, where the MIM
-* capacitors are large). 860 mVpp leaves at least 300 mVpp on the pins at every corner.
-Vsrcp srcp vcm sin(0 0.215 0.5meg)
-Vsrcn srcn vcm sin(0 -0.215 0.5meg)
+* the pins carry only about 45 % of the EMF at 500 kHz (389 mVpp at slow from an
+* 860 mVpp EMF). 700 mVpp leaves at least 300 mVpp on the pins at every corner.
+Vsrcp srcp vcm sin(0 0.175 0.5meg)
+Vsrcn srcn vcm sin(0 -0.175 0.5meg)
 Rsp srcp vinp 2.5k
 Rsn srcn vinn 2.5k
 

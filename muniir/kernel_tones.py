@@ -39,14 +39,12 @@ CORNERS = {
     "slow": Corner(0.686, 0.742, 173, 2.076, 98.0),
     "fast": Corner(0.366, 0.388, 149, 1.105, 113.1),
     # crossings of the corner ranges (crossings/corners.toml), for `make crossings`:
-    # gaps, edges and follower load from the same two block benches at each crossing
-    # (`signoff sim crossings/muniir.toml clockgen follower --corner CROSSING`); the
-    # phase delay, which only places the ADC's sampling instant inside the hold, is
-    # that of the process corner with the same transistors (ss: slow, ff: fast).
-    "cold_high": Corner(0.457, 0.479, 125, 1.920, 89.8),
-    "hot_low": Corner(0.471, 0.493, 156, 0.992, 117.8),
-    "ss_rc_low": Corner(0.697, 0.748, 174, 1.920, 77.9),
-    "ff_rc_high": Corner(0.352, 0.363, 140, 0.992, 150.8),
+    # gaps, edges, phase delay and follower load from the same two block benches at each
+    # crossing (`signoff sim crossings/muniir.toml clockgen follower --corner CROSSING`)
+    "cold_high": Corner(0.445, 0.477, 134, 1.363, 89.8),
+    "hot_low": Corner(0.490, 0.520, 174, 1.462, 117.8),
+    "ss_rc_low": Corner(0.687, 0.741, 172, 2.078, 77.9),
+    "ff_rc_high": Corner(0.366, 0.387, 149, 1.106, 150.8),
 }
 
 SLOT = 6.25e-9

@@ -19,7 +19,7 @@ WINDOW = (2.35e-6, 6.35e-6)
 
 THD_FREQ = 0.5e6
 # differential EMF amplitude of benches/thd.sp
-THD_EMF = 0.43
+THD_EMF = 0.35
 # One whole period of 500 kHz, 2.2 us after precharge ends. At slow the third
 # harmonic is still settling before then (0.26 dB worse from 2.35 us).
 THD_WINDOW = (2.5e-6, 4.5e-6)
