@@ -67,10 +67,11 @@ seq-flow:
 	@$(PYTHON) -m muniir.seq_flow $(FLOW_WORK)
 
 # offset with 30 fixed-seed mismatch samples at slow and at fast, outside CI
-# (about 4 CPU minutes a sample, on four workers)
+# (about 3 CPU minutes a sample, on every core but one)
+MISMATCH_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 1 ] && echo $$((n - 1)) || echo 1)
 mismatch: netlist rtl layout
-	signoff sim signoff/muniir.toml offset --corner slow --samples 30 -j 4 --out build/mismatch/slow
-	signoff sim signoff/muniir.toml offset --corner fast --samples 30 -j 4 --out build/mismatch/fast
+	signoff sim signoff/muniir.toml offset --corner slow --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch/slow
+	signoff sim signoff/muniir.toml offset --corner fast --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch/fast
 	$(PYTHON) -m muniir.mismatch build/mismatch | tee build/mismatch/table.txt
 
 # the kernel's layout, drawn by Magic in batch from layout/kernel.tcl
