@@ -1,6 +1,7 @@
 """Command benches of the kernel's model: `model` at each corner, `sweep` at the reference conditions.
 
     python3 -m muniir.model_bench model    block runs, the model, and its agreement with a tone run
+    python3 -m muniir.model_bench noise    block runs and the noise figure alone, without the tone run
     python3 -m muniir.model_bench sweep    noise figure against Zeq/Rs, and the optimum
 """
 
@@ -105,6 +106,31 @@ def reference_optimum():
     return found.x, found.fun
 
 
+def noise_figures(kernel):
+    """The band-averaged noise figure, a model estimate, with its parts and the ADC table."""
+    nf_db, parts = model.band_noise_figure_db(kernel)
+    figures = {"nf_db": nf_db}
+    for name in ("source", "sampling", "sharing", "follower", "adc"):
+        if name not in parts:
+            raise model.ModelError(f"the model has no {name} noise")
+        figures[f"nf_part_{name}_db"] = 10 * np.log10(parts[name])
+    figures["nf_without_follower_db"] = model.noise_figure_db(
+        {name: value for name, value in parts.items() if name != "follower"})
+    figures["nf_with_adc_db"] = 10 * np.log10(sum(parts.values()))
+    figures.update(adc_noise_figures(kernel))
+    figures["zeq_over_rs"] = model.zeq_over_rs(float(np.mean(kernel.c_rotating)))
+    return figures
+
+
+def noise_bench(env):
+    from muniir import model_runs
+
+    blocks = model_runs.block_parameters(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                         float(env["SIGNOFF_VDD"]), env["SIGNOFF_DIR"])
+    kernel = design_kernel(blocks, float(env["SIGNOFF_TEMP"]), model.netlist_schedule(KERNEL_NETLIST))
+    return noise_figures(kernel)
+
+
 def model_bench(env):
     from muniir import model_runs
 
@@ -135,18 +161,7 @@ def model_bench(env):
         for (name, f), gain_db in zip(AGREEMENT.items(), model.gain_db(kernel, freqs, probe)):
             figures[f"diff_{probe}_{name}_db"] = gain_db - 20 * np.log10(abs(found[f]))
 
-    # noise figure, a model estimate
-    nf_db, parts = model.band_noise_figure_db(kernel)
-    figures["nf_db"] = nf_db
-    for name in ("source", "sampling", "sharing", "follower", "adc"):
-        if name not in parts:
-            raise model.ModelError(f"the model has no {name} noise")
-        figures[f"nf_part_{name}_db"] = 10 * np.log10(parts[name])
-    figures["nf_without_follower_db"] = model.noise_figure_db(
-        {name: value for name, value in parts.items() if name != "follower"})
-    figures["nf_with_adc_db"] = 10 * np.log10(sum(parts.values()))
-    figures.update(adc_noise_figures(kernel))
-    figures["zeq_over_rs"] = model.zeq_over_rs(float(np.mean(kernel.c_rotating)))
+    figures.update(noise_figures(kernel))
     figures["f3db_mhz"] = model.minus_3db(kernel) / 1e6
     rejection = model.gain_db(kernel, [250e3, 5e6])
     figures["rejection_db"] = rejection[0] - rejection[1]
@@ -202,8 +217,9 @@ def sweep_bench(env):
     return figures
 
 
-BENCHES = {"model": (model_bench, ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                   "SIGNOFF_VDD", "SIGNOFF_TEMP")),
+CORNER_ENV = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+BENCHES = {"model": (model_bench, CORNER_ENV),
+           "noise": (noise_bench, CORNER_ENV),
            "sweep": (sweep_bench, ("SIGNOFF_DIR",))}
 
 

@@ -15,7 +15,7 @@ from muniir.measure import (MeasureError, fit_tones, held_samples, minus_3db_fre
 TONE_FREQS = np.array([0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 5.0]) * 1e6
 TONE_EMF = 0.005
 # 4 us of whole periods of every tone on the 250 kHz grid
-WINDOW = (2.35e-6, 6.35e-6)
+WINDOW = (1.85e-6, 5.85e-6)
 
 THD_FREQ = 0.5e6
 # differential EMF amplitude of benches/thd.sp

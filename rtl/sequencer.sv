@@ -3,7 +3,7 @@
 // Wake sequencer of the filter. While en is low the filter is held with its
 // capacitors shorted and its bias off. After en rises the sequencer precharges
 // for 40 clock cycles with the switch clocks already running, lets the filter
-// settle for 320 cycles and then raises ready. A low en or rst_n clears every
+// settle for 240 cycles and then raises ready. A low en or rst_n clears every
 // flop at once, without a clock edge, and the release goes through a two-flop
 // synchroniser, so each wake starts afresh.
 
@@ -20,7 +20,7 @@ module sequencer (
 );
 
     localparam int PRECHARGE_CYCLES = 40;
-    localparam int SETTLE_CYCLES = 320;
+    localparam int SETTLE_CYCLES = 240;
 
     typedef enum logic [1:0] {DOWN, PRECHARGE, SETTLE, READY} state_t;
 

@@ -48,11 +48,33 @@ def test_unknown_bench_fails(argv):
     assert model_bench.main(argv) == 2
 
 
-def test_missing_environment_fails(monkeypatch, capsys):
+@pytest.mark.parametrize("bench", ["model", "noise"])
+def test_missing_environment_fails(monkeypatch, capsys, bench):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main(["model_bench", "model"]) == 1
+    assert model_bench.main(["model_bench", bench]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_noise_figures_are_the_band_figure_and_its_parts():
+    follower = model.Follower(gain=1.0, r_out=50.0, c_load=60e-12, en_white=1e-17, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100), follower=follower, adc=adc)
+    figures = model_bench.noise_figures(kernel)
+    nf_db, parts = model.band_noise_figure_db(kernel)
+    assert figures["nf_db"] == pytest.approx(nf_db, abs=1e-12)
+    assert 10 ** (figures["nf_with_adc_db"] / 10) == pytest.approx(sum(parts.values()))
+    # the ADC's own kT/C is reported apart, so the row's figure is the lower one
+    assert figures["nf_with_adc_db"] > figures["nf_db"] + 1
+    assert figures["nf_without_follower_db"] < figures["nf_db"]
+    assert figures["nf_adc_1pf_db"] == pytest.approx(figures["nf_with_adc_db"], abs=1e-9)
+
+
+def test_noise_figures_without_a_follower_fail():
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(2e-12, 40e-12, r_switch=100), adc=adc)
+    with pytest.raises(model.ModelError):
+        model_bench.noise_figures(kernel)
 
 
 def test_adc_table_halves_the_samplers_kt_over_c_at_each_step():

@@ -38,28 +38,28 @@ Cready ready 0 50f
 .meas tran ready_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(ready) VAL={vdd/2} RISE=1
 .meas tran ready_us PARAM='ready_s*1e6'
 
-* levels in each state (down to 0.19 us, precharge 0.25 to 0.43 us, running from 0.5 us, ready from 2.5 us)
+* levels in each state (down to 0.19 us, precharge 0.25 to 0.43 us, running from 0.5 us, ready from 2.0 us)
 * run is high in precharge too
 .meas tran run_low_v MAX v(run) FROM=20n TO=0.19u
-.meas tran run_high_v MIN v(run) FROM=0.25u TO=2.75u
+.meas tran run_high_v MIN v(run) FROM=0.25u TO=2.25u
 .meas tran short_high_v MIN v(short) FROM=20n TO=0.43u
-.meas tran short_low_v MAX v(short) FROM=0.5u TO=2.75u
+.meas tran short_low_v MAX v(short) FROM=0.5u TO=2.25u
 .meas tran short_b_low_v MAX v(short_b) FROM=20n TO=0.43u
-.meas tran short_b_high_v MIN v(short_b) FROM=0.5u TO=2.75u
+.meas tran short_b_high_v MIN v(short_b) FROM=0.5u TO=2.25u
 .meas tran pre_high_v MIN v(pre) FROM=0.25u TO=0.43u
 .meas tran pre_low_down MAX v(pre) FROM=20n TO=0.19u
-.meas tran pre_low_run MAX v(pre) FROM=0.5u TO=2.75u
+.meas tran pre_low_run MAX v(pre) FROM=0.5u TO=2.25u
 .meas tran pre_low_v PARAM='max(pre_low_down, pre_low_run)'
 .meas tran pre_b_low_v MIN v(pre_b) FROM=0.25u TO=0.43u
 .meas tran pre_b_high_down MIN v(pre_b) FROM=20n TO=0.19u
-.meas tran pre_b_high_run MIN v(pre_b) FROM=0.5u TO=2.75u
+.meas tran pre_b_high_run MIN v(pre_b) FROM=0.5u TO=2.25u
 .meas tran pre_b_high_v PARAM='min(pre_b_high_down, pre_b_high_run)'
 .meas tran div_en_low_v MAX v(div_en) FROM=20n TO=0.19u
-.meas tran div_en_high_v MIN v(div_en) FROM=0.25u TO=2.75u
+.meas tran div_en_high_v MIN v(div_en) FROM=0.25u TO=2.25u
 .meas tran bias_en_low_v MAX v(bias_en) FROM=20n TO=0.19u
-.meas tran bias_en_high_v MIN v(bias_en) FROM=0.25u TO=2.75u
-.meas tran ready_low_v MAX v(ready) FROM=20n TO=2.43u
-.meas tran ready_high_v MIN v(ready) FROM=2.5u TO=2.75u
+.meas tran bias_en_high_v MIN v(bias_en) FROM=0.25u TO=2.25u
+.meas tran ready_low_v MAX v(ready) FROM=20n TO=1.93u
+.meas tran ready_high_v MIN v(ready) FROM=2.0u TO=2.25u
 
 * worst distance of any pin from its rail, in percent of the supply
 .meas tran level_err_pct PARAM='100/vdd*max(max(max(max(vdd-run_high_v, run_low_v), max(vdd-short_high_v, short_low_v)), max(max(vdd-short_b_high_v, short_b_low_v), max(vdd-pre_high_v, pre_low_v))), max(max(max(vdd-pre_b_high_v, pre_b_low_v), max(vdd-div_en_high_v, div_en_low_v)), max(max(vdd-bias_en_high_v, bias_en_low_v), max(vdd-ready_high_v, ready_low_v))))'
@@ -80,7 +80,9 @@ Cready ready 0 50f
 
 .control
 set num_threads=1
-tran 20p 2.75u
+* Steps up to 0.5 ns between edges. A 20 ps ceiling cost 2.4 times the CPU time, and
+* against it the pin edges move by 0.3 ps at most and the gated clock's by 1.8 ps.
+tran 20p 2.25u 0 0.5n
 
 * clk_on edges while en is low
 let half = v(vdd)[0] / 2

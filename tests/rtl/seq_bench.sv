@@ -4,9 +4,9 @@ module seq_bench;
 
     localparam real HALF_PERIOD = 3.125;
     localparam int DOWN = 0, PRECHARGE = 1, SETTLE = 2, READY = 3;
-    localparam int PRECHARGE_CYCLES = 40, SETTLE_CYCLES = 320;
+    localparam int PRECHARGE_CYCLES = 40, SETTLE_CYCLES = 240;
 
-    // Ready rises on the 363rd clock edge after en, which is two edges in the
+    // Ready rises on the 283rd clock edge after en, which is two edges in the
     // synchroniser and one into precharge ahead of the precharge and settle cycles.
     localparam int READY_EDGES = 3 + PRECHARGE_CYCLES + SETTLE_CYCLES;
 
@@ -180,7 +180,8 @@ module seq_bench;
         edges_to_ready(start, taken);
         if (taken != READY_EDGES)
             fail($sformatf("ready after %0d edges, expected %0d", taken, READY_EDGES));
-        if ($realtime - risen < 2260 || $realtime - risen > 2275)
+        if ($realtime - risen < (READY_EDGES - 1.4) * 2 * HALF_PERIOD
+            || $realtime - risen > (READY_EDGES + 1) * 2 * HALF_PERIOD)
             fail($sformatf("ready %0.1f ns after en", $realtime - risen));
         cycles(20);
         sleep();
