@@ -362,3 +362,56 @@ Precharge pin loaded by the divider's switches
   instantiates the divider. ``pre`` then rises in 130, 180 and 113 ps at tt,
   slow and fast (``benches/blocks/sequencer.sp``, schematic), and inside the
   divider the precharge switches' gates move in 0.2 to 1.1 ns at slow.
+
+THD bench overdriving the smaller kernel's pins
+  The thd bench's source was set for the 2.24 pF rotating nodes, whose
+  charge drew the pins down to about 37 % of the 860 mVpp EMF. With the
+  1.35 pF nodes the kernel loads the source less, and the pins carried
+  389 mVpp at slow, where THD read -53.0 dBc against the -50 dBc limit with
+  300 mVpp as the specification's level. Fix: a 700 mVpp EMF, which leaves
+  328.9, 316.7 and 346.7 mVpp on the pins at tt, slow and fast and gives
+  -64.6, -57.9 and -81.4 dBc (``thd``, extraction, ``thd_input`` row at
+  least 300 mVpp).
+
+Whole CI over two cores' budget
+  A clean-clone ``.ci/run`` of 44d1da8 confined to two cores took 7,142 s
+  against CI's limit of 7,200 s, for 222 CPU minutes of ngspice. Profiles of
+  the offset deck (``rusage``, parts swapped out one at a time) put 71 % of
+  the whole filter's cost in the clock generator's 420 transistors, which
+  every Newton iteration evaluates, and most of the rest in the time points
+  at the 160 MHz clock's two edges in each slot. Each of the attempts below
+  left the figures where they were only by leaving the cost where it was.
+  Fixes that cut the cost and hold every figure within its printed
+  resolution: a settle of 240 cycles instead of 320 (ready at 1.76 us, the
+  tones window 0.5 us earlier, review case 28), the offset mean over two
+  ripple periods instead of four (30 samples at tt: mean minus and plus
+  three sigma -1.683 and +1.419 mV against -1.685 and +1.419 mV), the
+  model's noise figure on a short bench of its own so that the follower
+  fault no longer reruns the model's tone run, and the sequencer's block
+  bench without its 20 ps step ceiling. What the two-core run then took is
+  in the README.
+
+Bench clock without breakpoints
+  A pulse source's corners each restart ngspice's step at a tenth of the
+  last one, and the accepted points of a whole-filter run cluster after
+  them, so the bench clock and the ADC's track were made a tanh of a sine
+  with the same crossings and 10-90 % edges. Half the time points went, but
+  ngspice's truncation-error check does not see a source's own waveform, so
+  at the 1 ns step ceiling it stepped across whole clock edges. The ring
+  then skipped and doubled slots (p0s1 pulses 18 to 120 ns apart instead of
+  62.5 ns), and ``wake`` at tt read 10.9 % of settling error and ``thd``
+  -24.4 dBc. Fix: the pulse sources stay. A variant with one breakpoint
+  100 ps ahead of each edge ran the ring correctly, but took 8 % fewer
+  Newton iterations only under a 0.5 ns ceiling and 2.5 % more at 1 ns
+  (``tones`` at three corners), so it was not kept.
+
+Tolerances that move the figures
+  Against ``trtol`` 7, ngspice's ``trtol`` of 10 and 15 took 14 and 20 %
+  of the Newton iterations off a 2.5 us wake run at tt, but moved the held
+  output with 100 mV of DC input by 0.3 and 0.9 %, which is 0.03 and
+  0.08 dB. ``itl4`` of 20 and 40 and ``xmu`` of 0.45 and 0.30 changed no
+  iteration count by more than 1 %, and a 0.4 ns step ceiling with the
+  pulse sources added 3 %. A clock generator without its own clock gate and
+  with one clock inverter for all seven flops, tried only as a profile,
+  took 5 % off an offset sample, too little to change the block's
+  architecture for.

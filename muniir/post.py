@@ -14,7 +14,9 @@ from muniir.measure import (MeasureError, fit_tones, held_samples, minus_3db_fre
 # tones bench: differential source EMF of 10 mVpp per tone
 TONE_FREQS = np.array([0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 5.0]) * 1e6
 TONE_EMF = 0.005
-# 4 us of whole periods of every tone on the 250 kHz grid
+# 4 us of whole periods of every tone on the 250 kHz grid, from 55 ns after ready.
+# The 5 MHz gain still reads 0.02 dB above the one from 0.5 us later, and every
+# other gain within 0.005 dB of it.
 WINDOW = (1.85e-6, 5.85e-6)
 
 THD_FREQ = 0.5e6
