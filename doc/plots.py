@@ -36,15 +36,13 @@ NF_BAND = (0.1e6, 1e6)
 SOURCE_OHM = 2.5e3
 OUTPUT_RATE = 32e6
 ROTATING_PAIRS = 5
-# a rotating node at tt as the model bench's capacitance run gives it: two 1 pF units,
-# 150.9 fF of extracted wiring and 86.7 fF of switch junctions
-ROTATING_CAP = 2.2375e-12
 
 FREQUENCY_TICKS = (0.1, 0.25, 0.5, 1, 2, 5)
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 
 READY_LINE = re.compile(r"^ready_us\s*=\s*(\S+)\s*$", re.MULTILINE)
+ZEQ_LINE = re.compile(r"^zeq_over_rs\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def read_curves(path, columns, finite=None):
@@ -94,7 +92,13 @@ def sweep_curves(run):
     design = read_curves(design_path, (SWEEP_COLUMNS[0], SWEEP_COLUMNS[2]))
     if not np.array_equal(reference["zeq_over_rs"], design["zeq_over_rs"]):
         raise MeasureError(f"{design_path} is not on the sweep bench's grid of Zeq/Rs")
-    return reference | design
+    log = os.path.join(run, "model", "tt", "command.log")
+    try:
+        with open(log, errors="replace") as handle:
+            point = design_point(handle.read(), log)
+    except OSError as error:
+        raise MeasureError(f"cannot read {log}: {error}") from error
+    return reference | design | {"design": point}
 
 
 def tone_gains(run):
@@ -137,9 +141,23 @@ def sweep_minimum(ratios, nf_db):
     return float(ratios[index]), float(nf_db[index])
 
 
-def design_zeq_over_rs(cap=ROTATING_CAP):
+def design_zeq_over_rs(cap):
     """Zeq/Rs of the kernel: one rotating capacitor charged every slot, against the source."""
     return 1 / (ROTATING_PAIRS * OUTPUT_RATE * cap * SOURCE_OHM)
+
+
+def design_point(log_text, where):
+    """The model bench's own Zeq/Rs of the design, from the figures that it printed."""
+    found = ZEQ_LINE.findall(log_text)
+    if len(found) != 1:
+        raise MeasureError(f"{where}: {len(found)} zeq_over_rs lines, expected one")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"{where}: zeq_over_rs is not a number: {found[0]!r}") from error
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{where}: zeq_over_rs is {value}")
+    return value
 
 
 def read_limits():
@@ -231,9 +249,10 @@ def plot_sweep(sweep, limits, out):
                       xytext=(4, 6), fontsize=8, color=colour)
     axes.axvspan(*limits["optimum"], color="grey", alpha=0.12,
                  label=f"optimum row, {limits['optimum'][0]:g} to {limits['optimum'][1]:g}")
-    design = design_zeq_over_rs()
+    design = sweep["design"]
+    cap = 1 / (ROTATING_PAIRS * OUTPUT_RATE * design * SOURCE_OHM)
     axes.axvline(design, color="black", linestyle="--", linewidth=1,
-                 label=f"this design, Cs {ROTATING_CAP * 1e12:.2f} pF: {design:.2f}")
+                 label=f"this design, Cs {cap * 1e12:.2f} pF: {design:.2f}")
     axes.set_xlabel("Zeq / Rs")
     axes.set_ylabel("noise figure (dB)")
     axes.set_title("Noise figure against Zeq/Rs at tt, model estimate")

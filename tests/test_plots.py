@@ -47,6 +47,8 @@ def write_model(run):
               [(x, 4 + (x - 1.7) ** 2) for x in ratios])
     write_csv(os.path.join(run, "model", "tt", "sweep_design.csv"),
               (plots.SWEEP_COLUMNS[0], plots.SWEEP_COLUMNS[2]), [(x, 7 + (x - 2.0) ** 2) for x in ratios])
+    with open(os.path.join(run, "model", "tt", "command.log"), "w") as handle:
+        handle.write("nf_db = 7.7\nzeq_over_rs = 1.85\nf3db_mhz = 0.97\n")
 
 
 @pytest.fixture(scope="module")
@@ -122,6 +124,25 @@ def test_falling_or_short_curves_fail(tmp_path):
 def test_missing_curves_fail(tmp_path):
     with pytest.raises(MeasureError):
         plots.read_curves(str(tmp_path / "none.csv"), plots.SWEEP_COLUMNS)
+
+
+def test_design_point_is_read_from_the_model_bench():
+    assert plots.design_point("nf_db = 7.7\nzeq_over_rs = 1.8543\n", "log") == pytest.approx(1.8543)
+
+
+@pytest.mark.parametrize("text", ["nf_db = 7.7\n", "zeq_over_rs = 1.8\nzeq_over_rs = 1.9\n",
+                                  "zeq_over_rs = nan\n", "zeq_over_rs = -1\n", "zeq_over_rs = x\n"])
+def test_design_point_missing_or_garbled_fails(text):
+    with pytest.raises(MeasureError):
+        plots.design_point(text, "log")
+
+
+def test_sweep_without_the_model_benchs_figures_fails(tmp_path):
+    run = str(tmp_path)
+    write_model(run)
+    os.remove(os.path.join(run, "model", "tt", "command.log"))
+    with pytest.raises(MeasureError):
+        plots.sweep_curves(run)
 
 
 def test_ready_time_is_read():

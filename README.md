@@ -4,19 +4,21 @@ muniir is a SKY130 hard macro that filters the baseband of a low-power radio
 receiver. It sits between a passive mixer and an ADC with no amplifier in the
 signal path: a fully differential passive switched-capacitor IIR low-pass of
 the charge-rotating kind, 1 MHz wide at a 32 MHz sample rate, with feedback
-factor -1. Five pairs of 2 pF rotating capacitors sample the input in turn,
-share charge with three 42 pF history capacitors per half, and cross to the
-other half on every journey, which inverts their residue and gives the complex
-pole pair. A pfet source follower per half, 200 uA on 60 pF, drives the ADC.
-The macro powers down between receive slots, and a SystemVerilog sequencer
-wakes it in a fixed 2.26 us: 40 clock cycles of precharge, with the switch
-clocks already running, then 320 of settling before `ready`.
+factor -1. Five pairs of rotating capacitors (two 16.8 um MIM units each,
+1.35 pF a node with its switches and wiring at tt) sample the input in turn,
+share charge with three history capacitors per half (22 units of 1 pF MIM,
+23.5 pF a node), and cross to the other half on every journey, which inverts
+their residue and gives the complex pole pair. A pfet source follower per
+half, 150 uA on 60 pF, drives the ADC. The macro powers down between receive
+slots, and a SystemVerilog sequencer wakes it in a fixed 1.76 us: 40 clock
+cycles of precharge, with the switch clocks already running, then 240 of
+settling before `ready`.
 
 ```
           2.5k             +----------------- kernel -----------------+
- vinp o---/\/\---+-------->| sampling TGs -> 10 rotating Cs (2 pF)    |      +----------+
+ vinp o---/\/\---+-------->| sampling TGs -> 10 rotating Cs (1.35 pF) |      +----------+
                  |         |      cross-swap every journey (S)        |ch3p->| follower |--> voutp
- vinn o---/\/\---+-------->| share TGs -> Ch1, Ch2, Ch3 (42 pF) a half|ch3n->| follower |--> voutn
+ vinn o---/\/\---+-------->| share TGs -> Ch1, Ch2, Ch3 (23.5 pF)    |ch3n->| follower |--> voutn
    (source common mode     +------------------------------------------+      +----------+
     taken from vcm)             ^ 20 switch drives        ^ pre, short          ^ vbp   60 pF a side
  clk 160 MHz o--[en gate]--> clockgen (ring, S, feedback non-overlap)          |
@@ -129,10 +131,12 @@ datasheet is `doc/datasheet.md`.
 ![kernel layout](doc/kernel_layout.png)
 
 The kernel is drawn by `layout/kernel.tcl` (Magic, batch, `make layout`): 20
-rotating and 252 history units of 1 pF MIM in common centroid with a ring of
-dummies, and the 80 sampling and sharing transmission gates with the pair
-shorts and precharge gates in a mirrored switch row through the middle. It
-measures 345 um by 811 um, `kernel.area_um2` = 2.8012e5 um2 (0.280 mm2) from `signoff run signoff/kernel.toml`.
+rotating units of 16.8 um MIM next to a mirrored switch row through the
+middle, 132 history units of 22.21 um in common centroid behind them, a dummy
+row of each size where the two sizes meet and a ring of dummies, and the 80
+sampling and sharing transmission gates with the pair shorts and precharge
+gates in the switch row. It measures 345 um by 599 um, `kernel.area_um2` =
+2.0684e5 um2 (0.207 mm2) from `signoff run signoff/kernel.toml`.
 `doc/layout.rst` describes the floorplan and the extraction; `make
 layout-png` redraws the picture (`layout/plot.py`, through KLayout's Python
 module).
