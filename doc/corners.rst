@@ -34,8 +34,10 @@ phase gaps, edges and follower load at each crossing come from the
 table is written to ``build/crossings/table.rst``.
 
 Every row holds at every crossing. The run below was made with the design of
-commit 2a529a3 (schematic blocks, kernel extracted from its layout) and took
-15.5 CPU minutes (about 15 minutes of wall time, two benches at a time beside other runs):
+commit 6da797e (schematic blocks, kernel extracted from its layout, the
+clock generator sized for the extracted phase lines, the follower at 150 uA
+and the 240-cycle settle) and took 13.9 CPU minutes, two benches at a time
+beside the mismatch runs:
 
 .. list-table::
    :header-rows: 1
@@ -50,24 +52,24 @@ commit 2a529a3 (schematic blocks, kernel extracted from its layout) and took
    * - clockgen
      - clock_edges
      - at most 200 ps
-     - 124.7
-     - 155.8
-     - 173.8
-     - 139.9
+     - 133.8
+     - 173.5
+     - 172.3
+     - 149.1
    * - clockgen
      - clock_gap_max
      - at most 1 ns
-     - 0.479
-     - 0.4925
-     - 0.7476
-     - 0.3627
+     - 0.4769
+     - 0.52
+     - 0.7411
+     - 0.387
    * - clockgen
      - clock_gap_min
      - at least 0.25 ns
-     - 0.457
-     - 0.471
-     - 0.6974
-     - 0.3523
+     - 0.4451
+     - 0.4901
+     - 0.6868
+     - 0.366
    * - clockgen
      - clock_reopened
      - at most 0
@@ -102,35 +104,37 @@ commit 2a529a3 (schematic blocks, kernel extracted from its layout) and took
      - -0.2485
      - -0.1041
      - -0.6405
-     - 0.02642
+     - 0.02643
    * - sequencer
      - bridge_levels
      - at most 1 %
-     - 4.006e-08
+     - 7.311e-07
      - 1.477e-05
-     - 4.41e-08
+     - 3.91e-06
      - 1.917e-05
    * - sequencer
      - pin_edges
      - at most 200 ps
-     - 110.6
-     - 127.5
-     - 165.3
-     - 105.4
+     - 120.6
+     - 137.6
+     - 179.8
+     - 113.4
    * - kernel_tones
      - f3db
      - at least 0.9, at most 1.1 MHz
-     - 1.041
-     - 0.999
-     - 1.012
-     - 1.036
+     - 1.022
+     - 0.9786
+     - 0.998
+     - 1.015
 
 The follower's headroom is least at ss_rc_low (0.378 V, the same as at the
 slow corner, since the follower has no resistor), and its output common mode
-is highest at cold_high (1.37 V, 0.62 V of headroom at 1.98 V). The kernel's
--3 dB frequency moves less with the passives than with the transistors: 1.012
-and 1.036 MHz at ss_rc_low and ff_rc_high, against 1.056 and 0.988 MHz at slow
-and fast.
+is highest at cold_high (1.37 V, 0.62 V of headroom at 1.98 V). The clock
+edges are slowest at hot_low (173.5 ps), where the phase drivers run at
+1.62 V and 85 C, and the gap is widest at ss_rc_low (0.741 ns), as at slow.
+The kernel's -3 dB frequency moves less with the passives than with the
+transistors: 0.998 and 1.015 MHz at ss_rc_low and ff_rc_high, against 1.041
+and 0.967 MHz at slow and fast.
 
 
 Mismatch at slow and fast

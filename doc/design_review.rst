@@ -6,11 +6,14 @@ through it from the specification and the plan alone (headroom, range, mode
 changes, budgets, CPU time), and each fault that could be shown was fixed in
 the plan. A second reading of the plan added cases 13 to 15, and a reading of
 the first whole circuit's netlists and held samples, with the plan for the
-drawn kernel, added cases 16 to 23. Each case is kept below with the fix that
+drawn kernel, added cases 16 to 23. A reading of the design with every row
+of the specification standing, with the plans for the noise-figure margin and
+the 2 MHz mode, added cases 24 to 31. Each case is kept below with the fix that
 the design carries and the test or run that covers it. Where a run has not been
 made yet, the table says so. Runs of cases 16 to 23 are ``signoff sim`` at
 commit 2a529a3, schematic blocks with the kernel extracted from its layout,
-unless a case says otherwise.
+unless a case says otherwise. CI-FINAL is the ``.ci/run`` of the README's
+CPU-time section.
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +297,99 @@ unless a case says otherwise.
        3.07 and 2.41 mS, pole 6.57, 6.79 and 6.74 MHz, headroom 0.360 V at
        slow, active power 1.38 mW at tt, noise figure 8.45, 8.11 and 8.82 dB
        (CI run of 37f9b23, ``doc/failures.rst``).
+   * - 24
+     - The noise figure was met with 0.18 dB to spare at fast (8.82 dB), within
+       the spread between the model and an independent Monte Carlo of the
+       kernel, and the design sat at Zeq/Rs 1.12, below the optimum.
+     - serious (margin)
+     - Rotating capacitors of two 16.8 um MIM units each, 1.35 pF a node at
+       tt with switches and wiring (Zeq/Rs 1.85, 1.67 and 2.08 at tt, slow
+       and fast), mirror-symmetric about the array's axis, with a dummy row of
+       each size where the sizes meet, and 22 history units re-tuned on the
+       extraction. The design went past the planned 1.8 pF because at
+       1.78 pF the model, with its sampling terms (case 27), still gave
+       8.68 dB at fast (``doc/failures.rst``). The follower is back at
+       150 uA.
+     - ``model`` (CI-FINAL): 7.73, 7.05 and 8.30 dB at tt, slow and fast
+       against the 8.5 dB budget and the 9 dB row, the kernel alone 6.93,
+       6.35 and 7.45 dB. ``tones``: rejection 35.07, 34.63 and 35.05 dB, f3db
+       0.989, 1.032 and 0.955 MHz, active power 1.31 mW at tt.
+       ``kernel_tones`` on the extraction: 1.001, 1.041 and 0.967 MHz.
+       ``noise_figure_margin`` has left ``signoff/pending``.
+   * - 25
+     - The clock generator's block bench held its edges and gaps on estimated
+       loads, while on the drawn kernel its edges were 334, 427 and 310 ps.
+     - minor
+     - The block bench instantiates the kernel itself, so signoff puts the
+       extraction of each run's layout on every phase line. The phase drivers
+       and the ready detector were resized on that load (an 11 um nfet and a
+       56 um pfet on the true line, 10 and 38 um on the complement), so the
+       rows stand as written.
+     - ``clockgen`` (CI-FINAL): edges 150, 172 and 149 ps, gaps 0.465 to
+       0.498, 0.687 to 0.741 and 0.366 to 0.387 ns, no phase reopened.
+       ``clock_edges_extracted`` has left ``signoff/pending``.
+   * - 26
+     - The slow and fast mismatch runs and the crossings were made with an
+       older follower and kernel.
+     - minor
+     - Both reruns on the final design.
+     - ``make crossings`` at 6da797e and ``make mismatch`` at 14a5c44, same
+       design: tables in ``doc/corners.rst``.
+   * - 27
+     - The model's largest disagreement was in the passband, 0.26 to 0.30 dB
+       at 250 kHz, with no cause given, and the follower's gain was 0.985 in
+       the model's runs and 0.969 in its block bench.
+     - minor
+     - A sampling gate conducts for less than its phase's width, because a
+       transmission gate at ``vcm`` conducts well only inside the swing, and
+       the inverting kernel's in-band gain rests on that window. The model
+       takes the window, the gate's channel charge, the input nodes and the
+       ADC switch's held gain from block runs at each corner. The follower's
+       0.969 is taken on an ADC sampler that is reset between samples, which
+       the datasheet explains.
+     - ``model`` (CI-FINAL): ``model_gain_250k`` 0.030, 0.058 and 0.022 dB,
+       ``model_gain_1m`` 0.029, 0.048 and 0.003 dB, ``model_gain_2m`` 0.005,
+       0.030 and 0.027 dB at tt, slow and fast; the datasheet's section
+       "Agreement with the transistors".
+   * - 28
+     - CI could not end within its 120 minutes on a machine of two cores, and
+       the 2 MHz mode needs three more whole-filter runs a corner.
+     - serious (budget)
+     - The whole filter's cost per simulated microsecond is set by the clock
+       generator (its edges set the time step, and its 420 transistors are
+       evaluated at every Newton iteration), and no solver or tolerance
+       option cut it without moving the figures (``doc/failures.rst``).
+       The simulated time was cut instead: a 240-cycle settle, which brings
+       ``ready`` 0.5 us sooner and the tones window with it, the offset mean
+       over two ripple periods, the model's noise figure on a short bench
+       that the follower fault reruns, and the sequencer's bench without a
+       20 ps step ceiling. ``.ci/run`` takes its job counts from ``nproc``.
+     - ``.ci/run`` confined to two cores (CI-FINAL), with the CPU minutes of
+       every bench in the README.
+   * - 29
+     - With the whole filter tuned to 2.0 MHz, the kernel alone would sit on
+       the edge of its 1.8 to 2.2 MHz row at slow.
+     - serious (margin)
+     - Open: the 2 MHz mode is not built yet (``bw_mode`` in
+       ``signoff/pending``).
+     - Not run yet.
+   * - 30
+     - The model bench took every MIM as the one 22.21 um unit and would stop
+       on a kernel of two unit sizes or a split history capacitor.
+     - serious
+     - Unit values for each MIM size from the switch run, units counted by
+       size, node capacitance as the total less the units of each size, and
+       ranges that admit 12 to 55 pF of history and 0.8 to 3 pF of rotating
+       node. The split history capacitor's own state is open with the 2 MHz
+       mode.
+     - ``tests/test_model_runs.py`` on the two-size netlist
+       ``tests/cases/model_runs_kernel_two_sizes.spice``; the ``model`` bench
+       at three corners (CI-FINAL).
+   * - 31
+     - About 31 history units, not 34 to 36, would be needed at 1.8 pF, since
+       a smaller sampling capacitor weakens the -1 feedback.
+     - minor
+     - Ch re-tuned on the extraction for the 1.35 pF rotating nodes: 22 units
+       (23.5 pF a node at tt).
+     - ``tones`` (CI-FINAL): 0.989, 1.032 and 0.955 MHz; ``kernel_tones``:
+       1.001, 1.041 and 0.967 MHz.
