@@ -144,17 +144,21 @@ Command: ``make mismatch``, which runs ``signoff sim signoff/muniir.toml
 offset --corner slow --samples 30 -j 4`` and the same at fast (fixed seeds
 1 to 30, the whole circuit with the kernel extracted from its layout), then
 ``python3 -m muniir.mismatch build/mismatch``. It was run once, at commit
-2a529a3, on four workers beside other runs: 184.2 CPU minutes at slow and
-165.7 at fast (6.1 and 5.5 a sample), about 95 minutes of wall time.
+14a5c44 (the design of the crossings above), on four workers beside the
+crossings: 90.1 CPU minutes at slow and 65.6 at fast (3.0 and 2.2 a sample),
+about 60 minutes of wall time. Each sample is 1.0 us of the offset bench, the
+mean taken over two periods of the cross-swap ripple from 0.875 us.
 
 ======== ======== ========= ========== =========== =========== =====================
 corner   samples  mean mV   sigma mV   mean - 3s   mean + 3s   extreme samples (mV)
 ======== ======== ========= ========== =========== =========== =====================
-slow     30       0.027     0.712      -2.111      +2.164      -1.372 and +1.741
-fast     30       0.028     0.721      -2.134      +2.191      -1.401 and +1.763
+slow     30       -0.126    0.516      -1.674      +1.423      -1.092 and +0.810
+fast     30       -0.122    0.511      -1.654      +1.411      -1.039 and +0.863
 ======== ======== ========= ========== =========== =========== =====================
 
 Sigma is the sample standard deviation of the 30 offsets. Against the
 offset row's -6 to 6 mV, which the specification asks for at typical only,
-both corners keep a margin of about 3.8 mV. CI keeps its 30 samples at tt
-(README).
+both corners keep a margin of about 4.3 mV. The run at commit 2a529a3, with
+the kernel of 2 pF rotating nodes and 42 history units, gave a sigma of 0.71
+and 0.72 mV; which change of the design took it to 0.52 mV was not isolated.
+CI keeps its 30 samples at tt (README).

@@ -12,8 +12,8 @@ the 2 MHz mode, added cases 24 to 31. Each case is kept below with the fix that
 the design carries and the test or run that covers it. Where a run has not been
 made yet, the table says so. Runs of cases 16 to 23 are ``signoff sim`` at
 commit 2a529a3, schematic blocks with the kernel extracted from its layout,
-unless a case says otherwise. CI-FINAL is the ``.ci/run`` of the README's
-CPU-time section.
+unless a case says otherwise. CI-385a7bf is the ``.ci/run`` of the
+README's CPU-time section.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +310,7 @@ CPU-time section.
        1.78 pF the model, with its sampling terms (case 27), still gave
        8.68 dB at fast (``doc/failures.rst``). The follower is back at
        150 uA.
-     - ``model`` (CI-FINAL): 7.73, 7.05 and 8.30 dB at tt, slow and fast
+     - ``model`` (CI-385a7bf): 7.73, 7.05 and 8.30 dB at tt, slow and fast
        against the 8.5 dB budget and the 9 dB row, the kernel alone 6.93,
        6.35 and 7.45 dB. ``tones``: rejection 35.07, 34.63 and 35.05 dB, f3db
        0.989, 1.032 and 0.955 MHz, active power 1.31 mW at tt.
@@ -325,7 +325,7 @@ CPU-time section.
        and the ready detector were resized on that load (an 11 um nfet and a
        56 um pfet on the true line, 10 and 38 um on the complement), so the
        rows stand as written.
-     - ``clockgen`` (CI-FINAL): edges 150, 172 and 149 ps, gaps 0.465 to
+     - ``clockgen`` (CI-385a7bf): edges 150, 172 and 149 ps, gaps 0.465 to
        0.498, 0.687 to 0.741 and 0.366 to 0.387 ns, no phase reopened.
        ``clock_edges_extracted`` has left ``signoff/pending``.
    * - 26
@@ -347,7 +347,7 @@ CPU-time section.
        ADC switch's held gain from block runs at each corner. The follower's
        0.969 is taken on an ADC sampler that is reset between samples, which
        the datasheet explains.
-     - ``model`` (CI-FINAL): ``model_gain_250k`` 0.030, 0.058 and 0.022 dB,
+     - ``model`` (CI-385a7bf): ``model_gain_250k`` 0.030, 0.058 and 0.022 dB,
        ``model_gain_1m`` 0.029, 0.048 and 0.003 dB, ``model_gain_2m`` 0.005,
        0.030 and 0.027 dB at tt, slow and fast; the datasheet's section
        "Agreement with the transistors".
@@ -364,8 +364,12 @@ CPU-time section.
        over two ripple periods, the model's noise figure on a short bench
        that the follower fault reruns, and the sequencer's bench without a
        20 ps step ceiling. ``.ci/run`` takes its job counts from ``nproc``.
-     - ``.ci/run`` confined to two cores (CI-FINAL), with the CPU minutes of
-       every bench in the README.
+     - ``.ci/run`` on a clean clone of 385a7bf with an empty HOME, confined to
+       two cores: 5676 s of wall time (94.6 minutes, under the 100-minute
+       target), 168.0 CPU minutes of ngspice, every bench's CPU minutes in
+       the README. The 2 MHz mode's whole-filter rows at three corners would
+       add about 45 minutes there, so they wait for a cheaper clock
+       generator or the plan's fallback to tt.
    * - 29
      - With the whole filter tuned to 2.0 MHz, the kernel alone would sit on
        the edge of its 1.8 to 2.2 MHz row at slow.
@@ -384,12 +388,12 @@ CPU-time section.
        mode.
      - ``tests/test_model_runs.py`` on the two-size netlist
        ``tests/cases/model_runs_kernel_two_sizes.spice``; the ``model`` bench
-       at three corners (CI-FINAL).
+       at three corners (CI-385a7bf).
    * - 31
      - About 31 history units, not 34 to 36, would be needed at 1.8 pF, since
        a smaller sampling capacitor weakens the -1 feedback.
      - minor
      - Ch re-tuned on the extraction for the 1.35 pF rotating nodes: 22 units
        (23.5 pF a node at tt).
-     - ``tones`` (CI-FINAL): 0.989, 1.032 and 0.955 MHz; ``kernel_tones``:
+     - ``tones`` (CI-385a7bf): 0.989, 1.032 and 0.955 MHz; ``kernel_tones``:
        1.001, 1.041 and 0.967 MHz.

@@ -73,29 +73,30 @@ The bench reads each figure from the flow's own output:
      - 0
    * - ``setup_slack_ns``
      - least max-path slack over both corners (``6_corners.rpt``)
-     - 0.78
+     - 1.24
    * - ``hold_slack_ns``
      - least min-path slack over both corners (``6_corners.rpt``)
-     - 0.17
+     - 0.10
    * - ``derate_pct``
      - ``set_timing_derate`` in the SDC that the final timing read (``read_sdc`` in ``6_report.log``)
      - 5
    * - ``leakage_fast_ua``
      - leakage of the fast corner's power table (``6_finish.rpt``) over the library's ``nom_voltage`` of 1.95 V
-     - 0.574
+     - 0.549
 
-The values come from one run of ``make -s seq-flow`` on a clean copy of the
-tree with an empty HOME (OpenROAD 26Q2, Yosys 0.69), on the routed layout
-with the flow's own OpenRCX extraction. The run took 1.1 minutes of wall time
-and 1.3 CPU minutes on two threads. Setup is tightest at slow on the cycle
-counter's carry chain (``count[0]`` to ``count[8]``), and hold at fast
-between the two synchroniser flops. Setup paths include recovery checks, and
-hold paths include removal checks.
+The values come from the ``seq_flow`` bench of the clean-clone ``.ci/run``
+of commit 385a7bf (OpenROAD 26Q2, Yosys 0.69), on the routed layout with
+the flow's own OpenRCX extraction, with the settle of 240 cycles. Synthesis
+keeps 16 flip-flops in 817 um2 of cells (``synth_stat.txt``). The leakage at
+the fast library's 100 C and 1.95 V is 0.549 uA. The transistor benches
+simulate the sequencer in Icarus, so their standby current does not include
+this leakage.
 
-The design holds 17 flip-flops in about 1150 um2 of cells, at 32 %
-utilisation of its core. Note that synthesis merges the equal registers of
-``run``, ``div_en`` and ``bias_en`` into one flip-flop, which drives the
-three pins through their own buffers. The leakage at the fast library's
-100 C and 1.95 V is 0.574 uA, of which the flip-flops take 0.22 uA and the clock
-tree 0.06 uA. The transistor benches simulate the sequencer in Icarus, so
-their standby current does not include this leakage.
+An earlier run, at commit 37f9b23 with the settle of 320 cycles, took 1.1
+minutes of wall time and 1.3 CPU minutes on two threads. Its setup was
+tightest at slow on the cycle counter's carry chain (``count[0]`` to
+``count[8]``) and its hold at fast between the two synchroniser flops, with
+setup paths that include recovery checks and hold paths that include removal
+checks. Synthesis there merged the equal registers of ``run``, ``div_en`` and
+``bias_en`` into one flip-flop, which drives the three pins through their own
+buffers, and the flip-flops took 0.22 uA of its 0.574 uA of leakage.

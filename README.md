@@ -41,20 +41,20 @@ Specification rows (limits from `signoff/muniir.limits.toml`):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 1.023 | 1.067 | 0.989 |
-| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 36.2 | 35.7 | 36.3 |
-| function_tt (dB) | at least 30 | 36.2 | | |
-| thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -65.7 | -61.4 | -86.0 |
-| offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | -2.06 to +2.11 | -2.11 to +2.16 (outside CI) | -2.13 to +2.19 (outside CI) |
-| settling error 3 us after enable (%) | at most 1 | 0.011 | 0.021 | 0.008 |
-| ready_time (us) | at most 3 | 2.51 | 2.51 | 2.51 |
-| active_power (mW), judged at tt | at most 1.5 | 1.38 | 1.13 | 1.65 |
-| standby_current, stretch, judged at fast (uA) | at most 1 | -0.07 | 0.05 | 0.15, 0.73 with the sequencer's leakage |
-| noise_figure, model estimate (dB) | at most 9 (stretch 7) | 8.64 | 8.24 | 9.04, missed |
-| model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.038, 0.007, 0.032 | 0.041, 0.003, 0.024 | 0.055, 0.014, 0.029 |
+| f3db (MHz) | 0.9 to 1.1 | 0.989 | 1.032 | 0.955 |
+| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.1 | 34.6 | 35.1 |
+| function_tt (dB) | at least 30 | 35.1 | | |
+| thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -64.6 | -57.9 | -81.4 |
+| offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | -1.68 to +1.42 | -1.67 to +1.42 (outside CI) | -1.65 to +1.41 (outside CI) |
+| settling error 3 us after enable (%) | at most 1 | 0.004 | 0.008 | 0.001 |
+| ready_time (us) | at most 3 | 1.764 | 1.764 | 1.764 |
+| active_power (mW), judged at tt | at most 1.5 | 1.31 | 1.06 | 1.59 |
+| standby_current, stretch, judged at fast (uA) | at most 1 | -0.07 | 0.05 | 0.19, 0.74 with the sequencer's leakage |
+| noise_figure, model estimate (dB) | at most 9 (stretch 7) | 7.73 | 7.05 | 8.30 |
+| model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.030, 0.029, 0.005 | 0.058, 0.048, 0.030 | 0.022, 0.003, 0.027 |
 | noise_optimum, Zeq/Rs (reference conditions) | 1.5 to 1.9 | 1.76 | | |
 | sequencer_bench (failures), sequencer_reset (unknown outputs) | 0 | 0, 0 | | |
-| sequencer_route, setup (ns), hold (ns), derate (%) | 0, at least 0, at least 0, at least 5 | 0, 0.78, 0.17, 5 (slow and fast in the flow) | | |
+| sequencer_route, setup (ns), hold (ns), derate (%) | 0, at least 0, at least 0, at least 5 | 0, 1.24, 0.10, 5 (slow and fast in the flow) | | |
 
 The drawn kernel alone (`signoff/kernel.toml`, limits from
 `signoff/kernel.limits.toml`), on its extraction, driven through 2.5 kohm a
@@ -63,8 +63,8 @@ each output loaded with a follower's input capacitance:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 1.020 | 1.056 | 0.988 |
-| rejection, printed (dB) | | 34.1 | 33.9 | 34.2 |
+| f3db (MHz) | 0.9 to 1.1 | 1.001 | 1.041 | 0.967 |
+| rejection, printed (dB) | | 31.9 | 31.7 | 32.0 |
 | DRC errors (KLayout, Magic) | 0 | 0 | | |
 | LVS | match | match | | |
 
@@ -73,58 +73,48 @@ the rows above rest on (block benches on the schematic):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| thd_input, on the pins (mVpp) | at least 300 | 316.9 | 316.9 | 332.8 |
-| clock_gap_min (ns) | at least 0.25 | 0.465 | 0.697 | 0.352 |
-| clock_gap_max (ns) | at most 1.0 | 0.485 | 0.748 | 0.363 |
-| clock_edges (ps) | at most 200 | 133 | 174 | 140 |
+| thd_input, on the pins (mVpp) | at least 300 | 328.9 | 316.7 | 346.7 |
+| clock_gap_min (ns), phase lines on the drawn kernel | at least 0.25 | 0.465 | 0.687 | 0.366 |
+| clock_gap_max (ns) | at most 1.0 | 0.498 | 0.741 | 0.387 |
+| clock_edges (ps) | at most 200 | 150 | 172 | 149 |
 | clock_reopened | 0 | 0 | 0 | 0 |
-| follower_gain | at least 0.9 | 0.969 | 0.968 | 0.969 |
-| follower_hd3 at 80 mVpp (dBc) | at most -60 | -106.7 | -80.3 | -107.3 |
-| follower_headroom (V) | at least 0.3 | 0.674 | 0.360 | 0.969 |
+| follower_gain | at least 0.9 | 0.964 | 0.963 | 0.964 |
+| follower_hd3 at 80 mVpp (dBc) | at most -60 | -96.1 | -89.0 | -100.0 |
+| follower_headroom (V) | at least 0.3 | 0.695 | 0.378 | 0.992 |
 | divider_vcm (%) | -1 to 1 | -0.21 | -0.48 | +0.03 |
 | bridge_levels (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 |
-| pin_edges (ps) | at most 200 | 119 | 165 | 105 |
-| vcm_hold once ready (mV) | at most 15 | 1.7 | 1.6 | 3.3 |
-| standby_again, stretch, judged at fast (uA) | at most 1 | -0.04 | 0.09 | 0.20 |
-
-The follower block bench also prints gm 2.64, 3.07 and 2.41 mS and an output
-pole of 6.57, 6.79 and 6.74 MHz on 60 pF and the ADC's 1 pF (tt, slow, fast).
-The noise figure is a model estimate (`muniir/model.py`, the `model` bench);
-`doc/datasheet.md` gives its parts, the parameters from the block runs and
-the sweep against Zeq/Rs.
+| pin_edges (ps) | at most 200 | 130 | 180 | 113 |
+| vcm_hold once ready (mV) | at most 15 | 1.5 | 1.5 | 3.0 |
+| standby_again, stretch, judged at fast (uA) | at most 1 | -0.04 | 0.08 | 0.23 |
+| noise_figure_blocks, model estimate (dB) | at most 9 | 7.73 | 7.05 | 8.30 |
 
 Gain of the whole filter from the tones bench (dB, source EMF to the held ADC
-samples):
+samples, fitted over 4 us from 55 ns after ready):
 
 | tone | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -7.33 | -7.57 | -8.39 | -10.11 | -12.56 | -15.35 | -20.84 | -43.51 |
-| slow | -8.64 | -8.77 | -9.42 | -10.99 | -13.41 | -16.22 | -21.77 | -44.39 |
-| fast | -6.33 | -6.67 | -7.61 | -9.41 | -11.89 | -14.64 | -20.06 | -42.59 |
+| tt | -4.15 | -4.63 | -5.62 | -7.22 | -9.33 | -11.73 | -16.68 | -39.23 |
+| slow | -5.07 | -5.45 | -6.31 | -7.81 | -9.87 | -12.26 | -17.24 | -39.70 |
+| fast | -3.43 | -3.99 | -5.07 | -6.73 | -8.86 | -11.24 | -16.12 | -38.49 |
 
-The noise figure and the agreement rows come from `signoff sim
-signoff/muniir.toml model` at each corner on commit e0f70f8, since the model
-took the sampling gates' window and charge and the input nodes into account
-(`doc/datasheet.md`). The noise figure row is missed at fast and listed in
-`signoff/pending`. Every other figure above, except the offsets at slow and
-fast, comes from one run of `.ci/run` on a clean clone of commit 37f9b23
-with an empty HOME
-(`signoff run signoff/muniir.toml`: SIGNOFF OPEN, every row met and only the
-listed straight_cross_swap fault open; `signoff run signoff/kernel.toml`:
-SIGNOFF PASS; 2972 s of wall time).
+Every figure above comes from one run of `.ci/run` on a clean clone of commit
+385a7bf with an empty HOME, confined to two cores (the CPU-time section
+below), except the offsets at slow and fast, which come from `make mismatch`
+at commit 14a5c44 (same design, `doc/corners.rst`), as do the crossings of
+the corner ranges from `make crossings` at 6da797e. `signoff run
+signoff/muniir.toml` ended SIGNOFF OPEN with only the listed straight
+cross-swap fault open, and `signoff run signoff/kernel.toml` SIGNOFF PASS.
 `build/signoff/NAME/spec/values.csv` lists each row at each corner, and the
 figures at corners that a row does not judge are read from the same runs'
-logs. The noise figure, the agreement rows and the noise optimum come from
+logs. The noise figures, the agreement rows and the noise optimum come from
 the model; every other figure comes from the schematic blocks with the
-extracted kernel. The offsets at slow and fast come from `make mismatch` at
-commit 2a529a3, with the 150 uA follower (`doc/corners.rst`), as do the
-crossings of the corner ranges. Standby at tt and slow is within 0.1 uA of
-zero, as far as the bench resolves it. The standby bench simulates the
-sequencer in Icarus, so its flip-flops' leakage, 0.57 uA at ff_100C_1v95 from
-the flow's power report (`seq_flow.leakage_fast_ua`), is added to give 0.73 uA
-at fast. Active power is judged at tt; at fast it is 1.65 mW, since the
-followers run at 200 uA for the noise figure (`doc/failures.rst`). The full
-datasheet is `doc/datasheet.md`.
+extracted kernel, or from the extraction alone for the kernel's rows.
+Standby at tt and slow is within 0.1 uA of zero, as far as the bench
+resolves it. The standby bench simulates the sequencer in Icarus, so its
+flip-flops' leakage, 0.55 uA at ff_100C_1v95 from the flow's power report
+(`seq_flow.leakage_fast_ua`), is added to give 0.74 uA at fast. The
+noise figure keeps 0.7 dB below its 9 dB row at fast, and 0.2 dB below the
+8.5 dB budget of its margin. The full datasheet is `doc/datasheet.md`.
 
 ## Layout
 
@@ -166,7 +156,7 @@ packages of `requirements.txt` through pip:
 
 | command | what it does |
 |---|---|
-| `make tones` | builds the netlists, the sequencer image and the kernel's layout, then runs the main job: the tones bench of the whole filter at typical on the extracted kernel (about 22 CPU minutes) |
+| `make tones` | builds the netlists, the sequencer image and the kernel's layout, then runs the main job: the tones bench of the whole filter at typical on the extracted kernel (about 12 CPU minutes) |
 | `make test` | builds the netlists and the sequencer image and runs the project's tests; `.ci/run` calls it, draws the layout and runs `signoff run` on both configurations |
 
 An empty HOME is fine, since the netlist rule makes xschem's `~/.xschem`
@@ -177,7 +167,7 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 | command | what it does |
 |---|---|
 | `make crossings` | each block's shortest bench once at four crossings of the corner ranges, and a table |
-| `make mismatch` | the offset bench with 30 fixed-seed mismatch samples at slow and 30 at fast (about 4 CPU minutes a sample, on four workers), and their mean and sigma |
+| `make mismatch` | the offset bench with 30 fixed-seed mismatch samples at slow and 30 at fast (2 to 3 CPU minutes a sample, on every core but one, `MISMATCH_JOBS=N` to set it), and their mean and sigma |
 | `make layout` | the kernel's layout, `build/layout/kernel.gds` |
 | `make layout-png` | the picture of the layout in `doc/` |
 | `make seq-flow` | the sequencer through the stock OpenROAD flow on sky130hd into `build/flow/`, and its figures (about 1 minute, 1.3 CPU minutes on two threads); the `seq_flow` bench runs it in CI |
@@ -201,29 +191,84 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 
 ## CPU time
 
-CPU minutes of each bench, from ngspice's own count in the `.ci/run` on a
-clean clone of commit 37f9b23 (one thread a run, 8 cores: the whole filter's
-configuration on seven, the kernel's on one beside it), as
-`python3 -m muniir.cputime build/signoff` reads them:
+CI must end within 120 minutes on a machine of two cores. The clean-clone
+`.ci/run` of commit 385a7bf, with an empty HOME and confined to two cores
+(`taskset -c 0,1 bash .ci/run`, six other cores idle), took 5676 s of wall
+time (94.6 minutes): 5.3 minutes for the Python packages, the tests, the
+layout and the kernel's configuration, 77.8 minutes for the whole filter's
+rows and 11.5 minutes for its faults. `.ci/run` takes its job counts from
+`nproc`, so it never runs more simulations at once than the machine has
+cores. It read 168.0 CPU minutes of ngspice, as `python3 -m muniir.cputime
+build/signoff` reads them:
 
 | bench | simulated | tt | slow | fast |
 |---|---|---|---|---|
-| tones | 6.6 us | 15.4 | 15.9 | 15.4 |
-| thd | 4.6 us | 10.8 | 10.0 | 10.8 |
-| wake | 4.6 us | 8.6 | 9.2 | 9.3 |
-| offset, 30 samples | 1.7 us each | 128.5 (4.3 a sample) | | |
-| model (clock generator, switch and follower runs, 2.5 us tone run) | 2.5 us | 4.8 | 5.0 | 4.8 |
-| model under the follower fault | 2.5 us | 3.2 | 3.8 | 3.8 |
-| tones under the straight cross-swap fault | 6.6 us | 10.8 | | |
-| kernel_tones (drawn kernel alone) | 5.5 us | 0.63 | 0.56 | 0.62 |
-| kernel_tones under the drawn cross-swap fault | 5.5 us | 0.57 | 0.53 | 0.65 |
+| tones | 5.85 us | 10.61 | 11.28 | 11.46 |
+| thd | 4.5 us | 8.68 | 8.22 | 8.48 |
+| wake (0.9 us of it in power-down) | 4.6 us | 6.62 | 7.05 | 7.76 |
+| offset, 30 samples | 1.0 us each | 52.09 (1.74 a sample) | | |
+| model (clock generator, switch, follower and sampling runs, 2.5 us tone run) | 2.5 us | 4.38 | 4.28 | 4.02 |
+| model_noise (the model's block runs alone) | | 0.51 | 0.55 | 0.52 |
+| clockgen block bench | 0.32 us | 1.32 | 1.32 | 1.22 |
+| sequencer block bench | 2.25 us | 0.19 | 0.19 | 0.18 |
+| follower, divider block benches | | 0.03 | 0.03 | 0.02 |
+| model_noise under the follower fault | | 0.52 | 0.48 | 0.52 |
+| tones under the straight cross-swap fault | 5.85 us | 11.02 | | |
+| kernel_tones (drawn kernel alone) | 5.5 us | 0.77 | 0.69 | 0.78 |
+| kernel_tones under the drawn cross-swap fault | 5.5 us | 0.70 | 0.73 | 0.73 |
 
-The model's Python part, the `sweep` bench (about half a CPU minute) and the
-sequencer's flow (about 1.3 CPU minutes) print no ngspice statistics, and the
-block benches (`clockgen`, `follower`, `divider`, `sequencer`) take about 2
-CPU minutes or less each. The whole `.ci/run` took 2972 s of wall time: the
-whole filter's rows 2262 s and its faults 686 s. The benches ran faster than
-in the run before (a tones run 15.4 against 22.6 CPU minutes with the same
-deck), so part of the gain is the machine's load. The KLU solver and
-ngspice's `trtol` put back to 7 (`option xtrtol=7`, since ngspice cuts it to 1
-whenever an XSPICE device is present) keep the whole-circuit runs in reach.
+The model's Python part, the `sweep` bench and the sequencer's flow print no
+ngspice statistics. The kernel's configuration runs first on both cores when
+the machine has fewer than four. Each bench's time-out (`minutes` in
+`signoff/muniir.toml`) is at least four times its run time here, so at least
+twice it on a machine 1.3 times slower, as the last review's was on the
+offset samples (2.2 CPU minutes a sample of 1.125 us against 1.74 of 1.0 us).
+
+### Where the cost is
+
+ngspice's statistics of one offset sample of the whole filter at tt and of
+the drawn kernel alone at slow, before (commit 44d1da8, on five cores beside
+other runs) and after (commit 385a7bf, on two cores):
+
+| run | simulated | accepted points | rejected | Newton iterations | load time share | load per iteration |
+|---|---|---|---|---|---|---|
+| offset sample, before | 1.125 us | 13,039 (86 ps apart) | 3,054 | 76,190 (5.8 a point) | 73 % | 1.47 ms |
+| offset sample, after | 1.0 us | 11,572 (86 ps apart) | 2,697 | 67,446 (5.8 a point) | 72 % | 1.24 ms |
+| kernel_tones, slow, after | 5.5 us | 30,342 (181 ps apart) | 3,733 | 90,391 (3.0 a point) | 70 % | 0.32 ms |
+
+The whole filter costs 1.8 CPU minutes per simulated microsecond (tones at
+tt) and the drawn kernel alone 0.13, and the cost per microsecond is the
+same before and after: the same points a slot and the same iterations a
+point, with CPU seconds that follow the machine's load. The clock generator
+sets it. Alone on its wire loads it takes as many points and iterations as
+the whole filter (72 points a slot, a quarter more rejected, 5.7 iterations
+a point), and its 420 transistors, 60 % of the macro's, are evaluated at
+every Newton iteration. The points cluster at the 160 MHz clock's two edges,
+where each corner of the bench's pulse source restarts ngspice's step at a
+tenth of the last one, and at the phase drivers' staggered edges. The
+sequencer's XSPICE bridges and d_cosim, the followers and the ADC samplers
+change neither count.
+
+Every option that cut the iterations moved the figures
+(`doc/failures.rst`): a bench clock without breakpoints let ngspice step
+across clock edges, `trtol` of 10 moved the held output by 0.3 %, and
+device bypass, a charge tolerance of 1e-13 C, `itl4`, `xmu`, gear
+integration and other step ceilings either moved the gains or saved
+nothing. So the simulated time and the fault reruns were cut instead:
+
+| cut | saved, CPU minutes of this run |
+|---|---|
+| settle of 240 cycles instead of 320 (`ready` 0.5 us sooner), and the tones window with it, in four tones runs | about 3.5 |
+| offset mean over two periods of the cross-swap ripple instead of four, 1.0 us a sample instead of 1.125 us | about 6.5 |
+| the follower fault reruns the short `model_noise` bench instead of the whole `model` bench, less the clean `model_noise` runs | about 9.5 |
+| sequencer block bench without its 20 ps step ceiling, and 0.5 us shorter with the settle | about 3 |
+
+The 2 MHz mode adds whole-filter runs at three corners. At 1.8 CPU minutes
+a microsecond a wide tones, wake and THD set and the model's wide run cost about 90 CPU minutes, about 45 more minutes of wall time on two cores, and
+the faults' phase already ends with one core idle behind the 11-minute
+tones rerun of the listed straight cross-swap fault, so the mode cannot land
+with all its rows at three corners under 100 minutes on two cores. What
+would close it is a cheaper clock generator to simulate (fewer transistors
+per flop and driver, since every Newton iteration evaluates all 420) or
+running the wide whole-filter deck at tt alone, as the plan's fallback has
+it.

@@ -6,27 +6,28 @@ amplifier in the signal path. The filter is a fully differential passive
 switched-capacitor IIR low-pass of the charge-rotating kind with feedback
 factor -1, 1 MHz wide, with output samples at 32 MHz.
 
-Five pairs of 2 pF rotating capacitors take turns at sampling the input, one
-pair in each 6.25 ns slot of the 160 MHz clock. Each capacitor then shares
-charge with three 42 pF history capacitors of its half and crosses to the other
-half for its next journey, which inverts its residue and gives the complex pole
-pair. A pfet source follower per half, 200 uA on 60 pF of MIM, drives the ADC's
-sampler from the last history capacitor. The macro powers down between receive
-slots, and a wake sequencer written in SystemVerilog brings it back in about
-362 clock cycles (2.26 us).
+Five pairs of rotating capacitors (two 16.8 um MIM units each, 1.35 pF a node
+with its switches and wiring at tt) take turns at sampling the input, one pair
+in each 6.25 ns slot of the 160 MHz clock. Each capacitor then shares charge
+with three history capacitors of its half (22 units of 1 pF MIM, 23.5 pF a
+node at tt) and crosses to the other half for its next journey, which inverts
+its residue and gives the complex pole pair. A pfet source follower per half,
+150 uA on 60 pF of MIM, drives the ADC's sampler from the last history
+capacitor. The macro powers down between receive slots, and a wake sequencer
+written in SystemVerilog brings it back in 282 clock cycles (1.76 us).
 
 ## Block diagram
 
 ```
                  +-------------------------- kernel --------------------------+
- vinp o--------->| sampling TGs --> 10 rotating Cs of 2 pF, cross-swapped     |       follower
- vinn o--------->| share TGs -----> Ch1, Ch2, Ch3 of 42 pF in each half       |-ch3p-> 200 uA -o voutp
-                 | pair shorts (short), precharge to vcm (pre)                |-ch3n-> 200 uA -o voutn
+ vinp o--------->| sampling TGs --> 10 rotating Cs of 1.35 pF, cross-swapped  |       follower
+ vinn o--------->| share TGs -----> Ch1, Ch2, Ch3 of 23.5 pF in each half     |-ch3p-> 150 uA -o voutp
+                 | pair shorts (short), precharge to vcm (pre)                |-ch3n-> 150 uA -o voutn
                  +------------------------------------------------------------+       60 pF each
                        ^ 20 phase lines: p0..p4 gated by S, true and complement
  clk o--[gated by en]--> clock generator: one-hot ring, toggle S, feedback non-overlap
  en, rst_n o----------> sequencer: run, short, pre, div_en, bias_en -----------------------o ready
- ibias o--------------> bias mirror, 1:20 to each follower, opened by bias_en
+ ibias o--------------> bias mirror, 1:15 to each follower, opened by bias_en
                         divider: res_high_po to vdd/3, keeper and precharge legs ----------o vcm
 ```
 
@@ -37,7 +38,7 @@ The top level is `spice/muniir.spice`, subcircuit `muniir`.
 | pin | direction | level | function |
 |---|---|---|---|
 | vinp, vinn | input | analog, common mode at `vcm` | differential baseband from the mixer, 2.5 kohm source a side |
-| voutp, voutn | output | analog, common mode 1.13 V at tt (1.26 V slow, 1.01 V fast) | follower outputs to the ADC's 1 pF switched sampler |
+| voutp, voutn | output | analog, common mode 1.10 V at tt (1.24 V slow, 0.99 V fast) | follower outputs to the ADC's 1 pF switched sampler |
 | clk | input | CMOS, 0 to vdd, 160 MHz | slot clock, gated by `en` at the input, five slots per output sample |
 | en | input | CMOS | high wakes the macro, low powers it down at once without a clock edge |
 | rst_n | input | CMOS, active low | clears the sequencer at once, release synchronised to `clk` |
@@ -48,7 +49,7 @@ The top level is `spice/muniir.spice`, subcircuit `muniir`.
 | vss | ground | 0 V | |
 
 The output common mode is `vout_cm_v` of the follower block bench in run
-CI-37f9b23 (below). The source's common mode must be taken from `vcm`, since
+CI-385a7bf (below). The source's common mode must be taken from `vcm`, since
 nothing else in the macro sets the signal common mode while it receives.
 
 ## Operating conditions
@@ -80,25 +81,31 @@ from the next state, so each changes on the same clock edge as the state.
 |---|---|---|---|---|---|---|
 | power-down | 0 | 1 | 0 | 0 | 0 | while `en` or `rst_n` is low |
 | precharge | 1 | 1 | 1 | 1 | 0 | 40 cycles (0.25 us) |
-| settle | 1 | 0 | 0 | 1 | 0 | 320 cycles (2.0 us) |
+| settle | 1 | 0 | 0 | 1 | 0 | 240 cycles (1.5 us) |
 | ready | 1 | 0 | 0 | 1 | 1 | until `en` falls |
 
 In power-down the clock is stopped at the macro's input, the clock generator
 holds every phase low, the history pairs are shorted, and the bias leg and the
 divider are off. When `en` rises, a two-flop synchroniser passes it to the
 state machine. Precharge then pulls the six history nodes to `vcm` through a
-150 ohm leg while the pair shorts stay closed. The leg draws 2.7 mA for the
-0.25 us and brings the history load from 0 V to within 0.07 % of vdd/3 at tt,
-0.70 % at slow and 0.48 % at fast, most of it the leg's own ratio error
-(`pre_err_pct` of the divider bench in run wake-f217435). The switch clocks already run
-in precharge, so every rotating capacitor starts at the common mode. Settle
-opens the shorts and lets the filter reach its steady state, and `ready`
-rises at the end of it.
+150 ohm leg while the pair shorts stay closed. The leg brings the history load
+from 0 V to within 0.07 % of vdd/3 at tt, 0.70 % at slow and 0.48 % at fast,
+most of it the leg's own ratio error (`pre_err_pct` of the divider bench in
+run CI-385a7bf). The switch clocks already run in precharge, so every rotating
+capacitor starts at the common mode. Settle opens the shorts and lets the
+filter reach its steady state, and `ready` rises at the end of it.
+
+The settle count matches the measured settling. From the end of precharge
+the held output with a DC input overshoots by 1.7 % about 0.8 us later,
+comes within 1 % after 0.95 us and within 0.1 % after 1.15 us, and stays
+within 0.03 % from 1.3 us. Those figures come from the `wake` deck at tt
+with the former 320-cycle settle, run to 2.5 us under a 0.5 ns step ceiling,
+each held sample against the mean of the last eight. 240 cycles leave `ready`
+0.2 us after that.
 
 `clk` must run for the whole wake, since the sequencer counts its cycles. At
-160 MHz, `ready` rises 2.264 us after `en` at each corner (row `ready_time`
-below), and 3 us after `en` the output is within 0.02 % of its final value
-(`wake` bench of run wake-f217435).
+160 MHz, `ready` rises 1.764 us after `en` at each corner (row `ready_time`
+below), and 3 us after `en` the output is within 0.01 % of its final value.
 
 A low `en` or `rst_n` returns every flop to power-down without a clock edge,
 so the radio may stop `clk` together with `en`. A short `en` pulse, or an `en`
@@ -111,25 +118,21 @@ The held differential output of the `wake` bench at tt, with 100 mV
 differential DC at the source, from `spice/muniir.spice` with schematic blocks
 and the extracted kernel. The bench does not write `ready` into `wake.dat`, so
 its rising edge is marked where the deck's own measure (`ready_us` in the run's
-log) found it. Drawn by `python3 doc/plots.py RUN --out doc` from
-the spec folder of run CI-37f9b23.
+log) found it. Drawn by `python3 doc/plots.py RUN --out doc` from the spec
+folder of run CI-385a7bf.
 
 ## Runs and netlists
 
-Every value below comes from run CI-37f9b23 unless its row names another run.
+Every value below comes from run CI-385a7bf unless its row names another run.
 
 | run | command | commit |
 |---|---|---|
-| CI-37f9b23 | `.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/muniir.toml` (with the `model`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 37f9b23 |
-| mismatch-2a529a3 | `make mismatch`, 30 fixed-seed samples of the offset bench at slow and at fast | 2a529a3 |
-| crossings-2a529a3 | `make crossings`, each block's shortest bench at four crossings of the corner ranges | 2a529a3 |
-| clockgen-c89ecf8 | `signoff sim signoff/muniir.toml BENCH --corner CORNER`: `clockgen` at tt, slow and fast, `tones` at tt, `model` at slow | c89ecf8 |
-| model-e0f70f8 | `signoff sim signoff/muniir.toml model --corner CORNER` at tt, slow and fast, one corner a run | e0f70f8 |
-| wake-f217435 | `signoff sim signoff/muniir.toml BENCH --corner CORNER`: `wake`, `divider` and `sequencer` at tt, slow and fast | f217435 |
+| CI-385a7bf | `.ci/run` on a clean clone with an empty HOME, confined to two cores, which runs `signoff run signoff/muniir.toml` (with the `model`, `model_noise`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 385a7bf |
+| mismatch-14a5c44 | `make mismatch`, 30 fixed-seed samples of the offset bench at slow and at fast | 14a5c44 |
+| crossings-6da797e | `make crossings`, each block's shortest bench at four crossings of the corner ranges | 6da797e |
 
-The kernel and its layout are the same at 2a529a3 and 37f9b23. The followers
-ran at 150 uA in the mismatch and crossings runs and at 200 uA since 37f9b23,
-and neither run was repeated with them.
+The design is the same at the three commits; the later ones change only
+documents, the plot script and the pending list.
 
 | netlist | what is simulated |
 |---|---|
@@ -155,51 +158,56 @@ row does not judge.
 
 Limits from `signoff/muniir.limits.toml`.
 
-| row | limit | tt | slow | fast | netlist | run |
-|---|---|---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 1.023 | 1.067 | 0.989 | schematic + extraction | CI-37f9b23 |
-| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 36.2 | 35.7 | 36.3 | schematic + extraction | CI-37f9b23 |
-| function_tt, rejection at tt (dB) | at least 30 | 36.2 | | | schematic + extraction | CI-37f9b23 |
-| thd at 500 kHz (dBc) | at most -50 | -65.7 | -61.4 | -86.0 | schematic + extraction | CI-37f9b23 |
-| offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -2.06 to +2.11 | (-2.11 to +2.16) | (-2.13 to +2.19) | schematic + extraction | CI-37f9b23, slow and fast mismatch-2a529a3 |
-| settling, error 3 us after `en` (%) | at most 1 | 0.011 | 0.021 | 0.008 | schematic + extraction | CI-37f9b23 |
-| ready_time, `en` to `ready` (us) | at most 3 | 2.264 | 2.264 | 2.264 | schematic + extraction, RTL in d_cosim | wake-f217435 |
-| active_power (mW) | at most 1.5 at tt | 1.48 | (1.13) | (1.65) | schematic + extraction | tt clockgen-c89ecf8, slow and fast CI-37f9b23 |
-| standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.15 | schematic + extraction | CI-37f9b23 |
-| sequencer_bench (failures) | 0 | 0 | | | RTL | CI-37f9b23 |
-| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL | CI-37f9b23 |
+| row | limit | tt | slow | fast | netlist |
+|---|---|---|---|---|---|
+| f3db (MHz) | 0.9 to 1.1 | 0.989 | 1.032 | 0.955 | schematic + extraction |
+| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.1 | 34.6 | 35.1 | schematic + extraction |
+| function_tt, rejection at tt (dB) | at least 30 | 35.1 | | | schematic + extraction |
+| thd at 500 kHz (dBc) | at most -50 | -64.6 | -57.9 | -81.4 | schematic + extraction |
+| offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -1.68 to +1.42 | (-1.67 to +1.42) | (-1.65 to +1.41) | schematic + extraction |
+| settling, error 3 us after `en` (%) | at most 1 | 0.004 | 0.008 | 0.001 | schematic + extraction |
+| ready_time, `en` to `ready` (us) | at most 3 | 1.764 | 1.764 | 1.764 | schematic + extraction, RTL in d_cosim |
+| active_power (mW) | at most 1.5 at tt | 1.31 | (1.06) | (1.59) | schematic + extraction |
+| standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.19 | schematic + extraction |
+| sequencer_bench (failures) | 0 | 0 | | | RTL |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | RTL |
 
-The thd row is taken with 860 mVpp of source EMF, which leaves 316.9, 316.9
-and 332.8 mVpp differential on the input pins (row `thd_input`). Active power
-includes the 10 uA reference. At fast it is 1.65 mW, above the 1.5 mW that
-the specification sets at typical only, since the followers run at 200 uA for
-the noise figure (`doc/failures.rst`). Standby at tt and slow
-is within the bench's resolution of zero: the average over 30 clock periods
-reads a few hundredths of a uA either side of it. The bench simulates the
-sequencer in Icarus, so its flip-flops' leakage comes from the sequencer's
-flow: 0.57 uA at ff_100C_1v95 (`seq_flow.leakage_fast_ua`), which makes about
-0.73 uA of standby at fast for the whole macro, under the 1 uA stretch limit.
+The offsets at slow and fast are from run mismatch-14a5c44. The thd row is
+taken with 700 mVpp of source EMF, which leaves 328.9, 316.7 and 346.7 mVpp
+differential on the input pins (row `thd_input`). Active power includes the
+10 uA reference. Standby at tt and slow is within the bench's resolution of
+zero: the average over 30 clock periods reads a few hundredths of a uA either
+side of it. The bench simulates the sequencer in Icarus, so its flip-flops'
+leakage comes from the sequencer's flow: 0.55 uA at ff_100C_1v95
+(`seq_flow.leakage_fast_ua`), which makes about 0.74 uA of standby at fast
+for the whole macro, under the 1 uA stretch limit.
 
 ### Project rows
 
 Limits from `signoff/muniir.toml`. These hold the budgets that the
 specification rows rest on.
 
-| row | limit | tt | slow | fast | netlist | run |
-|---|---|---|---|---|---|---|
-| thd_input, tone on the pins (mVpp) | at least 300 | 316.9 | 316.9 | 332.8 | schematic + extraction | CI-37f9b23 |
-| clock_gap_min (ns) | at least 0.25 | 0.465 | 0.687 | 0.366 | schematic, extracted load | clockgen-c89ecf8 |
-| clock_gap_max (ns) | at most 1.0 | 0.499 | 0.743 | 0.388 | schematic, extracted load | clockgen-c89ecf8 |
-| clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 150 | 174 | 149 | schematic, extracted load | clockgen-c89ecf8 |
-| clock_reopened (phases) | 0 | 0 | 0 | 0 | schematic, extracted load | clockgen-c89ecf8 |
-| follower_gain at 500 kHz | at least 0.9 | 0.969 | 0.968 | 0.969 | schematic | CI-37f9b23 |
-| follower_hd3 at 80 mVpp (dBc) | at most -60 | -106.7 | -80.3 | -107.3 | schematic | CI-37f9b23 |
-| follower_headroom (V) | at least 0.3 | 0.674 | 0.360 | 0.969 | schematic | CI-37f9b23 |
-| divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | +0.03 | schematic | CI-37f9b23 |
-| bridge_levels, worst pin from its rail (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 | schematic | CI-37f9b23 |
-| pin_edges, rise of `pre` with the divider's inputs (ps) | at most 200 | 130 | 180 | 113 | schematic | wake-f217435 |
-| vcm_hold once ready (mV) | at most 15 | 1.7 | 1.6 | 3.3 | schematic + extraction | CI-37f9b23 |
-| standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.09) | 0.20 | schematic + extraction | CI-37f9b23 |
+| row | limit | tt | slow | fast | netlist |
+|---|---|---|---|---|---|
+| thd_input, tone on the pins (mVpp) | at least 300 | 328.9 | 316.7 | 346.7 | schematic + extraction |
+| clock_gap_min (ns) | at least 0.25 | 0.465 | 0.687 | 0.366 | schematic, extracted load |
+| clock_gap_max (ns) | at most 1.0 | 0.498 | 0.741 | 0.387 | schematic, extracted load |
+| clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 150 | 172 | 149 | schematic, extracted load |
+| clock_reopened (phases) | 0 | 0 | 0 | 0 | schematic, extracted load |
+| follower_gain at 500 kHz | at least 0.9 | 0.964 | 0.963 | 0.964 | schematic |
+| follower_hd3 at 80 mVpp (dBc) | at most -60 | -96.1 | -89.0 | -100.0 | schematic |
+| follower_headroom (V) | at least 0.3 | 0.695 | 0.378 | 0.992 | schematic |
+| divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | +0.03 | schematic |
+| bridge_levels, worst pin from its rail (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 | schematic |
+| pin_edges, rise of `pre` with the divider's inputs (ps) | at most 200 | 130 | 180 | 113 | schematic |
+| vcm_hold once ready (mV) | at most 15 | 1.5 | 1.5 | 3.0 | schematic + extraction |
+| standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.08) | 0.23 | schematic + extraction |
+| noise_figure_blocks, model estimate (dB) | at most 9 | 7.73 | 7.05 | 8.30 | model |
+
+`noise_figure_blocks` is the noise figure of the same model from the same
+block runs as the `noise_figure` row, computed by the short `model_noise`
+bench without the tone run that the agreement rows need. The follower fault
+is aimed at it, so that it reruns only the block runs at each corner.
 
 ### Clock generator
 
@@ -210,118 +218,98 @@ lines with the drawn kernel itself. The deck instantiates `kernel`, and
 because the kernel has its `layout` key, signoff simulates the extraction of
 `build/layout/kernel.gds` that it makes for that run, so a redrawn kernel is
 picked up without any change to the bench. Each line then carries its switch
-gates, its wiring and its coupling to the other lines as drawn: 141 to 190 fF
-of wiring besides the gates, about 50 fF of it to the line's own complement,
-which swings the other way and so counts twice. The kernel's signal nodes
-are held at vdd/3, precharge and the pair shorts are off, and the 50 fF wire
-estimate from the generator to the kernel's edge (`spice/wire_loads.spice`)
-stays on each line until the generator and the top are drawn. Only the
-generator is on the measured supply.
+gates, its wiring and its coupling to the other lines as drawn. The kernel's
+signal nodes are held at vdd/3, precharge and the pair shorts are off, and
+the 50 fF wire estimate from the generator to the kernel's edge
+(`spice/wire_loads.spice`) stays on each line until the generator and the top
+are drawn. Only the generator is on the measured supply.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| gap between consecutive phases, `gap_min_ns` to `gap_max_ns` (ns) | 0.465 to 0.499 | 0.687 to 0.743 | 0.366 to 0.388 |
-| slowest 10-90 % edge, `edge_max_ps` (ps) | 150 | 174 | 149 |
-| power, `power_mw` (mW) | 0.579 | 0.458 | 0.734 |
+| gap between consecutive phases, `gap_min_ns` to `gap_max_ns` (ns) | 0.465 to 0.498 | 0.687 to 0.741 | 0.366 to 0.387 |
+| slowest 10-90 % edge, `edge_max_ps` (ps) | 150 | 172 | 149 |
+| power, `power_mw` (mW) | 0.580 | 0.459 | 0.735 |
 | supply current with `run` low, `idle_ua` (uA) | -0.0004 | 0.0007 | 0.155 |
 
-All from run clockgen-c89ecf8, schematic with the extracted load. The same
-bench with the drivers of commit cf94aa7 gave edges of 411, 579 and 342 ps
-(tt, slow, fast) and gaps of 0.59 to 0.64, 0.88 to 0.95 and 0.46 to 0.48 ns,
-so the output
-stages were widened about two and a half times: an 11 um nfet and a 56 um
-pfet on the true line (the pfet is 0.18 um long because it is off in
+The output stages of the drivers were sized on this load: an 11 um nfet and
+a 56 um pfet on the true line (the pfet is 0.18 um long because it is off in
 power-down) and 10 um and 38 um on the complement, with each stage before
-them scaled for a fan-out of three to five. The gap is timed by the ready
-detector, a `nor3` whose three-pfet stack raises the ready inputs of two
-drivers' enable nands once the previous phase is seen off. Its pfets are
-1.5 um wide, which places the gap between 0.37 ns at fast and 0.74 ns at
-slow, well inside 0.25 to 1.0 ns.
-
-The wider drivers cost power through their own gate capacitance. The
-generator draws 0.579 mW in its bench at tt, against 0.480 mW with the
-drivers of cf94aa7 on the same load, and the whole macro draws 1.48 mW in the
-`tones` bench at tt (1.38 mW in run CI-37f9b23), 0.02 mW under the specification's
-1.5 mW. The same tones run gives 1.015 MHz and 36.2 dB of rejection at tt.
-With `run` low the generator leaks 0.155 uA at fast, against 0.117 uA with
-the drivers of cf94aa7, most of the difference in the wider output pfets.
-
-The `model` bench takes the phase timing for the model from its own clock
-run, which drives the same extracted load together with the ADC samplers. At
-slow it now reads a mean opening edge of 164 ps, a mean gap of 0.80 ns and
-an on-time of 5.45 ns (427 ps, 1.02 ns and 5.23 ns in run CI-37f9b23), and
-the noise figure at slow is 7.85 dB (model estimate, 8.11 dB in run
-CI-37f9b23). Every contributor to the noise factor falls by about the same
-ratio, as it does when the in-band loss that they are referred through
-falls. The phase timing is the only model parameter that the drivers
-change, and a longer on-time lowers that loss.
+them scaled for a fan-out of three to five. On the estimated loads of the
+first design the edges were 334, 427 and 310 ps once the drawn kernel was
+attached. The gap is timed by the ready detector, a `nor3` whose three-pfet
+stack raises the ready inputs of two drivers' enable nands once the previous
+phase is seen off. Its pfets are 1.5 um wide, which places the gap between
+0.37 ns at fast and 0.74 ns at slow, well inside 0.25 to 1.0 ns.
 
 ### Drawn kernel
 
 Limits from `signoff/kernel.limits.toml`, run by `signoff run
 signoff/kernel.toml`.
 
-| row | limit | tt | slow | fast | netlist | run |
-|---|---|---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 1.020 | 1.056 | 0.988 | extraction | CI-37f9b23 |
-| rejection, printed (dB) | | 34.1 | 33.9 | 34.2 | extraction | CI-37f9b23 |
-| DRC errors, KLayout and Magic | 0 | 0 | | | layout | CI-37f9b23 |
-| LVS | match | match | | | layout and schematic | CI-37f9b23 |
-| area, `kernel.area_um2` (um2) | | 2.8012e5 | | | layout | CI-37f9b23 |
+| row | limit | tt | slow | fast | netlist |
+|---|---|---|---|---|---|
+| f3db (MHz) | 0.9 to 1.1 | 1.001 | 1.041 | 0.967 | extraction |
+| rejection, printed (dB) | | 31.9 | 31.7 | 32.0 | extraction |
+| DRC errors, KLayout and Magic | 0 | 0 | | | layout |
+| LVS | match | match | | | layout and schematic |
+| area, `kernel.area_um2` (um2) | | 2.0684e5 | | | layout |
 
-The kernel measures 345 um by 811 um. Its rejection is lower than that of the
+The kernel measures 345 um by 599 um. Its rejection is lower than that of the
 whole macro because the followers' output pole near 5.3 MHz and the ADC's
-sampling add to the whole macro's (the followers' pole is near 6.6 MHz). Each rotating node carries 150.9 fF in the
-extraction (`rotating_max_ff` of `kernel_tones`), so its total capacitance Cs
-is 2.15 pF.
+sampling add to the whole macro's. Each rotating node carries at most 112.4 fF
+besides its two MIM units in the extraction (`rotating_max_ff` of
+`kernel_tones`), so its total capacitance Cs is 1.35 pF at tt.
 
 ![kernel layout](kernel_layout.png)
 
-The kernel's layout, drawn by `make layout-png` at commit 2a529a3 from
+The kernel's layout, drawn by `make layout-png` at commit 351197d from
 `build/layout/kernel.gds`. The layout script has not changed since.
 `doc/layout.rst` describes the floorplan.
 
 ### Gain
 
 Gain of the whole macro from the source EMF to the held ADC samples, from the
-`tones` bench (eight 10 mVpp tones at once, fitted over 4 us after ready), on
-schematic + extraction in run CI-37f9b23.
+`tones` bench (eight 10 mVpp tones at once, fitted over 4 us from 55 ns after
+ready), on schematic + extraction.
 
 | corner | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -7.33 | -7.57 | -8.39 | -10.11 | -12.56 | -15.35 | -20.84 | -43.51 |
-| slow | -8.64 | -8.77 | -9.42 | -10.99 | -13.41 | -16.22 | -21.77 | -44.39 |
-| fast | -6.33 | -6.67 | -7.61 | -9.41 | -11.89 | -14.64 | -20.06 | -42.59 |
+| tt | -4.15 | -4.63 | -5.62 | -7.22 | -9.33 | -11.73 | -16.68 | -39.23 |
+| slow | -5.07 | -5.45 | -6.31 | -7.81 | -9.87 | -12.26 | -17.24 | -39.70 |
+| fast | -3.43 | -3.99 | -5.07 | -6.73 | -8.86 | -11.24 | -16.12 | -38.49 |
+
+The window starts 1.55 us after precharge ends. There the 5 MHz gain reads
+0.02 dB above a fit from 0.5 us later, and every other gain within 0.005 dB.
 
 ![gain against frequency](gain.png)
 
 The same gains at tt, slow and fast, computed from each corner's `tones.dat`
 by the tones post script's own fit. Drawn by `python3 doc/plots.py RUN
---out doc` from the spec folder of run CI-37f9b23, with the model's gain
+--out doc` from the spec folder of run CI-385a7bf, with the model's gain
 (lines, `model/CORNER/model_curves.csv`) beside the tones (markers).
 
 ### Further printed figures
 
-These are printed by the benches of run CI-37f9b23 and are held by no row.
+These are printed by the benches of run CI-385a7bf and are held by no row.
 
 | figure | tt | slow | fast | netlist |
 |---|---|---|---|---|
-| follower output common mode, `vout_cm_v` (V) | 1.126 | 1.260 | 1.011 | schematic |
-| follower gm (mS) | 2.64 | 3.07 | 2.41 | schematic |
-| follower output pole on 60 pF and the sampler (MHz) | 6.57 | 6.79 | 6.74 | schematic |
-| follower input capacitance (fF) | 90 | 82 | 94 | schematic |
+| follower output common mode, `vout_cm_v` (V) | 1.105 | 1.242 | 0.988 | schematic |
+| follower gm (mS) | 2.09 | 2.41 | 1.92 | schematic |
+| follower output pole on 60 pF and the sampler (MHz) | 5.21 | 5.34 | 5.38 | schematic |
+| follower input capacitance (fF) | 109 | 98 | 113 | schematic |
 | divider keeper current (uA) | 81 | 67 | 100 | schematic |
-| gain at 500 kHz in the thd bench, 860 mVpp EMF (dB) | -7.57 | -8.78 | -6.67 | schematic + extraction |
+| gain at 500 kHz in the thd bench, 700 mVpp EMF (dB) | -4.63 | -5.46 | -3.99 | schematic + extraction |
 
 ### Crossings and mismatch
 
-Run crossings-2a529a3 took each block bench and the kernel-alone bench to four
+Run crossings-6da797e took each block bench and the kernel-alone bench to four
 crossings of the corner ranges: slow transistors at 1.98 V and -40 C, fast
 transistors at 1.62 V and 85 C, and the slow and fast corners with their
 resistors and capacitors swapped. Every row held at every crossing. The kernel
-alone gave 0.999 to 1.041 MHz, and the follower's headroom was least at ss with
-low passives (0.378 V). Run mismatch-2a529a3 gave a sigma of 0.71 mV at slow
-and 0.72 mV at fast, with the ranges given in the offset row above.
+alone gave 0.979 to 1.022 MHz, and the follower's headroom was least at ss with
+low passives (0.378 V). Run mismatch-14a5c44 gave a sigma of 0.52 mV at slow
+and 0.51 mV at fast, with the ranges given in the offset row above.
 `doc/corners.rst` holds both tables.
 
 ## Model and noise figure
@@ -372,140 +360,108 @@ makes a short tone run of the extracted kernel with the clock generator,
 followers and ADC samplers (three tones, no sequencer, history nodes started
 at `vcm`), and the agreement rows compare the model's gain with it.
 
-All figures below are from run model-e0f70f8 (`model` bench, kernel
-extracted, other blocks on their schematics) unless a row names another run,
-and every noise figure is a model estimate.
+All figures below are from run CI-385a7bf (`model` bench, kernel extracted, other
+blocks on their schematics) unless a row names another run, and every noise
+figure is a model estimate.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| noise_figure, model estimate (dB) | at most 9 | 8.64 | 8.24 | 9.04 | model, missed at fast |
-| noise_figure_stretch, model estimate, stretch (dB) | at most 7 | 8.64 | 8.24 | 9.04 | model, missed |
-| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.038 | 0.041 | 0.055 | model and schematic + extraction |
-| model_gain_1m (dB) | at most 0.5 | 0.007 | 0.003 | 0.014 | model and schematic + extraction |
-| model_gain_2m (dB) | at most 0.5 | 0.032 | 0.024 | 0.029 | model and schematic + extraction |
-| noise_optimum, Zeq/Rs at the least noise figure | 1.5 to 1.9 | 1.76 | | | model at the reference conditions, CI-37f9b23 |
+| noise_figure, model estimate (dB) | at most 9 | 7.73 | 7.05 | 8.30 | model |
+| noise_figure_stretch, model estimate, stretch (dB) | at most 7 | 7.73 | 7.05 | 8.30 | model, missed |
+| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.030 | 0.058 | 0.022 | model and schematic + extraction |
+| model_gain_1m (dB) | at most 0.5 | 0.029 | 0.048 | 0.003 | model and schematic + extraction |
+| model_gain_2m (dB) | at most 0.5 | 0.005 | 0.030 | 0.027 | model and schematic + extraction |
+| noise_optimum, Zeq/Rs at the least noise figure | 1.5 to 1.9 | 1.76 | | | model at the reference conditions |
 
-The noise figure misses its row at fast by 0.04 dB, and the row stands in
-`signoff/pending`. Run CI-37f9b23 gave 8.45, 8.11 and 8.82 dB with the model
-that took every sampling gate as on for the whole phase width and had no
-input nodes. That model put the kernel's in-band gain 0.2 to 0.3 dB above the
-transistors (next section), while the switches' kT/C noise is the same in
-both, so it referred the noise to too high a gain. The smaller sampling
-capacitor (1.8 pF a node, Ch re-tuned, about 0.7 dB less in the model) is
-the fix, and it needs a second MIM size in the layout.
+The noise figure keeps 0.7 dB of margin at fast against its 9 dB row, and
+1.95 dB at slow. Run CI-37f9b23, with 2.24 pF rotating nodes, 42 history
+units and the follower at 200 uA, gave 8.45, 8.11 and 8.82 dB with a model
+that lacked the sampling gates' window and charge; with those the same
+design reached 9.04 dB at fast. The smaller rotating capacitors (Zeq/Rs 1.85,
+1.67 and 2.08 at tt, slow and fast) took it to 8.30 dB at fast with the
+followers back at 150 uA. The stretch row at 7 dB is missed at every corner,
+by 0.05 dB at slow. The kernel alone gives 6.93, 6.35 and 7.45 dB.
 
 The noise factor splits as follows (each part in dB of its share of the noise
 factor, model estimate):
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| source, with its folded images | 0.43 | 0.55 | 0.45 |
-| sampling switches | -7.5 | -7.9 | -6.7 |
-| sharing switches | 6.36 | 6.00 | 6.74 |
-| followers, white and flicker | 2.29 | 1.44 | 2.96 |
-| noise figure without the followers (dB) | 7.49 | 7.22 | 7.81 |
-| ADC's kT/C, left out of the figure | 16.4 | 15.9 | 16.8 |
-| noise figure with the ADC's kT/C (dB) | 17.0 | 16.6 | 17.4 |
-
-The input nodes take part of the source's wideband noise off before it
-folds, and the sampling gate's own noise now charges them too, which is why
-the source's part fell and the sampling gates' part rose against run
-CI-37f9b23. Their sum moved by about 4 % at tt.
+| source, with its folded images | 0.76 | 0.73 | 0.87 |
+| sampling switches | -5.3 | -6.4 | -4.1 |
+| sharing switches | 5.38 | 4.63 | 5.97 |
+| followers, white and flicker | -0.01 | -1.22 | 0.81 |
+| noise figure without the followers (dB) | 6.93 | 6.35 | 7.45 |
+| ADC's kT/C, left out of the figure | 13.5 | 12.6 | 14.1 |
+| noise figure with the ADC's kT/C (dB) | 14.5 | 13.7 | 15.1 |
 
 The parameters that the block runs gave:
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
 | sampling switch, share switch at vcm (ohm) | 68.8, 138.0 | 77.8, 156.8 | 63.4, 126.9 |
-| rotating node, total (pF) | 2.238 | 2.493 | 1.995 |
-| history nodes, total (pF) | 44.44 to 44.59 | 49.68 to 49.82 | 39.50 to 39.64 |
+| rotating node, total (pF) | 1.348 | 1.501 | 1.203 |
+| history nodes, total (pF) | 23.46 to 23.51 | 26.20 to 26.26 | 20.86 to 20.92 |
 | input node, every switch open (pF) | 0.345 | 0.357 | 0.331 |
-| phase on-time, gap (ns) | 5.62, 0.63 | 5.23, 1.02 | 5.77, 0.47 |
-| sampling gate's window, `t_sample_s` (ns) | 5.42 | 4.94 | 5.60 |
-| sampling gate's charge, of its node's voltage, `sample_injection` (%) | 0.86 | 0.53 | 1.59 |
+| phase on-time, gap (ns) | 5.72, 0.53 | 5.45, 0.80 | 5.84, 0.41 |
+| sampling gate's window, `t_sample_s` (ns) | 5.50 | 5.22 | 5.59 |
+| sampling gate's charge, of its node's voltage, `sample_injection` (%) | 1.90 | 1.20 | 3.38 |
 | ADC sampler's held sample over its input, `adc_gain` | 1.0029 | 1.0024 | 1.0038 |
-| follower gain, output pole (MHz) | 0.985, 6.75 | 0.983, 6.95 | 0.985, 6.96 |
-| follower output common mode (V) | 1.129 | 1.265 | 1.011 |
-| follower input-referred white noise (nV/rtHz), flicker corner (kHz) | 2.99, 48 | 2.35, 59 | 3.51, 40 |
-| charge left by a sampling gate (fC) | -21.1 | -16.0 | -23.1 |
-| Zeq/Rs of the design | 1.12 | 1.00 | 1.25 |
+| follower gain, output pole (MHz) | 0.984, 5.35 | 0.983, 5.47 | 0.985, 5.56 |
+| follower output common mode (V) | 1.108 | 1.248 | 0.988 |
+| follower input-referred white noise (nV/rtHz), flicker corner (kHz) | 3.27, 44 | 2.58, 54 | 3.83, 37 |
+| charge left by a sampling gate (fC) | -20.9 | -15.7 | -22.8 |
+| Zeq/Rs of the design | 1.85 | 1.67 | 2.08 |
 
 ### Agreement with the transistors
 
 The agreement rows compare the model's held samples with the `model`
-bench's own tone run: -7.32, -10.08 and -20.82 dB at 250 kHz, 1 MHz and
-2 MHz at tt, within 0.03 dB of the whole macro's tones bench. In the same run
+bench's own tone run: -4.14, -7.20 and -16.66 dB at 250 kHz, 1 MHz and
+2 MHz at tt, within 0.02 dB of the whole macro's tones bench. In the same run
 the bench reads ch3 and the followers' outputs at the ADC's instants, and
 prints the model less the transistors there (`diff_ch3_*`, `diff_out_*`), so
 that a difference can be placed in the kernel, the followers or the ADC's
-sampler. Model less transistors, in dB, run model-e0f70f8:
+sampler. Model less transistors, in dB:
 
 | read at | tt: 250 kHz, 1 MHz, 2 MHz | slow | fast |
 |---|---|---|---|
-| ch3, the kernel's output | +0.037, +0.002, +0.012 | +0.042, -0.000, +0.015 | +0.054, +0.007, +0.001 |
-| followers' outputs | +0.038, +0.006, +0.031 | +0.041, +0.003, +0.023 | +0.054, +0.014, +0.028 |
-| held ADC samples (agreement rows) | +0.038, +0.007, +0.032 | +0.041, +0.003, +0.024 | +0.055, +0.014, +0.029 |
+| ch3, the kernel's output | -0.026, -0.040, -0.026 | -0.046, -0.056, -0.044 | +0.021, -0.008, -0.014 |
+| followers' outputs | -0.029, -0.030, +0.003 | -0.057, -0.049, -0.031 | +0.022, +0.003, +0.026 |
+| held ADC samples (agreement rows) | -0.030, -0.029, +0.005 | -0.058, -0.048, -0.030 | +0.022, +0.003, +0.027 |
 
 Run CI-37f9b23 had the model 0.26, 0.09 and 0.12 dB above the transistors at
 tt, and 0.22 and 0.30 dB at 250 kHz at slow and fast. Nearly all of it was in
-the kernel, and most of it came from the sampling gates. The clock
-generator drives the drawn kernel's phase lines with 310 to 427 ps edges
-(10 to 90 %), and a transmission gate at `vcm` conducts well enough to matter
-against the source's 2.5 kohm only once its nfet has some overdrive, which is
-well past half swing on the rising edge and well before it on the falling
-one. So the gate conducts for less than the phase's width at half swing: at
-tt a gate on a replayed p0s0 pulse of 5.61 ns keeps 0.390 of its node's step
-once its channel charge is taken out, where 5.61 ns through 2.57 kohm onto
-2.24 pF would keep 0.376, so it conducts for about 5.41 ns. The inverting
-kernel's in-band gain rests on that window, because its low-frequency gain is
-tanh(a/2) with a the window over (Rs + Ron) Cs, and 3.5 % off the window takes
-about 0.26 dB off the gain. The window is 0.20, 0.30 and 0.17 ns shorter
-than the on-time (tt, slow, fast).
+the kernel, and most of it came from the sampling gates. A transmission gate
+at `vcm` conducts well enough to matter against the source's 2.5 kohm only
+once its nfet has some overdrive, which is well past half swing on the rising
+edge and well before it on the falling one. So the gate conducts for less
+than the phase's width at half swing, and the inverting kernel's in-band gain
+rests on that window, because its low-frequency gain is tanh(a/2) with a the
+window over (Rs + Ron) Cs. The window is 0.22, 0.23 and 0.25 ns shorter than
+the on-time (tt, slow, fast). Three smaller terms come from the same block
+runs: the gate's channel charge, which leaves the node 1.2 to 3.4 % of its
+level above what it sampled; the input nodes, 0.33 to 0.36 pF of gate
+diffusion and wiring that share charge with every capacitor that a gate
+connects to them; and the ADC switch, which leaves each held sample 0.24 to
+0.38 % above the follower's output. Run model-e0f70f8 on the former kernel
+showed each term's share at 250 kHz, and that only with the input nodes did
+the model agree within 0.03 dB at every corner.
 
-Three smaller terms come from the same block runs. The gate's channel
-charge leaves the node 0.5 to 1.6 % above the level it sampled, which raises
-the gain. Each input node carries 0.33 to 0.36 pF of gate diffusion and
-wiring, which shares charge with every capacitor that a gate connects to it.
-The ADC's switch leaves each held sample 0.24 to 0.38 % above the follower's
-output. The agreement at 250 kHz as each term is added (model less
-transistors, dB):
+What stays, at most 0.06 dB at any tone and corner, sits mostly in the
+kernel: ch3 carries it at 250 kHz and 1 MHz, and the followers and the ADC's
+sampler move it by at most 0.03 dB. Terms that the model leaves out are the share
+gates' own channel charge and the sampling gate's charge when it opens onto
+the input node rather than onto an ideal source; which of them sets the rest
+was not isolated.
 
-| model | tt | slow | fast |
-|---|---|---|---|
-| run CI-37f9b23's terms | +0.258 | +0.218 | +0.296 |
-| with the sampling gates' window | -0.004 | -0.226 | +0.087 |
-| and their channel charge | +0.052 | -0.194 | +0.194 |
-| and the input nodes | +0.013 | +0.021 | +0.022 |
-| and the ADC sampler's held gain (model-e0f70f8) | +0.038 | +0.041 | +0.055 |
-
-The window alone would leave the model far under the transistors at slow and
-above them at fast. Only with the input nodes does it agree within 0.03 dB at
-every corner, which is the evidence that they belong in the model.
-
-What stays, 0.04 to 0.055 dB at 250 kHz and at most 0.03 dB at 1 and 2 MHz,
-sits in the kernel: at ch3 the model is 0.037 to 0.054 dB above the
-transistors at 250 kHz, and the followers and the ADC's sampler add at most
-0.03 dB at any tone. It is a difference of the kernel's low-frequency gain
-and not of the tone fit. A DC run of the drawn kernel alone at tt, on phases
-replayed from the model bench's clock run, with 10 mV differential held for
-2 us and no tones, settled at ch3 to 0.4379 of the input, against 0.4400 in
-the model with every term above (0.04 dB). That run was made once outside
-the bench, with the model bench's tt netlists. Its cause has not been
-isolated. Terms that the model leaves out are the share gates' own channel
-charge (an isolated share gate at tt leaves the rotating node 0.22 % above
-the level it shared) and the sampling gate's charge when it opens onto the
-input node rather than onto an ideal source.
-
-The follower's gain in these runs is 0.985, and in the tone run the
-followers give the model's gain from ch3 to their outputs within 0.007 dB at
-250 kHz and 1 MHz and within 0.03 dB at 2 MHz. The follower block bench's `follower_gain`
-of 0.969 is taken with another load. Its ADC sampler is reset to vdd/2
-between samples, which draws about 1 pF times 32 MHz (32 uS) against the
-follower's 2.64 mS, so 0.985 times 0.988 gives 0.973, and at 500 kHz the
-output pole takes 0.3 % more. The harness's sampler in the whole-filter
-benches keeps its last sample instead, so the gains above are those of an
-ADC that does not reset its capacitor. By the same estimate, not simulated,
-one that does would lower them by about 0.1 dB.
+The follower's gain in these runs is 0.984, and in the tone run the followers
+give the model's gain from ch3 to their outputs within 0.03 dB. The follower
+block bench's `follower_gain` of 0.964 is taken with another load. Its ADC
+sampler is reset to vdd/2 between samples, which draws about 1 pF times
+32 MHz (32 uS) against the follower's 2.09 mS, so 0.984 times 0.985 gives
+0.969, and at 500 kHz the output pole takes 0.5 % more, 0.964 in all. The harness's
+sampler in the whole-filter benches keeps its last sample instead, so the
+gains above are those of an ADC that does not reset its capacitor.
 
 ### ADC sampler size
 
@@ -516,19 +472,19 @@ size the ADC. Each sampler's switch is scaled with its capacitor, so that it
 tracks with the harness's 3 ns time constant for half of each 31.25 ns
 period, and it keeps its last sample between tracks as the harness's does.
 Figures `nf_adc_1pf_db` to `nf_adc_8pf_db` of the `model` bench, model
-estimate, run model-e0f70f8:
+estimate:
 
 | ADC sampler | tt | slow | fast |
 |---|---|---|---|
-| none (the noise_figure row) | 8.64 | 8.24 | 9.04 |
-| 1 pF | 17.03 | 16.56 | 17.45 |
-| 2 pF | 14.62 | 14.15 | 15.01 |
-| 4 pF | 12.60 | 12.15 | 12.97 |
-| 8 pF | 11.07 | 10.63 | 11.42 |
+| none (the noise_figure row) | 7.73 | 7.05 | 8.30 |
+| 1 pF | 14.52 | 13.70 | 15.10 |
+| 2 pF | 12.35 | 11.55 | 12.91 |
+| 4 pF | 10.64 | 9.87 | 11.19 |
+| 8 pF | 9.44 | 8.70 | 9.97 |
 
 Each doubling halves the sampler's own part, so the gain from a larger
 capacitor shrinks as the filter's own noise takes over. At 8 pF the ADC still
-adds 2.4 dB at tt.
+adds 1.7 dB at tt.
 
 ![noise figure against frequency](noise_figure.png)
 
@@ -536,7 +492,7 @@ The model's noise figure against frequency at the three corners, with the
 band over which the row takes its mean. Above the band the gain falls and the
 folded noise does not, so the figure rises steeply. Drawn by `python3
 doc/plots.py RUN --out doc` from `model/CORNER/model_curves.csv` of run
-CI-37f9b23.
+CI-385a7bf.
 
 ![noise figure against Zeq/Rs](sweep.png)
 
@@ -546,17 +502,15 @@ device at 290 K, no gap between slots, the `sweep` bench) the least noise
 figure, 5.09 dB, falls at Zeq/Rs = 1.76, as the paper's Fig. 9 has it for the
 inverting topology (near 1.7 and 4.9 dB). At this design's own conditions
 (switches, gaps, parasitics and followers at tt, averaged over the band, from
-the `model` bench of run CI-37f9b23) the curve is flatter and its least value,
-6.95 dB, falls at 2.4. The design sits at 1.12, where the figure is about 1.5 dB higher: a
-smaller sampling capacitor trades rejection for noise figure (about 0.7 dB
-better and 1.5 dB less rejection at 1.8 pF a node), but the kernel is drawn
-with 1 pF units and would need another unit size.
+the `model` bench) the curve is flatter and its least value falls at
+Zeq/Rs = 2.4 (7.54 dB). The design sits at 1.85, the Zeq/Rs that the `model` bench prints
+at tt, and the dashed line of the plot marks it.
 
 A planted fault checks that the model follows the circuit: with the
-follower's current source drawn as one mirror unit instead of twenty, the
-`model` bench of run CI-37f9b23 gave 12.5, 12.8 and 13.1 dB (tt, slow, fast), and the
-agreement rows still hold, because the model takes the starved follower's
-pole and noise from its own block runs.
+follower's current source drawn as one mirror unit instead of fifteen, the
+`model_noise` bench of run CI-385a7bf gives 10.89, 10.22 and 11.42 dB (tt, slow, fast) against
+the 9 dB of `noise_figure_blocks`, because the model takes the starved
+follower's pole and noise from its own block runs.
 
 ## Sequencer flow
 
@@ -564,15 +518,15 @@ The sequencer goes through the stock OpenROAD flow on sky130hd
 (`make seq-flow`, design files in `flow/sequencer/`, described in
 `doc/sequencer_flow.rst`), timed at 160 MHz at ss_n40C_1v60 and ff_100C_1v95
 with a 5 % on-chip variation derate. Figures from the `seq_flow` bench of run
-CI-37f9b23:
+CI-385a7bf:
 
 | row | limit | value |
 |---|---|---|
 | sequencer_route, detailed-route violations | 0 | 0 |
-| sequencer_setup, worst setup slack (ns) | at least 0 | 0.78 |
-| sequencer_hold, worst hold slack (ns) | at least 0 | 0.17 |
+| sequencer_setup, worst setup slack (ns) | at least 0 | 1.24 |
+| sequencer_hold, worst hold slack (ns) | at least 0 | 0.10 |
 | sequencer_derate, derate applied (%) | at least 5 | 5 |
-| leakage at ff_100C_1v95, from the flow's power report (uA) | | 0.57 |
+| leakage at ff_100C_1v95, from the flow's power report (uA) | | 0.55 |
 
 ## Plots
 
@@ -588,7 +542,7 @@ make plots RUN=build/signoff/muniir/spec
 | `gain.png` | `tones/CORNER/tones.dat`, and `model/CORNER/model_curves.csv` unless `--no-model` |
 | `wake.png` | `wake/tt/wake.dat` and `ready_us` in `wake/tt/run.log` |
 | `noise_figure.png` | `model/CORNER/model_curves.csv` |
-| `sweep.png` | `sweep/tt/sweep.csv` and `model/tt/sweep_design.csv` |
+| `sweep.png` | `sweep/tt/sweep.csv`, `model/tt/sweep_design.csv` and `zeq_over_rs` in `model/tt/command.log` |
 
 Without `--no-model` the script stops with an error when a model file is
 missing, and it reads every input before it writes any plot.
