@@ -41,8 +41,6 @@ FREQUENCY_TICKS = (0.1, 0.25, 0.5, 1, 2, 5)
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 
-READY_LINE = re.compile(r"^ready_us\s*=\s*(\S+)\s*$", re.MULTILINE)
-ZEQ_LINE = re.compile(r"^zeq_over_rs\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def read_curves(path, columns, finite=None):
@@ -110,17 +108,22 @@ def tone_gains(run):
     return gains
 
 
-def ready_us(log_text, where):
-    found = READY_LINE.findall(log_text)
+def positive_figure(log_text, name, where):
+    """The one positive figure that a bench printed as `name = value`."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, re.MULTILINE)
     if len(found) != 1:
-        raise MeasureError(f"{where}: {len(found)} ready_us lines, expected one")
+        raise MeasureError(f"{where}: {len(found)} {name} lines, expected one")
     try:
         value = float(found[0])
     except ValueError as error:
-        raise MeasureError(f"{where}: ready_us is not a number: {found[0]!r}") from error
+        raise MeasureError(f"{where}: {name} is not a number: {found[0]!r}") from error
     if not math.isfinite(value) or value <= 0:
-        raise MeasureError(f"{where}: ready_us is {value}")
+        raise MeasureError(f"{where}: {name} is {value}")
     return value
+
+
+def ready_us(log_text, where):
+    return positive_figure(log_text, "ready_us", where)
 
 
 def wake_record(run):
@@ -148,16 +151,7 @@ def design_zeq_over_rs(cap):
 
 def design_point(log_text, where):
     """The model bench's own Zeq/Rs of the design, from the figures that it printed."""
-    found = ZEQ_LINE.findall(log_text)
-    if len(found) != 1:
-        raise MeasureError(f"{where}: {len(found)} zeq_over_rs lines, expected one")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise MeasureError(f"{where}: zeq_over_rs is not a number: {found[0]!r}") from error
-    if not math.isfinite(value) or value <= 0:
-        raise MeasureError(f"{where}: zeq_over_rs is {value}")
-    return value
+    return positive_figure(log_text, "zeq_over_rs", where)
 
 
 def read_limits():
