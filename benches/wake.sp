@@ -21,8 +21,10 @@ Xclkdrv clk_src clk vdrv 0 clock_driver
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 Ven en 0 pwl(0 0 0.5u 0 0.5001u {vdd} 4.2u {vdd} 4.2001u 0)
 Cready ready 0 50f
+* the 1 MHz mode
+Vbw bw 0 0
 
-Xdut vinp vinn voutp voutn clk en rst_n ready ibias vcm vdd 0 muniir
+Xdut vinp vinn voutp voutn clk en bw rst_n ready ibias vcm vdd 0 muniir
 
 * ADC samplers at 32 MHz
 Vtrk trk_src 0 pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)

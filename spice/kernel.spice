@@ -6,8 +6,24 @@ XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
 XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
 .ends rotating_cap
 
-* history capacitor, 22 units of 1 pF, tuned on the extraction for 1.0 MHz at tt
-.subckt history_cap top bot
+* history capacitor, fixed part: 10 units of 1 pF on the history node, the whole
+* history in the 2 MHz mode, tuned on the extraction for 2.0 MHz at tt
+.subckt history_fixed top bot
+XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC2 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC3 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC4 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC5 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC6 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC7 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC8 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC9 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+.ends history_fixed
+
+* history capacitor, switched part: 12 units of 1 pF behind the mode gate, so that
+* both parts, 22 units, set 1.0 MHz at tt in the 1 MHz mode
+.subckt history_switched top bot
 XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC2 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
@@ -20,22 +36,12 @@ XC8 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC9 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC10 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC11 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC12 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC13 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC14 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC15 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC16 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC17 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC18 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC19 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC20 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC21 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-.ends history_cap
+.ends history_switched
 
 .subckt kernel vinp vinn ch3p ch3n
 + p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b p2s1 p2s1_b p2s0 p2s0_b
 + p3s1 p3s1_b p3s0 p3s0_b p4s1 p4s1_b p4s0 p4s0_b
-+ pre pre_b short short_b vcm vdd vss
++ pre pre_b short short_b mode mode_b vcm vdd vss
 
 * Pair k is in stage (t - k) mod 5 in slot t. Ak samples vinp and shares with the
 * p half in a journey that starts with S high, and the n half in the next one. Where
@@ -141,13 +147,27 @@ Xhb43p rb4 ch3p p2s1 p2s1_b vdd vss share_tg
 Xhb43n rb4 ch3n p2s0 p2s0_b vdd vss share_tg
 Xcb4 rb4 vss rotating_cap
 
-* history capacitors
-Xch1p ch1p vss history_cap
-Xch1n ch1n vss history_cap
-Xch2p ch2p vss history_cap
-Xch2n ch2n vss history_cap
-Xch3p ch3p vss history_cap
-Xch3n ch3n vss history_cap
+* history capacitors: the fixed part on the node, the switched part behind a mode
+* gate that is on in the 1 MHz mode and in every precharge, so the parked part
+* starts each wake at vcm
+Xch1p ch1p vss history_fixed
+Xch1p_sw ch1p_sw vss history_switched
+Xmode1p ch1p ch1p_sw mode mode_b vdd vss mode_tg
+Xch1n ch1n vss history_fixed
+Xch1n_sw ch1n_sw vss history_switched
+Xmode1n ch1n ch1n_sw mode mode_b vdd vss mode_tg
+Xch2p ch2p vss history_fixed
+Xch2p_sw ch2p_sw vss history_switched
+Xmode2p ch2p ch2p_sw mode mode_b vdd vss mode_tg
+Xch2n ch2n vss history_fixed
+Xch2n_sw ch2n_sw vss history_switched
+Xmode2n ch2n ch2n_sw mode mode_b vdd vss mode_tg
+Xch3p ch3p vss history_fixed
+Xch3p_sw ch3p_sw vss history_switched
+Xmode3p ch3p ch3p_sw mode mode_b vdd vss mode_tg
+Xch3n ch3n vss history_fixed
+Xch3n_sw ch3n_sw vss history_switched
+Xmode3n ch3n ch3n_sw mode mode_b vdd vss mode_tg
 
 * pair shorts in power-down
 Xshort1 ch1p ch1n short short_b vdd vss share_tg

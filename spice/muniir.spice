@@ -5,10 +5,10 @@
 .include kernel.spice
 .include wire_loads.spice
 
-.subckt muniir vinp vinn voutp voutn clk en rst_n ready ibias vcm vdd vss
+.subckt muniir vinp vinn voutp voutn clk en bw rst_n ready ibias vcm vdd vss
 
-* wake sequencer, clock gated by en at the input
-Xseq clk rst_n en clk_on run short short_b pre pre_b div_en bias_en ready vdd vss sequencer
+* wake sequencer, clock gated by en at the input; bw is read at each wake
+Xseq clk rst_n en bw clk_on run short short_b pre pre_b div_en bias_en ready wide mode vdd vss sequencer
 
 * switch drives
 Xclk clk_on run
@@ -22,7 +22,7 @@ Xphw p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b p2s1 p2s1_b p2s0 p2s0_b
 Xker vinp vinn ch3p ch3n
 + p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b p2s1 p2s1_b p2s0 p2s0_b
 + p3s1 p3s1_b p3s0 p3s0_b p4s1 p4s1_b p4s0 p4s0_b
-+ pre pre_b short short_b vcm vdd vss kernel
++ pre pre_b short short_b mode wide vcm vdd vss kernel
 
 * output followers and their bias
 Xbias ibias bias_en vbp vdd vss bias_mirror

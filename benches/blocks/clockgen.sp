@@ -25,11 +25,12 @@ Xwires p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b p2s1 p2s1_b p2s0 p2s0_b
 
 * The drawn kernel is the load: signoff puts its extraction here, so every phase
 * line carries its own switch gates, wiring and coupling to the other lines. The
-* signal nodes are held at vcm, precharge and pair shorts are off, and the
-* kernel's wells sit on vload so that i(Vdd) is the generator's alone.
+* signal nodes are held at vcm, precharge and pair shorts are off, the mode gates
+* are on as in the 1 MHz mode, and the kernel's wells sit on vload so that i(Vdd)
+* is the generator's alone.
 Xker vcm vcm vcm vcm p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b
 + p2s1 p2s1_b p2s0 p2s0_b p3s1 p3s1_b p3s0 p3s0_b p4s1 p4s1_b p4s0 p4s0_b
-+ low vload low vload vcm vload 0 kernel
++ low vload low vload vload low vcm vload 0 kernel
 
 * floating rotating and history nodes start at vcm
 .ic v(xker.ra0)={vdd/3} v(xker.rb0)={vdd/3} v(xker.ra1)={vdd/3} v(xker.rb1)={vdd/3}
