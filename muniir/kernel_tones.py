@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from muniir.measure import MeasureError, read_table
-from muniir.post import TONE_FREQS, tone_figures
+from muniir.post import TONE_FREQS, TONE_FREQS_WIDE, tone_figures
 
 
 @dataclass(frozen=True)
@@ -54,18 +54,31 @@ SAMPLE_AFTER_EDGE = 4.025e-9
 SAMPLE_SLOT = 4
 # first clk edge, after the operating point with every switch off
 FIRST_EDGE = 2e-9
-# From vcm the 5 MHz gain is within 0.01 dB of its settled value after 1.5 us (0.13 dB
-# after 1.0 us, at tt).
-SETTLE = 1.5e-6
-WINDOW = (SETTLE, SETTLE + 4e-6)
 SOURCE_R = 2.5e3
+
+
+@dataclass(frozen=True)
+class Mode:
+    name: str
+    freqs: np.ndarray
+    window: tuple
+    joined: bool
+    record: str
+
+
+# From vcm the 5 MHz gain is within 0.01 dB of its settled value after 1.5 us (0.13 dB
+# after 1.0 us, at tt). The 2 MHz mode settles twice as fast, and its grid repeats
+# every 2 us.
+NARROW = Mode("narrow", TONE_FREQS, (1.5e-6, 5.5e-6), True, "kernel_tones.dat")
+WIDE = Mode("wide", TONE_FREQS_WIDE, (1.0e-6, 3.0e-6), False, "kernel_tones_wide.dat")
+WINDOW = NARROW.window
 # starting phase of each tone, as in benches/tones.sp
 TONE_PHASES = (0.00, 0.39, 1.57, 3.53, 6.28, 3.53, 1.57, 0.39)
 
 ROTATING = [f"r{cap}{k}" for k in range(5) for cap in "ab"]
 HISTORY = [f"ch{j}{half}" for j in (1, 2, 3) for half in "pn"]
 PHASES = [f"p{k}s{s}" for s in (0, 1) for k in range(5)]
-RECORD = "kernel_tones.dat"
+RECORD = NARROW.record
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
                "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -164,24 +177,28 @@ def phase_sources(timing):
     return lines
 
 
-def sample_times():
+def sample_times(window=WINDOW):
     """ADC sampling instants inside the fit window."""
     first = FIRST_EDGE + SAMPLE_SLOT * SLOT + SAMPLE_AFTER_EDGE
-    times = first + 5 * SLOT * np.arange(int(WINDOW[1] / (5 * SLOT)) + 1)
-    return times[(times >= WINDOW[0]) & (times < WINDOW[1])]
+    times = first + 5 * SLOT * np.arange(int(window[1] / (5 * SLOT)) + 1)
+    return times[(times >= window[0]) & (times < window[1])]
 
 
-def deck(header, netlist, timing, vdd):
+def deck(header, netlist, timing, vdd, mode=NARROW):
     vcm = vdd / 3
-    stop = sample_times()[-1] + SLOT
+    window = mode.window
+    stop = sample_times(window)[-1] + SLOT
     ports = " ".join(f"p{k}s1 p{k}s1_b p{k}s0 p{k}s0_b" for k in range(5))
     terms = [f"0.005*sin(6.2832e6*{f / 1e6:g}*time + {phi:.2f})"
-             for f, phi in zip(TONE_FREQS, TONE_PHASES)]
+             for f, phi in zip(mode.freqs, TONE_PHASES)]
     inner = [node for node in HISTORY + ROTATING if node not in ("ch3p", "ch3n")]
+    inner += [f"{node}_sw" for node in HISTORY]
+    gates = ["Vmode mode 0 {vdd}", "Vmode_b mode_b 0 0"] if mode.joined else \
+        ["Vmode mode 0 0", "Vmode_b mode_b 0 {vdd}"]
     ics = [f"+ v(ch3p)={vcm:.6g} v(ch3n)={vcm:.6g}"]
     ics += [f"+ v(xker.{node})={vcm:.6g}" for node in inner]
     return "\n".join([
-        "kernel_tones: muniir kernel alone on bench phases, eight-tone transient",
+        f"kernel_tones: muniir kernel alone on bench phases, eight-tone transient, {mode.name} mode",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -191,7 +208,7 @@ def deck(header, netlist, timing, vdd):
         "Rcmt vdd cm 2k",
         "Rcmb cm 0 1k",
         "",
-        "* source: eight 10 mVpp differential tones on the 250 kHz grid, as in benches/tones.sp",
+        "* source: eight 10 mVpp differential tones, as in benches/tones.sp and tones_wide.sp",
         f"Bsrcp srcp cm V = 0.5*({terms[0]}",
         *[f"+ + {term}" for term in terms[1:-1]],
         f"+ + {terms[-1]})",
@@ -208,8 +225,11 @@ def deck(header, netlist, timing, vdd):
         "Vshort short 0 0",
         "Vshort_b short_b 0 {vdd}",
         "",
+        "* mode gates, joined in the 1 MHz mode and parked in the 2 MHz mode",
+        *gates,
+        "",
         f"Xker vinp vinn ch3p ch3n {ports}",
-        "+ pre pre_b short short_b cm vdd 0 kernel",
+        "+ pre pre_b short short_b mode mode_b cm vdd 0 kernel",
         "",
         "* input capacitance of each follower",
         f"Cloadp ch3p 0 {timing.follower_cin_ff:g}f",
@@ -223,10 +243,10 @@ def deck(header, netlist, timing, vdd):
         "set num_threads=1",
         "option klu",
         "save v(ch3p) v(ch3n)",
-        f"tran 1n {stop:.6g} {WINDOW[0] - 2 * SLOT:.6g}",
+        f"tran 1n {stop:.6g} {window[0] - 2 * SLOT:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {RECORD} v(ch3p) v(ch3n)",
+        f"wrdata {mode.record} v(ch3p) v(ch3n)",
         "rusage all",
         ".endc",
         ".end",
@@ -234,18 +254,21 @@ def deck(header, netlist, timing, vdd):
     ])
 
 
-def figures_from_record(path):
+def figures_from_record(path, mode=NARROW):
     table = read_table(path, ["time", "v(ch3p)", "v(ch3n)"])
-    times = sample_times()
+    times = sample_times(mode.window)
     if table["time"][0] > times[0] or table["time"][-1] < times[-1]:
         raise MeasureError(f"{path} does not cover the sampling instants")
     diff = np.interp(times, table["time"], table["v(ch3p)"] - table["v(ch3n)"])
-    return tone_figures(times, diff)
+    return tone_figures(times, diff, mode.freqs)
 
 
-def run_ngspice(folder, deck_text):
+def run_ngspice(folder, deck_text, mode=NARROW):
+    """Run one mode's deck in its own folder under the bench's, and return the record's path."""
+    folder = os.path.join(folder, mode.name)
+    os.makedirs(folder, exist_ok=True)
     deck_path = os.path.join(folder, "kernel_tones.sp")
-    record = os.path.join(folder, RECORD)
+    record = os.path.join(folder, mode.record)
     with open(deck_path, "w") as handle:
         handle.write(deck_text)
     if os.path.exists(record):
@@ -259,6 +282,7 @@ def run_ngspice(folder, deck_text):
     if result.returncode != 0 or errors or not os.path.exists(record):
         tail = "\n".join(log.splitlines()[-30:])
         raise MeasureError(f"ngspice failed (exit {result.returncode}):\n" + "\n".join(errors) + "\n" + tail)
+    return record
 
 
 def main():
@@ -270,16 +294,21 @@ def main():
             raise MeasureError(f"not set: {', '.join(missing)}")
         timing = corner_timing(env["SIGNOFF_CORNER"])
         per_node = rotating_capacitance(env["SIGNOFF_NETLIST"])
-        folder = env["SIGNOFF_DIR"]
-        run_ngspice(folder, deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], timing,
-                                       float(env["SIGNOFF_VDD"])))
-        figures = figures_from_record(os.path.join(folder, RECORD))
+        figures = []
+        for mode in (NARROW, WIDE):
+            record = run_ngspice(env["SIGNOFF_DIR"], deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                                          timing, float(env["SIGNOFF_VDD"]), mode), mode)
+            figures.append((mode, figures_from_record(record, mode)))
     except MeasureError as error:
         print(f"kernel_tones: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for mode, values in figures:
+        for name, value in values.items():
+            if mode is WIDE:
+                name = name.replace("f3db", "f3db_wide").replace("rejection", "rejection_wide") \
+                    .replace("gain_", "gain_wide_")
+            print(f"{name} = {value:.6g}")
     print(f"rotating_ff = {sum(per_node.values()) * 1e15:.6g}")
     print(f"rotating_max_ff = {max(per_node.values()) * 1e15:.6g}")
     return 0

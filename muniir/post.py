@@ -19,6 +19,11 @@ TONE_EMF = 0.005
 # other gain within 0.005 dB of it.
 WINDOW = (1.85e-6, 5.85e-6)
 
+# tones_wide bench: the same tones on the 500 kHz grid, for the 2 MHz mode
+TONE_FREQS_WIDE = np.array([0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 10.0]) * 1e6
+# 2 us, one period of the grid, from 55 ns after ready
+WINDOW_WIDE = (1.85e-6, 3.85e-6)
+
 THD_FREQ = 0.5e6
 # differential EMF amplitude of benches/thd.sp
 THD_EMF = 0.35
@@ -31,6 +36,16 @@ WAKE_CHECK = 3.0e-6
 WAKE_FINAL = 0.5e-6
 # en falls again here, so the settling record ends
 WAKE_END = 4.2e-6
+
+# wake_wide bench: en rises at 30 ns and the DC gives way to the tone at 3.33 us
+WIDE_EN = 30e-9
+WIDE_DC_END = 3.33e-6
+# eight samples, four periods of the 16 MHz cross-swap ripple
+WIDE_FINAL = 0.25e-6
+WIDE_THD_FREQ = 1.0e6
+WIDE_THD_EMF = 0.35
+# one whole period of 1 MHz, 0.5 us after the tone starts
+WIDE_THD_WINDOW = (3.83e-6, 4.83e-6)
 
 
 def differential_samples(folder, name):
@@ -45,14 +60,17 @@ def in_window(times, values, window):
     return times[keep], values[keep]
 
 
-def tone_figures(times, diff):
-    """-3 dB frequency, rejection and gain of each tone from held differential samples."""
-    amplitudes, _ = fit_tones(times, diff, TONE_FREQS)
+def tone_figures(times, diff, freqs=TONE_FREQS):
+    """-3 dB frequency, rejection and gain of each tone from held differential samples.
+
+    The rejection is the gain of the lowest tone over that of the highest.
+    """
+    amplitudes, _ = fit_tones(times, diff, freqs)
     gains = 20 * np.log10(amplitudes / TONE_EMF)
-    figures = {"f3db_mhz": minus_3db_frequency(TONE_FREQS, gains) / 1e6,
+    figures = {"f3db_mhz": minus_3db_frequency(freqs, gains) / 1e6,
                "rejection_db": gains[0] - gains[-1]}
-    for f, gain in zip(TONE_FREQS, gains):
-        figures[f"gain_{int(f / 1e3)}k_db"] = gain
+    for f, gain in zip(freqs, gains):
+        figures[f"gain_{int(round(f / 1e3))}k_db"] = gain
     return figures
 
 
@@ -60,16 +78,25 @@ def tones(folder):
     return tone_figures(*in_window(*differential_samples(folder, "tones.dat"), WINDOW))
 
 
-def thd(folder):
+def tones_wide(folder):
+    times, diff = in_window(*differential_samples(folder, "tones_wide.dat"), WINDOW_WIDE)
+    return tone_figures(times, diff, TONE_FREQS_WIDE)
+
+
+def distortion(folder, record, freq, emf, window):
     """Distortion of the held samples, and the differential tone on the macro's pins."""
-    times, diff = in_window(*differential_samples(folder, "thd.dat"), THD_WINDOW)
-    amplitudes, _ = fit_tones(times, diff, [THD_FREQ])
-    pins = read_table(os.path.join(folder, "thd.dat"), ["time", "v(vinp)", "v(vinn)"])
+    times, diff = in_window(*differential_samples(folder, record), window)
+    amplitudes, _ = fit_tones(times, diff, [freq])
+    pins = read_table(os.path.join(folder, record), ["time", "v(vinp)", "v(vinn)"])
     pin_amplitude = uniform_fit_amplitude(pins["time"], pins["v(vinp)"] - pins["v(vinn)"],
-                                          THD_FREQ, THD_WINDOW)
-    return {"thd_dbc": thd_dbc(times, diff, THD_FREQ),
+                                          freq, window)
+    return {"thd_dbc": thd_dbc(times, diff, freq),
             "thd_in_mvpp": 2e3 * pin_amplitude,
-            "thd_gain_db": 20 * np.log10(amplitudes[0] / THD_EMF)}
+            "thd_gain_db": 20 * np.log10(amplitudes[0] / emf)}
+
+
+def thd(folder):
+    return distortion(folder, "thd.dat", THD_FREQ, THD_EMF, THD_WINDOW)
 
 
 def wake(folder):
@@ -77,7 +104,15 @@ def wake(folder):
     return {"settle_err_pct": settle_error_pct(times, diff, WAKE_EN + WAKE_CHECK, WAKE_FINAL)}
 
 
-BENCHES = {"tones": tones, "thd": thd, "wake": wake}
+def wake_wide(folder):
+    """Settling of the wide wake from the DC part of the record, distortion from the tone."""
+    times, diff = in_window(*differential_samples(folder, "wake_wide.dat"), (0.0, WIDE_DC_END))
+    figures = {"settle_err_pct": settle_error_pct(times, diff, WIDE_EN + WAKE_CHECK, WIDE_FINAL)}
+    figures.update(distortion(folder, "wake_wide.dat", WIDE_THD_FREQ, WIDE_THD_EMF, WIDE_THD_WINDOW))
+    return figures
+
+
+BENCHES = {"tones": tones, "thd": thd, "wake": wake, "tones_wide": tones_wide, "wake_wide": wake_wide}
 
 
 def main(argv):

@@ -2,8 +2,8 @@
 
 * rotating capacitor, two MIM units of 16.8 um (0.58 pF each at tt)
 .subckt rotating_cap top bot
-XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
-XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
 .ends rotating_cap
 
 * history capacitor, fixed part: 10 units of 1 pF on the history node, the whole
@@ -19,6 +19,7 @@ XC6 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC7 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC8 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC9 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC10 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 .ends history_fixed
 
 * history capacitor, switched part: 12 units of 1 pF behind the mode gate, so that

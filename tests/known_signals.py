@@ -11,11 +11,11 @@ FC = 1.0e6
 LOSS = 0.5
 
 
-def first_order_tones(t):
+def first_order_tones(t, freqs=post.TONE_FREQS, fc=FC):
     """The tones bench's eight tones, each through the known first-order low-pass."""
     total = np.zeros_like(t)
-    for f in post.TONE_FREQS:
-        h = LOSS / (1 + 1j * f / FC)
+    for f in freqs:
+        h = LOSS / (1 + 1j * f / fc)
         total += post.TONE_EMF * abs(h) * np.sin(2 * np.pi * f * t + np.angle(h))
     return total
 

@@ -61,9 +61,9 @@ def test_samples_fall_in_the_p4_slot():
     assert np.allclose(into_journey, 4 * 6.25e-9 + 4.025e-9, rtol=0, atol=1e-13)
 
 
-def write_kernel_record(path, response, other=1.0):
+def write_kernel_record(path, response, other=1.0, window=kernel_tones.WINDOW):
     """ch3p - ch3n follows the response only around the sampling instants."""
-    time = np.arange(kernel_tones.WINDOW[0] - 0.1e-6, kernel_tones.WINDOW[1] + 0.05e-6, 0.25e-9)
+    time = np.arange(window[0] - 0.1e-6, window[1] + 0.05e-6, 0.25e-9)
     offset = np.mod(time - kernel_tones.FIRST_EDGE, 31.25e-9) - (4 * 6.25e-9 + 4.025e-9)
     diff = np.where(np.abs(offset) < 1e-9, response(time), other)
     with open(path, "w") as handle:
@@ -80,6 +80,29 @@ def test_kernel_figures_on_a_known_filter(tmp_path):
     figures = kernel_tones.figures_from_record(str(path))
     assert figures["gain_250k_db"] == pytest.approx(20 * np.log10(loss / np.sqrt(1.0625)), abs=1e-3)
     assert figures["f3db_mhz"] == pytest.approx(np.sqrt(1.0625 * 10 ** 0.3 - 1), rel=0.005)
+
+
+def test_wide_kernel_figures_on_a_known_filter(tmp_path):
+    mode = kernel_tones.WIDE
+
+    def response(t):
+        return known_signals.first_order_tones(t, mode.freqs, 2 * known_signals.FC)
+
+    path = tmp_path / mode.record
+    write_kernel_record(path, response, window=mode.window)
+    figures = kernel_tones.figures_from_record(str(path), mode)
+    assert figures["gain_500k_db"] == pytest.approx(20 * np.log10(known_signals.LOSS / np.sqrt(1.0625)), abs=1e-3)
+    assert figures["f3db_mhz"] == pytest.approx(2 * np.sqrt(1.0625 * 10 ** 0.3 - 1), rel=0.005)
+    assert figures["rejection_db"] == pytest.approx(10 * np.log10(26 / 1.0625), abs=1e-3)
+
+
+def test_wide_deck_parks_the_switched_parts():
+    timing = kernel_tones.corner_timing("tt")
+    narrow = kernel_tones.deck("h.spice", "k.spice", timing, 1.8, kernel_tones.NARROW)
+    wide = kernel_tones.deck("h.spice", "k.spice", timing, 1.8, kernel_tones.WIDE)
+    assert "Vmode mode 0 {vdd}" in narrow and "Vmode_b mode_b 0 0" in narrow
+    assert "Vmode mode 0 0" in wide and "Vmode_b mode_b 0 {vdd}" in wide
+    assert "6.2832e6*10*time" in wide and "6.2832e6*0.25*time" in narrow
 
 
 def test_garbled_kernel_record_fails():

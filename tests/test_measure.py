@@ -76,6 +76,50 @@ def test_tones_post_on_a_known_filter(tmp_path):
     assert figures["rejection_db"] == pytest.approx(10 * np.log10(26 / 1.0625), abs=1e-3)
 
 
+def test_wide_tones_post_on_a_known_filter(tmp_path):
+    def response(t):
+        return known_signals.first_order_tones(t, post.TONE_FREQS_WIDE, 2 * known_signals.FC)
+
+    write_record(tmp_path, "tones_wide.dat", lambda t: 1.2 + response(t) / 2, lambda t: 1.2 - response(t) / 2)
+    figures = post.tones_wide(str(tmp_path))
+    loss = known_signals.LOSS
+    assert figures["gain_500k_db"] == pytest.approx(20 * np.log10(loss / np.sqrt(1.0625)), abs=1e-3)
+    assert figures["f3db_mhz"] == pytest.approx(2 * np.sqrt(1.0625 * 10 ** 0.3 - 1), rel=0.005)
+    assert figures["rejection_db"] == pytest.approx(10 * np.log10(26 / 1.0625), abs=1e-3)
+
+
+def test_wide_tones_post_reads_its_own_record(tmp_path):
+    write_record(tmp_path, "tones.dat", lambda t: 1.2 + 0 * t, lambda t: 1.2 + 0 * t)
+    assert post.main(["post", "tones_wide", str(tmp_path)]) == 1
+
+
+def wide_wake_wave(t, settle_pct, harmonic):
+    """100 mV with a set error until just after the check, then the tone with one harmonic."""
+    check = post.WIDE_EN + post.WAKE_CHECK
+    dc = np.where(t < check + 40e-9, 0.1 * (1 + settle_pct / 100), 0.1)
+    start = post.WIDE_DC_END
+    tone = 0.05 * np.sin(2 * np.pi * 1e6 * (t - start)) + harmonic * np.sin(2 * np.pi * 3e6 * (t - start))
+    return np.where(t < start, dc, tone)
+
+
+@pytest.mark.parametrize("settle_pct, harmonic, thd", [(0.5, 0.0005, -40.0), (0.05, 0.005, -20.0)])
+def test_wide_wake_post_reads_settling_and_distortion(tmp_path, settle_pct, harmonic, thd):
+    def wave(t):
+        return wide_wake_wave(t, settle_pct, harmonic)
+
+    pins = (lambda t: 0.6 + wave(t), lambda t: 0.6 - wave(t))
+    write_record(tmp_path, "wake_wide.dat", lambda t: 1.2 + wave(t) / 2, lambda t: 1.2 - wave(t) / 2, pins)
+    figures = post.wake_wide(str(tmp_path))
+    assert figures["settle_err_pct"] == pytest.approx(settle_pct, rel=1e-3)
+    assert figures["thd_dbc"] == pytest.approx(thd, abs=1e-3)
+    assert figures["thd_in_mvpp"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_wide_wake_record_without_pins_fails(tmp_path):
+    write_record(tmp_path, "wake_wide.dat", lambda t: 1.2 + 0.01 * t, lambda t: 1.2 + 0 * t)
+    assert post.main(["post", "wake_wide", str(tmp_path)]) == 1
+
+
 def test_thd_post_on_set_harmonics(tmp_path):
     def wave(t):
         return 0.05 * np.sin(2 * np.pi * 0.5e6 * t) + 0.0005 * np.sin(2 * np.pi * 1.5e6 * t)
