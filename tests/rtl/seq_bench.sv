@@ -10,10 +10,11 @@ module seq_bench;
     // synchroniser and one into precharge ahead of the precharge and settle cycles.
     localparam int READY_EDGES = 3 + PRECHARGE_CYCLES + SETTLE_CYCLES;
 
-    logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, clock_on = 1'b1;
-    logic run, short, pre, div_en, bias_en, ready;
+    logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, bw = 1'b0, clock_on = 1'b1;
+    logic run, short, pre, div_en, bias_en, ready, wide;
     int failures = 0;
     int edges = 0;
+    int wakes = 0, wide_rises = 0;
 
     sequencer dut (.*);
 
@@ -39,6 +40,15 @@ module seq_bench;
             model_edges <= 0;
         else if (model_edges < 1_000_000)
             model_edges <= model_edges + 1;
+
+    // bw as it stood on the edge that starts precharge
+    logic model_bw;
+
+    always @(posedge clk or negedge model_awake)
+        if (!model_awake)
+            model_bw <= 1'b0;
+        else if (model_edges == 0)
+            model_bw <= bw;
 
     function automatic int model_state();
         if (model_edges == 0)
@@ -85,10 +95,15 @@ module seq_bench;
             $display("FAIL at %0t ps: %s", $time, what);
     endtask
 
+    function automatic logic model_wide();
+        return model_bw && (model_state() == SETTLE || model_state() == READY);
+    endfunction
+
+    // Outputs as {run, short, pre, div_en, bias_en, ready, wide}
     task automatic check_outputs(string where);
-        logic [5:0] seen, expected;
-        seen = {run, short, pre, div_en, bias_en, ready};
-        expected = table_row(model_state());
+        logic [6:0] seen, expected;
+        seen = {run, short, pre, div_en, bias_en, ready, wide};
+        expected = {table_row(model_state()), model_wide()};
         if (seen !== expected)
             fail($sformatf("%s: outputs %b in %s, expected %b", where, seen, state_name(model_state()), expected));
     endtask
@@ -101,6 +116,31 @@ module seq_bench;
         if (ready !== 1'b0 && model_awake !== 1'b1)
             fail("ready high while the synchronised en is low");
     end
+
+    // wide rises only with the edge that ends precharge, and falls only with en or rst_n
+    always @(posedge wide) begin
+        wide_rises++;
+        #0.01;
+        if (model_state() != SETTLE || model_cycle() != 0 || pre !== 1'b0)
+            fail($sformatf("wide rose in %s cycle %0d", state_name(model_state()), model_cycle()));
+    end
+
+    always @(negedge wide)
+        if (rst_n === 1'b1 && en === 1'b1)
+            fail("wide fell with en and rst_n high");
+
+    // Receive slots
+    // The stimulus lowers en or rst_n ahead of the outputs it clears, so
+    // while both are high nothing may move ready or wide once ready is up.
+    always @(wide)
+        if (ready === 1'b1 && rst_n === 1'b1 && en === 1'b1)
+            fail("wide changed while ready was high");
+
+    always @(negedge ready)
+        if (rst_n === 1'b1 && en === 1'b1)
+            fail("ready fell with en and rst_n high");
+
+    always @(posedge ready) wakes++;
 
     int edges_at_fall = -1;
 
@@ -151,13 +191,46 @@ module seq_bench;
         taken = edges - start;
     endtask
 
-    // A full wake counted from now, then back to sleep
+    task automatic expect_wide(logic level, string where);
+        if (wide !== level)
+            fail($sformatf("wide %b %s, expected %b", wide, where, level));
+    endtask
+
+    // A wake with bw at first, turned over in the given state and read again at the next wake
+    task automatic turn_bw(int state, logic first);
+        string where = $sformatf("with bw turned to %b in %s", !first, state_name(state));
+        bw = first;
+        cycles(2);
+        case (state)
+            DOWN: begin
+                bw = !first;
+                cycles(2);
+                en = 1'b1;
+            end
+            PRECHARGE, SETTLE, READY: begin
+                en = 1'b1;
+                wait_for(state, 10);
+                bw = !first;
+            end
+        endcase
+        wait_for(READY, 20);
+        expect_wide(state == DOWN ? !first : first, $sformatf("in ready %s", where));
+        sleep();
+
+        en = 1'b1;
+        wait_for(READY, 5);
+        expect_wide(!first, $sformatf("in the next wake %s", where));
+        sleep();
+    endtask
+
+    // A full wake counted from now with bw held, then back to sleep
     task automatic expect_full_wake(string after);
         int start, taken;
         start = edges;
         edges_to_ready(start, taken);
         if (taken != READY_EDGES)
             fail($sformatf("ready %0d edges after %s, expected %0d", taken, after, READY_EDGES));
+        expect_wide(bw, $sformatf("at ready after %s", after));
         cycles(5);
         sleep();
     endtask
@@ -202,22 +275,40 @@ module seq_bench;
             cycles(READY_EDGES + 20);
         end
 
-        // rst_n low in each state, en held high
-        for (int state = DOWN; state <= READY; state++) begin
-            en = 1'b1;
-            if (state == DOWN)
+        // bw turned over in each state, both ways
+        for (int state = DOWN; state <= READY; state++)
+            for (int first = 0; first <= 1; first++)
+                turn_bw(state, first[0]);
+
+        // bw turned over while the synchroniser is still filling
+        bw = 1'b0;
+        en = 1'b1;
+        cycles(1);
+        bw = 1'b1;
+        wait_for(SETTLE, 0);
+        expect_wide(1'b1, "after bw rose between the synchroniser's edges");
+        sleep();
+
+        // rst_n low in each state, en and bw held high, and the next wake with bw low and high
+        for (int state = DOWN; state <= READY; state++)
+            for (int again = 0; again <= 1; again++) begin
+                bw = 1'b1;
+                en = 1'b1;
+                if (state == DOWN)
+                    #0.1;
+                else
+                    wait_for(state, 10);
+                rst_n = 1'b0;
                 #0.1;
-            else
-                wait_for(state, 10);
-            rst_n = 1'b0;
-            #0.1;
-            check_outputs($sformatf("rst_n low in %s", state_name(state)));
-            cycles(3);
-            rst_n = 1'b1;
-            expect_full_wake("rst_n rose");
-        end
+                check_outputs($sformatf("rst_n low in %s", state_name(state)));
+                bw = again[0];
+                cycles(3);
+                rst_n = 1'b1;
+                expect_full_wake("rst_n rose");
+            end
 
         // Clock stopped as en falls, en back before the clock
+        bw = 1'b1;
         en = 1'b1;
         wait_for(READY, 5);
         clock_on = 1'b0;
@@ -233,6 +324,7 @@ module seq_bench;
         clock_on = 1'b1;
         expect_full_wake("the clock restarted");
 
+        $display("%0d wakes to ready, wide rose %0d times", wakes, wide_rises);
         $display("failures = %0d", failures);
         $finish;
     end

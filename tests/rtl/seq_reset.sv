@@ -2,8 +2,8 @@
 
 module seq_reset;
 
-    logic clk = 1'b0, rst_n, en;
-    logic run, short, pre, div_en, bias_en, ready;
+    logic clk = 1'b0, rst_n, en, bw;
+    logic run, short, pre, div_en, bias_en, ready, wide;
     int unknown_outputs = 0;
 
     sequencer dut (.*);
@@ -12,15 +12,15 @@ module seq_reset;
 
     // Count per output and per sampled cycle
     task automatic sample();
-        logic [5:0] seen;
-        seen = {run, short, pre, div_en, bias_en, ready};
-        for (int index = 0; index < 6; index++)
+        logic [6:0] seen;
+        seen = {run, short, pre, div_en, bias_en, ready, wide};
+        for (int index = 0; index < 7; index++)
             if ($isunknown(seen[index]))
                 unknown_outputs++;
     endtask
 
     initial begin
-        // rst_n asserted from unknown, with en low and then high
+        // rst_n asserted from unknown, with en low and then high, and bw unknown
         #0.5 rst_n = 1'b0;
         #0.1 sample();
         en = 1'b0;
@@ -28,8 +28,9 @@ module seq_reset;
         en = 1'b1;
         repeat (4) @(negedge clk) sample();
 
-        // release, a whole wake, and en low alone
-        #1 rst_n = 1'b1;
+        // release with bw high, a whole wake, and en low alone
+        #1 bw = 1'b1;
+        rst_n = 1'b1;
         repeat (420) @(negedge clk) sample();
         #1 en = 1'b0;
         #0.1 sample();
