@@ -2,7 +2,7 @@
 
 current_design sequencer
 
-set async_inputs [get_ports {en rst_n}]
+set async_inputs [get_ports {en rst_n bw}]
 
 create_clock -name clk -period 6.25 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
@@ -30,6 +30,9 @@ set_output_delay {*}$outside -max 1.5 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # en and rst_n are asynchronous and only clear the wake synchroniser, which
-# resynchronises their release. The bound covers the clear's wire and gate.
+# resynchronises their release. bw is asynchronous too. Its flop samples it
+# on the edge that starts a wake and is not read until precharge ends, which
+# leaves 40 cycles for a metastable sample to resolve. The bound covers the
+# wires and gates from each pin to its flops.
 set_max_delay 2.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
