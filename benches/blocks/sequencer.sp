@@ -5,15 +5,16 @@ Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd/2}
 Vrst rst_n 0 {vdd}
 Ven en 0 PULSE(0 {vdd} 0.2u 100p 100p 10u 20u)
+Vbw bw 0 {vdd}
 
 * clock, shaped by two bench inverters
 Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 3.025n 6.25n)
 xclk1 clk_src clk_mid vdd 0 inv
 xclk2 clk_mid clk vdd 0 inv
 
-xdut clk rst_n en clk_on run short short_b pre pre_b div_en bias_en ready vdd 0 sequencer
+xdut clk rst_n en bw clk_on run short short_b pre pre_b div_en bias_en ready wide mode vdd 0 sequencer
 
-* the kernel's share_tg gates, the divider's inputs, wire and pin loads
+* the kernel's share_tg and mode_tg gates, the divider's inputs, wire and pin loads
 xshare1 cm cm short short_b vdd 0 share_tg
 xshare2 cm cm short short_b vdd 0 share_tg
 xshare3 cm cm short short_b vdd 0 share_tg
@@ -23,6 +24,12 @@ xpre3 cm cm pre pre_b vdd 0 share_tg
 xpre4 cm cm pre pre_b vdd 0 share_tg
 xpre5 cm cm pre pre_b vdd 0 share_tg
 xpre6 cm cm pre pre_b vdd 0 share_tg
+xmode1 cm cm mode wide vdd 0 mode_tg
+xmode2 cm cm mode wide vdd 0 mode_tg
+xmode3 cm cm mode wide vdd 0 mode_tg
+xmode4 cm cm mode wide vdd 0 mode_tg
+xmode5 cm cm mode wide vdd 0 mode_tg
+xmode6 cm cm mode wide vdd 0 mode_tg
 xdiv div_en pre vdiv vdd 0 divider
 Cclk_on clk_on 0 30f
 Crun run 0 10f
@@ -33,6 +40,8 @@ Cpre_b pre_b 0 30f
 Cdiv_en div_en 0 50f
 Cbias_en bias_en 0 50f
 Cready ready 0 50f
+Cwide wide 0 30f
+Cmode mode 0 30f
 
 * wake time
 .meas tran ready_s TRIG v(en) VAL={vdd/2} RISE=1 TARG v(ready) VAL={vdd/2} RISE=1
@@ -64,6 +73,13 @@ Cready ready 0 50f
 * worst distance of any pin from its rail, in percent of the supply
 .meas tran level_err_pct PARAM='100/vdd*max(max(max(max(vdd-run_high_v, run_low_v), max(vdd-short_high_v, short_low_v)), max(max(vdd-short_b_high_v, short_b_low_v), max(vdd-pre_high_v, pre_low_v))), max(max(max(vdd-pre_b_high_v, pre_b_low_v), max(vdd-div_en_high_v, div_en_low_v)), max(max(vdd-bias_en_high_v, bias_en_low_v), max(vdd-ready_high_v, ready_low_v))))'
 
+* the mode pair, with bw high: wide low and mode high until precharge ends
+.meas tran wide_low_v MAX v(wide) FROM=20n TO=0.43u
+.meas tran wide_high_v MIN v(wide) FROM=0.5u TO=2.25u
+.meas tran mode_high_v MIN v(mode) FROM=20n TO=0.43u
+.meas tran mode_low_v MAX v(mode) FROM=0.5u TO=2.25u
+.meas tran mode_level_err_pct PARAM='100/vdd*max(max(vdd-wide_high_v, wide_low_v), max(vdd-mode_high_v, mode_low_v))'
+
 * edges, 10 to 90 %, on the heaviest driver pair and the gated clock
 .meas tran pre_rise TRIG v(pre) VAL={0.1*vdd} RISE=1 TARG v(pre) VAL={0.9*vdd} RISE=1
 .meas tran pre_fall TRIG v(pre) VAL={0.9*vdd} FALL=1 TARG v(pre) VAL={0.1*vdd} FALL=1
@@ -77,6 +93,21 @@ Cready ready 0 50f
 .meas tran pre_b_fall_ps PARAM='pre_b_fall*1e12'
 .meas tran clk_on_rise_ps PARAM='clk_on_rise*1e12'
 .meas tran clk_on_fall_ps PARAM='clk_on_fall*1e12'
+
+* the mode pair's edges, and their delay from the clock edge that ends precharge
+* That edge is the 43rd rise of clk_on (two in the synchroniser, one into
+* precharge and 40 precharge cycles). pre falls on the same edge, so its delay
+* shows that the count found it.
+.meas tran wide_rise TRIG v(wide) VAL={0.1*vdd} RISE=1 TARG v(wide) VAL={0.9*vdd} RISE=1
+.meas tran mode_fall TRIG v(mode) VAL={0.9*vdd} FALL=1 TARG v(mode) VAL={0.1*vdd} FALL=1
+.meas tran wide_delay TRIG v(clk_on) VAL={vdd/2} RISE=43 TARG v(wide) VAL={vdd/2} RISE=1
+.meas tran mode_delay TRIG v(clk_on) VAL={vdd/2} RISE=43 TARG v(mode) VAL={vdd/2} FALL=1
+.meas tran pre_end_delay TRIG v(clk_on) VAL={vdd/2} RISE=43 TARG v(pre) VAL={vdd/2} FALL=1
+.meas tran wide_rise_ps PARAM='wide_rise*1e12'
+.meas tran mode_fall_ps PARAM='mode_fall*1e12'
+.meas tran wide_delay_ps PARAM='wide_delay*1e12'
+.meas tran mode_delay_ps PARAM='mode_delay*1e12'
+.meas tran pre_end_delay_ps PARAM='pre_end_delay*1e12'
 
 .control
 set num_threads=1
