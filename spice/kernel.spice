@@ -1,13 +1,14 @@
 * muniir kernel: charge-rotating IIR, five rotating pairs cross-swapped every journey
 
-* rotating capacitor, two MIM units of 16.8 um (0.58 pF each at tt)
+* rotating capacitor, two MIM units of 17.2 um (0.61 pF each at tt), sized with the
+* history counts so that both modes sit centred on the extraction
 .subckt rotating_cap top bot
 XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
 XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
 .ends rotating_cap
 
-* history capacitor, fixed part: 10 units of 1 pF on the history node, the whole
-* history in the 2 MHz mode, tuned on the extraction for 2.0 MHz at tt
+* history capacitor, fixed part: 11 units of 1 pF on the history node, the whole
+* history in the 2 MHz mode
 .subckt history_fixed top bot
 XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
@@ -23,7 +24,7 @@ XC10 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 .ends history_fixed
 
 * history capacitor, switched part: 12 units of 1 pF behind the mode gate, so that
-* both parts, 22 units, set 1.0 MHz at tt in the 1 MHz mode
+* both parts, 23 units, set 1.0 MHz at tt in the 1 MHz mode
 .subckt history_switched top bot
 XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
