@@ -3,7 +3,8 @@
 # unit counts and sizes (um): two MIM sizes, the smaller one for the rotating capacitors
 set rotating_units 2
 set rotating_size 16.8
-set history_units 22
+set history_fixed_units 10
+set history_switched_units 12
 set history_size 22.21
 
 set output build/layout/kernel.gds
@@ -23,6 +24,8 @@ set phase_base 29.2
 set phase_pitch 0.68
 set phase_width 0.34
 set slot_offsets {-10.5 -6.9 -3.3 2.7 6.3}
+set slot_pitch 3.6
+set gate_legs 6
 set strip_offset 0.75
 set strip_width 0.8
 
@@ -36,12 +39,21 @@ foreach pair {0 1 2 3 4} {
 lappend phases pre pre_b short short_b
 set history {ch1p ch1n ch2p ch2n ch3p ch3n}
 
+# mode lines: below the phase stack, across the mode gates alone
+set mode_lines {mode mode_b}
+
+# history parts in the order that they fill the array
+set parts {}
+foreach pair {1 2 3} {
+    lappend parts ch${pair}p ch${pair}n ch${pair}p_sw ch${pair}n_sw
+}
+
 # ports in the schematic's order
 set ports [list vinp vinn ch3p ch3n]
 foreach pair {0 1 2 3 4} {
     lappend ports p${pair}s1 p${pair}s1_b p${pair}s0 p${pair}s0_b
 }
-lappend ports pre pre_b short short_b vcm vdd vss
+lappend ports pre pre_b short short_b mode mode_b vcm vdd vss
 
 # drawing helpers, in um
 
@@ -118,7 +130,7 @@ snap internal
 # small size and one of the large size where the two sizes meet, the history
 # rows, and an outer dummy row.
 set rotating_rows [expr {$rotating_units / 2}]
-set history_rows [expr {int(ceil(3.0 * $history_units / $columns))}]
+set history_rows [expr {int(ceil(3.0 * ($history_fixed_units + $history_switched_units) / $columns))}]
 set first_history [expr {$rotating_rows + 2}]
 set row_sizes {}
 for {set r 0} {$r <= $rotating_rows} {incr r} {
@@ -189,18 +201,22 @@ foreach pair {0 1 2 3 4} {
 }
 
 # History units fill the columns of the upper half in turn, from the axis
-# outward, one capacitor after another; unit (c, r) below the axis mirrors
-# (columns+1-c, r) above it, so every history capacitor is point-symmetric
-# about the array's centre. With an odd count the upper half holds one unit
-# more of each p capacitor than of its n partner, and the image of that last
-# unit goes to the partner, so each pair still has equal counts and is
-# point-symmetric as a pair. A capacitor holds more units than a column, so
-# a column never holds more than two of them.
-set upper [expr {($history_units + 1) / 2}]
-set lower [expr {$history_units / 2}]
-if {$lower < $history_rows} {
-    error "a history capacitor must fill at least one column"
+# outward, one part after another; unit (c, r) below the axis mirrors
+# (columns+1-c, r) above it, so every part is point-symmetric about the
+# array's centre. With an odd count the upper half holds one unit more of
+# each p part than of its n partner, and the image of that last unit goes to
+# the partner, so each pair still has equal counts and is point-symmetric as
+# a pair.
+proc part_units {part} {
+    global history_fixed_units history_switched_units
+    return [expr {[string match *_sw $part] ? $history_switched_units : $history_fixed_units}]
 }
+
+proc partner {part} {
+    regexp {^(ch[0-9])([pn])(.*)$} $part -> stem half rest
+    return $stem[expr {$half eq "p" ? "n" : "p"}]$rest
+}
+
 set slots {}
 for {set c 1} {$c <= $columns} {incr c} {
     for {set r $first_history} {$r < $first_history + $history_rows} {incr r} {
@@ -209,46 +225,80 @@ for {set c 1} {$c <= $columns} {incr c} {
 }
 set owner [dict create]
 set index 0
-foreach cap $history {
-    set partner [string range $cap 0 end-1][expr {[string index $cap end] eq "p" ? "n" : "p"}]
-    set count [expr {[string index $cap end] eq "p" ? $upper : $lower}]
+foreach part $parts {
+    set units [part_units $part]
+    set lower [expr {$units / 2}]
+    set count [expr {[string match ch?p* $part] ? $units - $lower : $lower}]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $slots $index] c r
-        dict set owner p,$c,$r $cap
-        set image [expr {$i == $lower ? $partner : $cap}]
+        dict set owner p,$c,$r $part
+        set image [expr {$i == $lower ? [partner $part] : $part}]
         dict set owner n,[expr {$columns + 1 - $c}],$r $image
         incr index
     }
 }
 
-# Each history unit reaches a met5 wire over the gap at its left or right,
-# on the side where its capacitor continues into the next column; wire b runs
-# over the gap between columns b and b+1.
-set wire [dict create]
-proc present {half c cap} {
-    global owner first_history history_rows
-    for {set r $first_history} {$r < $first_history + $history_rows} {incr r} {
-        if {[dict exists $owner $half,$c,$r] && [dict get $owner $half,$c,$r] eq $cap} {
-            return 1
+# Each history unit reaches a met5 wire on a channel: the gap at its left or
+# right (gap b lies between columns b and b+1), or its own column where its
+# part is the outermost one there, so that the wire passes only over that
+# part's plates and the dummies beyond. A channel carries one part, so no
+# history wire crosses a plate of another net. A half holds twelve parts and
+# has only eleven gaps, so the channels are found by a short search over the
+# groups of units that a part has in a column.
+proc column_groups {half} {
+    global owner columns first_history history_rows
+    set groups {}
+    for {set c 1} {$c <= $columns} {incr c} {
+        set stack {}
+        for {set r $first_history} {$r < $first_history + $history_rows} {incr r} {
+            if {[dict exists $owner $half,$c,$r]} {
+                set part [dict get $owner $half,$c,$r]
+                if {[lindex $stack end] ne $part} {
+                    lappend stack $part
+                }
+            }
+        }
+        foreach part $stack {
+            lappend groups [list $c $part [expr {$part eq [lindex $stack end]}]]
         }
     }
-    return 0
+    return $groups
 }
 
-proc side {half c cap} {
-    global wire
-    if {[present $half [expr {$c - 1}] $cap]} {
-        set b [expr {$c - 1}]
-    } elseif {[dict exists $wire $half,[expr {$c - 1}]] && [dict get $wire $half,[expr {$c - 1}]] eq $cap} {
-        set b [expr {$c - 1}]
-    } else {
-        set b $c
+proc channels {groups {taken {}}} {
+    if {![llength $groups]} {
+        return [list ok {}]
     }
-    if {[dict exists $wire $half,$b] && [dict get $wire $half,$b] ne $cap} {
-        error "gap $b of the $half half is already taken"
+    lassign [lindex $groups 0] c part outermost
+    set options [list gap,[expr {$c - 1}] gap,$c]
+    if {$outermost} {
+        lappend options column,$c
     }
-    dict set wire $half,$b $cap
-    return $b
+    foreach option $options {
+        if {[dict exists $taken $option] && [dict get $taken $option] ne $part} {
+            continue
+        }
+        set next $taken
+        dict set next $option $part
+        lassign [channels [lrange $groups 1 end] $next] status rest
+        if {$status eq "ok"} {
+            return [list ok [linsert $rest 0 $option]]
+        }
+    }
+    return [list failed {}]
+}
+
+set route [dict create]
+foreach half {p n} {
+    set groups [column_groups $half]
+    lassign [channels $groups] status chosen
+    if {$status ne "ok"} {
+        error "no channel plan for the history units of the $half half"
+    }
+    foreach group $groups channel $chosen {
+        lassign $group c part
+        dict set route $half,$c,$part $channel
+    }
 }
 
 proc wire_x {b} {
@@ -257,15 +307,32 @@ proc wire_x {b} {
 
 set array_top [expr {[row_y [expr {$rows - 1}]] + [half_height $history_size]}]
 
-# collection lines beyond the outer dummy row, and trunks at the left
-proc collection_y {half cap} {
-    global array_top history
-    return [mirror $half [expr {$array_top + 3.0 + 3.5 * [lsearch $history $cap]}]]
+proc channel_x {channel} {
+    lassign [split $channel ,] kind b
+    return [expr {$kind eq "gap" ? [wire_x $b] : [column_x $b] + 8.0}]
 }
 
-set trunk_x {}
-foreach cap $history {
-    lappend trunk_x [expr {-4.0 - 3.6 * [lsearch $history $cap]}]
+# collection lines beyond the outer dummy row
+proc collection_y {half part} {
+    global array_top parts
+    return [mirror $half [expr {$array_top + 3.0 + 3.5 * [lsearch $parts $part]}]]
+}
+
+# Mode gates stand left of the array at the slot pitch, ch1's nearest, each
+# p gate in the p half and its n partner below it. Leg i of a pair's gate
+# sits at gate_x; the four trunks of a pair (history and switched part, p and
+# n) fall between the legs' source strips, over the gate they serve.
+proc gate_x {pair leg} {
+    global slot_offsets slot_pitch gate_legs
+    set slot [expr {1 + $gate_legs * ($pair - 1) + $leg}]
+    return [expr {[column_x 0] + [lindex $slot_offsets 0] - $slot_pitch * $slot}]
+}
+
+set trunk_x [dict create]
+foreach pair {1 2 3} {
+    foreach part [list ch${pair}p ch${pair}p_sw ch${pair}n_sw ch${pair}n] leg {1 2 3 4} {
+        dict set trunk_x $part [expr {[gate_x $pair $leg] + 0.73}]
+    }
 }
 
 foreach half {p n} {
@@ -280,18 +347,20 @@ foreach half {p n} {
             } elseif {$r < $rotating_rows} {
                 unit $size $x $y
             } elseif {[dict exists $owner $half,$c,$r]} {
-                set cap [dict get $owner $half,$c,$r]
+                set part [dict get $owner $half,$c,$r]
                 unit $size $x $y
-                set b [side $half $c $cap]
-                if {$b == $c} {
-                    via 4 [expr {$x + 8.0}] $y
-                    hline metal5 $y 1.6 [expr {$x + 8.0}] [wire_x $b]
-                } else {
+                set channel [dict get $route $half,$c,$part]
+                if {$channel eq "gap,[expr {$c - 1}]"} {
                     via 4 [expr {$x - 9.5}] $y
-                    hline metal5 $y 1.6 [wire_x $b] [expr {$x - 9.5}]
+                    hline metal5 $y 1.6 [channel_x $channel] [expr {$x - 9.5}]
+                } elseif {$channel eq "gap,$c"} {
+                    via 4 [expr {$x + 8.0}] $y
+                    hline metal5 $y 1.6 [expr {$x + 8.0}] [channel_x $channel]
+                } else {
+                    via 4 [expr {$x + 8.0}] $y
                 }
-                if {![dict exists $low $b]} {
-                    dict set low $b $y
+                if {![dict exists $low $channel]} {
+                    dict set low $channel [list $part $y]
                 }
             } else {
                 dummy $size $x $y
@@ -300,14 +369,14 @@ foreach half {p n} {
     }
 
     # wires out to the collection lines
-    dict for {b y} $low {
-        set cap [dict get $wire $half,$b]
-        set end [collection_y $half $cap]
-        vline metal5 [wire_x $b] 1.6 [expr {$y - [mirror $half 0.8]}] $end
-        via 4 [wire_x $b] $end
+    dict for {channel start} $low {
+        lassign $start part y
+        set end [collection_y $half $part]
+        vline metal5 [channel_x $channel] 1.6 [expr {$y - [mirror $half 0.8]}] $end
+        via 4 [channel_x $channel] $end
     }
-    foreach cap $history tx $trunk_x {
-        set cy [collection_y $half $cap]
+    dict for {part tx} $trunk_x {
+        set cy [collection_y $half $part]
         hline metal4 $cy 2.0 [expr {$tx - 1.0}] [expr {[wire_x $columns] + 1.0}]
         via 4 $tx $cy
     }
@@ -325,14 +394,16 @@ for {set c 0} {$c < $all_columns} {incr c} {
     vline metal4 $x 0.48 [expr {-[row_y 0]}] [row_y 0]
 }
 
-# history trunks
-foreach cap $history tx $trunk_x {
-    vline metal5 $tx 1.6 [collection_y n $cap] [collection_y p $cap]
+# trunks of the history and switched parts
+dict for {part tx} $trunk_x {
+    vline metal5 $tx 1.6 [collection_y n $part] [collection_y p $part]
 }
 
 # buses and phase lines
 
-set left_end [expr {[lindex $trunk_x end] - 3.0}]
+set gate_left [expr {[gate_x 3 [expr {$gate_legs - 1}]] - 1.6}]
+set gate_right [expr {[gate_x 1 0] + 2.5}]
+set left_end [expr {$gate_left - 3.0}]
 set joiner_x [expr {$left_end - 1.0}]
 set right_end [expr {[column_x [expr {$all_columns - 1}]] + 12.035}]
 
@@ -342,15 +413,19 @@ proc bus_y {bus} {
 }
 
 proc phase_y {half phase} {
-    global phases phase_base phase_pitch
-    return [mirror $half [expr {$phase_base + [lsearch $phases $phase] * $phase_pitch}]]
+    global phases phase_base phase_pitch mode_lines
+    set index [lsearch $phases $phase]
+    if {$index < 0} {
+        set index [expr {[lsearch $mode_lines $phase] - [llength $mode_lines]}]
+    }
+    return [mirror $half [expr {$phase_base + $index * $phase_pitch}]]
 }
 
 foreach bus $buses {
     hline metal3 [bus_y $bus] $bus_width $left_end $right_end
 }
-foreach cap $history tx $trunk_x {
-    stack 3 5 $tx [bus_y $cap]
+foreach cap $history {
+    stack 3 5 [dict get $trunk_x $cap] [bus_y $cap]
 }
 
 # Phase lines run in met1 under the rotating row, where the units' bottom
@@ -375,6 +450,20 @@ foreach phase $phases {
     incr i
 }
 set far_left [expr {$joiner_x - 0.6 * $i - 3.0}]
+
+# The mode lines stay static through a wake, so they run only over the mode
+# gates, at the phase pitch below the stack, and their two copies are joined
+# just left of the gates.
+set i 0
+foreach line $mode_lines {
+    set x [expr {$gate_left - 0.6 * $i - 0.6}]
+    foreach half {p n} {
+        hline metal1 [phase_y $half $line] $phase_width [expr {$x - 0.3}] $gate_right
+        via 1 $x [phase_y $half $line]
+    }
+    vline metal2 $x 0.2 [phase_y n $line] [phase_y p $line]
+    incr i
+}
 
 # switches
 
@@ -515,9 +604,36 @@ set vcm_strip [expr {$x + $strip_offset}]
 set reach [expr {$pfet_base + 3.9}]
 vline metal4 $vcm_strip $strip_width [expr {-$reach}] $reach
 
+# Source straps of a mode gate: met3 1.6 um wide, and an array of via3 cuts
+# up to the switched part's trunk, so that the wiring adds little to the
+# gate's Ron.
+proc gate_straps {half pair} {
+    global nfet_base pfet_base gate_legs trunk_x
+    set first [expr {[gate_x $pair [expr {$gate_legs - 1}]] - 0.72}]
+    set last [expr {[gate_x $pair 0] + 2.18}]
+    set tx [dict get $trunk_x ch$pair${half}_sw]
+    foreach y [list [expr {$nfet_base + 7.05}] [expr {$pfet_base + 3.595}]] {
+        set y [mirror $half $y]
+        hline metal3 $y 1.6 $first $last
+        square metal4 $tx $y 1.6
+        square via3 $tx $y 1.2
+        via 4 $tx $y
+    }
+}
+
+# mode gates: legs from the switched part's trunk to the history bus
+foreach pair {1 2 3} {
+    foreach half {p n} {
+        for {set i 0} {$i < $gate_legs} {incr i} {
+            leg $half [gate_x $pair $i] mode ch$pair$half
+        }
+        gate_straps $half $pair
+    }
+}
+
 # supplies: ring rails of each device row, n-wells, and the vdd end line
 
-set row_left [expr {[column_x 0] - 12.035}]
+set row_left $gate_left
 foreach half {p n} {
     set vss_y [mirror $half [expr {$nfet_base + 0.265}]]
     set vdd_y [mirror $half [expr {$pfet_base + 0.265}]]
@@ -539,12 +655,14 @@ set names [dict create]
 foreach bus {vinp vinn} {
     dict set names $bus [list metal3 [expr {$left_end + 0.5}] [bus_y $bus]]
 }
-foreach cap $history tx $trunk_x {
-    dict set names $cap [list metal5 $tx 0]
+dict for {part tx} $trunk_x {
+    dict set names $part [list metal5 $tx 0]
 }
 foreach phase $phases {
     dict set names $phase [list metal1 [expr {$joiner_x + 0.5}] [phase_y p $phase]]
 }
+dict set names mode [list metal1 $gate_left [phase_y p mode]]
+dict set names mode_b [list metal1 $gate_left [phase_y p mode_b]]
 dict set names vcm [list metal4 $vcm_strip 0]
 dict set names vdd [list metal4 [expr {$far_left + 1.0}] 0]
 dict set names vss [list metal4 [expr {[column_x 0] + 11.775}] [row_y 0]]
@@ -555,9 +673,11 @@ foreach port $ports {
     pin $port $layer $x $y $index
     incr index
 }
-foreach cap {ch1p ch1n ch2p ch2n} {
-    lassign [dict get $names $cap] layer x y
-    pin $cap $layer $x $y
+foreach part $parts {
+    if {$part ni $ports} {
+        lassign [dict get $names $part] layer x y
+        pin $part $layer $x $y
+    }
 }
 
 select top cell
