@@ -39,7 +39,8 @@ switch is two legs in parallel (W=20 and W=10 in all), so both device rows are
 only as tall as a share switch. A node column holds five legs a half: the two
 sample legs, then the legs to ch1, ch2 and ch3. The pair shorts sit in the
 left dummy column and the precharge switches, whose common side is ``vcm``,
-in the right one.
+in the right one. The six mode gates stand in the switch row left of the
+array, next to the history trunks (see below).
 
 Each half of the array holds, from the axis outward:
 
@@ -57,15 +58,17 @@ Unit sizes and counts
 ---------------------
 
 The kernel uses two sizes of the kit's ``sky130_fd_pr__cap_mim_m3_1``. Both
-sizes and both counts sit at the top of ``layout/kernel.tcl``, and
-``rotating_cap`` and ``history_cap`` in ``spice/kernel.spice`` must hold the
-same units, since the schematic is LVS's reference.
+sizes and the three counts sit at the top of ``layout/kernel.tcl``, and
+``rotating_cap``, ``history_fixed`` and ``history_switched`` in
+``spice/kernel.spice`` must hold the same units, since the schematic is LVS's
+reference.
 
 ============= ========== ============= ===================================
 unit          size (um)  value at tt   used for
 ============= ========== ============= ===================================
 small         16.8       0.575 pF      rotating capacitors, 2 a capacitor
-large         22.21      1.000 pF      history capacitors, 22 a capacitor
+large         22.21      1.000 pF      history capacitors, 10 fixed and
+                                        12 switched a capacitor
 ============= ========== ============= ===================================
 
 The values are those that the ``model`` bench's block run simulates for one
@@ -99,38 +102,78 @@ plates of the 16.8 um units cover them up to 45.14 um (the kit's met3 stops
 rotating unit or a wider phase pitch would leave the outer lines
 unshielded. The phase drivers were sized on lines 0.4 um wide at 0.8 um
 pitch, which only the 19.6 um units covered. At the 0.68 um pitch the lines
-are 0.34 um wide, and the extracted load of each ring phase line (137 to
-184 fF) stays within 2.3 % of what it was, so the drivers see the load that
-they were sized for.
+are 0.34 um wide. Each line also crosses the mode gates on its way from the
+joiners to the array, and its extracted load is 154 to 199 fF on a ring
+phase line, about 15 fF (8 to 11 %) more than before the mode gates were
+drawn.
 
-Changing Ch to 24 units is the line ``set history_units 24`` in the script
-plus two more units in ``history_cap``. A half holds three capacitors' units
-in ten columns, so 24 units take 8 history rows a half instead of 7. The
-rotating capacitors follow ``rotating_size`` and the two units of
+Re-tuning the fixed part to 11 units is the line ``set
+history_fixed_units 11`` in the script plus one more unit in
+``history_fixed``; the switched part follows ``history_switched_units`` in the
+same way. A half holds the units of both parts of three capacitors in ten
+columns, so up to 23 units a capacitor fit in 7 history rows a half and 24
+take 8. The rotating capacitors follow ``rotating_size`` and the two units of
 ``rotating_cap``.
 
 History capacitors
 ------------------
 
-The history units fill the upper half column by column from the axis
-outward, one capacitor after the other (ch1p, ch1n, ch2p, ch2n, ch3p, ch3n,
-11 units each). The lower half is the upper half turned by 180 degrees about
-the array's centre: unit (c, r) below the axis belongs to the capacitor of
-unit (11 - c, r) above it. Every history capacitor is therefore
-point-symmetric about the centre, and a linear gradient moves the p and n
-capacitors alike.
+Each history capacitor is two parts: the fixed part on the history node
+(ch1p, say) and the switched part on its own node (ch1p_sw), which the mode
+gate joins to the history node in the 1 MHz mode. The array treats the
+twelve parts alike. Their units fill the upper half column by column from
+the axis outward, one part after the other (ch1p, ch1n, ch1p_sw, ch1n_sw,
+ch2p, and so on, 5 units a half of a fixed part and 6 of a switched one). The
+lower half is the upper half turned by 180 degrees about the array's centre:
+unit (c, r) below the axis belongs to the part of unit (11 - c, r) above it.
+Every part is therefore point-symmetric about the centre, and a linear
+gradient moves the p and n capacitors, and the fixed and switched parts,
+alike.
 
-An odd count is allowed. With 23 units, say, the upper half holds 12 units
-of each p capacitor and 11 of its n partner, and the image of the twelfth
-p unit belongs to the n partner. Each pair then has 23 units a side and is
-point-symmetric as a pair, and only that one unit stands off the centroid.
+An odd count is allowed. With 11 fixed units, say, the upper half holds 6
+units of each p fixed part and 5 of its n partner, and the image of the
+sixth p unit belongs to the n partner. Each pair then has 11 units a side and
+is point-symmetric as a pair, and only that one unit stands off the
+centroid.
 
-Since a capacitor has more units than a column has rows, a column holds at
-most two capacitors. Each unit reaches a met5 wire over the gap at its left or
-its right, whichever carries its own capacitor, so no history wire crosses a
-plate of another net. The wires run out past the dummy rows to six met4
-collection lines, which meet six met5 trunks at the left edge, and each trunk
-drops onto its bus line in the switch row.
+Each unit reaches a met5 wire on a channel: the gap at its left or right, or,
+if its part is the outermost one in the column, a wire over the column
+itself, which passes only over that part's own plates and the dummies beyond.
+A channel carries one part, so no history wire crosses a plate of another
+net. A half holds twelve parts but only eleven gaps, so the script searches
+for a channel plan and stops with an error if there is none (a plan exists
+for 10 to 12 fixed units with 10 to 13 switched ones). The wires run out
+past the dummy rows to twelve met4 collection lines a half, which meet twelve
+met5 trunks over the mode gates.
+
+Mode gates
+----------
+
+Each mode gate is six legs in parallel (W=60 and W=30 in all, as in
+``xschem/mode_tg.sch``), placed at the slot pitch of 3.6 um left of the
+array. The gate of ch1 is nearest the array, then those of ch2 and ch3. The p
+gates sit in the p half of the switch row and their n partners below them.
+The four trunks of a capacitor pair (ch1p, ch1p_sw, ch1n_sw, ch1n for the
+first) run over that pair's gates, between the legs' source contacts:
+
+* a switched trunk drops through a via3 array onto two met3 straps 1.6 um
+  wide, which join the sources of its gate's nfets and pfets,
+* the drains run down the legs' own met2 straps to the history bus,
+* the history trunk drops onto the same bus a few um away.
+
+So the path from the switched part to the history node stays within its
+gate's 22 um. We estimate its wiring at about 2.5 ohm, mostly the single via1
+and via2 cuts and the 0.2 um met2 drain straps of the twelve devices, against
+the gate's own 23 ohm at the slow corner. The extraction holds capacitance
+only, so that resistance is not simulated.
+
+``mode`` and ``mode_b`` are static through a wake, so they do not join the
+phase stack (which has no room under the rotating row). They run in met1 at
+the phase pitch just below it (27.84 um and 28.52 um from the axis), over
+the mode gates alone, and their two copies are joined and labelled just left
+of the gates. The planted fault ``tests/faults/layout_mode_gate_polarity.patch``
+exchanges the two lines' labels, so that every mode gate's nfets hang on
+``mode_b`` and its pfets on ``mode``. The kernel's LVS reports it.
 
 Cross-swap
 ----------
@@ -150,10 +193,12 @@ to the schematic (LVS between the two matches).
 Area and extraction
 -------------------
 
-The kernel measures 345 um by 599 um, ``kernel.area_um2`` = 2.0684e5 um2 (as
-signoff prints it). The two dummy rows where the sizes meet take 42.2 um of
-that height a half. DRC (KLayout and Magic) and LVS are clean, from
-``signoff run signoff/kernel.toml`` at commit c7df416 (run kernel-c7df416).
+The kernel measures 388 um by 641 um, ``kernel.area_um2`` = 2.4882e5 um2 (as
+signoff prints it). Against the drawing with one part a capacitor (345 um by
+599 um), the mode gates add 43 um of width and the six more collection lines
+21 um of height a half. The two dummy rows where the sizes meet take 42.2 um
+of that height a half. DRC (KLayout and Magic) and LVS are clean, from
+``signoff run signoff/kernel.toml --only drc,lvs,pex``.
 
 Magic extracts the met4 of every MIM unit's top contact over the unit's own
 bottom plate as wiring, since the MIM layer does not shield it in Magic's
@@ -171,24 +216,37 @@ node                      extracted fF  without the units fF
 ========================= ============= ====================
 each of ra0 ... rb4        112.4         57.8
 ten rotating nodes, sum   1123          578
-ch1p                      1353          336
-ch1n                      1435          418
-ch2p                      1389          372
-ch2n                      1439          422
-ch3p                      1392          375
-ch3n                      1412          395
-vinp                      171.3
-vinn                      170.5
+ch1p                      874           412
+ch1n                      888           426
+ch2p                      885           423
+ch2n                      934           472
+ch3p                      866           404
+ch3n                      910           448
+ch1p_sw                   848           294
+ch1n_sw                   874           320
+ch2p_sw                   905           351
+ch2n_sw                   913           359
+ch3p_sw                   911           357
+ch3n_sw                   909           354
+vinp                      180.8
+vinn                      180.0
+mode                      94.7
+mode_b                    66.8
 ========================= ============= ====================
 
 Of the 57.8 fF on a rotating node, 15.5 fF goes to vss (strip and straps),
 8.3 fF to vdd (straps over the n-well), 5.9 fF each to vinp and vinn (the
 strips of the sample legs beside each other), 16.8 fF to the history nets,
 mostly through the share legs, and 5.5 fF to the phase lines. The largest
-coupling between two history nets is 99 fF (ch3p to ch3n), about 0.4 % of Ch.
+coupling between two history nets is 89 fF (ch3p_sw to ch3n_sw), about 0.7 %
+of the switched part. A history node couples to its own switched part by 54
+to 71 fF, which stays on the history node in the 2 MHz mode, when the
+switched part is parked. ``mode_b`` couples 10.8 fF to ``p0s1``, its
+neighbour in the stack.
 
 With the units and the switches' junctions, the ``model`` bench's block runs
-(run model-63e7f5b) find these node totals:
+(run model-63e7f5b) found these node totals on the drawing with one part a
+capacitor:
 
 ========= ================== ==================== ================
 corner    rotating node (pF) history nodes (pF)   small unit (pF)
@@ -198,9 +256,9 @@ slow      1.501              26.20 to 26.29       0.648
 fast      1.203              20.86 to 20.95       0.506
 ========= ================== ==================== ================
 
-The kernel alone on this extraction (``kernel_tones`` of run kernel-c7df416,
-each output loaded with the input capacitance of a 150 uA follower, 109, 98
-and 113 fF) stays inside the 0.9 to 1.1 MHz limit:
+The kernel alone on that drawing's extraction (``kernel_tones`` of run
+kernel-c7df416, each output loaded with the input capacitance of a 150 uA
+follower, 109, 98 and 113 fF) stays inside the 0.9 to 1.1 MHz limit:
 
 ========= ============ ================
 corner    f3db (MHz)   rejection (dB)

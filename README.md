@@ -122,11 +122,13 @@ noise figure keeps 0.7 dB below its 9 dB row at fast, and 0.2 dB below the
 
 The kernel is drawn by `layout/kernel.tcl` (Magic, batch, `make layout`): 20
 rotating units of 16.8 um MIM next to a mirrored switch row through the
-middle, 132 history units of 22.21 um in common centroid behind them, a dummy
-row of each size where the two sizes meet and a ring of dummies, and the 80
-sampling and sharing transmission gates with the pair shorts and precharge
-gates in the switch row. It measures 345 um by 599 um, `kernel.area_um2` =
-2.0684e5 um2 (0.207 mm2) from `signoff run signoff/kernel.toml`.
+middle, 132 history units of 22.21 um behind them (each history capacitor a
+fixed part of 10 units and a switched part of 12, every part in common
+centroid), a dummy row of each size where the two sizes meet and a ring of
+dummies, and the 80 sampling and sharing transmission gates with the pair
+shorts and precharge gates in the switch row. The six mode gates stand at the
+row's left end. It measures 388 um by 641 um, `kernel.area_um2` = 2.4882e5
+um2 (0.249 mm2) from `signoff run signoff/kernel.toml`.
 `doc/layout.rst` describes the floorplan and the extraction; `make
 layout-png` redraws the picture (`layout/plot.py`, through KLayout's Python
 module).
