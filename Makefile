@@ -7,7 +7,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist rtl seq-bench seq-reset test tones mismatch layout layout-png crossings plots clean
+.PHONY: all netlist rtl seq-bench seq-reset test tones wide-corners mismatch layout layout-png crossings plots clean
 
 all: netlist rtl layout
 
@@ -20,6 +20,13 @@ test: netlist rtl
 tones: netlist rtl layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	signoff sim signoff/muniir.toml tones --corner tt
+
+# the 2 MHz mode's whole-filter decks at slow and fast, outside CI (about 20 CPU
+# minutes a corner, two at a time); CI runs them at tt
+wide-corners: netlist rtl layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	signoff sim signoff/muniir.toml tones_wide wake_wide --corner slow -j 2 --out build/wide/slow
+	signoff sim signoff/muniir.toml tones_wide wake_wide --corner fast -j 2 --out build/wide/fast
 
 # the block benches once at the crossings of the corner ranges, outside CI
 crossings: netlist rtl layout

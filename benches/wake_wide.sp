@@ -11,7 +11,8 @@ Xref ibias 0 ref_sink
 
 * source: 100 mV differential DC until 3.33 us, then a 1 MHz tone of 700 mVpp
 * differential EMF, which leaves at least 300 mVpp on the pins. The tone rises from
-* zero as the DC steps off, and the step has died away before the THD window opens.
+* zero as the DC steps off. The step rings down to -75 dBc in 0.7 us (kernel alone
+* at tt), so the THD window opens 0.8 us after it.
 Vdcp srcp tonep pwl(0 0.05 3.33u 0.05 3.331u 0)
 Vdcn srcn tonen pwl(0 -0.05 3.33u -0.05 3.331u 0)
 Vsrcp tonep vcm sin(0 0.175 1meg 3.33u)
@@ -43,7 +44,7 @@ set num_threads=1
 * for the sequencer's bridges alone, so the default of 7 is restored.
 option klu xtrtol=7
 save v(track) v(holdp) v(holdn) v(vinp) v(vinn)
-tran 1n 4.83u
+tran 1n 5.13u
 
 set wr_singlescale
 set wr_vecnames

@@ -4,8 +4,8 @@
 set rotating_units 2
 set rotating_size 16.8
 set history_fixed_units 10
-set history_switched_units 12
-set history_size 22.21
+set history_switched_units 11
+set history_size 22.5
 
 set output build/layout/kernel.gds
 

@@ -44,8 +44,9 @@ WIDE_DC_END = 3.33e-6
 WIDE_FINAL = 0.25e-6
 WIDE_THD_FREQ = 1.0e6
 WIDE_THD_EMF = 0.35
-# one whole period of 1 MHz, 0.5 us after the tone starts
-WIDE_THD_WINDOW = (3.83e-6, 4.83e-6)
+# one whole period of 1 MHz, 0.8 us after the tone starts: from 0.5 us the DC step's
+# ringing still read -55 dBc of false harmonics (whole filter at tt)
+WIDE_THD_WINDOW = (4.13e-6, 5.13e-6)
 
 
 def differential_samples(folder, name):

@@ -1,43 +1,42 @@
 * muniir kernel: charge-rotating IIR, five rotating pairs cross-swapped every journey
 
-* rotating capacitor, two MIM units of 17.2 um (0.61 pF each at tt), sized with the
-* history counts so that both modes sit centred on the extraction
+* rotating capacitor, two MIM units of 16.8 um (0.58 pF each at tt), the smallest that
+* still covers the phase lines
 .subckt rotating_cap top bot
-XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
-XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2
+XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=16.8 L=16.8
 .ends rotating_cap
 
-* history capacitor, fixed part: 11 units of 1 pF on the history node, the whole
-* history in the 2 MHz mode
+* history capacitor, fixed part: 10 units of 22.5 um (1.03 pF each at tt) on the
+* history node, the whole history in the 2 MHz mode; the unit's size centres both
+* modes on the extraction
 .subckt history_fixed top bot
-XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC2 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC3 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC4 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC5 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC6 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC7 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC8 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC9 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC10 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC2 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC3 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC4 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC5 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC6 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC7 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC8 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC9 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
 .ends history_fixed
 
-* history capacitor, switched part: 12 units of 1 pF behind the mode gate, so that
-* both parts, 23 units, set 1.0 MHz at tt in the 1 MHz mode
+* history capacitor, switched part: 11 units behind the mode gate, so that both parts
+* set 1.0 MHz at tt in the 1 MHz mode
 .subckt history_switched top bot
-XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC2 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC3 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC4 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC5 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC6 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC7 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC8 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC9 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC10 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-XC11 top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC2 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC3 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC4 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC5 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC6 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC7 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC8 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC9 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XC10 top bot sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
 .ends history_switched
 
 .subckt kernel vinp vinn ch3p ch3n
