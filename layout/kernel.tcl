@@ -10,7 +10,7 @@ set history_size 22.5
 set output build/layout/kernel.gds
 
 # grid of MIM units (um); rows keep 1.2 um between bottom plates
-set pitch_x 25.27
+set pitch_x 25.56
 set plate_gap 1.2
 set columns 10
 
