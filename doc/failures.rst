@@ -415,3 +415,33 @@ Tolerances that move the figures
   with one clock inverter for all seven flops, tried only as a profile,
   took 5 % off an offset sample, too little to change the block's
   architecture for.
+
+History counts of the 2 MHz mode
+  The first drawing of the split history (10 fixed and 12 switched units of
+  22.21 um) put the kernel alone at 2.092 MHz in the 2 MHz mode and 0.979 MHz
+  in the 1 MHz mode at tt, on its extraction. The 2 MHz mode then sat 1 %
+  below its 2.2 MHz limit at slow and the 1 MHz mode lost half its margin at
+  fast. Both modes move together with the rotating capacitors, and those
+  could not shrink (at 16.8 um they just cover the 24 phase lines), so the
+  ratio of the two modes' history had to change instead: the two modes need
+  about 2.07, and no pair of even counts comes near it (10 and 12 give
+  2.16). Fix: 10 fixed and 11 switched units, all of them 22.5 um (1.03 pF),
+  which put the kernel alone at 2.045 and 1.000 MHz at tt. The odd switched
+  count is point-symmetric as a pair of capacitors, as the 22-unit history
+  was, and every fixed part is point-symmetric on its own.
+
+MIM spacing of the larger history unit
+  With the history unit at 22.5 um in the 25.27 um column pitch, Magic
+  reported 22,792 capm.11 errors (a MIM capacitor within 1.34 um of the next
+  column's bottom plate): the kit's cell grows to the left with its size,
+  since the script aligns every unit at its right edge. Fix: columns of
+  25.56 um.
+
+Ringing of the step into the wide THD tone
+  The ``wake_wide`` deck steps its 100 mV of DC off as the 1 MHz tone starts.
+  With the THD window 0.5 us after that step, the whole filter at tt read
+  -55.5 dBc, with every harmonic from the second to the fifth between -60
+  and -63 dBc and a slope of 1.9 mV/us in the window: the step's ringing,
+  not distortion. On the kernel alone the false harmonics fell from -60 dBc
+  at 0.5 us to -79 dBc at 0.7 us, and a raised-cosine start of 0.2 us gained
+  nothing over the plain step. Fix: the window opens 0.8 us after the step.
