@@ -23,6 +23,8 @@ from muniir import post  # noqa: E402
 from muniir.measure import MeasureError  # noqa: E402
 
 LIMITS = os.path.join(ROOT, "signoff", "muniir.limits.toml")
+# the 2 MHz mode's rows are the project's own
+OWN_ROWS = os.path.join(ROOT, "signoff", "muniir.toml")
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -33,11 +35,12 @@ MODEL_COLUMNS = ("freq_hz", "gain_db", "nf_db", "nf_source_db", "nf_sampling_db"
 SWEEP_COLUMNS = ("zeq_over_rs", "nf_ref_db", "nf_design_db")
 
 NF_BAND = (0.1e6, 1e6)
+NF_BAND_WIDE = (0.2e6, 2e6)
 SOURCE_OHM = 2.5e3
 OUTPUT_RATE = 32e6
 ROTATING_PAIRS = 5
 
-FREQUENCY_TICKS = (0.1, 0.25, 0.5, 1, 2, 5)
+FREQUENCY_TICKS = (0.1, 0.25, 0.5, 1, 2, 5, 10)
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 
@@ -82,6 +85,12 @@ def model_curves(run):
             for corner in CORNERS}
 
 
+def model_curves_wide(run):
+    return {corner: read_curves(os.path.join(run, "model", corner, "model_curves_wide.csv"), MODEL_COLUMNS,
+                           finite=MODEL_COLUMNS[:2])
+            for corner in CORNERS}
+
+
 def sweep_curves(run):
     """The sweep bench's curve at the reference conditions, and the model bench's at this
     design's own, on one grid of Zeq/Rs."""
@@ -105,6 +114,24 @@ def tone_gains(run):
     for corner in CORNERS:
         figures = post.tones(os.path.join(run, "tones", corner))
         gains[corner] = np.array([figures[f"gain_{int(f / 1e3)}k_db"] for f in post.TONE_FREQS])
+    return gains
+
+
+def tone_gains_wide(runs):
+    """Gain in dB of each tone of the 2 MHz mode at each corner found in the runs' spec
+    folders, the first run first. CI runs the deck at tt alone, so the other corners
+    come from further runs (make wide-corners); tt must be in the first."""
+    gains = {}
+    for corner in CORNERS:
+        for run in runs:
+            folder = os.path.join(run, "tones_wide", corner)
+            if os.path.isdir(folder):
+                figures = post.tones_wide(folder)
+                gains[corner] = np.array([figures[f"gain_{int(round(f / 1e3))}k_db"]
+                                          for f in post.TONE_FREQS_WIDE])
+                break
+    if "tt" not in gains:
+        raise MeasureError(f"no tones_wide record at tt in {runs[0]}")
     return gains
 
 
@@ -157,7 +184,10 @@ def design_point(log_text, where):
 def read_limits():
     with open(LIMITS, "rb") as handle:
         rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    with open(OWN_ROWS, "rb") as handle:
+        own = {row["name"]: row for row in tomllib.load(handle)["spec"]}
     return {"nf": rows["noise_figure"]["max"], "nf_stretch": rows["noise_figure_stretch"]["max"],
+            "nf_wide": own["noise_figure_wide"]["max"],
             "optimum": (rows["noise_optimum"]["min"], rows["noise_optimum"]["max"])}
 
 
@@ -184,48 +214,57 @@ def save(figure, out, name):
 
 # Gain against frequency
 
-def plot_gain(gains, curves, out):
+def plot_gain(gains, curves, out, freqs=post.TONE_FREQS, bench="tones", mode="1 MHz",
+              name="gain.png"):
     figure, axes = new_figure()
     for corner in CORNERS:
-        axes.plot(post.TONE_FREQS / 1e6, gains[corner], MARKERS[corner], color=COLOURS[corner],
-                  label=f"{corner}, tones bench")
+        if corner in gains:
+            axes.plot(freqs / 1e6, gains[corner], MARKERS[corner], color=COLOURS[corner],
+                      label=f"{corner}, {bench} bench")
         if curves:
             axes.plot(curves[corner]["freq_hz"] / 1e6, curves[corner]["gain_db"], "-",
                       color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
     frequency_axis(axes)
     axes.set_ylabel("gain, source EMF to held samples (dB)")
-    axes.set_title("Gain of the whole filter")
+    axes.set_title(f"Gain of the whole filter, {mode} mode")
+    notes = []
     if not curves:
-        axes.text(0.02, 0.04, "model curves not drawn (--no-model)", transform=axes.transAxes,
-                  fontsize=8)
+        notes.append("model curves not drawn (--no-model)")
+    absent = [corner for corner in CORNERS if corner not in gains]
+    if absent:
+        notes.append(f"no {bench} record at {', '.join(absent)}")
+    if notes:
+        axes.text(0.02, 0.04, "; ".join(notes), transform=axes.transAxes, fontsize=8)
     axes.legend(fontsize=8, ncol=2 if curves else 1)
-    return save(figure, out, "gain.png")
+    return save(figure, out, name)
 
 
 # Noise figure against frequency
 
-def plot_noise_figure(curves, limits, out):
+def plot_noise_figure(curves, limits, out, band=NF_BAND, limit="nf", stretch="nf_stretch",
+                      mode="1 MHz", name="noise_figure.png"):
     figure, axes = new_figure()
     for corner in CORNERS:
         axes.plot(curves[corner]["freq_hz"] / 1e6, curves[corner]["nf_db"], "-",
                   color=COLOURS[corner], label=corner)
-    axes.axhline(limits["nf"], color="black", linewidth=1, label=f"limit {limits['nf']:g} dB")
-    axes.axhline(limits["nf_stretch"], color="black", linestyle=":", linewidth=1,
-                 label=f"stretch {limits['nf_stretch']:g} dB")
-    axes.axvspan(NF_BAND[0] / 1e6, NF_BAND[1] / 1e6, color="grey", alpha=0.12,
-                 label="band of the mean")
+    axes.axhline(limits[limit], color="black", linewidth=1, label=f"limit {limits[limit]:g} dB")
+    if stretch:
+        axes.axhline(limits[stretch], color="black", linestyle=":", linewidth=1,
+                     label=f"stretch {limits[stretch]:g} dB")
+    axes.axvspan(band[0] / 1e6, band[1] / 1e6, color="grey", alpha=0.12, label="band of the mean")
     frequency_axis(axes)
     # the curves rise steeply above the band, so the axis stops a little above the limit
-    in_band = [curves[corner]["nf_db"][(curves[corner]["freq_hz"] >= NF_BAND[0])
-                                       & (curves[corner]["freq_hz"] <= NF_BAND[1])]
+    in_band = [curves[corner]["nf_db"][(curves[corner]["freq_hz"] >= band[0])
+                                       & (curves[corner]["freq_hz"] <= band[1])]
                for corner in CORNERS]
-    lowest = min([limits["nf_stretch"]] + [float(np.min(values)) for values in in_band if len(values)])
-    highest = max([limits["nf"]] + [float(np.max(values)) for values in in_band if len(values)])
+    floor = limits[stretch] if stretch else limits[limit]
+    lowest = min([floor] + [float(np.min(values)) for values in in_band if len(values)])
+    highest = max([limits[limit]] + [float(np.max(values)) for values in in_band if len(values)])
     axes.set_ylim(lowest - 1, highest + 6)
     axes.set_ylabel("noise figure (dB)")
-    axes.set_title("Noise figure against 5 kohm differential, model estimate")
+    axes.set_title(f"Noise figure against 5 kohm differential, {mode} mode, model estimate")
     axes.legend(fontsize=8)
-    return save(figure, out, "noise_figure.png")
+    return save(figure, out, name)
 
 
 # Noise figure against Zeq/Rs
@@ -279,15 +318,20 @@ def main(argv):
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     parser.add_argument("--no-model", action="store_true",
                         help="draw without the model's files: gain without its curves, and wake")
+    parser.add_argument("--wide", action="append", default=[], metavar="RUN",
+                        help="a further spec folder with tones_wide records at other corners "
+                             "(make wide-corners), searched after RUN")
     arguments = parser.parse_args(argv[1:])
 
     # every input before any plot, so a missing one writes nothing
     try:
         gains = tone_gains(arguments.run)
+        gains_wide = tone_gains_wide([arguments.run, *arguments.wide])
         wake = wake_record(arguments.run)
-        curves = sweep = None
+        curves = curves_wide = sweep = None
         if not arguments.no_model:
             curves = model_curves(arguments.run)
+            curves_wide = model_curves_wide(arguments.run)
             sweep = sweep_curves(arguments.run)
         limits = read_limits()
     except (MeasureError, OSError, KeyError) as error:
@@ -295,9 +339,14 @@ def main(argv):
         return 1
 
     os.makedirs(arguments.out, exist_ok=True)
-    written = [plot_gain(gains, curves, arguments.out), plot_wake(*wake, arguments.out)]
+    written = [plot_gain(gains, curves, arguments.out),
+               plot_gain(gains_wide, curves_wide, arguments.out, post.TONE_FREQS_WIDE, "tones_wide",
+                         "2 MHz", "gain_wide.png"),
+               plot_wake(*wake, arguments.out)]
     if not arguments.no_model:
         written += [plot_noise_figure(curves, limits, arguments.out),
+                    plot_noise_figure(curves_wide, limits, arguments.out, NF_BAND_WIDE, "nf_wide", None,
+                                      "2 MHz", "noise_figure_wide.png"),
                     plot_sweep(sweep, limits, arguments.out)]
     for path in written:
         print(f"{path} {os.path.getsize(path)} bytes")

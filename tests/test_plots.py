@@ -42,6 +42,8 @@ def write_model(run):
     for corner in plots.CORNERS:
         rows = [(f, -7 - (f / 1e6) ** 2, 8 + f / 1e7, 5, 4, 3, 2) for f in freqs]
         write_csv(os.path.join(run, "model", corner, "model_curves.csv"), plots.MODEL_COLUMNS, rows)
+        rows = [(2 * f, -7 - (f / 1e6) ** 2, 8 + f / 1e7, 5, 4, 3, 2) for f in freqs]
+        write_csv(os.path.join(run, "model", corner, "model_curves_wide.csv"), plots.MODEL_COLUMNS, rows)
     ratios = np.linspace(0.5, 3.5, 13)
     write_csv(os.path.join(run, "sweep", "tt", "sweep.csv"), plots.SWEEP_COLUMNS[:2],
               [(x, 4 + (x - 1.7) ** 2) for x in ratios])
@@ -49,6 +51,19 @@ def write_model(run):
               (plots.SWEEP_COLUMNS[0], plots.SWEEP_COLUMNS[2]), [(x, 7 + (x - 2.0) ** 2) for x in ratios])
     with open(os.path.join(run, "model", "tt", "command.log"), "w") as handle:
         handle.write("nf_db = 7.7\nzeq_over_rs = 1.85\nf3db_mhz = 0.97\n")
+
+
+def write_wide(folder, corner, scale=None):
+    """A tones_wide record of the known first-order filter at 2 MHz, scaled by corner."""
+    scale = SCALES[corner] if scale is None else scale
+
+    def response(t):
+        return scale * known_signals.first_order_tones(t, post.TONE_FREQS_WIDE, 2 * known_signals.FC)
+
+    path = folder / corner
+    path.mkdir(parents=True)
+    known_signals.write_record(path, "tones_wide.dat", lambda t: 1.2 + response(t) / 2,
+                               lambda t: 1.2 - response(t) / 2)
 
 
 @pytest.fixture(scope="module")
@@ -60,6 +75,7 @@ def run(tmp_path_factory):
         folder.mkdir(parents=True)
         known_signals.write_record(folder, "tones.dat", lambda t: 1.2 + scale * response(t) / 2,
                                    lambda t: 1.2 - scale * response(t) / 2)
+    write_wide(root / "tones_wide", "tt")
     wake = root / "wake" / "tt"
     wake.mkdir(parents=True)
     step = (lambda t: 1.2 + 0.02 * (t > 1e-6), lambda t: 1.2 - 0.02 * (t > 1e-6))
@@ -159,7 +175,7 @@ def test_ready_time_missing_or_garbled_fails(text):
 def test_plots_without_the_model(run, tmp_path):
     out = tmp_path / "out"
     assert plots.main(["plots.py", str(run), "--out", str(out), "--no-model"]) == 0
-    assert sorted(os.listdir(out)) == ["gain.png", "wake.png"]
+    assert sorted(os.listdir(out)) == ["gain.png", "gain_wide.png", "wake.png"]
     for name in os.listdir(out):
         assert png_size(out / name) == (640, 400)
         assert os.path.getsize(out / name) < 60e3
@@ -174,12 +190,33 @@ def test_missing_model_fails_and_writes_nothing(run, tmp_path):
 def test_every_plot_with_the_model(run, tmp_path):
     full = tmp_path / "spec"
     full.mkdir()
-    for bench in ("tones", "wake"):
+    for bench in ("tones", "tones_wide", "wake"):
         (full / bench).symlink_to(run / bench)
     write_model(str(full))
     out = tmp_path / "out"
     assert plots.main(["plots.py", str(full), "--out", str(out)]) == 0
-    assert sorted(os.listdir(out)) == ["gain.png", "noise_figure.png", "sweep.png", "wake.png"]
+    assert sorted(os.listdir(out)) == ["gain.png", "gain_wide.png", "noise_figure.png",
+                                       "noise_figure_wide.png", "sweep.png", "wake.png"]
+
+
+def test_wide_gains_from_further_runs(run, tmp_path):
+    corners = tmp_path / "corners"
+    for corner in ("slow", "fast"):
+        write_wide(corners / "tones_wide", corner)
+    # a second tt record, 6 dB down, which the first run's must win over
+    write_wide(corners / "tones_wide", "tt", scale=0.5)
+    gains = plots.tone_gains_wide([str(run), str(corners)])
+    assert sorted(gains) == ["fast", "slow", "tt"]
+    assert gains["slow"][0] - gains["tt"][0] == pytest.approx(20 * np.log10(0.5), abs=1e-3)
+    assert gains["fast"][0] - gains["tt"][0] == pytest.approx(20 * np.log10(2.0), abs=1e-3)
+    only_tt = plots.tone_gains_wide([str(run)])
+    assert sorted(only_tt) == ["tt"]
+
+
+def test_wide_gains_without_tt_fail(tmp_path):
+    write_wide(tmp_path / "tones_wide", "slow")
+    with pytest.raises(MeasureError):
+        plots.tone_gains_wide([str(tmp_path)])
 
 
 def test_wake_without_ready_fails(run, tmp_path):
