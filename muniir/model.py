@@ -11,7 +11,8 @@ the paper's settled charge sharing, so each slot is a continuous-time RC network
 matrix exponential gives the slot's A matrix, and the ten slots of the cross-swap period
 (two journeys of every rotating capacitor) compose into the period's A matrix. The
 follower and the ADC's sampling capacitor are states of the same description, and so are
-the input nodes between the source's resistors and the sampling gates.
+the input nodes between the source's resistors and the sampling gates, and so is the
+switched part of each history capacitor, tied to its history node through the mode gate.
 """
 
 import re
@@ -172,6 +173,10 @@ class Kernel:
     sample_injection: float = 0.0
     # capacitance of each input node, between the source's resistor and its gates
     c_input: float = None
+    # Switched part of each history capacitor (in history_nodes order) behind its mode
+    # gate. r_mode None parks it (the 2 MHz mode), and zero joins it to its history node.
+    c_switched: tuple = None
+    r_mode: float = None
 
     @property
     def output_rate(self):
@@ -185,6 +190,31 @@ def ideal_kernel(cs, ch, r_switch, temp_k=T0, t_on=SLOT, feedback=-1, history=HI
     return Kernel(c_rotating=(cs,) * (2 * pairs), c_history=(ch,) * (2 * history),
                   r_sample=r_switch, r_share=r_switch, t_on=t_on, temp_k=temp_k,
                   schedule=schedule, output_slots=(pairs - 1, 2 * pairs - 1))
+
+
+def mode_gates(kernel, count):
+    """Whether the switched parts are states of the model, after checking them."""
+    if kernel.c_switched is None:
+        if kernel.r_mode is not None:
+            raise ModelError("a mode gate's resistance without a switched part")
+        return False
+    if len(kernel.c_switched) != count:
+        raise ModelError(f"{len(kernel.c_switched)} switched parts for {count} history capacitors")
+    if not all(np.isfinite(kernel.c_switched)) or min(kernel.c_switched) <= 0:
+        raise ModelError(f"switched parts of {kernel.c_switched} F")
+    if kernel.r_mode is None:
+        return False
+    if not (np.isfinite(kernel.r_mode) and kernel.r_mode >= 0):
+        raise ModelError(f"mode gate of {kernel.r_mode} ohm")
+    return True
+
+
+def history_total(kernel):
+    """Capacitance of each history capacitor as the mode joins it."""
+    total = np.array(kernel.c_history, dtype=float)
+    if kernel.c_switched is not None and kernel.r_mode is not None:
+        total = total + np.array(kernel.c_switched)
+    return total
 
 
 # State space over one period
@@ -224,12 +254,21 @@ def kernel_system(kernel, probe=None):
         names += ["adcp", "adcn"]
     if kernel.c_input is not None:
         names += ["vinp", "vinn"]
+    c_history = np.array(kernel.c_history, dtype=float)
+    switched = mode_gates(kernel, n_hist)
+    if switched and kernel.r_mode == 0:
+        c_history = c_history + np.array(kernel.c_switched)
+        switched = False
+    if switched:
+        names += [f"{node}_sw" for node in history]
     index = {name: i for i, name in enumerate(names)}
     size = len(names)
 
     capacitance = np.zeros(size)
     capacitance[:n_rot] = kernel.c_rotating
-    capacitance[n_rot:n_rot + n_hist] = kernel.c_history
+    capacitance[n_rot:n_rot + n_hist] = c_history
+    if switched:
+        capacitance[[index[f"{node}_sw"] for node in history]] = kernel.c_switched
     if kernel.follower:
         capacitance[index["outp"]] = capacitance[index["outn"]] = kernel.follower.c_load
     if kernel.adc:
@@ -349,6 +388,17 @@ def kernel_system(kernel, probe=None):
                     inject(f"sharing_reset{r}", column, thermal * kernel.r_share)
                 else:
                     raise ModelError(f"unknown switch kind {switch.kind!r}")
+
+        if switched:
+            g = 1.0 / kernel.r_mode
+            for node in history:
+                h, part = index[node], index[f"{node}_sw"]
+                conductance[[h, part], [h, part]] += g
+                conductance[h, part] -= g
+                conductance[part, h] -= g
+                column = np.zeros(size)
+                column[h], column[part] = -g, g
+                inject(f"mode_{node}", column, thermal * kernel.r_mode)
 
         if kernel.follower:
             follower = kernel.follower
@@ -635,14 +685,24 @@ def sampling_cap(ratio, r_source=SOURCE_R, pairs=PAIRS, output_rate=1 / (PAIRS *
 
 
 def tune_history(kernel, f3db, low_factor=2.0, high_factor=60.0):
-    """The same kernel with every history capacitor scaled for a given -3 dB frequency."""
+    """The same kernel with every history capacitor scaled for a given -3 dB frequency.
+
+    Both parts of a split history are scaled alike, and ratio is the mean of their sum
+    in the kernel's mode over the mean rotating capacitor.
+    """
     from scipy.optimize import brentq
 
     cs = float(np.mean(kernel.c_rotating))
     base = np.array(kernel.c_history)
+    switched = None if kernel.c_switched is None else np.array(kernel.c_switched)
+    total = float(np.mean(history_total(kernel)))
 
     def scaled(ratio):
-        return replace(kernel, c_history=tuple(base / np.mean(base) * ratio * cs))
+        scale = ratio * cs / total
+        parts = {"c_history": tuple(base * scale)}
+        if switched is not None:
+            parts["c_switched"] = tuple(switched * scale)
+        return replace(kernel, **parts)
 
     def error(ratio):
         return minus_3db(scaled(ratio)) - f3db

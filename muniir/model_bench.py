@@ -19,6 +19,12 @@ from muniir.model_runs import ADC_MIM
 
 KERNEL_NETLIST = "spice/kernel.spice"
 AGREEMENT = {"250k": 250e3, "1m": 1e6, "2m": 2e6}
+AGREEMENT_WIDE = {"500k": 500e3, "2m": 2e6, "4m": 4e6}
+# noise-figure bands and rejection tones of the 1 MHz and 2 MHz modes
+NF_BAND = (0.1e6, 1e6)
+NF_BAND_WIDE = (0.2e6, 2e6)
+REJECTION = (250e3, 5e6)
+REJECTION_WIDE = (500e3, 10e6)
 # the harness's track pulse: high for 15.425 ns between 100 ps edges, through the
 # clock driver, so the switch is closed for about 15.5 ns of each 31.25 ns
 ADC_TRACK = 15.525e-9
@@ -34,8 +40,9 @@ ZEQ_BOUNDS = (1.0, 3.0)
 ADC_UNITS = (1, 2, 4, 8)
 
 
-def design_kernel(blocks, temp_c, schedule):
-    """The kernel as built, from the block runs at one corner and sample."""
+def design_kernel(blocks, temp_c, schedule, mode=1):
+    """The kernel as built, from the block runs at one corner and sample, in the 1 MHz
+    mode (mode 1, the switched parts joined through their gates) or the 2 MHz mode."""
     history = list(blocks.c_history_f)
     # the followers' gates load ch3p and ch3n
     history[-2] += blocks.follower_cin_f
@@ -57,7 +64,8 @@ def design_kernel(blocks, temp_c, schedule):
         r_sample=blocks.r_sample_ohm, r_share=blocks.r_share_ohm, t_on=blocks.t_on_s,
         temp_k=temp_c + 273.15, schedule=schedule, follower=follower, adc=adc,
         t_sample=blocks.t_sample_s, sample_injection=blocks.sample_injection,
-        c_input=blocks.c_input_f)
+        c_input=blocks.c_input_f, c_switched=tuple(blocks.c_switched_f),
+        r_mode=blocks.r_mode_ohm if mode else None)
 
 
 def adc_noise_figures(kernel, units=ADC_UNITS):
@@ -108,9 +116,12 @@ def reference_optimum():
 
 def noise_figures(kernel):
     """The band-averaged noise figure, a model estimate, with its parts and the ADC table."""
-    nf_db, parts = model.band_noise_figure_db(kernel)
+    nf_db, parts = model.band_noise_figure_db(kernel, *NF_BAND)
     figures = {"nf_db": nf_db}
-    for name in ("source", "sampling", "sharing", "follower", "adc"):
+    names = ["source", "sampling", "sharing", "follower", "adc"]
+    if kernel.r_mode:
+        names.append("mode")
+    for name in names:
         if name not in parts:
             raise model.ModelError(f"the model has no {name} noise")
         figures[f"nf_part_{name}_db"] = 10 * np.log10(parts[name])
@@ -122,13 +133,60 @@ def noise_figures(kernel):
     return figures
 
 
+def wide_figures(kernel):
+    """Noise figure, bandwidth and rejection of the kernel in the 2 MHz mode."""
+    if kernel.c_switched is None or kernel.r_mode is not None:
+        raise model.ModelError("the 2 MHz mode needs its switched parts parked")
+    rejection = model.gain_db(kernel, REJECTION_WIDE)
+    return {"nf_wide_db": model.band_noise_figure_db(kernel, *NF_BAND_WIDE)[0],
+            "f3db_wide_mhz": model.minus_3db(kernel) / 1e6,
+            "rejection_wide_db": rejection[0] - rejection[1]}
+
+
 def noise_bench(env):
     from muniir import model_runs
 
     blocks = model_runs.block_parameters(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                          float(env["SIGNOFF_VDD"]), env["SIGNOFF_DIR"])
-    kernel = design_kernel(blocks, float(env["SIGNOFF_TEMP"]), model.netlist_schedule(KERNEL_NETLIST))
-    return noise_figures(kernel)
+    temp_c = float(env["SIGNOFF_TEMP"])
+    schedule = model.netlist_schedule(KERNEL_NETLIST)
+    figures = noise_figures(design_kernel(blocks, temp_c, schedule))
+    wide = design_kernel(blocks, temp_c, schedule, mode=0)
+    figures["nf_wide_db"] = model.band_noise_figure_db(wide, *NF_BAND_WIDE)[0]
+    return figures
+
+
+def agreement(kernel, tones, points, label=""):
+    """Model against the transistors at each tone, and at ch3 and the followers' outputs."""
+    figures = {}
+    freqs = np.array(list(points.values()))
+    for (name, f), gain_db in zip(points.items(), model.gain_db(kernel, freqs)):
+        if f not in tones.gains:
+            raise MeasureError(f"the tone run gave no gain at {f:g} Hz")
+        transistor_db = 20 * np.log10(abs(tones.gains[f]))
+        figures[f"gain_{label}{name}_db"] = gain_db
+        figures[f"tran_{label}{name}_db"] = transistor_db
+        figures[f"err_{label}{name}_db"] = abs(gain_db - transistor_db)
+    for probe, found in tones.probes.items():
+        for (name, f), gain_db in zip(points.items(), model.gain_db(kernel, freqs, probe)):
+            figures[f"diff_{probe}_{label}{name}_db"] = gain_db - 20 * np.log10(abs(found[f]))
+    return figures
+
+
+def curves(kernel, freqs, nf_top):
+    """Rows of gain and spot noise figure with its parts, the figure up to nf_top."""
+    gains = model.gain_db(kernel, freqs)
+    nf_freqs = freqs[freqs <= nf_top]
+    spot = model.kernel_noise_factors(kernel, nf_freqs)
+    rows = []
+    for k, f in enumerate(freqs):
+        if f <= nf_top:
+            values = [model.noise_figure_db({n: v[k] for n, v in spot.items()})]
+            values += [10 * np.log10(spot[n][k]) for n in ("source", "sampling", "sharing", "follower")]
+        else:
+            values = [np.nan] * 5
+        rows.append([f, gains[k], *values])
+    return rows
 
 
 def model_bench(env):
@@ -141,46 +199,26 @@ def model_bench(env):
                                          float(env["SIGNOFF_VDD"]), folder)
     tones = model_runs.tone_run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                 float(env["SIGNOFF_VDD"]), folder)
-    measured = tones.gains
+    tones_wide = model_runs.tone_run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                     float(env["SIGNOFF_VDD"]), folder, mode=0)
     kernel = design_kernel(blocks, temp_c, schedule)
-    figures = {}
+    wide = design_kernel(blocks, temp_c, schedule, mode=0)
 
-    # agreement with the transistors
-    freqs = np.array(list(AGREEMENT.values()))
-    modelled = model.gain_db(kernel, freqs)
-    for (name, f), gain_db in zip(AGREEMENT.items(), modelled):
-        if f not in measured:
-            raise MeasureError(f"the tone run gave no gain at {f:g} Hz")
-        transistor_db = 20 * np.log10(abs(measured[f]))
-        figures[f"gain_{name}_db"] = gain_db
-        figures[f"tran_{name}_db"] = transistor_db
-        figures[f"err_{name}_db"] = abs(gain_db - transistor_db)
-
-    # model less transistors at ch3 and at the followers' outputs, at the ADC's instants
-    for probe, found in tones.probes.items():
-        for (name, f), gain_db in zip(AGREEMENT.items(), model.gain_db(kernel, freqs, probe)):
-            figures[f"diff_{probe}_{name}_db"] = gain_db - 20 * np.log10(abs(found[f]))
+    # agreement with the transistors in each mode
+    figures = agreement(kernel, tones, AGREEMENT)
+    figures.update(agreement(wide, tones_wide, AGREEMENT_WIDE, "wide_"))
 
     figures.update(noise_figures(kernel))
     figures["f3db_mhz"] = model.minus_3db(kernel) / 1e6
-    rejection = model.gain_db(kernel, [250e3, 5e6])
+    rejection = model.gain_db(kernel, REJECTION)
     figures["rejection_db"] = rejection[0] - rejection[1]
+    figures.update(wide_figures(wide))
 
-    # curves for the datasheet
-    gains = model.gain_db(kernel, CURVE_FREQS)
-    nf_freqs = CURVE_FREQS[CURVE_FREQS <= 2e6]
-    spot = model.kernel_noise_factors(kernel, nf_freqs)
-    rows = []
-    for k, f in enumerate(CURVE_FREQS):
-        if f <= 2e6:
-            values = [model.noise_figure_db({n: v[k] for n, v in spot.items()})]
-            values += [10 * np.log10(spot[n][k]) for n in ("source", "sampling", "sharing", "follower")]
-        else:
-            values = [np.nan] * 5
-        rows.append([f, gains[k], *values])
-    write_csv(os.path.join(folder, "model_curves.csv"),
-              ["freq_hz", "gain_db", "nf_db", "nf_source_db", "nf_sampling_db",
-               "nf_sharing_db", "nf_follower_db"], rows)
+    # curves for the datasheet, the 2 MHz mode's at twice the frequencies
+    header = ["freq_hz", "gain_db", "nf_db", "nf_source_db", "nf_sampling_db", "nf_sharing_db",
+              "nf_follower_db"]
+    write_csv(os.path.join(folder, "model_curves.csv"), header, curves(kernel, CURVE_FREQS, 2e6))
+    write_csv(os.path.join(folder, "model_curves_wide.csv"), header, curves(wide, 2 * CURVE_FREQS, 4e6))
 
     # the same sweep at this design's own conditions, band-averaged
     def own_conditions(cs):

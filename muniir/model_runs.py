@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 from collections import Counter
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 
@@ -20,6 +20,8 @@ WIRE_LOADS = os.path.join(ROOT, "spice", "wire_loads.spice")
 HARNESS = os.path.join(ROOT, "benches", "harness.spice")
 
 MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1"
+# switched part of each history capacitor, behind its mode gate
+SWITCHED = [f"{node}_sw" for node in HISTORY]
 # the ADC sampler holds on one MIM of this width and length (benches/harness.spice)
 ADC_MIM = (22.21, 22.21)
 
@@ -58,7 +60,7 @@ SAMPLING_RECORD = "sampling.dat"
 HOLD_WINDOW = 0.3e-9
 HOLD_LIMIT = 20e-6
 
-# tone run
+# tone runs
 MODEL_FREQS = (250e3, 1e6, 2e6)
 MODEL_PHASES = (0.00, 3.53, 1.57)
 TONE_EMF = 0.005
@@ -67,6 +69,21 @@ TONE_EMF = 0.005
 SETTLE = 1.5e-6
 WINDOW = 1.0e-6
 TONE_RECORD = "tones.dat"
+
+
+@dataclass(frozen=True)
+class ToneSet:
+    freqs: tuple
+    phases: tuple
+    settle: float
+    window: float
+    folder: str
+
+
+# By the level of the kernel's mode pin, 1 in the 1 MHz mode. The 2 MHz mode's
+# response is the 1 MHz mode's at twice the frequency, so its run is half as long.
+TONES = {1: ToneSet(MODEL_FREQS, MODEL_PHASES, SETTLE, WINDOW, ""),
+         0: ToneSet((500e3, 2e6, 4e6), MODEL_PHASES, SETTLE / 2, 0.75e-6, "tones_wide")}
 # nodes read at the ADC's instants as well, to show where a difference from the model sits
 PROBES = {"ch3": ("v(ch3p)", "v(ch3n)"), "out": ("v(voutp)", "v(voutn)")}
 
@@ -76,7 +93,9 @@ RANGES = {
     "r_share_ohm": (10, 2e3),
     "q_inject_c": (-500e-15, 500e-15),
     "c_rotating_f": (0.8e-12, 3e-12),
-    "c_history_f": (12e-12, 55e-12),
+    "c_history_f": (5e-12, 55e-12),
+    "c_switched_f": (4e-12, 30e-12),
+    "r_mode_ohm": (2, 200),
     "mim_w_um": (2.0, 30.0),
     "mim_l_um": (2.0, 30.0),
     "mim_unit_f": (8e-15, 2e-12),
@@ -102,6 +121,8 @@ RANGES = {
 # the plain and MIM capacitance of a node, against its simulated total, leaves its
 # switch junctions, which must come out positive and small
 JUNCTION_MAX = 0.25e-12
+# A switched part also takes the on mode gate's channel, about 0.17 pF.
+SWITCHED_JUNCTION_MAX = 0.4e-12
 
 
 @dataclass(frozen=True)
@@ -111,6 +132,8 @@ class Blocks:
     q_inject_c: float
     c_rotating_f: tuple
     c_history_f: tuple
+    c_switched_f: tuple
+    r_mode_ohm: float
     mim_w_um: tuple
     mim_l_um: tuple
     mim_unit_f: tuple
@@ -337,9 +360,9 @@ def phase_ports():
 
 
 def start_at_vcm(vdd):
-    """.ic lines that start every history and rotating node at vcm."""
+    """.ic lines that start every history, switched and rotating node at vcm."""
     vcm = vdd / 3
-    nodes = [node for node in HISTORY + ROTATING if node not in ("ch3p", "ch3n")]
+    nodes = [node for node in HISTORY + SWITCHED + ROTATING if node not in ("ch3p", "ch3n")]
     return ([".ic", f"+ v(ch3p)={vcm:.6g} v(ch3n)={vcm:.6g}"]
             + [f"+ v(xker.{node})={vcm:.6g}" for node in nodes])
 
@@ -359,11 +382,13 @@ def clock_path():
         f"Vtrk trk_src 0 {TRACK_SOURCE}",
         "Xtrkdrv trk_src track vdrv 0 clock_driver",
         "",
-        "* precharge and pair shorts held off",
+        "* precharge and pair shorts held off, mode gates on where mode is 1",
         "Vpre pre 0 0",
         "Vpre_b pre_b 0 {vdd}",
         "Vshort short 0 0",
         "Vshort_b short_b 0 {vdd}",
+        "Vmode mode 0 {mode*vdd}",
+        "Vmode_b mode_b 0 {(1-mode)*vdd}",
     ]
 
 
@@ -372,6 +397,7 @@ def clockgen_deck(header, netlist, vdd):
     return "\n".join([
         "model_runs clockgen: gated phases on the kernel's own switches, and the ADC's instant",
         *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
+        ".param mode=1",
         "",
         "Vdd vdd 0 {vdd}",
         "Vdrv vdrv 0 {vdd}",
@@ -380,7 +406,7 @@ def clockgen_deck(header, netlist, vdd):
         *clock_path(),
         "",
         "* the kernel and the ADC samplers as the phase and track loads, held at vcm",
-        f"Xker cm cm ch3p ch3n {phase_ports()} pre pre_b short short_b cm vdd 0 kernel",
+        f"Xker cm cm ch3p ch3n {phase_ports()} pre pre_b short short_b mode mode_b cm vdd 0 kernel",
         "Xadcp cm track holdp vdrv 0 adc_sampler",
         "Xadcn cm track holdn vdrv 0 adc_sampler",
         "",
@@ -505,7 +531,7 @@ def mim_sizes(units):
 
 
 def switches_deck(header, netlist, vdd, edge, sizes):
-    kernel_nodes = ROTATING + HISTORY
+    kernel_nodes = ROTATING + HISTORY + SWITCHED
     probes = [f"mim{index}" for index in range(len(sizes))]
     ramp = edge / 0.8
     off = " ".join(["off on"] * 10)
@@ -525,6 +551,9 @@ def switches_deck(header, netlist, vdd, edge, sizes):
         f"Vha ha cm {PROBE_STEP / 2:g}",
         f"Vhb cm hb {PROBE_STEP / 2:g}",
         "Xshare ha hb on off vdd 0 share_tg",
+        f"Vma ma cm {PROBE_STEP / 2:g}",
+        f"Vmb cm mb {PROBE_STEP / 2:g}",
+        "Xmode ma mb on off vdd 0 mode_tg",
         "",
         "* a sampling gate opening on a 2 pF node, with the source's resistance and the corner's edge",
         f"Vgate gate 0 pwl(0 {{vdd}} {GATE_FALLS_AT:.6g} {{vdd}} {GATE_FALLS_AT + ramp:.6g} 0)",
@@ -534,8 +563,12 @@ def switches_deck(header, netlist, vdd, edge, sizes):
         f"Cnode qb 0 {NODE_C:g}",
         "",
         "* kernel with every switch open, each node held at vcm by its own probe",
-        f"Xker cm cm ch3p ch3n {off} off on off on cm vdd 0 kernel",
+        f"Xker cm cm ch3p ch3n {off} off on off on off on cm vdd 0 kernel",
         *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0 ac 0"
+          for node in kernel_nodes],
+        "* the same with its mode gates on, for each history node joined to its switched part",
+        f"Xkon cm cm on_ch3p on_ch3n {off} off on off on on off cm vdd 0 kernel",
+        *[f"Vj_{node} {'on_' + node if node in ('ch3p', 'ch3n') else 'xkon.' + node} cm dc 0 ac 0"
           for node in kernel_nodes],
         "* one MIM of each size",
         *[line for probe, (width, length) in zip(probes, sizes)
@@ -547,17 +580,23 @@ def switches_deck(header, netlist, vdd, edge, sizes):
         "op",
         f"let r_sample_up = {PROBE_STEP:g}/(-i(Vsa))",
         f"let r_share_up = {PROBE_STEP:g}/(-i(Vha))",
+        f"let r_mode_up = {PROBE_STEP:g}/(-i(Vma))",
         'echo "r_sample_up = $&r_sample_up"',
         'echo "r_share_up = $&r_share_up"',
+        'echo "r_mode_up = $&r_mode_up"',
         f"alter Vsa dc=-{PROBE_STEP / 2:g}",
         f"alter Vsb dc=-{PROBE_STEP / 2:g}",
         f"alter Vha dc=-{PROBE_STEP / 2:g}",
         f"alter Vhb dc=-{PROBE_STEP / 2:g}",
+        f"alter Vma dc=-{PROBE_STEP / 2:g}",
+        f"alter Vmb dc=-{PROBE_STEP / 2:g}",
         "op",
         f"let r_sample_down = -{PROBE_STEP:g}/(-i(Vsa))",
         f"let r_share_down = -{PROBE_STEP:g}/(-i(Vha))",
+        f"let r_mode_down = -{PROBE_STEP:g}/(-i(Vma))",
         'echo "r_sample_down = $&r_sample_down"',
         'echo "r_share_down = $&r_share_down"',
+        'echo "r_mode_down = $&r_mode_down"',
         "",
     ]
     for node in kernel_nodes + probes:
@@ -567,6 +606,16 @@ def switches_deck(header, netlist, vdd, edge, sizes):
             f"let c_{node} = imag(-i(Vc_{node}))/(2*pi*{AC_FREQ:g})",
             f'echo "c_{node} = $&c_{node}"',
             f"alter Vc_{node} acmag=0",
+        ]
+    for node, part in zip(HISTORY, SWITCHED):
+        lines += [
+            f"alter Vj_{node} acmag=1",
+            f"alter Vj_{part} acmag=1",
+            f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+            f"let c_joined_{node} = imag(-i(Vj_{node})-i(Vj_{part}))/(2*pi*{AC_FREQ:g})",
+            f'echo "c_joined_{node} = $&c_joined_{node}"',
+            f"alter Vj_{node} acmag=0",
+            f"alter Vj_{part} acmag=0",
         ]
     stop = GATE_FALLS_AT + ramp + 4e-9
     lines += [
@@ -609,9 +658,10 @@ def injected_charge(table, falls_at, ramp):
 
 def switch_run(header, netlist, vdd, folder, edge, sizes):
     folder = os.path.join(folder, "switches")
-    names = ["r_sample_up", "r_sample_down", "r_share_up", "r_share_down"]
+    names = ["r_sample_up", "r_sample_down", "r_share_up", "r_share_down", "r_mode_up", "r_mode_down"]
     names += [f"c_mim{index}" for index in range(len(sizes))]
-    names += [f"c_{node}" for node in ROTATING + HISTORY]
+    names += [f"c_{node}" for node in ROTATING + HISTORY + SWITCHED]
+    names += [f"c_joined_{node}" for node in HISTORY]
     log = run_deck(folder, "switches", switches_deck(header, netlist, vdd, edge, sizes), ["inject.dat"])
     values = echoed_values(log, names)
     inject = read_table(os.path.join(folder, "inject.dat"), ["time", "v(qb)", "v(gate)"])
@@ -628,6 +678,16 @@ def unit_values(values, sizes):
     return found
 
 
+def mim_capacitance(node, counted, unit_value):
+    """Simulated capacitance of a node's MIM units, by size."""
+    if not sum(counted.values()):
+        raise MeasureError(f"no MIM unit on {node}")
+    missing = [size for size in counted if size not in unit_value]
+    if missing:
+        raise MeasureError(f"{node}: no simulated unit of size {missing}")
+    return sum(count * unit_value[size] for size, count in counted.items())
+
+
 def node_capacitance(values, plain, units, unit_value):
     """Simulated node capacitance, checked against the netlist's capacitors and MIM units.
 
@@ -637,12 +697,7 @@ def node_capacitance(values, plain, units, unit_value):
     measured = {}
     for node, counted in units.items():
         total = values[f"c_{node}"]
-        if not sum(counted.values()):
-            raise MeasureError(f"no MIM unit on {node}")
-        missing = [size for size in counted if size not in unit_value]
-        if missing:
-            raise MeasureError(f"{node}: no simulated unit of size {missing}")
-        mim = sum(count * unit_value[size] for size, count in counted.items())
+        mim = mim_capacitance(node, counted, unit_value)
         junctions = total - mim - plain[node]
         if not -1e-15 <= junctions <= JUNCTION_MAX:
             listed = ", ".join(f"{count} of {w:g} x {l:g} um" for (w, l), count in sorted(counted.items()))
@@ -650,6 +705,25 @@ def node_capacitance(values, plain, units, unit_value):
                                f"{mim * 1e12:.4g} pF) and {plain[node] * 1e15:.1f} fF of wiring in the netlist")
         measured[node] = total
     return measured
+
+
+def switched_capacitance(values, plain, units, unit_value, fixed, history=HISTORY, switched=SWITCHED):
+    """The switched part of each history capacitor, in the 1 MHz mode.
+
+    A history node joined to its switched part through the on mode gate, less the
+    history node alone with the gate off, is the switched part with the gate's channel.
+    Beyond its units and wiring that must come out positive and small.
+    """
+    parts = []
+    for node, part in zip(history, switched):
+        total = values[f"c_joined_{node}"] - fixed[node]
+        mim = mim_capacitance(part, units[part], unit_value)
+        rest = total - mim - plain[part]
+        if not -1e-15 <= rest <= SWITCHED_JUNCTION_MAX:
+            raise MeasureError(f"{part}: {total * 1e12:.4g} pF joined through its mode gate against "
+                               f"{mim * 1e12:.4g} pF of units and {plain[part] * 1e15:.1f} fF of wiring")
+        parts.append(total)
+    return tuple(parts)
 
 
 # follower
@@ -949,7 +1023,7 @@ def input_deck(header, netlist):
         "Vcm cm 0 {vdd/3}",
         "Voff off 0 0",
         "Von on 0 {vdd}",
-        f"Xker vinp vinn ch3p ch3n {' '.join(['off on'] * 10)} off on off on cm vdd 0 kernel",
+        f"Xker vinp vinn ch3p ch3n {' '.join(['off on'] * 10)} off on off on off on cm vdd 0 kernel",
         "Vc_vinp vinp cm dc 0 ac 0",
         "Vc_vinn vinn cm dc 0 ac 0",
         *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0"
@@ -1033,11 +1107,12 @@ def sampling_run(header, netlist, vdd, folder, r_total, c_node, vout_cm, t_on):
 def block_parameters(header, netlist, vdd, folder):
     timing = clock_run(header, netlist, vdd, folder)
     edge = checked("edge_s", timing.edge_s)
-    plain, units = netlist_capacitance(netlist, ROTATING + HISTORY)
+    plain, units = netlist_capacitance(netlist, ROTATING + HISTORY + SWITCHED)
     sizes = mim_sizes(units)
     values, charge = switch_run(header, netlist, vdd, folder, edge, sizes)
     unit_value = unit_values(values, sizes)
     capacitance = node_capacitance(values, plain, units, unit_value)
+    switched = switched_capacitance(values, plain, units, unit_value, capacitance)
     follower = follower_run(header, netlist, vdd, folder)
     sampling = sampling_run(header, netlist, vdd, folder, SOURCE_R + resistance(values, "r_sample"),
                             float(np.mean([capacitance[node] for node in ROTATING])),
@@ -1049,6 +1124,8 @@ def block_parameters(header, netlist, vdd, folder):
         "q_inject_c": charge,
         "c_rotating_f": tuple(capacitance[node] for node in ROTATING),
         "c_history_f": tuple(capacitance[node] for node in HISTORY),
+        "c_switched_f": switched,
+        "r_mode_ohm": resistance(values, "r_mode"),
         "mim_w_um": tuple(float(width) for width, _ in sizes),
         "mim_l_um": tuple(float(length) for _, length in sizes),
         "mim_unit_f": tuple(unit_value[size] for size in sizes),
@@ -1073,14 +1150,16 @@ def block_parameters(header, netlist, vdd, folder):
 
 # tone run
 
-def tone_deck(header, netlist, vdd, settle, window, record_from):
+def tone_deck(header, netlist, vdd, settle, window, record_from, mode=1, tones=None):
+    tones = tones or TONES[mode]
     terms = [f"{TONE_EMF:g}*sin({2 * math.pi * f:.10g}*time + {phase:.2f})"
-             for f, phase in zip(MODEL_FREQS, MODEL_PHASES)]
+             for f, phase in zip(tones.freqs, tones.phases)]
     stop = settle + window + 2 * SLOT
     saved = " ".join(["v(clk) v(p4s0) v(p4s1) v(track) v(holdp) v(holdn)", *sum(PROBES.values(), ())])
     return "\n".join([
         "model_runs tones: kernel, clock generator and followers, three-tone transient",
         *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
+        f".param mode={mode:d}",
         "",
         "Vdd vdd 0 {vdd}",
         "* bench drivers on their own supply",
@@ -1099,7 +1178,7 @@ def tone_deck(header, netlist, vdd, settle, window, record_from):
         "",
         *clock_path(),
         "",
-        f"Xker vinp vinn ch3p ch3n {phase_ports()} pre pre_b short short_b cm vdd 0 kernel",
+        f"Xker vinp vinn ch3p ch3n {phase_ports()} pre pre_b short short_b mode mode_b cm vdd 0 kernel",
         "",
         "* followers on the bias mirror, bias held on",
         "Ven bias_en 0 {vdd}",
@@ -1127,7 +1206,7 @@ def tone_deck(header, netlist, vdd, settle, window, record_from):
     ])
 
 
-def tone_gains(table, settle, window, probe=None):
+def tone_gains(table, settle, window, probe=None, tones=TONES[1]):
     """Complex gain at each tone: held differential samples over the source EMF, or a
     probe's pair of nodes read at the instants that the ADC opens."""
     if probe is None:
@@ -1141,25 +1220,31 @@ def tone_gains(table, settle, window, probe=None):
     keep = (times >= settle) & (times < settle + window)
     if times[0] > settle or times[-1] < settle + window - 2 * 5 * SLOT:
         raise MeasureError("the samples do not cover the fit window")
-    amplitudes, phases = fit_tones(times[keep], diff[keep], MODEL_FREQS)
+    amplitudes, phases = fit_tones(times[keep], diff[keep], tones.freqs)
     gains = {}
-    for f, source_phase, amplitude, phase in zip(MODEL_FREQS, MODEL_PHASES, amplitudes, phases):
+    for f, source_phase, amplitude, phase in zip(tones.freqs, tones.phases, amplitudes, phases):
         gains[f] = complex(amplitude / TONE_EMF * np.exp(1j * (phase - source_phase)))
     return gains
 
 
-def tone_run(header, netlist, vdd, folder, settle=SETTLE, window=WINDOW, record_from=None):
-    """The tone run's gains and ADC instant. The record starts two samples ahead of
-    the fit window unless record_from is given."""
+def tone_run(header, netlist, vdd, folder, settle=None, window=None, record_from=None, mode=1):
+    """The tone run's gains and ADC instant in one mode. The record starts two samples
+    ahead of the fit window unless record_from is given."""
+    tones = TONES[mode]
+    settle = tones.settle if settle is None else settle
+    window = tones.window if window is None else window
+    tones = replace(tones, settle=settle, window=window)
     if record_from is None:
         record_from = settle - 2 * 5 * SLOT
-    run_deck(folder, "tones", tone_deck(header, netlist, vdd, settle, window, record_from), [TONE_RECORD])
+    folder = os.path.join(folder, tones.folder)
+    run_deck(folder, "tones", tone_deck(header, netlist, vdd, settle, window, record_from, mode, tones),
+             [TONE_RECORD])
     table = read_table(os.path.join(folder, TONE_RECORD),
                        ["time", "v(clk)", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)",
                         *sum(PROBES.values(), ())])
     instant = checked("sample_after_edge_s", sample_after_edge(table, vdd))
-    gains = tone_gains(table, settle, window)
-    probes = {probe: tone_gains(table, settle, window, probe) for probe in PROBES}
+    gains = tone_gains(table, settle, window, tones=tones)
+    probes = {probe: tone_gains(table, settle, window, probe, tones) for probe in PROBES}
     for f, gain in [*gains.items(), *(item for found in probes.values() for item in found.items())]:
         checked(f"gain at {f:g} Hz", abs(gain), (0.01, 1.0))
     return ToneRun(gains=gains, sample_after_edge_s=instant, probes=probes)

@@ -353,3 +353,80 @@ def test_bad_parameters_fail():
             model.kernel_system(replace(kernel, **bad))
     with pytest.raises(model.ModelError):
         model.sized_adc(kernel, 2e-12)
+
+
+# history in two parts behind the mode gates
+
+FIXED, SWITCHED = 15e-12, 18e-12
+
+
+def split_kernel(r_mode, fixed=FIXED, switched=SWITCHED):
+    follower = model.Follower(gain=0.98, r_out=500.0, c_load=60e-12, en_white=1e-17, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(1.4e-12, fixed, r_switch=100, t_on=5.6e-9),
+                     follower=follower, adc=adc, c_input=0.3e-12)
+    return replace(kernel, c_switched=(switched,) * 6, r_mode=r_mode)
+
+
+def summed_kernel():
+    return replace(split_kernel(None, fixed=FIXED + SWITCHED), c_switched=None)
+
+
+def test_split_history_with_a_shorted_gate_is_one_capacitor():
+    freqs = [0.25e6, 1e6, 2e6, 5e6]
+    assert model.gain_db(split_kernel(0.0), freqs) == pytest.approx(model.gain_db(summed_kernel(), freqs),
+                                                                    abs=1e-9)
+    # the same limit taken by the gate's own state, not by joining the nodes
+    assert model.gain_db(split_kernel(1e-3), freqs) == pytest.approx(model.gain_db(summed_kernel(), freqs),
+                                                                     abs=1e-4)
+    split = model.kernel_noise_factors(split_kernel(0.0), [0.3e6, 0.9e6])
+    summed = model.kernel_noise_factors(summed_kernel(), [0.3e6, 0.9e6])
+    assert split.keys() == summed.keys()
+    for name in summed:
+        assert split[name] == pytest.approx(summed[name], rel=1e-9)
+
+
+def test_split_history_through_a_tiny_gate_has_the_summed_noise():
+    freqs = [0.3e6, 0.9e6]
+    summed = model.kernel_noise_factors(summed_kernel(), freqs)
+    split = model.kernel_noise_factors(split_kernel(1e-3), freqs)
+    assert model.noise_figure_db(split) == pytest.approx(model.noise_figure_db(summed), abs=0.002)
+    assert np.all(split["mode"] < 1e-3 * split["source"])
+
+
+def test_settled_split_adds_little_noise_and_its_gate_makes_some():
+    # 35 ohm on 18 pF settles in 0.6 ns of a 6.25 ns slot
+    freqs = [0.3e6, 0.9e6]
+    summed = model.kernel_noise_factors(summed_kernel(), freqs)
+    split = model.kernel_noise_factors(split_kernel(35.0), freqs)
+    assert model.noise_figure_db(split) == pytest.approx(model.noise_figure_db(summed), abs=0.02)
+    assert "mode" not in summed
+    # The sharing switches' part falls by what the gate carries, so the total holds only
+    # with the gate's own noise counted.
+    assert np.all(split["mode"] > 0.5 * (summed["sharing"] - split["sharing"]))
+    without = {name: value for name, value in split.items() if name != "mode"}
+    assert model.noise_figure_db(without)[1] < model.noise_figure_db(summed)[1] - 0.05
+
+
+def test_parked_switched_part_leaves_the_fixed_parts_bandwidth():
+    parked = split_kernel(None)
+    fixed = replace(parked, c_switched=None)
+    assert model.minus_3db(parked) == pytest.approx(model.minus_3db(fixed), abs=20.0)
+    assert "mode" not in model.kernel_noise_factors(parked, [0.5e6])
+    # and the joined history brings the bandwidth down to about half
+    ratio = model.minus_3db(split_kernel(35.0)) / model.minus_3db(parked)
+    assert 0.4 < ratio < 0.6
+
+
+def test_tuned_split_history_scales_both_parts():
+    tuned = model.tune_history(split_kernel(35.0), 1e6)
+    assert model.minus_3db(tuned) == pytest.approx(1e6, rel=0.002)
+    assert tuned.c_switched[0] / tuned.c_history[0] == pytest.approx(SWITCHED / FIXED)
+
+
+@pytest.mark.parametrize("bad", [{"c_switched": (SWITCHED,) * 5}, {"c_switched": (-SWITCHED,) * 6},
+                                 {"c_switched": (float("nan"),) * 6}, {"r_mode": -1.0},
+                                 {"r_mode": float("inf")}, {"c_switched": None}])
+def test_bad_switched_parts_fail(bad):
+    with pytest.raises(model.ModelError):
+        model.kernel_system(replace(split_kernel(35.0), **bad))

@@ -8,7 +8,8 @@ from muniir.measure import MeasureError
 from muniir.model_runs import Blocks
 
 BLOCKS = Blocks(r_sample_ohm=70.0, r_share_ohm=140.0, q_inject_c=-2e-14,
-                c_rotating_f=(1.8e-12,) * 10, c_history_f=(33e-12, 33.5e-12) * 3,
+                c_rotating_f=(1.8e-12,) * 10, c_history_f=(15e-12, 15.5e-12) * 3,
+                c_switched_f=(18e-12,) * 6, r_mode_ohm=30.0,
                 mim_w_um=(19.75, 22.21), mim_l_um=(19.75, 22.21), mim_unit_f=(0.79e-12, 1e-12),
                 t_on_s=5.6e-9, gap_s=0.65e-9, phase_delay_s=1.5e-9, edge_s=0.33e-9,
                 t_sample_s=5.4e-9, sample_injection=0.008, c_input_f=0.35e-12, adc_gain=1.003,
@@ -21,8 +22,10 @@ BLOCKS = Blocks(r_sample_ohm=70.0, r_share_ohm=140.0, q_inject_c=-2e-14,
 def test_design_kernel_takes_each_block_figure_to_its_place():
     kernel = model_bench.design_kernel(BLOCKS, 27.0, model.rotating_schedule())
     assert kernel.temp_k == pytest.approx(300.15)
-    assert kernel.c_history[-1] == pytest.approx(33.5e-12 + 0.1e-12)
-    assert kernel.c_history[0] == pytest.approx(33e-12)
+    assert kernel.c_history[-1] == pytest.approx(15.5e-12 + 0.1e-12)
+    assert kernel.c_history[0] == pytest.approx(15e-12)
+    assert kernel.c_switched == pytest.approx((18e-12,) * 6)
+    assert kernel.r_mode == pytest.approx(30.0)
     assert kernel.c_rotating[0] == pytest.approx(1.8e-12)
     follower = kernel.follower
     # the pole was measured on the whole output node, the ADC's unit included

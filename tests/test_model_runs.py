@@ -97,6 +97,55 @@ def test_two_size_netlist_capacitance():
     assert model_runs.mim_sizes(units) == [(16.0, 16.0), SMALL, UNIT]
 
 
+ROTATING_UNIT = (16.8, 16.8)
+SPLIT_NODES = ["ra0", "ch1p", "ch1p_sw"]
+SPLIT_UNITS = {ROTATING_UNIT: 0.58e-12, UNIT: 1.0e-12}
+
+
+def test_split_history_netlist_capacitance():
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_split.spice"), SPLIT_NODES)
+    assert units == {"ra0": {ROTATING_UNIT: 2}, "ch1p": {UNIT: 2}, "ch1p_sw": {UNIT: 3}}
+    assert plain == {"ra0": pytest.approx(60e-15), "ch1p": 0.0, "ch1p_sw": pytest.approx(40e-15)}
+    assert model_runs.mim_sizes(units) == [ROTATING_UNIT, UNIT]
+
+
+def split_values(channel):
+    """The switches run's figures for the split case: 30 fF of junctions on each node,
+    and the on gate's channel on the joined pair."""
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_split.spice"), SPLIT_NODES)
+    values, sizes = simulated(units, plain, SPLIT_UNITS, 30e-15)
+    values["c_joined_ch1p"] = values["c_ch1p"] + values["c_ch1p_sw"] + channel
+    return values, sizes, plain, units
+
+
+def test_switched_part_of_a_split_history():
+    values, sizes, plain, units = split_values(0.17e-12)
+    unit_value = model_runs.unit_values(values, sizes)
+    fixed = model_runs.node_capacitance(values, plain, units, unit_value)
+    assert fixed["ra0"] == pytest.approx(1.25e-12)
+    assert fixed["ch1p"] == pytest.approx(2.03e-12)
+    parts = model_runs.switched_capacitance(values, plain, units, unit_value, fixed,
+                                            history=["ch1p"], switched=["ch1p_sw"])
+    assert parts == (pytest.approx(3.0e-12 + 40e-15 + 30e-15 + 0.17e-12),)
+
+
+@pytest.mark.parametrize("channel", [-0.1e-12, 1.0e-12])
+def test_switched_part_off_the_netlist_fails(channel):
+    values, sizes, plain, units = split_values(channel)
+    unit_value = model_runs.unit_values(values, sizes)
+    fixed = model_runs.node_capacitance(values, plain, units, unit_value)
+    with pytest.raises(MeasureError, match="ch1p_sw"):
+        model_runs.switched_capacitance(values, plain, units, unit_value, fixed,
+                                        history=["ch1p"], switched=["ch1p_sw"])
+
+
+def test_split_history_without_its_switched_node_fails(tmp_path):
+    path = tmp_path / "kernel.spice"
+    path.write_text(read_case("model_runs_kernel_split.spice").replace("ch1p_sw", "ch1q_sw"))
+    with pytest.raises(MeasureError, match="ch1p_sw"):
+        model_runs.netlist_capacitance(str(path), SPLIT_NODES)
+
+
 def test_the_adcs_unit_is_always_simulated():
     assert model_runs.mim_sizes({"ra0": Counter({SMALL: 2})}) == [SMALL, UNIT]
 
