@@ -15,9 +15,7 @@ from muniir.kernel_tones import HISTORY, PHASES, ROTATING, SLOT, SOURCE_R, logic
 from muniir.measure import MeasureError, falling_edges, fit_tones, held_samples, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CLOCKGEN = os.path.join(ROOT, "spice", "clockgen.spice")
-WIRE_LOADS = os.path.join(ROOT, "spice", "wire_loads.spice")
-HARNESS = os.path.join(ROOT, "benches", "harness.spice")
+DECKS = os.path.join(ROOT, "benches", "model")
 
 MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1"
 # switched part of each history capacitor, behind its mode gate
@@ -25,24 +23,12 @@ SWITCHED = [f"{node}_sw" for node in HISTORY]
 # the ADC sampler holds on one MIM of this width and length (benches/harness.spice)
 ADC_MIM = (22.21, 22.21)
 
-# clock and ADC track sources of benches/tones.sp
-CLOCK_SOURCE = "pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)"
-TRACK_SOURCE = "pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)"
-CLOCK_HALF = 1.05e-9
-# run rises 0.4 ns after this clk edge, as the sequencer's flop raises it in
-# benches/blocks/clockgen.sp, so that p4 falls in the slot that the ADC samples
-RUN_EDGE = 2
-RUN_AT = CLOCK_HALF + RUN_EDGE * SLOT + 0.35e-9
-FIRST_SLOT = CLOCK_HALF + (RUN_EDGE + 1) * SLOT
+CLOCK_RECORD = "clockgen.dat"
 
-# clock generator run: two whole periods after the first journey
-CLOCK_RECORD = (FIRST_SLOT + 5 * SLOT - 1e-9, FIRST_SLOT + 27 * SLOT)
-
-# switch runs
-PROBE_STEP = 0.005
+# switch runs: the gate's opening in benches/model/switches.sp, and its MIM probes
 NODE_C = 2e-12
 GATE_FALLS_AT = 2e-9
-AC_FREQ = 1e6
+MIM_PROBES = 2
 
 # follower runs
 FOLLOWER_SWEEP = (1e3, 100e6)
@@ -56,6 +42,7 @@ NOISE_FIT_LIMIT = 0.05
 REPLAY_MARGIN = 1.5e-9
 SAMPLING_STEP = 5e-3
 SAMPLING_RECORD = "sampling.dat"
+REPLAY = "replay.spice"
 # the node is read over the end of the record, where it must hold within this
 HOLD_WINDOW = 0.3e-9
 HOLD_LIMIT = 20e-6
@@ -80,8 +67,9 @@ class ToneSet:
     folder: str
 
 
-# By the level of the kernel's mode pin, 1 in the 1 MHz mode. The 2 MHz mode's
-# response is the 1 MHz mode's at twice the frequency, so its run is half as long.
+# By the level of the kernel's mode pin, 1 in the 1 MHz mode. The 2 MHz mode settles
+# in half the time. Its window keeps 24 samples for the three tones, and fits within
+# 0.002 dB of a later 0.5 us window at tt.
 TONES = {1: ToneSet(MODEL_FREQS, MODEL_PHASES, SETTLE, WINDOW, ""),
          0: ToneSet((500e3, 2e6, 4e6), MODEL_PHASES, SETTLE / 2, 0.75e-6, "tones_wide")}
 # nodes read at the ADC's instants as well, to show where a difference from the model sits
@@ -243,8 +231,30 @@ def echoed_values(log, names):
     return found
 
 
-def includes(header, netlist, *more):
-    return [f".include {path}" for path in (header, netlist) + more]
+def deck_text(name, header, netlist, params=None):
+    """A deck of benches/model with its includes resolved and the given .param values set."""
+    path = os.path.join(DECKS, f"{name}.sp")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the deck {path}: {error}") from error
+    for token, value in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist), ("$ROOT", ROOT)):
+        text = text.replace(token, value)
+    left = dict(params or {})
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for k, word in enumerate(words[1:], start=1):
+                key = word.split("=", 1)[0].lower()
+                if key in left:
+                    words[k] = f"{key}={left.pop(key)}"
+            line = " ".join(words)
+        lines.append(line)
+    if left:
+        raise MeasureError(f"{path} has no .param {', '.join(left)}")
+    return "\n".join(lines) + "\n"
 
 
 # waveform measures
@@ -355,85 +365,11 @@ def sample_after_edge(table, vdd):
 
 # clock generator
 
-def phase_ports():
-    return " ".join(f"p{k}s1 p{k}s1_b p{k}s0 p{k}s0_b" for k in range(5))
-
-
-def start_at_vcm(vdd):
-    """.ic lines that start every history, switched and rotating node at vcm."""
-    vcm = vdd / 3
-    nodes = [node for node in HISTORY + SWITCHED + ROTATING if node not in ("ch3p", "ch3n")]
-    return ([".ic", f"+ v(ch3p)={vcm:.6g} v(ch3n)={vcm:.6g}"]
-            + [f"+ v(xker.{node})={vcm:.6g}" for node in nodes])
-
-
-def clock_path():
-    """Clock driver, run, generator, phase wires and the ADC track of benches/tones.sp."""
-    return [
-        "* 160 MHz clock through the bench driver",
-        f"Vclk clk_src 0 {CLOCK_SOURCE}",
-        "Xclkdrv clk_src clk vdrv 0 clock_driver",
-        "",
-        f"Vrun run 0 pwl(0 0 {RUN_AT:.6g} 0 {RUN_AT + 0.1e-9:.6g} {{vdd}})",
-        f"Xclk clk run {phase_ports()} vdd 0 clockgen",
-        f"Xphw {phase_ports()} 0 phase_wires",
-        "",
-        "* ADC track at 32 MHz",
-        f"Vtrk trk_src 0 {TRACK_SOURCE}",
-        "Xtrkdrv trk_src track vdrv 0 clock_driver",
-        "",
-        "* precharge and pair shorts held off, mode gates on where mode is 1",
-        "Vpre pre 0 0",
-        "Vpre_b pre_b 0 {vdd}",
-        "Vshort short 0 0",
-        "Vshort_b short_b 0 {vdd}",
-        "Vmode mode 0 {mode*vdd}",
-        "Vmode_b mode_b 0 {(1-mode)*vdd}",
-    ]
-
-
-def clockgen_deck(header, netlist, vdd):
-    saved = " ".join(["v(clk)", "v(track)"] + [f"v({p}) v({p}_b)" for p in PHASES])
-    return "\n".join([
-        "model_runs clockgen: gated phases on the kernel's own switches, and the ADC's instant",
-        *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
-        ".param mode=1",
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
-        "Vcm cm 0 {vdd/3}",
-        "",
-        *clock_path(),
-        "",
-        "* the kernel and the ADC samplers as the phase and track loads, held at vcm",
-        f"Xker cm cm ch3p ch3n {phase_ports()} pre pre_b short short_b mode mode_b cm vdd 0 kernel",
-        "Xadcp cm track holdp vdrv 0 adc_sampler",
-        "Xadcn cm track holdn vdrv 0 adc_sampler",
-        "",
-        *start_at_vcm(vdd),
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        f"save {saved}",
-        # At a 50 ps step, width, delay and edges come within 11 ps of a 20 ps run at tt.
-        # The tone run's 1 ns step puts p4 about 45 ps later.
-        f"tran 0.05n {CLOCK_RECORD[1]:.6g} {CLOCK_RECORD[0]:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata clockgen.dat {saved}",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 def clock_run(header, netlist, vdd, folder):
-    folder = os.path.join(folder, "clockgen")
-    run_deck(folder, "clockgen", clockgen_deck(header, netlist, vdd), ["clockgen.dat"])
+    folder = os.path.join(folder, "clock")
+    run_deck(folder, "clock", deck_text("clock", header, netlist), [CLOCK_RECORD])
     columns = ["time", "v(clk)", "v(track)"] + [f"v({p})" for p in PHASES] + [f"v({p}_b)" for p in PHASES]
-    return clock_timing(read_table(os.path.join(folder, "clockgen.dat"), columns), vdd)
+    return clock_timing(read_table(os.path.join(folder, CLOCK_RECORD), columns), vdd)
 
 
 # switches and capacitance
@@ -530,109 +466,6 @@ def mim_sizes(units):
     return sorted({size for counted in units.values() for size in counted} | {ADC_MIM})
 
 
-def switches_deck(header, netlist, vdd, edge, sizes):
-    kernel_nodes = ROTATING + HISTORY + SWITCHED
-    probes = [f"mim{index}" for index in range(len(sizes))]
-    ramp = edge / 0.8
-    off = " ".join(["off on"] * 10)
-    lines = [
-        "model_runs switches: on-resistance, charge injection and node capacitance",
-        *includes(header, netlist),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vcm cm 0 {vdd/3}",
-        "Von on 0 {vdd}",
-        "Voff off 0 0",
-        "",
-        "* each gate on, with a small DC step across it about vcm",
-        f"Vsa sa cm {PROBE_STEP / 2:g}",
-        f"Vsb cm sb {PROBE_STEP / 2:g}",
-        "Xsample sa sb on off vdd 0 sample_tg",
-        f"Vha ha cm {PROBE_STEP / 2:g}",
-        f"Vhb cm hb {PROBE_STEP / 2:g}",
-        "Xshare ha hb on off vdd 0 share_tg",
-        f"Vma ma cm {PROBE_STEP / 2:g}",
-        f"Vmb cm mb {PROBE_STEP / 2:g}",
-        "Xmode ma mb on off vdd 0 mode_tg",
-        "",
-        "* a sampling gate opening on a 2 pF node, with the source's resistance and the corner's edge",
-        f"Vgate gate 0 pwl(0 {{vdd}} {GATE_FALLS_AT:.6g} {{vdd}} {GATE_FALLS_AT + ramp:.6g} 0)",
-        f"Vgate_b gate_b 0 pwl(0 0 {GATE_FALLS_AT:.6g} 0 {GATE_FALLS_AT + ramp:.6g} {{vdd}})",
-        f"Rsrc cm qa {SOURCE_R:g}",
-        "Xinject qa qb gate gate_b vdd 0 sample_tg",
-        f"Cnode qb 0 {NODE_C:g}",
-        "",
-        "* kernel with every switch open, each node held at vcm by its own probe",
-        f"Xker cm cm ch3p ch3n {off} off on off on off on cm vdd 0 kernel",
-        *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0 ac 0"
-          for node in kernel_nodes],
-        "* the same with its mode gates on, for each history node joined to its switched part",
-        f"Xkon cm cm on_ch3p on_ch3n {off} off on off on on off cm vdd 0 kernel",
-        *[f"Vj_{node} {'on_' + node if node in ('ch3p', 'ch3n') else 'xkon.' + node} cm dc 0 ac 0"
-          for node in kernel_nodes],
-        "* one MIM of each size",
-        *[line for probe, (width, length) in zip(probes, sizes)
-          for line in (f"Vc_{probe} {probe} cm dc 0 ac 0", f"X{probe} {probe} 0 {MIM_UNIT} W={width:g} L={length:g}")],
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "op",
-        f"let r_sample_up = {PROBE_STEP:g}/(-i(Vsa))",
-        f"let r_share_up = {PROBE_STEP:g}/(-i(Vha))",
-        f"let r_mode_up = {PROBE_STEP:g}/(-i(Vma))",
-        'echo "r_sample_up = $&r_sample_up"',
-        'echo "r_share_up = $&r_share_up"',
-        'echo "r_mode_up = $&r_mode_up"',
-        f"alter Vsa dc=-{PROBE_STEP / 2:g}",
-        f"alter Vsb dc=-{PROBE_STEP / 2:g}",
-        f"alter Vha dc=-{PROBE_STEP / 2:g}",
-        f"alter Vhb dc=-{PROBE_STEP / 2:g}",
-        f"alter Vma dc=-{PROBE_STEP / 2:g}",
-        f"alter Vmb dc=-{PROBE_STEP / 2:g}",
-        "op",
-        f"let r_sample_down = -{PROBE_STEP:g}/(-i(Vsa))",
-        f"let r_share_down = -{PROBE_STEP:g}/(-i(Vha))",
-        f"let r_mode_down = -{PROBE_STEP:g}/(-i(Vma))",
-        'echo "r_sample_down = $&r_sample_down"',
-        'echo "r_share_down = $&r_share_down"',
-        'echo "r_mode_down = $&r_mode_down"',
-        "",
-    ]
-    for node in kernel_nodes + probes:
-        lines += [
-            f"alter Vc_{node} acmag=1",
-            f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-            f"let c_{node} = imag(-i(Vc_{node}))/(2*pi*{AC_FREQ:g})",
-            f'echo "c_{node} = $&c_{node}"',
-            f"alter Vc_{node} acmag=0",
-        ]
-    for node, part in zip(HISTORY, SWITCHED):
-        lines += [
-            f"alter Vj_{node} acmag=1",
-            f"alter Vj_{part} acmag=1",
-            f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-            f"let c_joined_{node} = imag(-i(Vj_{node})-i(Vj_{part}))/(2*pi*{AC_FREQ:g})",
-            f'echo "c_joined_{node} = $&c_joined_{node}"',
-            f"alter Vj_{node} acmag=0",
-            f"alter Vj_{part} acmag=0",
-        ]
-    stop = GATE_FALLS_AT + ramp + 4e-9
-    lines += [
-        "",
-        "save v(qb) v(gate)",
-        f"tran 10p {stop:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata inject.dat v(qb) v(gate)",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 def resistance(values, name):
     """On-resistance from the steps both ways, which must agree within 5 %."""
     up, down = values[f"{name}_up"], values[f"{name}_down"]
@@ -662,7 +495,12 @@ def switch_run(header, netlist, vdd, folder, edge, sizes):
     names += [f"c_mim{index}" for index in range(len(sizes))]
     names += [f"c_{node}" for node in ROTATING + HISTORY + SWITCHED]
     names += [f"c_joined_{node}" for node in HISTORY]
-    log = run_deck(folder, "switches", switches_deck(header, netlist, vdd, edge, sizes), ["inject.dat"])
+    if len(sizes) > MIM_PROBES:
+        raise MeasureError(f"{len(sizes)} MIM sizes, and the switches deck probes {MIM_PROBES}")
+    params = {"edge": f"{edge:.6g}"}
+    for index, (width, length) in enumerate(sizes + sizes[-1:] * (MIM_PROBES - len(sizes))):
+        params[f"mim{index}_w"], params[f"mim{index}_l"] = f"{width:g}", f"{length:g}"
+    log = run_deck(folder, "switches", deck_text("switches", header, netlist, params), ["inject.dat"])
     values = echoed_values(log, names)
     inject = read_table(os.path.join(folder, "inject.dat"), ["time", "v(qb)", "v(gate)"])
     return values, injected_charge(inject, GATE_FALLS_AT, edge / 0.8)
@@ -727,88 +565,6 @@ def switched_capacitance(values, plain, units, unit_value, fixed, history=HISTOR
 
 
 # follower
-
-def follower_deck(header, netlist, vdd):
-    return "\n".join([
-        "model_runs follower: gain, pole, capacitance and noise of a follower on its mirror",
-        *includes(header, netlist, HARNESS),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
-        "Vref vref 0 {vdd}",
-        "Ven bias_en 0 {vdd}",
-        "",
-        "* 10 uA reference, sunk by an NMOS mirror, as in benches/blocks/follower.sp",
-        "Iref vref rg 10u",
-        "XR1 rg rg 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "XR2 ibias rg 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "XB ibias bias_en vbp vdd 0 bias_mirror",
-        "",
-        "* two halves on the one mirror, each with an ADC sampler tracking",
-        "Vina ina 0 DC {vdd/3} AC 1",
-        "Vinb inb 0 DC {vdd/3} AC 0",
-        "Xfa ina outa vbp vdd 0 follower",
-        "Xfb inb outb vbp vdd 0 follower",
-        "Vtrk track 0 {vdd}",
-        "Xadca outa track holda vdrv 0 adc_sampler",
-        "Xadcb outb track holdb vdrv 0 adc_sampler",
-        "Iinj 0 outa DC 0 AC 0",
-        "",
-        "* a third sampler switch, stepped about the follower's output",
-        "Vadca adca 0 DC 1",
-        "Vadcb adcb 0 DC 1",
-        "Xadcr adca track adcb vdrv 0 adc_sampler",
-        "",
-        ".control",
-        "set num_threads=1",
-        "* Each op makes a new plot, so values are echoed at once and the output's",
-        "* level is carried in a variable.",
-        "op",
-        "let vout = v(outa)",
-        'echo "vout_cm = $&vout"',
-        "set vout = $&vout",
-        f"alter Vadca dc = $vout + {PROBE_STEP / 2:g}",
-        f"alter Vadcb dc = $vout - {PROBE_STEP / 2:g}",
-        "op",
-        f"let adc_r_up = {PROBE_STEP:g}/(-i(Vadca))",
-        'echo "adc_r_up = $&adc_r_up"',
-        f"alter Vadca dc = $vout - {PROBE_STEP / 2:g}",
-        f"alter Vadcb dc = $vout + {PROBE_STEP / 2:g}",
-        "op",
-        f"let adc_r_down = -{PROBE_STEP:g}/(-i(Vadca))",
-        'echo "adc_r_down = $&adc_r_down"',
-        "",
-        f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-        f"let cin = imag(-i(Vina))/(2*pi*{AC_FREQ:g})",
-        'echo "cin = $&cin"',
-        "alter Vina acmag=0",
-        "alter Iinj acmag=1",
-        f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-        f"let cload = imag(1/v(outa))/(2*pi*{AC_FREQ:g})",
-        'echo "cload = $&cload"',
-        "alter Iinj acmag=0",
-        "alter Vina acmag=1",
-        "",
-        f"ac dec 20 {FOLLOWER_SWEEP[0]:g} {FOLLOWER_SWEEP[1]:g}",
-        "let h_re = real(v(outa)/v(ina))",
-        "let h_im = imag(v(outa)/v(ina))",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata follower_ac.dat h_re h_im",
-        "",
-        "* The mirror's noise is common to both halves and drops out of the difference,",
-        "* as it does in the macro, so the difference is taken and halved in power.",
-        f"noise v(outa,outb) Vina lin {int(round(NOISE_POINTS[-1] / NOISE_POINTS[0]))} "
-        f"{NOISE_POINTS[0]:g} {NOISE_POINTS[-1]:g} 1",
-        "print all",
-        "setplot previous",
-        "wrdata follower_noise.dat inoise_spectrum",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
-
 
 def single_pole(freqs, response, band):
     """Gain and pole of G / (1 + j f / fp), fitted as 1/H = a + c f^2 + j b f over the band.
@@ -899,7 +655,7 @@ def noise_contributions(log):
 
 def follower_run(header, netlist, vdd, folder):
     folder = os.path.join(folder, "follower")
-    log = run_deck(folder, "follower", follower_deck(header, netlist, vdd),
+    log = run_deck(folder, "follower", deck_text("follower", header, netlist),
                    ["follower_ac.dat", "follower_noise.dat"])
     values = echoed_values(log, ["adc_r_up", "adc_r_down", "cin", "cload", "vout_cm"])
     noise_contributions(log)
@@ -944,9 +700,9 @@ def replay_source(name, node, time, values, start, stop):
     return f"V{name} {node} 0 pwl({points})"
 
 
-def sampling_deck(header, netlist, vdd, table, c_node, vout_cm):
-    """Deck of the sampling and ADC-sampler runs, and the width of each replayed pulse."""
-    step = SAMPLING_STEP / 2
+def replay_lines(table, vdd):
+    """PWL sources of every gate line and the ADC's track, one pulse each, the width of
+    each replayed gate pulse, and the length of the longest."""
     time = table["time"]
     lines, widths, stops = [], {}, []
     for phase in PHASES:
@@ -957,92 +713,7 @@ def sampling_deck(header, netlist, vdd, table, c_node, vout_cm):
     start, stop, _ = replay_window(time, table["v(track)"], vdd)
     lines.append(replay_source("track", "track", time, table["v(track)"], start, stop))
     stops.append(stop - start)
-
-    gates, levels = [], []
-    for phase in PHASES:
-        for case, source in (("hold", 0.0), ("level", step)):
-            for half, sign in (("p", 1), ("n", -1)):
-                node = f"{case}_{phase}_{half}"
-                gates += [f"Vs_{node} s_{node} cm {sign * source:g}",
-                          f"Rs_{node} s_{node} i_{node} {SOURCE_R:g}",
-                          f"X_{node} i_{node} {node} {phase} {phase}_b vdd 0 sample_tg",
-                          f"C_{node} {node} 0 {c_node:.6g}"]
-                levels.append(f"v({node})={vdd / 3 + sign * step:.9g}")
-    adc = []
-    for half, sign in (("p", 1), ("n", -1)):
-        adc += [f"Vs_adc_{half} s_adc_{half} 0 {vout_cm + sign * step:.9g}",
-                f"X_adc_{half} s_adc_{half} track adc_{half} vdrv 0 adc_sampler"]
-        levels.append(f"v(adc_{half})={vout_cm + sign * step:.9g}")
-
-    saved = " ".join(f"v({case}_{phase}_{half})" for phase in PHASES for case in ("hold", "level")
-                     for half in "pn") + " v(adc_p) v(adc_n)"
-    deck = "\n".join([
-        "model_runs sampling: sampling gates and ADC sampler on replayed edges",
-        *includes(header, netlist, HARNESS),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
-        "Vcm cm 0 {vdd/3}",
-        "Voff off 0 0",
-        "Von on 0 {vdd}",
-        "",
-        "* gate lines and the ADC's track, one pulse each, from the clock generator's run",
-        *lines,
-        "",
-        "* gate pairs: nodes held a step apart about vcm, sources at vcm or at the same step",
-        *gates,
-        "",
-        "* ADC samplers tracking a step about the follower's output level",
-        *adc,
-        "",
-        ".ic " + " ".join(levels),
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        f"save {saved}",
-        f"tran 10p {max(stops):.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {SAMPLING_RECORD} {saved}",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
-    return deck, widths
-
-
-def input_deck(header, netlist):
-    """The kernel's input nodes with every switch open and every other node held at vcm."""
-    return "\n".join([
-        "model_runs input: capacitance of the kernel's input nodes",
-        *includes(header, netlist),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vcm cm 0 {vdd/3}",
-        "Voff off 0 0",
-        "Von on 0 {vdd}",
-        f"Xker vinp vinn ch3p ch3n {' '.join(['off on'] * 10)} off on off on off on cm vdd 0 kernel",
-        "Vc_vinp vinp cm dc 0 ac 0",
-        "Vc_vinn vinn cm dc 0 ac 0",
-        *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0"
-          for node in ROTATING + HISTORY],
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        *[line for node in ("vinp", "vinn") for line in (
-            f"alter Vc_{node} acmag=1",
-            f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-            f"let c_{node} = imag(-i(Vc_{node}))/(2*pi*{AC_FREQ:g})",
-            f'echo "c_{node} = $&c_{node}"',
-            f"alter Vc_{node} acmag=0")],
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
+    return lines, widths, max(stops)
 
 
 def input_capacitance(values):
@@ -1089,13 +760,18 @@ def sampling_figures(table, widths, t_on, r_total, c_node, step=SAMPLING_STEP):
 
 
 def sampling_run(header, netlist, vdd, folder, r_total, c_node, vout_cm, t_on):
-    table = read_table(os.path.join(folder, "clockgen", "clockgen.dat"),
+    table = read_table(os.path.join(folder, "clock", CLOCK_RECORD),
                        ["time", "v(track)"] + [f"v({p})" for p in PHASES] + [f"v({p}_b)" for p in PHASES])
-    deck, widths = sampling_deck(header, netlist, vdd, table, c_node, vout_cm)
-    log = run_deck(os.path.join(folder, "input"), "input", input_deck(header, netlist))
+    lines, widths, stop = replay_lines(table, vdd)
+    log = run_deck(os.path.join(folder, "input"), "input", deck_text("input", header, netlist))
     values = echoed_values(log, ["c_vinp", "c_vinn"])
     folder = os.path.join(folder, "sampling")
-    run_deck(folder, "sampling", deck, [SAMPLING_RECORD])
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, REPLAY), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    params = {"c_node": f"{c_node:.6g}", "vout_cm": f"{vout_cm:.9g}", "stop": f"{stop:.6g}",
+              "step": f"{SAMPLING_STEP / 2:g}"}
+    run_deck(folder, "sampling", deck_text("sampling", header, netlist, params), [SAMPLING_RECORD])
     columns = ["time"] + [f"v({case}_{phase}_{half})" for phase in PHASES for case in ("hold", "level")
                           for half in "pn"] + ["v(adc_p)", "v(adc_n)"]
     figures = sampling_figures(read_table(os.path.join(folder, SAMPLING_RECORD), columns), widths,
@@ -1150,62 +826,6 @@ def block_parameters(header, netlist, vdd, folder):
 
 # tone run
 
-def tone_deck(header, netlist, vdd, settle, window, record_from, mode=1, tones=None):
-    tones = tones or TONES[mode]
-    terms = [f"{TONE_EMF:g}*sin({2 * math.pi * f:.10g}*time + {phase:.2f})"
-             for f, phase in zip(tones.freqs, tones.phases)]
-    stop = settle + window + 2 * SLOT
-    saved = " ".join(["v(clk) v(p4s0) v(p4s1) v(track) v(holdp) v(holdn)", *sum(PROBES.values(), ())])
-    return "\n".join([
-        "model_runs tones: kernel, clock generator and followers, three-tone transient",
-        *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
-        f".param mode={mode:d}",
-        "",
-        "Vdd vdd 0 {vdd}",
-        "* bench drivers on their own supply",
-        "Vdrv vdrv 0 {vdd}",
-        "Xref ibias 0 ref_sink",
-        "",
-        "* source common mode from a bench divider at a third of the supply, also the kernel's vcm",
-        "Rcmt vdrv cm 2k",
-        "Rcmb cm 0 1k",
-        "",
-        "* three 10 mVpp differential tones",
-        f"Bsrcp srcp cm V = 0.5*({' + '.join(terms)})",
-        "Bsrcn srcn cm V = -(V(srcp) - V(cm))",
-        f"Rsp srcp vinp {SOURCE_R:g}",
-        f"Rsn srcn vinn {SOURCE_R:g}",
-        "",
-        *clock_path(),
-        "",
-        f"Xker vinp vinn ch3p ch3n {phase_ports()} pre pre_b short short_b mode mode_b cm vdd 0 kernel",
-        "",
-        "* followers on the bias mirror, bias held on",
-        "Ven bias_en 0 {vdd}",
-        "Xbias ibias bias_en vbp vdd 0 bias_mirror",
-        "Xbufp ch3p voutp vbp vdd 0 follower",
-        "Xbufn ch3n voutn vbp vdd 0 follower",
-        "Xadcp voutp track holdp vdrv 0 adc_sampler",
-        "Xadcn voutn track holdn vdrv 0 adc_sampler",
-        "",
-        "* history and rotating nodes start at vcm, so no precharge is simulated",
-        *start_at_vcm(vdd),
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        f"save {saved}",
-        f"tran 1n {stop:.6g} {record_from:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {TONE_RECORD} {saved}",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 def tone_gains(table, settle, window, probe=None, tones=TONES[1]):
     """Complex gain at each tone: held differential samples over the source EMF, or a
     probe's pair of nodes read at the instants that the ADC opens."""
@@ -1234,11 +854,13 @@ def tone_run(header, netlist, vdd, folder, settle=None, window=None, record_from
     settle = tones.settle if settle is None else settle
     window = tones.window if window is None else window
     tones = replace(tones, settle=settle, window=window)
-    if record_from is None:
-        record_from = settle - 2 * 5 * SLOT
+    params = {"mode": f"{mode:d}", "emf": f"{TONE_EMF:g}", "settle": f"{settle:.6g}", "window": f"{window:.6g}"}
+    for k, (f, phase) in enumerate(zip(tones.freqs, tones.phases), start=1):
+        params[f"f{k}"], params[f"ph{k}"] = f"{f:.10g}", f"{phase:.2f}"
+    if record_from is not None:
+        params["record_from"] = f"{record_from:.6g}"
     folder = os.path.join(folder, tones.folder)
-    run_deck(folder, "tones", tone_deck(header, netlist, vdd, settle, window, record_from, mode, tones),
-             [TONE_RECORD])
+    run_deck(folder, "tones", deck_text("tones", header, netlist, params), [TONE_RECORD])
     table = read_table(os.path.join(folder, TONE_RECORD),
                        ["time", "v(clk)", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)",
                         *sum(PROBES.values(), ())])

@@ -96,3 +96,26 @@ def test_adc_table_halves_the_samplers_kt_over_c_at_each_step():
 def test_adc_table_without_an_adc_fails():
     with pytest.raises(model.ModelError):
         model_bench.adc_noise_figures(model.ideal_kernel(2e-12, 40e-12, r_switch=100))
+
+
+def test_wide_mode_parks_the_switched_parts():
+    wide = model_bench.design_kernel(BLOCKS, 27.0, model.rotating_schedule(), mode=0)
+    assert wide.r_mode is None
+    assert wide.c_switched == pytest.approx((18e-12,) * 6)
+    assert model.history_total(wide) == pytest.approx(model.history_total(replace(wide, c_switched=None)))
+
+
+def test_wide_figures_are_the_2mhz_band_and_tones():
+    follower = model.Follower(gain=1.0, r_out=50.0, c_load=60e-12, en_white=1e-17, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(1.4e-12, 12e-12, r_switch=100), follower=follower, adc=adc,
+                     c_switched=(14e-12,) * 6)
+    figures = model_bench.wide_figures(kernel)
+    assert figures["nf_wide_db"] == pytest.approx(model.band_noise_figure_db(kernel, 0.2e6, 2e6)[0], abs=1e-12)
+    gains = model.gain_db(kernel, [0.5e6, 10e6])
+    assert figures["rejection_wide_db"] == pytest.approx(gains[0] - gains[1], abs=1e-12)
+    assert figures["f3db_wide_mhz"] == pytest.approx(model.minus_3db(kernel) / 1e6, abs=1e-9)
+    narrow = replace(kernel, r_mode=20.0)
+    assert 1.7 < figures["f3db_wide_mhz"] / (model.minus_3db(narrow) / 1e6) < 2.3
+    with pytest.raises(model.ModelError):
+        model_bench.wide_figures(narrow)

@@ -474,17 +474,46 @@ def test_replay_source_plays_the_window_from_zero():
     assert np.interp(3e-9, at, level) == pytest.approx(VDD)
 
 
-def test_sampling_deck_replays_every_line_once():
-    deck, widths = model_runs.sampling_deck("header.spice", "cells.spice", VDD, clock_record(), 2.2e-12, 1.13)
-    assert deck.splitlines()[0].startswith("model_runs sampling:")
+def test_replay_plays_every_line_once():
+    lines, widths, stop = model_runs.replay_lines(clock_record(), VDD)
     assert set(widths) == set(PHASES)
     assert all(width == pytest.approx(5.6e-9, abs=1e-12) for width in widths.values())
-    sources = [line.split()[0] for line in deck.splitlines() if " pwl(" in line]
+    sources = [line.split()[0] for line in lines if " pwl(" in line]
     assert sorted(sources) == sorted([f"V{p}" for p in PHASES] + [f"V{p}_b" for p in PHASES] + ["Vtrack"])
-    levels = next(line for line in deck.splitlines() if line.startswith(".ic")).split()[1:]
-    assert len(levels) == 4 * len(PHASES) + 2
-    assert "v(level_p0s1_n)=0.5975" in levels
-    assert "v(adc_p)=1.1325" in levels
+    # the ADC's track pulse is the longest
+    assert stop == pytest.approx(15.65e-9 + 2 * model_runs.REPLAY_MARGIN, abs=1e-12)
+
+
+DECKS = ["clock", "switches", "follower", "input", "sampling", "tones"]
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_each_deck_is_a_plain_ngspice_deck(name):
+    text = model_runs.deck_text(name, "/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith(f"model {name}:")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "set num_threads=1" in lines
+    assert lines[-1] == ".end"
+    assert "$SIGNOFF" not in text and "$ROOT" not in text
+    for line in lines[3:]:
+        if line.startswith(".include") and line.split()[1] != model_runs.REPLAY:
+            assert os.path.exists(line.split()[1]), line
+
+
+def test_deck_takes_the_runs_values():
+    text = model_runs.deck_text("tones", "h.spice", "n.spice", {"mode": "0", "f2": "2e+06", "window": "7.5e-07"})
+    assert ".param mode=0" in text.splitlines()
+    assert ".param f1=250k f2=2e+06 f3=2meg" in text.splitlines()
+    assert ".param settle=1.5u window=7.5e-07" in text.splitlines()
+
+
+def test_deck_without_a_value_or_missing_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError, match="vdd_low"):
+        model_runs.deck_text("tones", "h.spice", "n.spice", {"vdd_low": "1"})
+    monkeypatch.setattr(model_runs, "DECKS", str(tmp_path))
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_runs.deck_text("tones", "h.spice", "n.spice")
 
 
 def sampled_record(betas, injections, adc_gain=1.003, step=model_runs.SAMPLING_STEP, end_drift=0.0):

@@ -320,8 +320,9 @@ Python model of the kernel (`muniir/model.py`) follows "Selectivity Versus
 Noise Trade-Offs in Resistively Driven Passive Switched-Capacitor Infinite
 Impulse Response Low-Pass Filters" (Plompen et al., IEEE Transactions on
 Circuits and Systems I, 2025). Its state is the voltage of every capacitor
-(ten rotating, six history, the two input nodes, both followers' outputs and
-both ADC capacitors), as in the paper's Section II-B. Each 6.25 ns slot is the
+(ten rotating, six history, in the 1 MHz mode the six switched parts of the
+history capacitors, the two input nodes, both followers' outputs and both ADC
+capacitors), as in the paper's Section II-B. Each 6.25 ns slot is the
 RC network of the switches that are on, with their measured resistance and
 on-time, and its matrix exponential gives the slot's state matrix. A sampling
 gate conducts for its own measured window, centred in the on-time, and on
@@ -359,6 +360,35 @@ drives the harness's ADC samplers, which give the held gain. The same bench
 makes a short tone run of the extracted kernel with the clock generator,
 followers and ADC samplers (three tones, no sequencer, history nodes started
 at `vcm`), and the agreement rows compare the model's gain with it.
+
+The block runs' decks are plain ngspice decks in `benches/model/` (clock,
+switches, follower, input, sampling and tones). The bench fills in their
+includes and sets their `.param` values for the run: the corner's opening
+edge, the MIM sizes, the rotating node's capacitance, the mode and the tones.
+
+Each history capacitor is a fixed part on its history node and a switched
+part behind a mode gate. In the 1 MHz mode the switched part is a state of its
+own, tied to the history node through the gate's on-resistance, which the
+switches run measures at the common mode as it does the other switches. The
+gate's thermal noise is a contributor of its own (`mode`). Because the gate
+settles well within a slot, the split adds no noise, and the sharing switches'
+part falls by what the gate carries. In the 2 MHz mode the switched part is
+parked and leaves the model. The switches run measures each history node with
+its gate off, which is the fixed part in both modes, and joined to its
+switched part with the gate on. The difference is the switched part with the
+gate's channel. One set of block runs serves both modes, and each mode has its
+own short tone run. The 2 MHz mode's run has tones at 0.5, 2 and 4 MHz, fitted
+over 0.75 us after 0.75 us from `vcm`.
+
+| figure (2 MHz mode) | definition |
+|---|---|
+| `nf_wide_db` | noise factor averaged on ten even steps from 0.2 to 2 MHz, in dB (also printed by `model_noise`) |
+| `f3db_wide_mhz` | -3 dB frequency of the model with the followers' pole and the ADC's sampling |
+| `rejection_wide_db` | gain at 500 kHz over the gain at 10 MHz |
+| `err_wide_500k_db`, `err_wide_2m_db`, `err_wide_4m_db` | model against its own tone run, absolute difference |
+
+The 2 MHz mode's curves are in `model/CORNER/model_curves_wide.csv`, with the
+columns of `model_curves.csv` and the noise figure up to 4 MHz.
 
 All figures below are from run CI-385a7bf (`model` bench, kernel extracted, other
 blocks on their schematics) unless a row names another run, and every noise
