@@ -28,6 +28,8 @@ REJECTION_WIDE = (500e3, 10e6)
 # the harness's track pulse: high for 15.425 ns between 100 ps edges, through the
 # clock driver, so the switch is closed for about 15.5 ns of each 31.25 ns
 ADC_TRACK = 15.525e-9
+# parts of the noise factor in the curves; the mode gates' is absent in the 2 MHz mode
+CURVE_PARTS = ("source", "sampling", "sharing", "follower", "mode")
 CURVE_FREQS = np.concatenate([np.linspace(50e3, 2e6, 40), np.linspace(2.25e6, 8e6, 24)])
 SWEEP_RATIOS = np.round(np.arange(0.6, 4.01, 0.2), 2)
 # the reference paper's conditions: switch resistance 0.02 Rs, spot noise figure well
@@ -182,9 +184,9 @@ def curves(kernel, freqs, nf_top):
     for k, f in enumerate(freqs):
         if f <= nf_top:
             values = [model.noise_figure_db({n: v[k] for n, v in spot.items()})]
-            values += [10 * np.log10(spot[n][k]) for n in ("source", "sampling", "sharing", "follower")]
+            values += [10 * np.log10(spot[n][k]) if n in spot else np.nan for n in CURVE_PARTS]
         else:
-            values = [np.nan] * 5
+            values = [np.nan] * (1 + len(CURVE_PARTS))
         rows.append([f, gains[k], *values])
     return rows
 
@@ -215,8 +217,7 @@ def model_bench(env):
     figures.update(wide_figures(wide))
 
     # curves for the datasheet, the 2 MHz mode's at twice the frequencies
-    header = ["freq_hz", "gain_db", "nf_db", "nf_source_db", "nf_sampling_db", "nf_sharing_db",
-              "nf_follower_db"]
+    header = ["freq_hz", "gain_db", "nf_db"] + [f"nf_{name}_db" for name in CURVE_PARTS]
     write_csv(os.path.join(folder, "model_curves.csv"), header, curves(kernel, CURVE_FREQS, 2e6))
     write_csv(os.path.join(folder, "model_curves_wide.csv"), header, curves(wide, 2 * CURVE_FREQS, 4e6))
 

@@ -119,3 +119,18 @@ def test_wide_figures_are_the_2mhz_band_and_tones():
     assert 1.7 < figures["f3db_wide_mhz"] / (model.minus_3db(narrow) / 1e6) < 2.3
     with pytest.raises(model.ModelError):
         model_bench.wide_figures(narrow)
+
+
+def test_curves_carry_the_mode_gates_part_in_the_1mhz_mode_alone():
+    follower = model.Follower(gain=1.0, r_out=50.0, c_load=60e-12, en_white=1e-17, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(1.4e-12, 12e-12, r_switch=100), follower=follower, adc=adc,
+                     c_switched=(14e-12,) * 6)
+    freqs = np.array([0.5e6, 3e6])
+    narrow = model_bench.curves(replace(kernel, r_mode=20.0), freqs, 2e6)
+    wide = model_bench.curves(kernel, freqs, 2e6)
+    mode = 3 + model_bench.CURVE_PARTS.index("mode")
+    assert np.isfinite(narrow[0][mode]) and np.isnan(wide[0][mode])
+    assert np.isfinite(wide[0][2]) and np.isnan(wide[1][2])
+    spot = model.kernel_noise_factors(kernel, [0.5e6])
+    assert wide[0][2] == pytest.approx(float(model.noise_figure_db(spot)[0]), abs=1e-9)

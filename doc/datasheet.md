@@ -388,7 +388,9 @@ over 0.75 us after 0.75 us from `vcm`.
 | `err_wide_500k_db`, `err_wide_2m_db`, `err_wide_4m_db` | model against its own tone run, absolute difference |
 
 The 2 MHz mode's curves are in `model/CORNER/model_curves_wide.csv`, with the
-columns of `model_curves.csv` and the noise figure up to 4 MHz.
+columns of `model_curves.csv` and the noise figure up to 4 MHz. Both files
+carry the mode gates' part of the noise factor (`nf_mode_db`), which is empty
+in the 2 MHz mode.
 
 All figures below are from run CI-385a7bf (`model` bench, kernel extracted, other
 blocks on their schematics) unless a row names another run, and every noise
