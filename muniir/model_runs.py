@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 from collections import Counter
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 
@@ -15,32 +15,20 @@ from muniir.kernel_tones import HISTORY, PHASES, ROTATING, SLOT, SOURCE_R, logic
 from muniir.measure import MeasureError, falling_edges, fit_tones, held_samples, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CLOCKGEN = os.path.join(ROOT, "spice", "clockgen.spice")
-WIRE_LOADS = os.path.join(ROOT, "spice", "wire_loads.spice")
-HARNESS = os.path.join(ROOT, "benches", "harness.spice")
+DECKS = os.path.join(ROOT, "benches", "model")
 
 MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1"
+# switched part of each history capacitor, behind its mode gate
+SWITCHED = [f"{node}_sw" for node in HISTORY]
 # the ADC sampler holds on one MIM of this width and length (benches/harness.spice)
 ADC_MIM = (22.21, 22.21)
 
-# clock and ADC track sources of benches/tones.sp
-CLOCK_SOURCE = "pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)"
-TRACK_SOURCE = "pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)"
-CLOCK_HALF = 1.05e-9
-# run rises 0.4 ns after this clk edge, as the sequencer's flop raises it in
-# benches/blocks/clockgen.sp, so that p4 falls in the slot that the ADC samples
-RUN_EDGE = 2
-RUN_AT = CLOCK_HALF + RUN_EDGE * SLOT + 0.35e-9
-FIRST_SLOT = CLOCK_HALF + (RUN_EDGE + 1) * SLOT
+CLOCK_RECORD = "clockgen.dat"
 
-# clock generator run: two whole periods after the first journey
-CLOCK_RECORD = (FIRST_SLOT + 5 * SLOT - 1e-9, FIRST_SLOT + 27 * SLOT)
-
-# switch runs
-PROBE_STEP = 0.005
+# switch runs: the gate's opening in benches/model/switches.sp, and its MIM probes
 NODE_C = 2e-12
 GATE_FALLS_AT = 2e-9
-AC_FREQ = 1e6
+MIM_PROBES = 2
 
 # follower runs
 FOLLOWER_SWEEP = (1e3, 100e6)
@@ -54,11 +42,12 @@ NOISE_FIT_LIMIT = 0.05
 REPLAY_MARGIN = 1.5e-9
 SAMPLING_STEP = 5e-3
 SAMPLING_RECORD = "sampling.dat"
+REPLAY = "replay.spice"
 # the node is read over the end of the record, where it must hold within this
 HOLD_WINDOW = 0.3e-9
 HOLD_LIMIT = 20e-6
 
-# tone run
+# tone runs
 MODEL_FREQS = (250e3, 1e6, 2e6)
 MODEL_PHASES = (0.00, 3.53, 1.57)
 TONE_EMF = 0.005
@@ -67,6 +56,22 @@ TONE_EMF = 0.005
 SETTLE = 1.5e-6
 WINDOW = 1.0e-6
 TONE_RECORD = "tones.dat"
+
+
+@dataclass(frozen=True)
+class ToneSet:
+    freqs: tuple
+    phases: tuple
+    settle: float
+    window: float
+    folder: str
+
+
+# By the level of the kernel's mode pin, 1 in the 1 MHz mode. The 2 MHz mode settles
+# in half the time. Its window keeps 24 samples for the three tones, and fits within
+# 0.002 dB of a later 0.5 us window at tt.
+TONES = {1: ToneSet(MODEL_FREQS, MODEL_PHASES, SETTLE, WINDOW, ""),
+         0: ToneSet((500e3, 2e6, 4e6), MODEL_PHASES, SETTLE / 2, 0.75e-6, "tones_wide")}
 # nodes read at the ADC's instants as well, to show where a difference from the model sits
 PROBES = {"ch3": ("v(ch3p)", "v(ch3n)"), "out": ("v(voutp)", "v(voutn)")}
 
@@ -76,7 +81,9 @@ RANGES = {
     "r_share_ohm": (10, 2e3),
     "q_inject_c": (-500e-15, 500e-15),
     "c_rotating_f": (0.8e-12, 3e-12),
-    "c_history_f": (12e-12, 55e-12),
+    "c_history_f": (5e-12, 55e-12),
+    "c_switched_f": (4e-12, 30e-12),
+    "r_mode_ohm": (2, 200),
     "mim_w_um": (2.0, 30.0),
     "mim_l_um": (2.0, 30.0),
     "mim_unit_f": (8e-15, 2e-12),
@@ -102,6 +109,8 @@ RANGES = {
 # the plain and MIM capacitance of a node, against its simulated total, leaves its
 # switch junctions, which must come out positive and small
 JUNCTION_MAX = 0.25e-12
+# A switched part also takes the on mode gate's channel, about 0.17 pF.
+SWITCHED_JUNCTION_MAX = 0.4e-12
 
 
 @dataclass(frozen=True)
@@ -111,6 +120,8 @@ class Blocks:
     q_inject_c: float
     c_rotating_f: tuple
     c_history_f: tuple
+    c_switched_f: tuple
+    r_mode_ohm: float
     mim_w_um: tuple
     mim_l_um: tuple
     mim_unit_f: tuple
@@ -220,8 +231,30 @@ def echoed_values(log, names):
     return found
 
 
-def includes(header, netlist, *more):
-    return [f".include {path}" for path in (header, netlist) + more]
+def deck_text(name, header, netlist, params=None):
+    """A deck of benches/model with its includes resolved and the given .param values set."""
+    path = os.path.join(DECKS, f"{name}.sp")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the deck {path}: {error}") from error
+    for token, value in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist), ("$ROOT", ROOT)):
+        text = text.replace(token, value)
+    left = dict(params or {})
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for k, word in enumerate(words[1:], start=1):
+                key = word.split("=", 1)[0].lower()
+                if key in left:
+                    words[k] = f"{key}={left.pop(key)}"
+            line = " ".join(words)
+        lines.append(line)
+    if left:
+        raise MeasureError(f"{path} has no .param {', '.join(left)}")
+    return "\n".join(lines) + "\n"
 
 
 # waveform measures
@@ -332,82 +365,11 @@ def sample_after_edge(table, vdd):
 
 # clock generator
 
-def phase_ports():
-    return " ".join(f"p{k}s1 p{k}s1_b p{k}s0 p{k}s0_b" for k in range(5))
-
-
-def start_at_vcm(vdd):
-    """.ic lines that start every history and rotating node at vcm."""
-    vcm = vdd / 3
-    nodes = [node for node in HISTORY + ROTATING if node not in ("ch3p", "ch3n")]
-    return ([".ic", f"+ v(ch3p)={vcm:.6g} v(ch3n)={vcm:.6g}"]
-            + [f"+ v(xker.{node})={vcm:.6g}" for node in nodes])
-
-
-def clock_path():
-    """Clock driver, run, generator, phase wires and the ADC track of benches/tones.sp."""
-    return [
-        "* 160 MHz clock through the bench driver",
-        f"Vclk clk_src 0 {CLOCK_SOURCE}",
-        "Xclkdrv clk_src clk vdrv 0 clock_driver",
-        "",
-        f"Vrun run 0 pwl(0 0 {RUN_AT:.6g} 0 {RUN_AT + 0.1e-9:.6g} {{vdd}})",
-        f"Xclk clk run {phase_ports()} vdd 0 clockgen",
-        f"Xphw {phase_ports()} 0 phase_wires",
-        "",
-        "* ADC track at 32 MHz",
-        f"Vtrk trk_src 0 {TRACK_SOURCE}",
-        "Xtrkdrv trk_src track vdrv 0 clock_driver",
-        "",
-        "* precharge and pair shorts held off",
-        "Vpre pre 0 0",
-        "Vpre_b pre_b 0 {vdd}",
-        "Vshort short 0 0",
-        "Vshort_b short_b 0 {vdd}",
-    ]
-
-
-def clockgen_deck(header, netlist, vdd):
-    saved = " ".join(["v(clk)", "v(track)"] + [f"v({p}) v({p}_b)" for p in PHASES])
-    return "\n".join([
-        "model_runs clockgen: gated phases on the kernel's own switches, and the ADC's instant",
-        *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
-        "Vcm cm 0 {vdd/3}",
-        "",
-        *clock_path(),
-        "",
-        "* the kernel and the ADC samplers as the phase and track loads, held at vcm",
-        f"Xker cm cm ch3p ch3n {phase_ports()} pre pre_b short short_b cm vdd 0 kernel",
-        "Xadcp cm track holdp vdrv 0 adc_sampler",
-        "Xadcn cm track holdn vdrv 0 adc_sampler",
-        "",
-        *start_at_vcm(vdd),
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        f"save {saved}",
-        # At a 50 ps step, width, delay and edges come within 11 ps of a 20 ps run at tt.
-        # The tone run's 1 ns step puts p4 about 45 ps later.
-        f"tran 0.05n {CLOCK_RECORD[1]:.6g} {CLOCK_RECORD[0]:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata clockgen.dat {saved}",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 def clock_run(header, netlist, vdd, folder):
-    folder = os.path.join(folder, "clockgen")
-    run_deck(folder, "clockgen", clockgen_deck(header, netlist, vdd), ["clockgen.dat"])
+    folder = os.path.join(folder, "clock")
+    run_deck(folder, "clock", deck_text("clock", header, netlist), [CLOCK_RECORD])
     columns = ["time", "v(clk)", "v(track)"] + [f"v({p})" for p in PHASES] + [f"v({p}_b)" for p in PHASES]
-    return clock_timing(read_table(os.path.join(folder, "clockgen.dat"), columns), vdd)
+    return clock_timing(read_table(os.path.join(folder, CLOCK_RECORD), columns), vdd)
 
 
 # switches and capacitance
@@ -504,86 +466,6 @@ def mim_sizes(units):
     return sorted({size for counted in units.values() for size in counted} | {ADC_MIM})
 
 
-def switches_deck(header, netlist, vdd, edge, sizes):
-    kernel_nodes = ROTATING + HISTORY
-    probes = [f"mim{index}" for index in range(len(sizes))]
-    ramp = edge / 0.8
-    off = " ".join(["off on"] * 10)
-    lines = [
-        "model_runs switches: on-resistance, charge injection and node capacitance",
-        *includes(header, netlist),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vcm cm 0 {vdd/3}",
-        "Von on 0 {vdd}",
-        "Voff off 0 0",
-        "",
-        "* each gate on, with a small DC step across it about vcm",
-        f"Vsa sa cm {PROBE_STEP / 2:g}",
-        f"Vsb cm sb {PROBE_STEP / 2:g}",
-        "Xsample sa sb on off vdd 0 sample_tg",
-        f"Vha ha cm {PROBE_STEP / 2:g}",
-        f"Vhb cm hb {PROBE_STEP / 2:g}",
-        "Xshare ha hb on off vdd 0 share_tg",
-        "",
-        "* a sampling gate opening on a 2 pF node, with the source's resistance and the corner's edge",
-        f"Vgate gate 0 pwl(0 {{vdd}} {GATE_FALLS_AT:.6g} {{vdd}} {GATE_FALLS_AT + ramp:.6g} 0)",
-        f"Vgate_b gate_b 0 pwl(0 0 {GATE_FALLS_AT:.6g} 0 {GATE_FALLS_AT + ramp:.6g} {{vdd}})",
-        f"Rsrc cm qa {SOURCE_R:g}",
-        "Xinject qa qb gate gate_b vdd 0 sample_tg",
-        f"Cnode qb 0 {NODE_C:g}",
-        "",
-        "* kernel with every switch open, each node held at vcm by its own probe",
-        f"Xker cm cm ch3p ch3n {off} off on off on cm vdd 0 kernel",
-        *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0 ac 0"
-          for node in kernel_nodes],
-        "* one MIM of each size",
-        *[line for probe, (width, length) in zip(probes, sizes)
-          for line in (f"Vc_{probe} {probe} cm dc 0 ac 0", f"X{probe} {probe} 0 {MIM_UNIT} W={width:g} L={length:g}")],
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "op",
-        f"let r_sample_up = {PROBE_STEP:g}/(-i(Vsa))",
-        f"let r_share_up = {PROBE_STEP:g}/(-i(Vha))",
-        'echo "r_sample_up = $&r_sample_up"',
-        'echo "r_share_up = $&r_share_up"',
-        f"alter Vsa dc=-{PROBE_STEP / 2:g}",
-        f"alter Vsb dc=-{PROBE_STEP / 2:g}",
-        f"alter Vha dc=-{PROBE_STEP / 2:g}",
-        f"alter Vhb dc=-{PROBE_STEP / 2:g}",
-        "op",
-        f"let r_sample_down = -{PROBE_STEP:g}/(-i(Vsa))",
-        f"let r_share_down = -{PROBE_STEP:g}/(-i(Vha))",
-        'echo "r_sample_down = $&r_sample_down"',
-        'echo "r_share_down = $&r_share_down"',
-        "",
-    ]
-    for node in kernel_nodes + probes:
-        lines += [
-            f"alter Vc_{node} acmag=1",
-            f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-            f"let c_{node} = imag(-i(Vc_{node}))/(2*pi*{AC_FREQ:g})",
-            f'echo "c_{node} = $&c_{node}"',
-            f"alter Vc_{node} acmag=0",
-        ]
-    stop = GATE_FALLS_AT + ramp + 4e-9
-    lines += [
-        "",
-        "save v(qb) v(gate)",
-        f"tran 10p {stop:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata inject.dat v(qb) v(gate)",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 def resistance(values, name):
     """On-resistance from the steps both ways, which must agree within 5 %."""
     up, down = values[f"{name}_up"], values[f"{name}_down"]
@@ -609,10 +491,16 @@ def injected_charge(table, falls_at, ramp):
 
 def switch_run(header, netlist, vdd, folder, edge, sizes):
     folder = os.path.join(folder, "switches")
-    names = ["r_sample_up", "r_sample_down", "r_share_up", "r_share_down"]
+    names = ["r_sample_up", "r_sample_down", "r_share_up", "r_share_down", "r_mode_up", "r_mode_down"]
     names += [f"c_mim{index}" for index in range(len(sizes))]
-    names += [f"c_{node}" for node in ROTATING + HISTORY]
-    log = run_deck(folder, "switches", switches_deck(header, netlist, vdd, edge, sizes), ["inject.dat"])
+    names += [f"c_{node}" for node in ROTATING + HISTORY + SWITCHED]
+    names += [f"c_joined_{node}" for node in HISTORY]
+    if len(sizes) > MIM_PROBES:
+        raise MeasureError(f"{len(sizes)} MIM sizes, and the switches deck probes {MIM_PROBES}")
+    params = {"edge": f"{edge:.6g}"}
+    for index, (width, length) in enumerate(sizes + sizes[-1:] * (MIM_PROBES - len(sizes))):
+        params[f"mim{index}_w"], params[f"mim{index}_l"] = f"{width:g}", f"{length:g}"
+    log = run_deck(folder, "switches", deck_text("switches", header, netlist, params), ["inject.dat"])
     values = echoed_values(log, names)
     inject = read_table(os.path.join(folder, "inject.dat"), ["time", "v(qb)", "v(gate)"])
     return values, injected_charge(inject, GATE_FALLS_AT, edge / 0.8)
@@ -628,6 +516,16 @@ def unit_values(values, sizes):
     return found
 
 
+def mim_capacitance(node, counted, unit_value):
+    """Simulated capacitance of a node's MIM units, by size."""
+    if not sum(counted.values()):
+        raise MeasureError(f"no MIM unit on {node}")
+    missing = [size for size in counted if size not in unit_value]
+    if missing:
+        raise MeasureError(f"{node}: no simulated unit of size {missing}")
+    return sum(count * unit_value[size] for size, count in counted.items())
+
+
 def node_capacitance(values, plain, units, unit_value):
     """Simulated node capacitance, checked against the netlist's capacitors and MIM units.
 
@@ -637,12 +535,7 @@ def node_capacitance(values, plain, units, unit_value):
     measured = {}
     for node, counted in units.items():
         total = values[f"c_{node}"]
-        if not sum(counted.values()):
-            raise MeasureError(f"no MIM unit on {node}")
-        missing = [size for size in counted if size not in unit_value]
-        if missing:
-            raise MeasureError(f"{node}: no simulated unit of size {missing}")
-        mim = sum(count * unit_value[size] for size, count in counted.items())
+        mim = mim_capacitance(node, counted, unit_value)
         junctions = total - mim - plain[node]
         if not -1e-15 <= junctions <= JUNCTION_MAX:
             listed = ", ".join(f"{count} of {w:g} x {l:g} um" for (w, l), count in sorted(counted.items()))
@@ -652,89 +545,26 @@ def node_capacitance(values, plain, units, unit_value):
     return measured
 
 
+def switched_capacitance(values, plain, units, unit_value, fixed, history=HISTORY, switched=SWITCHED):
+    """The switched part of each history capacitor, in the 1 MHz mode.
+
+    A history node joined to its switched part through the on mode gate, less the
+    history node alone with the gate off, is the switched part with the gate's channel.
+    Beyond its units and wiring that must come out positive and small.
+    """
+    parts = []
+    for node, part in zip(history, switched):
+        total = values[f"c_joined_{node}"] - fixed[node]
+        mim = mim_capacitance(part, units[part], unit_value)
+        rest = total - mim - plain[part]
+        if not -1e-15 <= rest <= SWITCHED_JUNCTION_MAX:
+            raise MeasureError(f"{part}: {total * 1e12:.4g} pF joined through its mode gate against "
+                               f"{mim * 1e12:.4g} pF of units and {plain[part] * 1e15:.1f} fF of wiring")
+        parts.append(total)
+    return tuple(parts)
+
+
 # follower
-
-def follower_deck(header, netlist, vdd):
-    return "\n".join([
-        "model_runs follower: gain, pole, capacitance and noise of a follower on its mirror",
-        *includes(header, netlist, HARNESS),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
-        "Vref vref 0 {vdd}",
-        "Ven bias_en 0 {vdd}",
-        "",
-        "* 10 uA reference, sunk by an NMOS mirror, as in benches/blocks/follower.sp",
-        "Iref vref rg 10u",
-        "XR1 rg rg 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "XR2 ibias rg 0 0 sky130_fd_pr__nfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "XB ibias bias_en vbp vdd 0 bias_mirror",
-        "",
-        "* two halves on the one mirror, each with an ADC sampler tracking",
-        "Vina ina 0 DC {vdd/3} AC 1",
-        "Vinb inb 0 DC {vdd/3} AC 0",
-        "Xfa ina outa vbp vdd 0 follower",
-        "Xfb inb outb vbp vdd 0 follower",
-        "Vtrk track 0 {vdd}",
-        "Xadca outa track holda vdrv 0 adc_sampler",
-        "Xadcb outb track holdb vdrv 0 adc_sampler",
-        "Iinj 0 outa DC 0 AC 0",
-        "",
-        "* a third sampler switch, stepped about the follower's output",
-        "Vadca adca 0 DC 1",
-        "Vadcb adcb 0 DC 1",
-        "Xadcr adca track adcb vdrv 0 adc_sampler",
-        "",
-        ".control",
-        "set num_threads=1",
-        "* Each op makes a new plot, so values are echoed at once and the output's",
-        "* level is carried in a variable.",
-        "op",
-        "let vout = v(outa)",
-        'echo "vout_cm = $&vout"',
-        "set vout = $&vout",
-        f"alter Vadca dc = $vout + {PROBE_STEP / 2:g}",
-        f"alter Vadcb dc = $vout - {PROBE_STEP / 2:g}",
-        "op",
-        f"let adc_r_up = {PROBE_STEP:g}/(-i(Vadca))",
-        'echo "adc_r_up = $&adc_r_up"',
-        f"alter Vadca dc = $vout - {PROBE_STEP / 2:g}",
-        f"alter Vadcb dc = $vout + {PROBE_STEP / 2:g}",
-        "op",
-        f"let adc_r_down = -{PROBE_STEP:g}/(-i(Vadca))",
-        'echo "adc_r_down = $&adc_r_down"',
-        "",
-        f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-        f"let cin = imag(-i(Vina))/(2*pi*{AC_FREQ:g})",
-        'echo "cin = $&cin"',
-        "alter Vina acmag=0",
-        "alter Iinj acmag=1",
-        f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-        f"let cload = imag(1/v(outa))/(2*pi*{AC_FREQ:g})",
-        'echo "cload = $&cload"',
-        "alter Iinj acmag=0",
-        "alter Vina acmag=1",
-        "",
-        f"ac dec 20 {FOLLOWER_SWEEP[0]:g} {FOLLOWER_SWEEP[1]:g}",
-        "let h_re = real(v(outa)/v(ina))",
-        "let h_im = imag(v(outa)/v(ina))",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata follower_ac.dat h_re h_im",
-        "",
-        "* The mirror's noise is common to both halves and drops out of the difference,",
-        "* as it does in the macro, so the difference is taken and halved in power.",
-        f"noise v(outa,outb) Vina lin {int(round(NOISE_POINTS[-1] / NOISE_POINTS[0]))} "
-        f"{NOISE_POINTS[0]:g} {NOISE_POINTS[-1]:g} 1",
-        "print all",
-        "setplot previous",
-        "wrdata follower_noise.dat inoise_spectrum",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
-
 
 def single_pole(freqs, response, band):
     """Gain and pole of G / (1 + j f / fp), fitted as 1/H = a + c f^2 + j b f over the band.
@@ -825,7 +655,7 @@ def noise_contributions(log):
 
 def follower_run(header, netlist, vdd, folder):
     folder = os.path.join(folder, "follower")
-    log = run_deck(folder, "follower", follower_deck(header, netlist, vdd),
+    log = run_deck(folder, "follower", deck_text("follower", header, netlist),
                    ["follower_ac.dat", "follower_noise.dat"])
     values = echoed_values(log, ["adc_r_up", "adc_r_down", "cin", "cload", "vout_cm"])
     noise_contributions(log)
@@ -870,9 +700,9 @@ def replay_source(name, node, time, values, start, stop):
     return f"V{name} {node} 0 pwl({points})"
 
 
-def sampling_deck(header, netlist, vdd, table, c_node, vout_cm):
-    """Deck of the sampling and ADC-sampler runs, and the width of each replayed pulse."""
-    step = SAMPLING_STEP / 2
+def replay_lines(table, vdd):
+    """PWL sources of every gate line and the ADC's track, one pulse each, the width of
+    each replayed gate pulse, and the length of the longest."""
     time = table["time"]
     lines, widths, stops = [], {}, []
     for phase in PHASES:
@@ -883,92 +713,7 @@ def sampling_deck(header, netlist, vdd, table, c_node, vout_cm):
     start, stop, _ = replay_window(time, table["v(track)"], vdd)
     lines.append(replay_source("track", "track", time, table["v(track)"], start, stop))
     stops.append(stop - start)
-
-    gates, levels = [], []
-    for phase in PHASES:
-        for case, source in (("hold", 0.0), ("level", step)):
-            for half, sign in (("p", 1), ("n", -1)):
-                node = f"{case}_{phase}_{half}"
-                gates += [f"Vs_{node} s_{node} cm {sign * source:g}",
-                          f"Rs_{node} s_{node} i_{node} {SOURCE_R:g}",
-                          f"X_{node} i_{node} {node} {phase} {phase}_b vdd 0 sample_tg",
-                          f"C_{node} {node} 0 {c_node:.6g}"]
-                levels.append(f"v({node})={vdd / 3 + sign * step:.9g}")
-    adc = []
-    for half, sign in (("p", 1), ("n", -1)):
-        adc += [f"Vs_adc_{half} s_adc_{half} 0 {vout_cm + sign * step:.9g}",
-                f"X_adc_{half} s_adc_{half} track adc_{half} vdrv 0 adc_sampler"]
-        levels.append(f"v(adc_{half})={vout_cm + sign * step:.9g}")
-
-    saved = " ".join(f"v({case}_{phase}_{half})" for phase in PHASES for case in ("hold", "level")
-                     for half in "pn") + " v(adc_p) v(adc_n)"
-    deck = "\n".join([
-        "model_runs sampling: sampling gates and ADC sampler on replayed edges",
-        *includes(header, netlist, HARNESS),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vdrv vdrv 0 {vdd}",
-        "Vcm cm 0 {vdd/3}",
-        "Voff off 0 0",
-        "Von on 0 {vdd}",
-        "",
-        "* gate lines and the ADC's track, one pulse each, from the clock generator's run",
-        *lines,
-        "",
-        "* gate pairs: nodes held a step apart about vcm, sources at vcm or at the same step",
-        *gates,
-        "",
-        "* ADC samplers tracking a step about the follower's output level",
-        *adc,
-        "",
-        ".ic " + " ".join(levels),
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        f"save {saved}",
-        f"tran 10p {max(stops):.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {SAMPLING_RECORD} {saved}",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
-    return deck, widths
-
-
-def input_deck(header, netlist):
-    """The kernel's input nodes with every switch open and every other node held at vcm."""
-    return "\n".join([
-        "model_runs input: capacitance of the kernel's input nodes",
-        *includes(header, netlist),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "Vcm cm 0 {vdd/3}",
-        "Voff off 0 0",
-        "Von on 0 {vdd}",
-        f"Xker vinp vinn ch3p ch3n {' '.join(['off on'] * 10)} off on off on cm vdd 0 kernel",
-        "Vc_vinp vinp cm dc 0 ac 0",
-        "Vc_vinn vinn cm dc 0 ac 0",
-        *[f"Vc_{node} {node if node in ('ch3p', 'ch3n') else 'xker.' + node} cm dc 0"
-          for node in ROTATING + HISTORY],
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        *[line for node in ("vinp", "vinn") for line in (
-            f"alter Vc_{node} acmag=1",
-            f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
-            f"let c_{node} = imag(-i(Vc_{node}))/(2*pi*{AC_FREQ:g})",
-            f'echo "c_{node} = $&c_{node}"',
-            f"alter Vc_{node} acmag=0")],
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
+    return lines, widths, max(stops)
 
 
 def input_capacitance(values):
@@ -1015,13 +760,18 @@ def sampling_figures(table, widths, t_on, r_total, c_node, step=SAMPLING_STEP):
 
 
 def sampling_run(header, netlist, vdd, folder, r_total, c_node, vout_cm, t_on):
-    table = read_table(os.path.join(folder, "clockgen", "clockgen.dat"),
+    table = read_table(os.path.join(folder, "clock", CLOCK_RECORD),
                        ["time", "v(track)"] + [f"v({p})" for p in PHASES] + [f"v({p}_b)" for p in PHASES])
-    deck, widths = sampling_deck(header, netlist, vdd, table, c_node, vout_cm)
-    log = run_deck(os.path.join(folder, "input"), "input", input_deck(header, netlist))
+    lines, widths, stop = replay_lines(table, vdd)
+    log = run_deck(os.path.join(folder, "input"), "input", deck_text("input", header, netlist))
     values = echoed_values(log, ["c_vinp", "c_vinn"])
     folder = os.path.join(folder, "sampling")
-    run_deck(folder, "sampling", deck, [SAMPLING_RECORD])
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, REPLAY), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    params = {"c_node": f"{c_node:.6g}", "vout_cm": f"{vout_cm:.9g}", "stop": f"{stop:.6g}",
+              "step": f"{SAMPLING_STEP / 2:g}"}
+    run_deck(folder, "sampling", deck_text("sampling", header, netlist, params), [SAMPLING_RECORD])
     columns = ["time"] + [f"v({case}_{phase}_{half})" for phase in PHASES for case in ("hold", "level")
                           for half in "pn"] + ["v(adc_p)", "v(adc_n)"]
     figures = sampling_figures(read_table(os.path.join(folder, SAMPLING_RECORD), columns), widths,
@@ -1033,11 +783,12 @@ def sampling_run(header, netlist, vdd, folder, r_total, c_node, vout_cm, t_on):
 def block_parameters(header, netlist, vdd, folder):
     timing = clock_run(header, netlist, vdd, folder)
     edge = checked("edge_s", timing.edge_s)
-    plain, units = netlist_capacitance(netlist, ROTATING + HISTORY)
+    plain, units = netlist_capacitance(netlist, ROTATING + HISTORY + SWITCHED)
     sizes = mim_sizes(units)
     values, charge = switch_run(header, netlist, vdd, folder, edge, sizes)
     unit_value = unit_values(values, sizes)
     capacitance = node_capacitance(values, plain, units, unit_value)
+    switched = switched_capacitance(values, plain, units, unit_value, capacitance)
     follower = follower_run(header, netlist, vdd, folder)
     sampling = sampling_run(header, netlist, vdd, folder, SOURCE_R + resistance(values, "r_sample"),
                             float(np.mean([capacitance[node] for node in ROTATING])),
@@ -1049,6 +800,8 @@ def block_parameters(header, netlist, vdd, folder):
         "q_inject_c": charge,
         "c_rotating_f": tuple(capacitance[node] for node in ROTATING),
         "c_history_f": tuple(capacitance[node] for node in HISTORY),
+        "c_switched_f": switched,
+        "r_mode_ohm": resistance(values, "r_mode"),
         "mim_w_um": tuple(float(width) for width, _ in sizes),
         "mim_l_um": tuple(float(length) for _, length in sizes),
         "mim_unit_f": tuple(unit_value[size] for size in sizes),
@@ -1073,61 +826,7 @@ def block_parameters(header, netlist, vdd, folder):
 
 # tone run
 
-def tone_deck(header, netlist, vdd, settle, window, record_from):
-    terms = [f"{TONE_EMF:g}*sin({2 * math.pi * f:.10g}*time + {phase:.2f})"
-             for f, phase in zip(MODEL_FREQS, MODEL_PHASES)]
-    stop = settle + window + 2 * SLOT
-    saved = " ".join(["v(clk) v(p4s0) v(p4s1) v(track) v(holdp) v(holdn)", *sum(PROBES.values(), ())])
-    return "\n".join([
-        "model_runs tones: kernel, clock generator and followers, three-tone transient",
-        *includes(header, netlist, CLOCKGEN, WIRE_LOADS, HARNESS),
-        "",
-        "Vdd vdd 0 {vdd}",
-        "* bench drivers on their own supply",
-        "Vdrv vdrv 0 {vdd}",
-        "Xref ibias 0 ref_sink",
-        "",
-        "* source common mode from a bench divider at a third of the supply, also the kernel's vcm",
-        "Rcmt vdrv cm 2k",
-        "Rcmb cm 0 1k",
-        "",
-        "* three 10 mVpp differential tones",
-        f"Bsrcp srcp cm V = 0.5*({' + '.join(terms)})",
-        "Bsrcn srcn cm V = -(V(srcp) - V(cm))",
-        f"Rsp srcp vinp {SOURCE_R:g}",
-        f"Rsn srcn vinn {SOURCE_R:g}",
-        "",
-        *clock_path(),
-        "",
-        f"Xker vinp vinn ch3p ch3n {phase_ports()} pre pre_b short short_b cm vdd 0 kernel",
-        "",
-        "* followers on the bias mirror, bias held on",
-        "Ven bias_en 0 {vdd}",
-        "Xbias ibias bias_en vbp vdd 0 bias_mirror",
-        "Xbufp ch3p voutp vbp vdd 0 follower",
-        "Xbufn ch3n voutn vbp vdd 0 follower",
-        "Xadcp voutp track holdp vdrv 0 adc_sampler",
-        "Xadcn voutn track holdn vdrv 0 adc_sampler",
-        "",
-        "* history and rotating nodes start at vcm, so no precharge is simulated",
-        *start_at_vcm(vdd),
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        f"save {saved}",
-        f"tran 1n {stop:.6g} {record_from:.6g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {TONE_RECORD} {saved}",
-        "rusage all",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def tone_gains(table, settle, window, probe=None):
+def tone_gains(table, settle, window, probe=None, tones=TONES[1]):
     """Complex gain at each tone: held differential samples over the source EMF, or a
     probe's pair of nodes read at the instants that the ADC opens."""
     if probe is None:
@@ -1141,25 +840,33 @@ def tone_gains(table, settle, window, probe=None):
     keep = (times >= settle) & (times < settle + window)
     if times[0] > settle or times[-1] < settle + window - 2 * 5 * SLOT:
         raise MeasureError("the samples do not cover the fit window")
-    amplitudes, phases = fit_tones(times[keep], diff[keep], MODEL_FREQS)
+    amplitudes, phases = fit_tones(times[keep], diff[keep], tones.freqs)
     gains = {}
-    for f, source_phase, amplitude, phase in zip(MODEL_FREQS, MODEL_PHASES, amplitudes, phases):
+    for f, source_phase, amplitude, phase in zip(tones.freqs, tones.phases, amplitudes, phases):
         gains[f] = complex(amplitude / TONE_EMF * np.exp(1j * (phase - source_phase)))
     return gains
 
 
-def tone_run(header, netlist, vdd, folder, settle=SETTLE, window=WINDOW, record_from=None):
-    """The tone run's gains and ADC instant. The record starts two samples ahead of
-    the fit window unless record_from is given."""
-    if record_from is None:
-        record_from = settle - 2 * 5 * SLOT
-    run_deck(folder, "tones", tone_deck(header, netlist, vdd, settle, window, record_from), [TONE_RECORD])
+def tone_run(header, netlist, vdd, folder, settle=None, window=None, record_from=None, mode=1):
+    """The tone run's gains and ADC instant in one mode. The record starts two samples
+    ahead of the fit window unless record_from is given."""
+    tones = TONES[mode]
+    settle = tones.settle if settle is None else settle
+    window = tones.window if window is None else window
+    tones = replace(tones, settle=settle, window=window)
+    params = {"mode": f"{mode:d}", "emf": f"{TONE_EMF:g}", "settle": f"{settle:.6g}", "window": f"{window:.6g}"}
+    for k, (f, phase) in enumerate(zip(tones.freqs, tones.phases), start=1):
+        params[f"f{k}"], params[f"ph{k}"] = f"{f:.10g}", f"{phase:.2f}"
+    if record_from is not None:
+        params["record_from"] = f"{record_from:.6g}"
+    folder = os.path.join(folder, tones.folder)
+    run_deck(folder, "tones", deck_text("tones", header, netlist, params), [TONE_RECORD])
     table = read_table(os.path.join(folder, TONE_RECORD),
                        ["time", "v(clk)", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)",
                         *sum(PROBES.values(), ())])
     instant = checked("sample_after_edge_s", sample_after_edge(table, vdd))
-    gains = tone_gains(table, settle, window)
-    probes = {probe: tone_gains(table, settle, window, probe) for probe in PROBES}
+    gains = tone_gains(table, settle, window, tones=tones)
+    probes = {probe: tone_gains(table, settle, window, probe, tones) for probe in PROBES}
     for f, gain in [*gains.items(), *(item for found in probes.values() for item in found.items())]:
         checked(f"gain at {f:g} Hz", abs(gain), (0.01, 1.0))
     return ToneRun(gains=gains, sample_after_edge_s=instant, probes=probes)

@@ -8,7 +8,8 @@ from muniir.measure import MeasureError
 from muniir.model_runs import Blocks
 
 BLOCKS = Blocks(r_sample_ohm=70.0, r_share_ohm=140.0, q_inject_c=-2e-14,
-                c_rotating_f=(1.8e-12,) * 10, c_history_f=(33e-12, 33.5e-12) * 3,
+                c_rotating_f=(1.8e-12,) * 10, c_history_f=(15e-12, 15.5e-12) * 3,
+                c_switched_f=(18e-12,) * 6, r_mode_ohm=30.0,
                 mim_w_um=(19.75, 22.21), mim_l_um=(19.75, 22.21), mim_unit_f=(0.79e-12, 1e-12),
                 t_on_s=5.6e-9, gap_s=0.65e-9, phase_delay_s=1.5e-9, edge_s=0.33e-9,
                 t_sample_s=5.4e-9, sample_injection=0.008, c_input_f=0.35e-12, adc_gain=1.003,
@@ -21,8 +22,10 @@ BLOCKS = Blocks(r_sample_ohm=70.0, r_share_ohm=140.0, q_inject_c=-2e-14,
 def test_design_kernel_takes_each_block_figure_to_its_place():
     kernel = model_bench.design_kernel(BLOCKS, 27.0, model.rotating_schedule())
     assert kernel.temp_k == pytest.approx(300.15)
-    assert kernel.c_history[-1] == pytest.approx(33.5e-12 + 0.1e-12)
-    assert kernel.c_history[0] == pytest.approx(33e-12)
+    assert kernel.c_history[-1] == pytest.approx(15.5e-12 + 0.1e-12)
+    assert kernel.c_history[0] == pytest.approx(15e-12)
+    assert kernel.c_switched == pytest.approx((18e-12,) * 6)
+    assert kernel.r_mode == pytest.approx(30.0)
     assert kernel.c_rotating[0] == pytest.approx(1.8e-12)
     follower = kernel.follower
     # the pole was measured on the whole output node, the ADC's unit included
@@ -93,3 +96,41 @@ def test_adc_table_halves_the_samplers_kt_over_c_at_each_step():
 def test_adc_table_without_an_adc_fails():
     with pytest.raises(model.ModelError):
         model_bench.adc_noise_figures(model.ideal_kernel(2e-12, 40e-12, r_switch=100))
+
+
+def test_wide_mode_parks_the_switched_parts():
+    wide = model_bench.design_kernel(BLOCKS, 27.0, model.rotating_schedule(), mode=0)
+    assert wide.r_mode is None
+    assert wide.c_switched == pytest.approx((18e-12,) * 6)
+    assert model.history_total(wide) == pytest.approx(model.history_total(replace(wide, c_switched=None)))
+
+
+def test_wide_figures_are_the_2mhz_band_and_tones():
+    follower = model.Follower(gain=1.0, r_out=50.0, c_load=60e-12, en_white=1e-17, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(1.4e-12, 12e-12, r_switch=100), follower=follower, adc=adc,
+                     c_switched=(14e-12,) * 6)
+    figures = model_bench.wide_figures(kernel)
+    assert figures["nf_wide_db"] == pytest.approx(model.band_noise_figure_db(kernel, 0.2e6, 2e6)[0], abs=1e-12)
+    gains = model.gain_db(kernel, [0.5e6, 10e6])
+    assert figures["rejection_wide_db"] == pytest.approx(gains[0] - gains[1], abs=1e-12)
+    assert figures["f3db_wide_mhz"] == pytest.approx(model.minus_3db(kernel) / 1e6, abs=1e-9)
+    narrow = replace(kernel, r_mode=20.0)
+    assert 1.7 < figures["f3db_wide_mhz"] / (model.minus_3db(narrow) / 1e6) < 2.3
+    with pytest.raises(model.ModelError):
+        model_bench.wide_figures(narrow)
+
+
+def test_curves_carry_the_mode_gates_part_in_the_1mhz_mode_alone():
+    follower = model.Follower(gain=1.0, r_out=50.0, c_load=60e-12, en_white=1e-17, flicker_corner=0)
+    adc = model.Adc(c_hold=1e-12, r_on=3e3, sample_in_slot=3e-9, track=15.5e-9)
+    kernel = replace(model.ideal_kernel(1.4e-12, 12e-12, r_switch=100), follower=follower, adc=adc,
+                     c_switched=(14e-12,) * 6)
+    freqs = np.array([0.5e6, 3e6])
+    narrow = model_bench.curves(replace(kernel, r_mode=20.0), freqs, 2e6)
+    wide = model_bench.curves(kernel, freqs, 2e6)
+    mode = 3 + model_bench.CURVE_PARTS.index("mode")
+    assert np.isfinite(narrow[0][mode]) and np.isnan(wide[0][mode])
+    assert np.isfinite(wide[0][2]) and np.isnan(wide[1][2])
+    spot = model.kernel_noise_factors(kernel, [0.5e6])
+    assert wide[0][2] == pytest.approx(float(model.noise_figure_db(spot)[0]), abs=1e-9)

@@ -97,6 +97,55 @@ def test_two_size_netlist_capacitance():
     assert model_runs.mim_sizes(units) == [(16.0, 16.0), SMALL, UNIT]
 
 
+ROTATING_UNIT = (16.8, 16.8)
+SPLIT_NODES = ["ra0", "ch1p", "ch1p_sw"]
+SPLIT_UNITS = {ROTATING_UNIT: 0.58e-12, UNIT: 1.0e-12}
+
+
+def test_split_history_netlist_capacitance():
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_split.spice"), SPLIT_NODES)
+    assert units == {"ra0": {ROTATING_UNIT: 2}, "ch1p": {UNIT: 2}, "ch1p_sw": {UNIT: 3}}
+    assert plain == {"ra0": pytest.approx(60e-15), "ch1p": 0.0, "ch1p_sw": pytest.approx(40e-15)}
+    assert model_runs.mim_sizes(units) == [ROTATING_UNIT, UNIT]
+
+
+def split_values(channel):
+    """The switches run's figures for the split case: 30 fF of junctions on each node,
+    and the on gate's channel on the joined pair."""
+    plain, units = model_runs.netlist_capacitance(case("model_runs_kernel_split.spice"), SPLIT_NODES)
+    values, sizes = simulated(units, plain, SPLIT_UNITS, 30e-15)
+    values["c_joined_ch1p"] = values["c_ch1p"] + values["c_ch1p_sw"] + channel
+    return values, sizes, plain, units
+
+
+def test_switched_part_of_a_split_history():
+    values, sizes, plain, units = split_values(0.17e-12)
+    unit_value = model_runs.unit_values(values, sizes)
+    fixed = model_runs.node_capacitance(values, plain, units, unit_value)
+    assert fixed["ra0"] == pytest.approx(1.25e-12)
+    assert fixed["ch1p"] == pytest.approx(2.03e-12)
+    parts = model_runs.switched_capacitance(values, plain, units, unit_value, fixed,
+                                            history=["ch1p"], switched=["ch1p_sw"])
+    assert parts == (pytest.approx(3.0e-12 + 40e-15 + 30e-15 + 0.17e-12),)
+
+
+@pytest.mark.parametrize("channel", [-0.1e-12, 1.0e-12])
+def test_switched_part_off_the_netlist_fails(channel):
+    values, sizes, plain, units = split_values(channel)
+    unit_value = model_runs.unit_values(values, sizes)
+    fixed = model_runs.node_capacitance(values, plain, units, unit_value)
+    with pytest.raises(MeasureError, match="ch1p_sw"):
+        model_runs.switched_capacitance(values, plain, units, unit_value, fixed,
+                                        history=["ch1p"], switched=["ch1p_sw"])
+
+
+def test_split_history_without_its_switched_node_fails(tmp_path):
+    path = tmp_path / "kernel.spice"
+    path.write_text(read_case("model_runs_kernel_split.spice").replace("ch1p_sw", "ch1q_sw"))
+    with pytest.raises(MeasureError, match="ch1p_sw"):
+        model_runs.netlist_capacitance(str(path), SPLIT_NODES)
+
+
 def test_the_adcs_unit_is_always_simulated():
     assert model_runs.mim_sizes({"ra0": Counter({SMALL: 2})}) == [SMALL, UNIT]
 
@@ -425,17 +474,46 @@ def test_replay_source_plays_the_window_from_zero():
     assert np.interp(3e-9, at, level) == pytest.approx(VDD)
 
 
-def test_sampling_deck_replays_every_line_once():
-    deck, widths = model_runs.sampling_deck("header.spice", "cells.spice", VDD, clock_record(), 2.2e-12, 1.13)
-    assert deck.splitlines()[0].startswith("model_runs sampling:")
+def test_replay_plays_every_line_once():
+    lines, widths, stop = model_runs.replay_lines(clock_record(), VDD)
     assert set(widths) == set(PHASES)
     assert all(width == pytest.approx(5.6e-9, abs=1e-12) for width in widths.values())
-    sources = [line.split()[0] for line in deck.splitlines() if " pwl(" in line]
+    sources = [line.split()[0] for line in lines if " pwl(" in line]
     assert sorted(sources) == sorted([f"V{p}" for p in PHASES] + [f"V{p}_b" for p in PHASES] + ["Vtrack"])
-    levels = next(line for line in deck.splitlines() if line.startswith(".ic")).split()[1:]
-    assert len(levels) == 4 * len(PHASES) + 2
-    assert "v(level_p0s1_n)=0.5975" in levels
-    assert "v(adc_p)=1.1325" in levels
+    # the ADC's track pulse is the longest
+    assert stop == pytest.approx(15.65e-9 + 2 * model_runs.REPLAY_MARGIN, abs=1e-12)
+
+
+DECKS = ["clock", "switches", "follower", "input", "sampling", "tones"]
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_each_deck_is_a_plain_ngspice_deck(name):
+    text = model_runs.deck_text(name, "/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith(f"model {name}:")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "set num_threads=1" in lines
+    assert lines[-1] == ".end"
+    assert "$SIGNOFF" not in text and "$ROOT" not in text
+    for line in lines[3:]:
+        if line.startswith(".include") and line.split()[1] != model_runs.REPLAY:
+            assert os.path.exists(line.split()[1]), line
+
+
+def test_deck_takes_the_runs_values():
+    text = model_runs.deck_text("tones", "h.spice", "n.spice", {"mode": "0", "f2": "2e+06", "window": "7.5e-07"})
+    assert ".param mode=0" in text.splitlines()
+    assert ".param f1=250k f2=2e+06 f3=2meg" in text.splitlines()
+    assert ".param settle=1.5u window=7.5e-07" in text.splitlines()
+
+
+def test_deck_without_a_value_or_missing_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError, match="vdd_low"):
+        model_runs.deck_text("tones", "h.spice", "n.spice", {"vdd_low": "1"})
+    monkeypatch.setattr(model_runs, "DECKS", str(tmp_path))
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_runs.deck_text("tones", "h.spice", "n.spice")
 
 
 def sampled_record(betas, injections, adc_gain=1.003, step=model_runs.SAMPLING_STEP, end_drift=0.0):
