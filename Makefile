@@ -21,12 +21,14 @@ tones: netlist rtl layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	signoff sim signoff/muniir.toml tones --corner tt
 
-# the 2 MHz mode's whole-filter decks at slow and fast, outside CI (about 20 CPU
-# minutes a corner, two at a time); CI runs them at tt
+# the 2 MHz mode's whole-filter decks at the three corners, outside CI (about 16 CPU
+# minutes a corner, two decks at a time); CI holds the mode with the kernel alone and
+# the model
 wide-corners: netlist rtl layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	signoff sim signoff/muniir.toml tones_wide wake_wide --corner slow -j 2 --out build/wide/slow
-	signoff sim signoff/muniir.toml tones_wide wake_wide --corner fast -j 2 --out build/wide/fast
+	signoff sim signoff/wide.toml tones_wide wake_wide --corner tt -j 2 --out build/wide/tt
+	signoff sim signoff/wide.toml tones_wide wake_wide --corner slow -j 2 --out build/wide/slow
+	signoff sim signoff/wide.toml tones_wide wake_wide --corner fast -j 2 --out build/wide/fast
 
 # the block benches once at the crossings of the corner ranges, outside CI
 crossings: netlist rtl layout
@@ -99,11 +101,12 @@ layout-png: layout
 
 # datasheet plots from a run's spec folder (PLOT_FLAGS=--no-model leaves out the model's files)
 RUN ?= build/signoff/muniir/spec
+WIDE_RUNS ?= build/wide/tt/spec build/wide/slow/spec build/wide/fast/spec
 PLOT_FLAGS ?=
 
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	$(PYTHON) doc/plots.py $(RUN) --out doc $(PLOT_FLAGS)
+	$(PYTHON) doc/plots.py $(RUN) $(addprefix --wide ,$(WIDE_RUNS)) --out doc $(PLOT_FLAGS)
 
 clean:
 	rm -rf build

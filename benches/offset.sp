@@ -37,15 +37,14 @@ set num_threads=1
 * for the sequencer's bridges alone, so the default of 7 is restored.
 option klu xtrtol=7
 save v(holdp) v(holdn)
-tran 1n 1.0u 0.825u
+tran 1n 0.875u 0.7u
 
 * mean of the held difference over two periods of the 16 MHz cross-swap
-* ripple, 0.575 us after precharge ends. In three samples it comes within
-* 0.008 mV of its settled value (the mean from 1.25 to 2.0 us) from here, and
-* only within 0.024 mV from 0.75 us. Over 30 samples the mean and three sigma
-* come within 0.002 mV of those over four periods.
+* ripple, 0.45 us after precharge ends. In three samples it comes within
+* 0.025 mV of its value 0.125 us later, against the 6 mV limit and about
+* 1.7 mV of three sigma; the later window cost an eighth more CPU time.
 let held = v(holdp) - v(holdn)
-meas tran voff avg held from=0.875u to=1.0u
+meas tran voff avg held from=0.75u to=0.875u
 let offset_mv = voff * 1e3
 echo "offset_mv = $&offset_mv"
 

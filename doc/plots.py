@@ -119,8 +119,8 @@ def tone_gains(run):
 
 def tone_gains_wide(runs):
     """Gain in dB of each tone of the 2 MHz mode at each corner found in the runs' spec
-    folders, the first run first. CI runs the deck at tt alone, so the other corners
-    come from further runs (make wide-corners); tt must be in the first."""
+    folders, the first run first. CI does not run the deck, so the records usually come
+    from make wide-corners' runs; tt must be among them."""
     gains = {}
     for corner in CORNERS:
         for run in runs:
@@ -131,7 +131,7 @@ def tone_gains_wide(runs):
                                           for f in post.TONE_FREQS_WIDE])
                 break
     if "tt" not in gains:
-        raise MeasureError(f"no tones_wide record at tt in {runs[0]}")
+        raise MeasureError(f"no tones_wide record at tt in {', '.join(runs)}")
     return gains
 
 
@@ -319,8 +319,8 @@ def main(argv):
     parser.add_argument("--no-model", action="store_true",
                         help="draw without the model's files: gain without its curves, and wake")
     parser.add_argument("--wide", action="append", default=[], metavar="RUN",
-                        help="a further spec folder with tones_wide records at other corners "
-                             "(make wide-corners), searched after RUN")
+                        help="a further spec folder with tones_wide records, such as "
+                             "build/wide/slow/spec from make wide-corners, searched after RUN")
     arguments = parser.parse_args(argv[1:])
 
     # every input before any plot, so a missing one writes nothing

@@ -28,7 +28,7 @@ CLOCK_RECORD = "clockgen.dat"
 # switch runs: the gate's opening in benches/model/switches.sp, and its MIM probes
 NODE_C = 2e-12
 GATE_FALLS_AT = 2e-9
-MIM_PROBES = 2
+MIM_PROBES = 3
 
 # follower runs
 FOLLOWER_SWEEP = (1e3, 100e6)
@@ -43,6 +43,7 @@ REPLAY_MARGIN = 1.5e-9
 SAMPLING_STEP = 5e-3
 SAMPLING_RECORD = "sampling.dat"
 REPLAY = "replay.spice"
+PHASE_SOURCES = "phases.spice"
 # the node is read over the end of the record, where it must hold within this
 HOLD_WINDOW = 0.3e-9
 HOLD_LIMIT = 20e-6
@@ -716,6 +717,32 @@ def replay_lines(table, vdd):
     return lines, widths, max(stops)
 
 
+def phase_sources(table, vdd):
+    """Pulse sources of the 20 gate lines, true and complement, each at its own width,
+    delay and 10-90 % edges from the clock run's last whole pulse, repeating every period."""
+    time = table["time"]
+    period = len(PHASES) * SLOT
+    lines = []
+    for phase in PHASES:
+        for name, active_high in ((phase, True), (f"{phase}_b", False)):
+            values = table[f"v({name})"]
+            found = pulses(time, values if active_high else vdd - values, vdd / 2)
+            opening = edge_times(time, values, vdd, rising=active_high)
+            closing = edge_times(time, values, vdd, rising=not active_high)
+            if not found or not opening or not closing:
+                raise MeasureError(f"{name}: no whole pulse with both edges in the clock run")
+            rise, fall = found[-1]
+            ramp_on, ramp_off = np.mean(opening) / 0.8, np.mean(closing) / 0.8
+            width = fall - rise - (ramp_on + ramp_off) / 2
+            if not 0 < width < period:
+                raise MeasureError(f"{name}: a pulse of {width:.4g} s")
+            delay = (rise - ramp_on / 2) % period
+            low, high = (0.0, vdd) if active_high else (vdd, 0.0)
+            lines.append(f"V{name} {name} 0 pulse({low:g} {high:g} {delay:.6g} {ramp_on:.6g} "
+                         f"{ramp_off:.6g} {width:.6g} {period:.6g})")
+    return lines
+
+
 def input_capacitance(values):
     """Mean of the two input nodes, which must agree within 10 %."""
     plus, minus = values["c_vinp"], values["c_vinn"]
@@ -848,8 +875,9 @@ def tone_gains(table, settle, window, probe=None, tones=TONES[1]):
 
 
 def tone_run(header, netlist, vdd, folder, settle=None, window=None, record_from=None, mode=1):
-    """The tone run's gains and ADC instant in one mode. The record starts two samples
-    ahead of the fit window unless record_from is given."""
+    """The tone run's gains and ADC instant in one mode, on gate lines driven at the
+    clock run's timing. The record starts two samples ahead of the fit window unless
+    record_from is given."""
     tones = TONES[mode]
     settle = tones.settle if settle is None else settle
     window = tones.window if window is None else window
@@ -859,7 +887,12 @@ def tone_run(header, netlist, vdd, folder, settle=None, window=None, record_from
         params[f"f{k}"], params[f"ph{k}"] = f"{f:.10g}", f"{phase:.2f}"
     if record_from is not None:
         params["record_from"] = f"{record_from:.6g}"
+    clock = read_table(os.path.join(folder, "clock", CLOCK_RECORD),
+                       ["time"] + [f"v({p})" for p in PHASES] + [f"v({p}_b)" for p in PHASES])
     folder = os.path.join(folder, tones.folder)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, PHASE_SOURCES), "w") as handle:
+        handle.write("\n".join(phase_sources(clock, vdd)) + "\n")
     run_deck(folder, "tones", deck_text("tones", header, netlist, params), [TONE_RECORD])
     table = read_table(os.path.join(folder, TONE_RECORD),
                        ["time", "v(clk)", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)",

@@ -497,7 +497,7 @@ def test_each_deck_is_a_plain_ngspice_deck(name):
     assert lines[-1] == ".end"
     assert "$SIGNOFF" not in text and "$ROOT" not in text
     for line in lines[3:]:
-        if line.startswith(".include") and line.split()[1] != model_runs.REPLAY:
+        if line.startswith(".include") and line.split()[1] not in (model_runs.REPLAY, model_runs.PHASE_SOURCES):
             assert os.path.exists(line.split()[1]), line
 
 
@@ -672,3 +672,57 @@ def test_command_without_its_environment_fails(monkeypatch, tmp_path):
 def test_missing_run_folder_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_table(str(tmp_path / model_runs.TONE_RECORD), ["time", "v(track)"])
+
+
+def periodic_pulse(time, rise, width, ramp_on, ramp_off, high, period):
+    """A periodic trapezoid at 0 to high crossing half swing at rise and rise + width."""
+    phase = np.mod(time - rise + ramp_on / 2, period)
+    on = np.clip(phase / ramp_on, 0, 1)
+    off = np.clip((phase - width - (ramp_on - ramp_off) / 2) / ramp_off, 0, 1)
+    return high * (on - off)
+
+
+def clock_table(vdd=1.8, skew=0.0):
+    """Gate lines one slot apart, each 5.5 ns wide with 150 ps rising and 200 ps falling
+    10-90 % edges on the true line, the complement its mirror."""
+    time = np.arange(50e-9, 188.5e-9, 5e-12)
+    period = 10 * SLOT
+    table = {"time": time}
+    for slot, phase in enumerate(PHASES):
+        rise = 60e-9 + slot * SLOT + (skew if phase == "p3s1" else 0.0)
+        true = periodic_pulse(time, rise, 5.5e-9, 0.15e-9 / 0.8, 0.2e-9 / 0.8, vdd, period)
+        table[f"v({phase})"] = true
+        table[f"v({phase}_b)"] = vdd - periodic_pulse(time, rise, 5.5e-9, 0.2e-9 / 0.8, 0.15e-9 / 0.8, vdd, period)
+    return table
+
+
+def pulse_fields(line):
+    inside = line[line.index("pulse(") + 6:line.rindex(")")]
+    return [float(word) for word in inside.split()]
+
+
+def test_phase_sources_keep_each_lines_timing():
+    lines = model_runs.phase_sources(clock_table(skew=0.3e-9), 1.8)
+    assert len(lines) == 2 * len(PHASES)
+    by_name = {line.split()[0][1:]: pulse_fields(line) for line in lines}
+    low, high, delay, ramp_on, ramp_off, width, period = by_name["p0s0"]
+    assert (low, high) == (0.0, 1.8)
+    assert period == pytest.approx(62.5e-9)
+    assert ramp_on == pytest.approx(0.15e-9 / 0.8, rel=0.02)
+    assert ramp_off == pytest.approx(0.2e-9 / 0.8, rel=0.02)
+    # half swing is crossed at 60 ns, within the first period, and 5.5 ns later
+    assert delay + ramp_on / 2 == pytest.approx(60e-9, abs=2e-12)
+    assert width + (ramp_on + ramp_off) / 2 == pytest.approx(5.5e-9, abs=2e-12)
+    low, high, delay_b, ramp_on_b, ramp_off_b, _, _ = by_name["p0s0_b"]
+    assert (low, high) == (1.8, 0.0)
+    assert ramp_on_b == pytest.approx(0.2e-9 / 0.8, rel=0.02)
+    # one line late by 0.3 ns keeps its own delay
+    skewed = by_name["p3s1"][2] - by_name["p2s1"][2]
+    assert skewed == pytest.approx(SLOT + 0.3e-9, abs=2e-12)
+
+
+def test_phase_sources_without_a_whole_pulse_fail():
+    table = clock_table()
+    table["v(p2s0)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="p2s0"):
+        model_runs.phase_sources(table, 1.8)

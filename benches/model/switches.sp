@@ -5,7 +5,7 @@ model switches: on-resistance, charge injection and node capacitance
 * size in the kernel
 .param edge=330p
 .param ramp={edge/0.8}
-.param mim0_w=16.8 mim0_l=16.8 mim1_w=22.21 mim1_l=22.21
+.param mim0_w=16.8 mim0_l=16.8 mim1_w=22.21 mim1_l=22.21 mim2_w=22.5 mim2_l=22.5
 .csparam stop={2e-9+ramp+4e-9}
 
 Vdd vdd 0 {vdd}
@@ -84,6 +84,8 @@ Vc_mim0 mim0 cm dc 0 ac 0
 Xmim0 mim0 0 sky130_fd_pr__cap_mim_m3_1 W={mim0_w} L={mim0_l}
 Vc_mim1 mim1 cm dc 0 ac 0
 Xmim1 mim1 0 sky130_fd_pr__cap_mim_m3_1 W={mim1_w} L={mim1_l}
+Vc_mim2 mim2 cm dc 0 ac 0
+Xmim2 mim2 0 sky130_fd_pr__cap_mim_m3_1 W={mim2_w} L={mim2_l}
 
 .control
 set num_threads=1
@@ -110,7 +112,7 @@ echo "r_share_down = $&r_share_down"
 echo "r_mode_down = $&r_mode_down"
 
 * each node's capacitance at 1 MHz, the others held
-foreach node ra0 rb0 ra1 rb1 ra2 rb2 ra3 rb3 ra4 rb4 ch1p ch1n ch2p ch2n ch3p ch3n ch1p_sw ch1n_sw ch2p_sw ch2n_sw ch3p_sw ch3n_sw mim0 mim1
+foreach node ra0 rb0 ra1 rb1 ra2 rb2 ra3 rb3 ra4 rb4 ch1p ch1n ch2p ch2n ch3p ch3n ch1p_sw ch1n_sw ch2p_sw ch2n_sw ch3p_sw ch3n_sw mim0 mim1 mim2
   alter Vc_$node acmag=1
   ac lin 1 1meg 1meg
   let c = imag(-i(Vc_$node))/(2*pi*1e6)

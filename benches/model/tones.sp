@@ -1,9 +1,12 @@
-model tones: kernel, clock generator and followers, three-tone transient
+model tones: kernel and followers on the clock run's gate timing, three-tone transient
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/clockgen.spice
-.include $ROOT/spice/wire_loads.spice
 .include $ROOT/benches/harness.spice
+* The 20 gate lines are pulse sources at each line's width, delay and edges from the
+* clock run at this corner, written there by muniir/model_runs.py. The clock
+* generator would set the time step and cost seven times as much, and the model
+* takes nothing from it but that timing.
+.include phases.spice
 * mode 1 is the 1 MHz mode (mode gates on); the tones and the record follow the mode
 .param mode=1
 .param emf=0.005
@@ -30,14 +33,10 @@ Bsrcn srcn cm V = -(V(srcp) - V(cm))
 Rsp srcp vinp 2500
 Rsn srcn vinn 2500
 
-* 160 MHz clock through the bench driver, run 0.35 ns after the third clk edge
+* 160 MHz clock through the bench driver, as in the clock run, which the ADC's
+* instant is taken from
 Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
 Xclkdrv clk_src clk vdrv 0 clock_driver
-Vrun run 0 pwl(0 0 13.9n 0 14n {vdd})
-Xclk clk run p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b p2s1 p2s1_b p2s0 p2s0_b
-+ p3s1 p3s1_b p3s0 p3s0_b p4s1 p4s1_b p4s0 p4s0_b vdd 0 clockgen
-Xphw p0s1 p0s1_b p0s0 p0s0_b p1s1 p1s1_b p1s0 p1s0_b p2s1 p2s1_b p2s0 p2s0_b
-+ p3s1 p3s1_b p3s0 p3s0_b p4s1 p4s1_b p4s0 p4s0_b 0 phase_wires
 
 * ADC track at 32 MHz
 Vtrk trk_src 0 pulse(0 {vdd} 2n 100p 100p 15.425n 31.25n)

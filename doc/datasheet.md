@@ -41,6 +41,7 @@ The top level is `spice/muniir.spice`, subcircuit `muniir`.
 | voutp, voutn | output | analog, common mode 1.10 V at tt (1.24 V slow, 0.99 V fast) | follower outputs to the ADC's 1 pF switched sampler |
 | clk | input | CMOS, 0 to vdd, 160 MHz | slot clock, gated by `en` at the input, five slots per output sample |
 | en | input | CMOS | high wakes the macro, low powers it down at once without a clock edge |
+| bw | input | CMOS | bandwidth: low for the 1 MHz mode, high for the 2 MHz mode; read as each wake starts |
 | rst_n | input | CMOS, active low | clears the sequencer at once, release synchronised to `clk` |
 | ready | output | CMOS, 0 to vdd | high once the output has settled after a wake |
 | ibias | input | 10 uA drawn out of the pin to vss | reference of the followers' mirror, its leg opened in power-down |
@@ -83,6 +84,26 @@ from the next state, so each changes on the same clock edge as the state.
 | precharge | 1 | 1 | 1 | 1 | 0 | 40 cycles (0.25 us) |
 | settle | 1 | 0 | 0 | 1 | 0 | 240 cycles (1.5 us) |
 | ready | 1 | 0 | 0 | 1 | 1 | until `en` falls |
+
+The bandwidth is a second, independent mode. Each history capacitor is a fixed
+part (10 MIM units of 22.5 um) on the history node and a switched part (11
+units) behind a mode transmission gate. The sequencer takes `bw` on every clock
+edge of power-down, the last being the edge that starts the wake, and shows it
+on its registered output `wide` from the edge that ends precharge until the
+next power-down. The interface inverters drive the six mode gates from `wide`.
+
+| bandwidth mode | `bw` at the start of the wake | `wide` | mode gates | history on each node |
+|---|---|---|---|---|
+| 1 MHz | low | 0 | on | both parts |
+| 2 MHz | high | 1 from the end of precharge | off after precharge | fixed part alone |
+
+The mode gates are on in power-down and through every precharge in both modes,
+so the parked switched part always starts a wake at `vcm`. A change of `bw`
+while awake acts only at the next wake, never in a receive slot. Each gate
+(nfet 60/0.15 um, pfet 30/0.35 um, six legs of the share switch) settles its
+switched part with a time constant of at most 0.6 ns at slow (row
+`mode_gate_tau`), against the 5 ns for which a history node shares charge in
+each slot. Ready comes after the same 282 clock cycles in both modes.
 
 In power-down the clock is stopped at the macro's input, the clock generator
 holds every phase low, the history pairs are shorted, and the bias leg and the
