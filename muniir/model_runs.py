@@ -546,18 +546,46 @@ def node_capacitance(values, plain, units, unit_value):
     return measured
 
 
-def switched_capacitance(values, plain, units, unit_value, fixed, history=HISTORY, switched=SWITCHED):
+def coupling_capacitance(path, pairs):
+    """Plain capacitance between the two nodes of each pair in the kernel's subcircuit,
+    keyed by the pair's second node."""
+    try:
+        with open(path) as handle:
+            lines = logical_lines(handle.read())
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist {path}: {error}") from error
+    found = {second: 0.0 for _, second in pairs}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "kernel"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("c") and len(words) >= 4:
+            value = spice_number(words[3])
+            for first, second in pairs:
+                if value is not None and set(words[1:3]) == {first, second}:
+                    found[second] += value
+    return found
+
+
+def switched_capacitance(values, plain, units, unit_value, fixed, history=HISTORY, switched=SWITCHED,
+                         coupling=None):
     """The switched part of each history capacitor, in the 1 MHz mode.
 
     A history node joined to its switched part through the on mode gate, less the
     history node alone with the gate off, is the switched part with the gate's channel.
     Beyond its units and wiring that must come out positive and small.
     """
+    coupling = coupling or {}
     parts = []
     for node, part in zip(history, switched):
         total = values[f"c_joined_{node}"] - fixed[node]
         mim = mim_capacitance(part, units[part], unit_value)
-        rest = total - mim - plain[part]
+        # A capacitor between the node and its own part counts on the node alone but not
+        # across the joined pair, so the difference lacks it twice against the netlist.
+        rest = total - mim - plain[part] + 2 * coupling.get(part, 0.0)
         if not -1e-15 <= rest <= SWITCHED_JUNCTION_MAX:
             raise MeasureError(f"{part}: {total * 1e12:.4g} pF joined through its mode gate against "
                                f"{mim * 1e12:.4g} pF of units and {plain[part] * 1e15:.1f} fF of wiring")
@@ -815,7 +843,8 @@ def block_parameters(header, netlist, vdd, folder):
     values, charge = switch_run(header, netlist, vdd, folder, edge, sizes)
     unit_value = unit_values(values, sizes)
     capacitance = node_capacitance(values, plain, units, unit_value)
-    switched = switched_capacitance(values, plain, units, unit_value, capacitance)
+    coupling = coupling_capacitance(netlist, list(zip(HISTORY, SWITCHED)))
+    switched = switched_capacitance(values, plain, units, unit_value, capacitance, coupling=coupling)
     follower = follower_run(header, netlist, vdd, folder)
     sampling = sampling_run(header, netlist, vdd, folder, SOURCE_R + resistance(values, "r_sample"),
                             float(np.mean([capacitance[node] for node in ROTATING])),

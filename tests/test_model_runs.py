@@ -139,6 +139,31 @@ def test_switched_part_off_the_netlist_fails(channel):
                                         history=["ch1p"], switched=["ch1p_sw"])
 
 
+def test_switched_part_with_wiring_to_its_own_node(tmp_path):
+    path = tmp_path / "kernel.spice"
+    path.write_text(read_case("model_runs_kernel_split.spice").replace("Cw1 ra0 vss 60f",
+                                                                      "Cw1 ra0 vss 60f\nCc ch1p ch1p_sw 60f"))
+    plain, units = model_runs.netlist_capacitance(str(path), SPLIT_NODES)
+    coupling = model_runs.coupling_capacitance(str(path), [("ch1p", "ch1p_sw")])
+    assert coupling == {"ch1p_sw": pytest.approx(60e-15)}
+    values, sizes = simulated(units, plain, SPLIT_UNITS, 30e-15)
+    # across the joined pair the coupling is not seen, on each node alone it is
+    values["c_joined_ch1p"] = values["c_ch1p"] + values["c_ch1p_sw"] + 0.05e-12 - 2 * 60e-15
+    unit_value = model_runs.unit_values(values, sizes)
+    fixed = model_runs.node_capacitance(values, plain, units, unit_value)
+    with pytest.raises(MeasureError, match="ch1p_sw"):
+        model_runs.switched_capacitance(values, plain, units, unit_value, fixed,
+                                        history=["ch1p"], switched=["ch1p_sw"])
+    parts = model_runs.switched_capacitance(values, plain, units, unit_value, fixed,
+                                            history=["ch1p"], switched=["ch1p_sw"], coupling=coupling)
+    assert parts == (pytest.approx(3.0e-12 + 40e-15 + 30e-15 + 0.05e-12 - 60e-15),)
+
+
+def test_coupling_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_runs.coupling_capacitance(str(tmp_path / "none.spice"), [("ch1p", "ch1p_sw")])
+
+
 def test_split_history_without_its_switched_node_fails(tmp_path):
     path = tmp_path / "kernel.spice"
     path.write_text(read_case("model_runs_kernel_split.spice").replace("ch1p_sw", "ch1q_sw"))
