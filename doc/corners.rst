@@ -4,8 +4,81 @@ Corners, crossings and mismatch
 CI judges every row at the three corners of ``signoff/muniir.limits.toml``:
 tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff,
 1.98 V, 85 C, res and cap low), with 30 fixed-seed mismatch samples of the
-offset bench at tt. Two runs outside CI look further: the crossings of those
-ranges, and more mismatch samples at slow and fast.
+offset bench at tt. Three runs outside CI look further: the 2 MHz mode's
+whole-filter decks at the three corners, the crossings of those ranges, and
+more mismatch samples at slow and fast.
+
+
+The 2 MHz mode's whole filter
+-----------------------------
+
+Command: ``make wide-corners``, which runs ``signoff sim signoff/wide.toml
+tones_wide wake_wide`` at tt, slow and fast. ``signoff/wide.toml`` includes
+the project's own configuration and adds the two decks and their five rows.
+Two decks at three corners cost about 16 CPU minutes a corner at the whole
+filter's 1.8 CPU minutes a microsecond, and even at tt alone they would put
+CI over its 100 minutes on two cores, so CI holds the mode with the kernel
+alone (``kernel f3db_wide``) and the model (``model_f3db_wide``,
+``model_rejection_wide``, ``noise_figure_wide`` and the ``model_gain_wide``
+rows) at every corner.
+
+The runs below were made with the design of commit 2fe7bb5 (the kernel of 10
+fixed and 11 switched history units of 22.5 um in 25.56 um columns, which
+later commits leave as it is), the whole circuit with the kernel extracted
+from its layout. They ran as ``signoff sim signoff/muniir.toml tones_wide
+wake_wide``, since the decks and rows moved to ``signoff/wide.toml`` only at
+commit 84b059d, unchanged. They took 22 to 33 CPU minutes a deck with six to
+nine runs sharing the machine's eight threads, which slows each ngspice run
+about threefold, so those times are not comparable with CI's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - f3db_wide (MHz)
+     - 1.8 to 2.2
+     - 1.943
+     - 2.045
+     - 1.879
+   * - rejection_wide, 500 kHz over 10 MHz (dB)
+     - at least 30
+     - 39.7
+     - 38.9
+     - 39.7
+   * - settling_wide, 3 us after enable (%)
+     - at most 1
+     - 0.0009
+     - 0.0019
+     - 0.0006
+   * - thd_wide at 1 MHz (dBc)
+     - at most -50
+     - -59.7
+     - -53.2
+     - -63.9
+   * - thd_wide_input, on the pins (mVpp)
+     - at least 300
+     - 337.2
+     - 323.9
+     - 355.7
+   * - active power while filtering, printed (mW)
+     -
+     - 1.33
+     - 1.08
+     - 1.62
+
+Every row is met at every corner. The least margin is ``thd_wide`` at slow,
+3.2 dB, which the third harmonic sets: at tt the harmonics are -85.8, -59.8,
+-91.9 and -77.3 dBc (second to fifth). The -3 dB frequency keeps 0.08 MHz
+to its lower limit at fast, and the kernel alone keeps 0.06 MHz to its upper
+limit at slow (README).
+
+The crossings and the mismatch runs below were made before the 2 MHz mode,
+with one history capacitor of 22 units of 22.21 um a node and no mode gates,
+and have not been repeated on the split history.
 
 Crossings
 ---------

@@ -445,3 +445,26 @@ Ringing of the step into the wide THD tone
   not distortion. On the kernel alone the false harmonics fell from -60 dBc
   at 0.5 us to -79 dBc at 0.7 us, and a raised-cosine start of 0.2 us gained
   nothing over the plain step. Fix: the window opens 0.8 us after the step.
+
+The switched part's check at slow
+  The first ``model`` run at slow stopped: ``ch2p_sw`` came out 5 fF below
+  its units and its wiring. Each history node couples 54 to 71 fF to its own
+  switched part, which the switches run sees on the history node alone (the
+  part held) but not across the joined pair, so the difference of the two
+  runs lacks that capacitor twice against the netlist's count on the part.
+  At tt the gate's channel hid it. Fix: the check adds twice the coupling,
+  read from the extracted netlist, back; the model's values were right and
+  are unchanged.
+
+Cost of the model's tone runs
+  With the 2 MHz mode the ``model`` bench ran a second tone run, and the two
+  runs on the clock generator took 846 and 399 CPU seconds at tt on a loaded
+  machine, about three times the block runs and the model together. The
+  model takes nothing from the clock generator but its timing, which the
+  clock run measures, so the tone runs now drive the 20 gate lines from
+  pulse sources at each line's own width, delay and 10-90 % edges from that
+  run. The same runs then took 366 and 189 CPU seconds, and the agreement at
+  tt moved by at most 0.03 dB (``err_250k_db`` 0.032 to 0.007, ``err_1m_db``
+  0.000 to 0.022, ``err_2m_db`` 0.086 to 0.104, ``err_wide_500k_db`` 0.037
+  to 0.017, ``err_wide_2m_db`` 0.124 to 0.103, ``err_wide_4m_db`` 0.203 to
+  0.217). The whole filter's own tones bench keeps the clock generator.
