@@ -12,8 +12,10 @@ the 2 MHz mode, added cases 24 to 31. Each case is kept below with the fix that
 the design carries and the test or run that covers it. Where a run has not been
 made yet, the table says so. Runs of cases 16 to 23 are ``signoff sim`` at
 commit 2a529a3, schematic blocks with the kernel extracted from its layout,
-unless a case says otherwise. CI-385a7bf is the ``.ci/run`` of the
-README's CPU-time section.
+unless a case says otherwise. CI-385a7bf is a ``.ci/run`` on a clean clone
+of the design before the 2 MHz mode, and CI-4f7c9b1 the one of the README's
+CPU-time section, on eight cores, with the split history and the mode gates; wide-2fe7bb5
+is ``make wide-corners`` on the latter's circuit.
 
 .. list-table::
    :header-rows: 1
@@ -361,39 +363,62 @@ README's CPU-time section.
        option cut it without moving the figures (``doc/failures.rst``).
        The simulated time was cut instead: a 240-cycle settle, which brings
        ``ready`` 0.5 us sooner and the tones window with it, the offset mean
-       over two ripple periods, the model's noise figure on a short bench
-       that the follower fault reruns, and the sequencer's bench without a
-       20 ps step ceiling. ``.ci/run`` takes its job counts from ``nproc``.
-     - ``.ci/run`` on a clean clone of 385a7bf with an empty HOME, confined to
-       two cores: 5676 s of wall time (94.6 minutes, under the 100-minute
-       target), 168.0 CPU minutes of ngspice, every bench's CPU minutes in
-       the README. The 2 MHz mode's whole-filter rows at three corners would
-       add about 45 minutes there, so they wait for a cheaper clock
-       generator or the plan's fallback to tt.
+       over two ripple periods taken 0.125 us earlier, the model's noise
+       figure on a short bench that the follower fault reruns, the
+       sequencer's bench without a 20 ps step ceiling, and the model's tone
+       runs on pulse sources at each gate line's measured timing instead of
+       the clock generator. One wide wake deck carries both settling and
+       THD, and the model's block runs serve both modes. Even so the 2 MHz
+       mode's two whole-filter decks cost about 16 CPU minutes a corner, and
+       at tt alone they would have added about 8 minutes to a two-core CI at
+       its limit by the estimate of the CPU-time section, so they moved to
+       ``make wide-corners`` (``signoff/wide.toml``) with their results in
+       ``doc/corners.rst``. In CI the kernel alone and the model hold the
+       mode at every corner. ``.ci/run`` takes its job counts from
+       ``nproc``.
+     - ``.ci/run`` on a clean clone of 4f7c9b1 with an empty HOME, on eight
+       cores of a machine that runs ngspice about 2.3 times slower than that of
+       CI-385a7bf: more than the session left: started at 17:38, its rows were done by about 19:10 and the faults' tones rerun was still running at 19:25, about 620 (rows and kernel configuration, counted by 19:05) CPU minutes of ngspice, every
+       bench's CPU minutes in the README, with the two-core estimate drawn
+       from them. A two-core run was not made: it would have taken about
+       four hours here. ``make wide-corners`` (run wide-2fe7bb5 of the
+       datasheet).
    * - 29
      - With the whole filter tuned to 2.0 MHz, the kernel alone would sit on
        the edge of its 1.8 to 2.2 MHz row at slow.
      - serious (margin)
-     - Open: the 2 MHz mode is not built yet (``bw_mode`` in
-       ``signoff/pending``).
-     - Not run yet.
+     - The fixed part was sized on the extraction so that the kernel alone at
+       slow and the whole filter at fast keep equal margins: 10 units of
+       22.5 um, with 11 switched units so that the 1 MHz mode keeps its own.
+       The followers' pole and the ADC's sampling take 5 % off the whole
+       filter in this mode, not the 4 % assumed.
+     - ``kernel_tones`` (CI-4f7c9b1): ``f3db_wide_mhz`` 2.047, 2.138 and
+       1.973 MHz at tt, slow and fast; ``tones_wide`` (wide-2fe7bb5): 1.943,
+       2.045 and 1.879 MHz.
    * - 30
      - The model bench took every MIM as the one 22.21 um unit and would stop
        on a kernel of two unit sizes or a split history capacitor.
      - serious
-     - Unit values for each MIM size from the switch run, units counted by
-       size, node capacitance as the total less the units of each size, and
-       ranges that admit 12 to 55 pF of history and 0.8 to 3 pF of rotating
-       node. The split history capacitor's own state is open with the 2 MHz
-       mode.
-     - ``tests/test_model_runs.py`` on the two-size netlist
-       ``tests/cases/model_runs_kernel_two_sizes.spice``; the ``model`` bench
-       at three corners (CI-385a7bf).
+     - Unit values for each MIM size from the switch run (three sizes now:
+       the rotating 16.8 um, the history's 22.5 um and the ADC's 22.21 um),
+       units counted by size, node capacitance as the total less the units
+       of each size, and ranges that admit 5 to 55 pF of history, 4 to 30 pF
+       of switched part and 2 to 200 ohm of mode gate. In the 1 MHz mode the
+       switched part is a state of its own, tied through the mode gate's
+       on-resistance from the switches run; in the 2 MHz mode it is parked
+       and leaves the model.
+     - ``tests/test_model.py``: a split history with the gate at zero ohm
+       equals one capacitor of the summed value, and with the switched part
+       parked the -3 dB frequency is that of the fixed part alone;
+       ``tests/test_model_runs.py`` on ``model_runs_kernel_two_sizes.spice``
+       and ``model_runs_kernel_split.spice``; the ``model`` bench at three
+       corners (CI-4f7c9b1).
    * - 31
      - About 31 history units, not 34 to 36, would be needed at 1.8 pF, since
        a smaller sampling capacitor weakens the -1 feedback.
      - minor
-     - Ch re-tuned on the extraction for the 1.35 pF rotating nodes: 22 units
-       (23.5 pF a node at tt).
-     - ``tones`` (CI-385a7bf): 0.989, 1.032 and 0.955 MHz; ``kernel_tones``:
-       1.001, 1.041 and 0.967 MHz.
+     - Ch re-tuned on the extraction for the 1.35 pF rotating nodes and the
+       split history: 21 units of 22.5 um a node (23.4 pF at tt with the
+       wiring and switches).
+     - ``tones`` (CI-4f7c9b1): 0.988, 1.034 and 0.950 MHz; ``kernel_tones``:
+       1.000, 1.042 and 0.960 MHz.

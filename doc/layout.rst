@@ -67,8 +67,8 @@ reference.
 unit          size (um)  value at tt   used for
 ============= ========== ============= ===================================
 small         16.8       0.575 pF      rotating capacitors, 2 a capacitor
-large         22.21      1.000 pF      history capacitors, 10 fixed and
-                                        12 switched a capacitor
+large         22.5       1.026 pF      history capacitors, 10 fixed and
+                                        11 switched a capacitor
 ============= ========== ============= ===================================
 
 The values are those that the ``model`` bench's block run simulates for one
@@ -80,8 +80,8 @@ units                        count        where
 rotating, small              20           row next to the switch row
 small dummies                28           ends of the rotating row, and the
                                           row beyond it
-history, large               132          7 rows a half
-spare history slots          8            large dummies, outer end of an
+history, large               126          7 rows a half
+spare history slots          14           large dummies, outer end of an
                                           end column
 large dummies                76           the row facing the small dummies,
                                           outer columns and outer row
@@ -89,8 +89,11 @@ large dummies                76           the row facing the small dummies,
 
 The kit's MIM cell is its capacitor plus 1.86 um in x and 0.4 um in y. Rows
 keep 1.2 um between bottom plates, so the small rows are 18.4 um apart and
-the large ones 23.81 um. Both sizes share the column pitch of 25.27 um,
-because every rotating unit must sit over its own switch column. Each unit
+the large ones 24.1 um. Both sizes share the column pitch of 25.56 um,
+because every rotating unit must sit over its own switch column. The kit's
+cell grows to the left with its size, and at the former 25.27 um pitch a
+22.5 um unit's capacitor came within 1.34 um of the next column's bottom
+plate (rule capm.11). Each unit
 is placed with its right edge at the same x whatever its size, so the met4
 strip of its bottom plate lies on its column's vss line. Those lines run along
 the column gaps, cross the switch row and tie its vss rails. A dummy's top
@@ -107,10 +110,13 @@ joiners to the array, and its extracted load is 154 to 199 fF on a ring
 phase line, about 15 fF (8 to 11 %) more than before the mode gates were
 drawn.
 
-Re-tuning the fixed part to 11 units is the line ``set
-history_fixed_units 11`` in the script plus one more unit in
-``history_fixed``; the switched part follows ``history_switched_units`` in the
-same way. A half holds the units of both parts of three capacitors in ten
+Re-tuning the fixed part to 12 units is the line ``set
+history_fixed_units 12`` in the script plus two more units in
+``history_fixed``; the switched part follows ``history_switched_units`` and
+the unit's size ``history_size`` in the same way. The counts were chosen on
+the extraction: the two modes need history in a ratio near 2.07, which no
+pair of even counts gives, and the rotating units cannot shrink, so 10 fixed
+and 11 switched units of 22.5 um centre both (``doc/failures.rst``). A half holds the units of both parts of three capacitors in ten
 columns, so up to 23 units a capacitor fit in 7 history rows a half and 24
 take 8. The rotating capacitors follow ``rotating_size`` and the two units of
 ``rotating_cap``.
@@ -123,18 +129,20 @@ Each history capacitor is two parts: the fixed part on the history node
 gate joins to the history node in the 1 MHz mode. The array treats the
 twelve parts alike. Their units fill the upper half column by column from
 the axis outward, one part after the other (ch1p, ch1n, ch1p_sw, ch1n_sw,
-ch2p, and so on, 5 units a half of a fixed part and 6 of a switched one). The
+ch2p, and so on, 5 units a half of a fixed part and 5 or 6 of a switched one). The
 lower half is the upper half turned by 180 degrees about the array's centre:
 unit (c, r) below the axis belongs to the part of unit (11 - c, r) above it.
 Every part is therefore point-symmetric about the centre, and a linear
 gradient moves the p and n capacitors, and the fixed and switched parts,
 alike.
 
-An odd count is allowed. With 11 fixed units, say, the upper half holds 6
-units of each p fixed part and 5 of its n partner, and the image of the
-sixth p unit belongs to the n partner. Each pair then has 11 units a side and
-is point-symmetric as a pair, and only that one unit stands off the
-centroid.
+An odd count is allowed, and the switched parts have one. With 11 switched
+units the upper half holds 6 units of each p switched part and 5 of its n
+partner, and the image of the sixth p unit belongs to the n partner. Each
+pair then has 11 units a side and is point-symmetric as a pair, and only that
+one unit stands off the centroid, as in the former history of 22 units a
+capacitor. Every fixed part, which carries the history in both modes, is
+point-symmetric on its own.
 
 Each unit reaches a met5 wire on a channel: the gap at its left or right, or,
 if its part is the outermost one in the column, a wire over the column
@@ -173,7 +181,9 @@ the phase pitch just below it (27.84 um and 28.52 um from the axis), over
 the mode gates alone, and their two copies are joined and labelled just left
 of the gates. The planted fault ``tests/faults/layout_mode_gate_polarity.patch``
 exchanges the two lines' labels, so that every mode gate's nfets hang on
-``mode_b`` and its pfets on ``mode``. The kernel's LVS reports it.
+``mode_b`` and its pfets on ``mode``. The kernel's LVS reports it, and its
+``f3db`` row catches it in the fault check of ``signoff/kernel.toml``: in the
+1 MHz mode the switched parts float and the bandwidth doubles.
 
 Cross-swap
 ----------
@@ -193,86 +203,81 @@ to the schematic (LVS between the two matches).
 Area and extraction
 -------------------
 
-The kernel measures 388 um by 641 um, ``kernel.area_um2`` = 2.4882e5 um2 (as
-signoff prints it). Against the drawing with one part a capacitor (345 um by
-599 um), the mode gates add 43 um of width and the six more collection lines
-21 um of height a half. The two dummy rows where the sizes meet take 42.2 um
-of that height a half. DRC (KLayout and Magic) and LVS are clean, from
-``signoff run signoff/kernel.toml --only drc,lvs,pex``.
+The kernel measures 391 um by 646 um, ``kernel.area_um2`` = 2.5291e5 um2 (as
+signoff prints it, run CI-4f7c9b1). Against the drawing with one part a
+capacitor (345 um by 599 um), the mode gates add 43 um of width, the wider
+columns 3.5 um, and the six more collection lines and the larger units
+together about 21 um of height a half. The two dummy rows where the sizes meet take 42.2 um
+of that height a half. DRC (KLayout and Magic) and LVS are clean in run CI-4f7c9b1.
 
 Magic extracts the met4 of every MIM unit's top contact over the unit's own
 bottom plate as wiring, since the MIM layer does not shield it in Magic's
-plane order. A lone large unit gives 43.9 fF from top to bottom plate and
-2.3 fF to the substrate, 46.2 fF in all, and a lone small unit 25.6 fF and
-1.7 fF, 27.3 fF in all. That is 4.6 % of the large unit and 4.7 % of the small
-one, so it raises Cs and Ch nearly alike and leaves their ratio alone. The
-table gives the extracted capacitance of each node to all other nets
-(netlist ``build/extracted/kernel.spice`` from
-``signoff extract signoff/kernel.toml kernel``), and the part left after the
-units' own 27.3 or 46.2 fF each.
+plane order. A lone 22.21 um unit gave 46.2 fF from it in all and a lone
+small unit 27.3 fF, 4.6 and 4.7 % of their values, so it raises Cs and Ch
+nearly alike and leaves their ratio alone. The table gives the extracted
+capacitance of each node to all other nets, units' top contacts included
+(netlist ``build/signoff/kernel/netlists/kernel.spice`` of run CI-4f7c9b1):
 
-========================= ============= ====================
-node                      extracted fF  without the units fF
-========================= ============= ====================
-each of ra0 ... rb4        112.4         57.8
-ten rotating nodes, sum   1123          578
-ch1p                      874           412
-ch1n                      888           426
-ch2p                      885           423
-ch2n                      934           472
-ch3p                      866           404
-ch3n                      910           448
-ch1p_sw                   848           294
-ch1n_sw                   874           320
-ch2p_sw                   905           351
-ch2n_sw                   913           359
-ch3p_sw                   911           357
-ch3n_sw                   909           354
-vinp                      180.8
-vinn                      180.0
+========================= =============
+node                      extracted fF
+========================= =============
+each of ra0 ... rb4       112.3 to 112.4
+ten rotating nodes, sum   1123
+ch1p                      885.2
+ch1n                      898.8
+ch2p                      903.0
+ch2n                      933.1
+ch3p                      915.4
+ch3n                      949.1
+ch1p_sw                   814.5
+ch1n_sw                   786.4
+ch2p_sw                   855.2
+ch2n_sw                   790.0
+ch3p_sw                   894.7
+ch3n_sw                   798.4
+vinp                      181.1
+vinn                      180.4
 mode                      94.7
 mode_b                    66.8
-========================= ============= ====================
+========================= =============
 
-Of the 57.8 fF on a rotating node, 15.5 fF goes to vss (strip and straps),
-8.3 fF to vdd (straps over the n-well), 5.9 fF each to vinp and vinn (the
-strips of the sample legs beside each other), 16.8 fF to the history nets,
-mostly through the share legs, and 5.5 fF to the phase lines. The largest
-coupling between two history nets is 89 fF (ch3p_sw to ch3n_sw), about 0.7 %
-of the switched part. A history node couples to its own switched part by 54
-to 71 fF, which stays on the history node in the 2 MHz mode, when the
-switched part is parked. ``mode_b`` couples 10.8 fF to ``p0s1``, its
-neighbour in the stack.
+A history node couples to its own switched part, which stays on the history
+node in the 2 MHz mode, when the switched part is parked. The ``model``
+bench's switches run counts that coupling twice when it takes the switched
+part as the joined pair less the history node alone, and its check adds it
+back (``doc/failures.rst``).
 
 With the units and the switches' junctions, the ``model`` bench's block runs
-(run model-63e7f5b) found these node totals on the drawing with one part a
-capacitor:
+(run CI-4f7c9b1) found these node totals:
 
-========= ================== ==================== ================
-corner    rotating node (pF) history nodes (pF)   small unit (pF)
-========= ================== ==================== ================
-tt        1.348              23.46 to 23.54       0.575
-slow      1.501              26.20 to 26.29       0.648
-fast      1.203              20.86 to 20.95       0.506
-========= ================== ==================== ================
+========= ================== ==================== ==================== ================
+corner    rotating node (pF) fixed part (pF)      switched part (pF)   large unit (pF)
+========= ================== ==================== ==================== ================
+tt        1.348              11.30 to 11.37       12.09 to 12.20       1.026
+slow      1.501              12.59 to 12.65       13.48 to 13.58       1.154
+fast      1.203              10.08 to 10.15       10.82 to 10.92       0.906
+========= ================== ==================== ==================== ================
 
-The kernel alone on that drawing's extraction (``kernel_tones`` of run
-kernel-c7df416, each output loaded with the input capacitance of a 150 uA
-follower, 109, 98 and 113 fF) stays inside the 0.9 to 1.1 MHz limit:
+The kernel alone on the extraction (``kernel_tones`` of run CI-4f7c9b1, each
+output loaded with the input capacitance of a 150 uA follower) stays inside
+both modes' limits:
 
-========= ============ ================
-corner    f3db (MHz)   rejection (dB)
-========= ============ ================
-tt        1.001        31.9
-slow      1.041        31.7
-fast      0.967        32.0
-========= ============ ================
+========= ================ ================ ===================== =====================
+corner    f3db (MHz)       rejection (dB)   f3db_wide (MHz)       rejection_wide (dB)
+========= ================ ================ ===================== =====================
+tt        1.000            32.0             2.047                 31.9
+slow      1.042            31.7             2.138                 31.6
+fast      0.960            32.2             1.973                 32.0
+========= ================ ================ ===================== =====================
 
-The whole circuit on the same extraction gives 0.989, 1.032 and 0.955 MHz
-(``tones``, run tones-63e7f5b), about 1 % below the kernel alone. Its
-rejection is higher, 34.6 to 35.1 dB, since the followers' output pole
-near 5.3 MHz and the ADC's sampling add to the kernel's.
+The whole circuit on the same extraction gives 0.988, 1.034 and 0.950 MHz
+in the 1 MHz mode (``tones``, run CI-4f7c9b1) and 1.943, 2.045 and 1.879 MHz
+in the 2 MHz mode (``tones_wide``, ``make wide-corners``), about 1 and 5 %
+below the kernel alone, since the followers' output pole near 5.3 MHz and
+the ADC's sampling add to the kernel's response.
 
-With the straight cross-swap drawn, the kernel alone gives 0.588, 0.558 and
-0.615 MHz at tt, slow and fast (fault ``layout_straight_cross_swap`` of run
-kernel-c7df416).
+With the straight cross-swap drawn, the kernel alone gives 0.587, 0.558 and
+0.611 MHz at tt, slow and fast, and with the mode gates' lines swapped
+2.025, 2.112 and 1.942 MHz in the 1 MHz mode (faults
+``layout_straight_cross_swap`` and ``layout_mode_gate_polarity`` of run
+CI-4f7c9b1).

@@ -4,25 +4,30 @@ muniir is a SKY130 hard macro that filters the baseband of a low-power radio
 receiver. It sits between a passive mixer and an ADC with no amplifier in the
 signal path: a fully differential passive switched-capacitor IIR low-pass of
 the charge-rotating kind, 1 MHz wide at a 32 MHz sample rate, with feedback
-factor -1. Five pairs of rotating capacitors (two 16.8 um MIM units each,
-1.35 pF a node with its switches and wiring at tt) sample the input in turn,
-share charge with three history capacitors per half (22 units of 1 pF MIM,
-23.5 pF a node), and cross to the other half on every journey, which inverts
-their residue and gives the complex pole pair. A pfet source follower per
-half, 150 uA on 60 pF, drives the ADC. The macro powers down between receive
-slots, and a SystemVerilog sequencer wakes it in a fixed 1.76 us: 40 clock
-cycles of precharge, with the switch clocks already running, then 240 of
-settling before `ready`.
+factor -1, and a second bandwidth of 2 MHz selected by the pin `bw`. Five
+pairs of rotating capacitors (two 16.8 um MIM units each, 1.35 pF a node with
+its switches and wiring at tt) sample the input in turn, share charge with
+three history capacitors per half, and cross to the other half on every
+journey, which inverts their residue and gives the complex pole pair. Each
+history capacitor is a fixed part of 10 MIM units of 22.5 um on its node and
+a switched part of 11 units behind a mode transmission gate: both parts
+(23.4 pF a node at tt with the wiring and the switches) set the 1 MHz mode, and the fixed part
+alone (11.3 pF) the 2 MHz mode. A pfet source follower per half, 150 uA on
+60 pF, drives the ADC. The macro powers down between receive slots, and a
+SystemVerilog sequencer wakes it in a fixed 1.76 us: 40 clock cycles of
+precharge, with the switch clocks already running and every mode gate on,
+then 240 of settling before `ready`. It reads `bw` as each wake starts.
 
 ```
           2.5k             +----------------- kernel -----------------+
  vinp o---/\/\---+-------->| sampling TGs -> 10 rotating Cs (1.35 pF) |      +----------+
                  |         |      cross-swap every journey (S)        |ch3p->| follower |--> voutp
- vinn o---/\/\---+-------->| share TGs -> Ch1, Ch2, Ch3 (23.5 pF)    |ch3n->| follower |--> voutn
-   (source common mode     +------------------------------------------+      +----------+
-    taken from vcm)             ^ 20 switch drives        ^ pre, short          ^ vbp   60 pF a side
- clk 160 MHz o--[en gate]--> clockgen (ring, S, feedback non-overlap)          |
- en, rst_n   o--> sequencer (SystemVerilog in d_cosim) -> run, short, pre, div_en, bias_en, ready
+ vinn o---/\/\---+-------->| share TGs -> Ch1, Ch2, Ch3: fixed part   |ch3n->| follower |--> voutn
+   (source common mode     |   + switched part behind a mode gate     |      +----------+
+    taken from vcm)        +------------------------------------------+        ^ vbp   60 pF a side
+                                ^ 20 switch drives   ^ pre, short, mode          |
+ clk 160 MHz o--[en gate]--> clockgen (ring, S, feedback non-overlap)            |
+ en, bw, rst_n o--> sequencer (SystemVerilog in d_cosim) -> run, short, pre, wide, div_en, bias_en, ready
  ibias 10 uA o--> bias mirror (switched)            divider (res_high_po, vdd/3) --> vcm
 ```
 
@@ -37,24 +42,46 @@ their estimated wire loads (`spice/wire_loads.spice`). Corners: tt (1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, res and cap high), fast (ff, 1.98 V, 85 C, res
 and cap low).
 
-Specification rows (limits from `signoff/muniir.limits.toml`):
+Specification rows (limits from `signoff/muniir.limits.toml`), in the 1 MHz
+mode:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 0.989 | 1.032 | 0.955 |
-| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.1 | 34.6 | 35.1 |
-| function_tt (dB) | at least 30 | 35.1 | | |
-| thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -64.6 | -57.9 | -81.4 |
-| offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | -1.68 to +1.42 | -1.67 to +1.42 (outside CI) | -1.65 to +1.41 (outside CI) |
-| settling error 3 us after enable (%) | at most 1 | 0.004 | 0.008 | 0.001 |
+| f3db (MHz) | 0.9 to 1.1 | 0.988 | 1.034 | 0.950 |
+| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.2 | 34.6 | 35.3 |
+| function_tt (dB) | at least 30 | 35.2 | | |
+| thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -64.4 | -58.0 | -78.3 |
+| offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | -1.59 to +1.60 | -1.67 to +1.42 (outside CI, 1 MHz-only design) | -1.65 to +1.41 (outside CI, 1 MHz-only design) |
+| settling error 3 us after enable (%) | at most 1 | 0.0026 | 0.0045 | 0.0008 |
 | ready_time (us) | at most 3 | 1.764 | 1.764 | 1.764 |
-| active_power (mW), judged at tt | at most 1.5 | 1.31 | 1.06 | 1.59 |
-| standby_current, stretch, judged at fast (uA) | at most 1 | -0.07 | 0.05 | 0.19, 0.74 with the sequencer's leakage |
-| noise_figure, model estimate (dB) | at most 9 (stretch 7) | 7.73 | 7.05 | 8.30 |
-| model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.030, 0.029, 0.005 | 0.058, 0.048, 0.030 | 0.022, 0.003, 0.027 |
+| active_power (mW), judged at tt | at most 1.5 | 1.33 | 1.08 | 1.62 |
+| standby_current, stretch, judged at fast (uA) | at most 1 | -0.07 | 0.05 | 0.19, 0.81 with the sequencer's leakage |
+| noise_figure, model estimate (dB) | at most 9 (stretch 7) | 7.74 | 7.05 | 8.32 |
+| model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.007, 0.022, 0.104 | 0.013, 0.013, 0.080 | 0.036, 0.052, 0.127 |
 | noise_optimum, Zeq/Rs (reference conditions) | 1.5 to 1.9 | 1.76 | | |
 | sequencer_bench (failures), sequencer_reset (unknown outputs) | 0 | 0, 0 | | |
-| sequencer_route, setup (ns), hold (ns), derate (%) | 0, at least 0, at least 0, at least 5 | 0, 1.24, 0.10, 5 (slow and fast in the flow) | | |
+| sequencer_route, setup (ns), hold (ns), derate (%) | 0, at least 0, at least 0, at least 5 | 0, 0.19, 0.09, 5 (slow and fast in the flow) | | |
+
+The 2 MHz mode's rows are the project's own, with the specification's limits
+carried over at twice the frequency. The whole filter's two decks
+(`signoff/wide.toml`) run outside CI, by `make wide-corners` with the design
+of commit 2fe7bb5 (`doc/corners.rst`), since they would put CI over its 100
+minutes on two cores; CI holds the mode at every corner with the kernel alone
+and the model:
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| f3db_wide (MHz) | 1.8 to 2.2 | 1.943 | 2.045 | 1.879 | make wide-corners |
+| rejection_wide, 500 kHz over 10 MHz (dB) | at least 30 | 39.7 | 38.9 | 39.7 | make wide-corners |
+| settling_wide, 3 us after enable (%) | at most 1 | 0.0009 | 0.0019 | 0.0006 | make wide-corners |
+| thd_wide at 1 MHz (dBc) | at most -50 | -59.7 | -53.2 | -63.9 | make wide-corners |
+| thd_wide_input, on the pins (mVpp) | at least 300 | 337.2 | 323.9 | 355.7 | make wide-corners |
+| kernel f3db_wide, drawn kernel alone (MHz) | 1.8 to 2.2 | 2.047 | 2.138 | 1.973 | CI |
+| model_f3db_wide, model estimate (MHz) | 1.8 to 2.2 | 1.895 | 2.005 | 1.827 | CI |
+| model_rejection_wide, model estimate (dB) | at least 30 | 38.5 | 38.1 | 38.3 | CI |
+| noise_figure_wide, 0.2 to 2 MHz, model estimate (dB) | at most 9 | 7.56 | 6.88 | 8.14 | CI |
+| model_gain_wide_500k, 2m, 4m (dB) | at most 0.5 each | 0.017, 0.103, 0.217 | 0.023, 0.104, 0.124 | 0.020, 0.084, 0.279 | CI |
+| mode_gate_tau, switched part through its gate (ns) | at most 0.6 | 0.309 | 0.494 | 0.235 | CI |
 
 The drawn kernel alone (`signoff/kernel.toml`, limits from
 `signoff/kernel.limits.toml`), on its extraction, driven through 2.5 kohm a
@@ -63,8 +90,9 @@ each output loaded with a follower's input capacitance:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 1.001 | 1.041 | 0.967 |
-| rejection, printed (dB) | | 31.9 | 31.7 | 32.0 |
+| f3db (MHz) | 0.9 to 1.1 | 1.000 | 1.042 | 0.960 |
+| f3db_wide, the project's own (MHz) | 1.8 to 2.2 | 2.047 | 2.138 | 1.973 |
+| rejection, printed (dB) | | 32.0 | 31.7 | 32.2 |
 | DRC errors (KLayout, Magic) | 0 | 0 | | |
 | LVS | match | match | | |
 
@@ -73,48 +101,59 @@ the rows above rest on (block benches on the schematic):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| thd_input, on the pins (mVpp) | at least 300 | 328.9 | 316.7 | 346.7 |
-| clock_gap_min (ns), phase lines on the drawn kernel | at least 0.25 | 0.465 | 0.687 | 0.366 |
-| clock_gap_max (ns) | at most 1.0 | 0.498 | 0.741 | 0.387 |
-| clock_edges (ps) | at most 200 | 150 | 172 | 149 |
+| thd_input, on the pins (mVpp) | at least 300 | 329.6 | 316.9 | 348.1 |
+| clock_gap_min (ns), phase lines on the drawn kernel | at least 0.25 | 0.472 | 0.693 | 0.372 |
+| clock_gap_max (ns) | at most 1.0 | 0.504 | 0.748 | 0.393 |
+| clock_edges (ps) | at most 200 | 158 | 185 | 158 |
 | clock_reopened | 0 | 0 | 0 | 0 |
 | follower_gain | at least 0.9 | 0.964 | 0.963 | 0.964 |
 | follower_hd3 at 80 mVpp (dBc) | at most -60 | -96.1 | -89.0 | -100.0 |
 | follower_headroom (V) | at least 0.3 | 0.695 | 0.378 | 0.992 |
-| divider_vcm (%) | -1 to 1 | -0.21 | -0.48 | +0.03 |
+| divider_vcm (%) | -1 to 1 | -0.21 | -0.48 | 0.03 |
 | bridge_levels (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 |
 | pin_edges (ps) | at most 200 | 130 | 180 | 113 |
-| vcm_hold once ready (mV) | at most 15 | 1.5 | 1.5 | 3.0 |
-| standby_again, stretch, judged at fast (uA) | at most 1 | -0.04 | 0.08 | 0.23 |
-| noise_figure_blocks, model estimate (dB) | at most 9 | 7.73 | 7.05 | 8.30 |
+| vcm_hold once ready (mV) | at most 15 | 1.4 | 1.5 | 2.9 |
+| standby_again, stretch, judged at fast (uA) | at most 1 | -0.04 | 0.08 | 0.24 |
+| noise_figure_blocks, model estimate (dB) | at most 9 | 7.74 | 7.05 | 8.32 |
 
 Gain of the whole filter from the tones bench (dB, source EMF to the held ADC
-samples, fitted over 4 us from 55 ns after ready):
+samples, fitted over 4 us from 55 ns after ready), in the 1 MHz mode:
 
 | tone | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.15 | -4.63 | -5.62 | -7.22 | -9.33 | -11.73 | -16.68 | -39.23 |
-| slow | -5.07 | -5.45 | -6.31 | -7.81 | -9.87 | -12.26 | -17.24 | -39.70 |
-| fast | -3.43 | -3.99 | -5.07 | -6.73 | -8.86 | -11.24 | -16.12 | -38.49 |
+| tt | -4.17 | -4.65 | -5.64 | -7.25 | -9.37 | -11.77 | -16.74 | -39.34 |
+| slow | -5.09 | -5.47 | -6.32 | -7.81 | -9.87 | -12.26 | -17.25 | -39.74 |
+| fast | -3.46 | -4.02 | -5.11 | -6.80 | -8.95 | -11.35 | -16.27 | -38.73 |
+
+and in the 2 MHz mode, from the `tones_wide` deck (fitted over 2 us from 55 ns
+after ready, `make wide-corners`):
+
+| tone | 500 kHz | 1 MHz | 1.5 MHz | 2 MHz | 2.5 MHz | 3 MHz | 4 MHz | 10 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | -4.17 | -4.63 | -5.64 | -7.36 | -9.74 | -12.48 | -18.18 | -43.86 |
+| slow | -5.09 | -5.44 | -6.29 | -7.88 | -10.18 | -12.89 | -18.56 | -44.02 |
+| fast | -3.45 | -3.98 | -5.09 | -6.88 | -9.27 | -11.99 | -17.63 | -43.12 |
 
 Every figure above comes from one run of `.ci/run` on a clean clone of commit
-385a7bf with an empty HOME, confined to two cores (the CPU-time section
-below), except the offsets at slow and fast, which come from `make mismatch`
-at commit 14a5c44 (same design, `doc/corners.rst`), as do the crossings of
-the corner ranges from `make crossings` at 6da797e. `signoff run
-signoff/muniir.toml` ended SIGNOFF OPEN with only the listed straight
-cross-swap fault open, and `signoff run signoff/kernel.toml` SIGNOFF PASS.
-`build/signoff/NAME/spec/values.csv` lists each row at each corner, and the
-figures at corners that a row does not judge are read from the same runs'
-logs. The noise figures, the agreement rows and the noise optimum come from
-the model; every other figure comes from the schematic blocks with the
-extracted kernel, or from the extraction alone for the kernel's rows.
+4f7c9b1 with an empty HOME, on the eight cores of this machine (the CPU-time
+section below), except three groups: the 2 MHz mode's whole-filter rows and gains,
+from `make wide-corners` (`doc/corners.rst`); the offsets at slow and fast,
+from `make mismatch` at commit 14a5c44; and the crossings of the corner
+ranges, from `make crossings` at 6da797e. The last two were made on the
+design before the 2 MHz mode (one history capacitor of 22 units of 22.21 um
+a node, no mode gates) and have not been repeated. `signoff run
+signoff/muniir.toml` ended before its end within this session (see the CPU-time section), after every row had run, and `signoff run
+signoff/kernel.toml` SIGNOFF PASS. `build/signoff/NAME/spec/values.csv`
+lists each row at each corner, and the figures at corners that a row does
+not judge are read from the same runs' logs. The noise figures, the
+agreement rows, the model's bandwidth and rejection and the noise optimum
+come from the model; every other figure comes from the schematic blocks with
+the extracted kernel, or from the extraction alone for the kernel's rows.
 Standby at tt and slow is within 0.1 uA of zero, as far as the bench
 resolves it. The standby bench simulates the sequencer in Icarus, so its
-flip-flops' leakage, 0.55 uA at ff_100C_1v95 from the flow's power report
-(`seq_flow.leakage_fast_ua`), is added to give 0.74 uA at fast. The
-noise figure keeps 0.7 dB below its 9 dB row at fast, and 0.2 dB below the
-8.5 dB budget of its margin. The full datasheet is `doc/datasheet.md`.
+flip-flops' leakage, 0.62 uA at ff_100C_1v95 from the flow's power report
+(`seq_flow.leakage_fast_ua`), is added to give 0.81 uA at fast.
+The full datasheet is `doc/datasheet.md`.
 
 ## Layout
 
@@ -122,13 +161,15 @@ noise figure keeps 0.7 dB below its 9 dB row at fast, and 0.2 dB below the
 
 The kernel is drawn by `layout/kernel.tcl` (Magic, batch, `make layout`): 20
 rotating units of 16.8 um MIM next to a mirrored switch row through the
-middle, 132 history units of 22.21 um behind them (each history capacitor a
-fixed part of 10 units and a switched part of 12, every part in common
-centroid), a dummy row of each size where the two sizes meet and a ring of
-dummies, and the 80 sampling and sharing transmission gates with the pair
-shorts and precharge gates in the switch row. The six mode gates stand at the
-row's left end. It measures 388 um by 641 um, `kernel.area_um2` = 2.4882e5
-um2 (0.249 mm2) from `signoff run signoff/kernel.toml`.
+middle, 126 history units of 22.5 um in 25.56 um columns behind them (each
+history capacitor a fixed part of 10 units and a switched part of 11; every
+fixed part is point-symmetric about the array's centre, and the switched
+parts, of an odd count, are point-symmetric as p and n pairs), a dummy row of
+each size where the two sizes meet and a ring of dummies, and the 80 sampling
+and sharing transmission gates with the pair shorts and precharge gates in
+the switch row. The six mode gates, six share-switch legs each, stand at the
+row's left end beside the history trunks, with their own local `mode` and
+`mode_b` lines. It measures 391 um by 646 um, `kernel.area_um2` = 2.5291e5 um2 (0.253 mm2), from `signoff run signoff/kernel.toml`.
 `doc/layout.rst` describes the floorplan and the extraction; `make
 layout-png` redraws the picture (`layout/plot.py`, through KLayout's Python
 module).
@@ -136,11 +177,13 @@ module).
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design
-machines (read `signoff help`). It judges two configurations:
+machines (read `signoff help`). CI judges two configurations:
 `signoff/muniir.toml` (kind models: the whole filter, every row of the locked
 `signoff/muniir.limits.toml` and the project's own rows) and
-`signoff/kernel.toml` (kind analog: the drawn kernel's DRC, LVS and the rows of
-the locked `signoff/kernel.limits.toml` on its extraction). Only a run whose
+`signoff/kernel.toml` (kind analog: the drawn kernel's DRC, LVS, the rows of
+the locked `signoff/kernel.limits.toml` on its extraction and the kernel's own
+row of the 2 MHz mode). A third, `signoff/wide.toml`, adds the 2 MHz mode's
+whole-filter decks to the first for `make wide-corners`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. The whole filter's run ends in
 `SIGNOFF OPEN` while an item is still open, and every such item is listed with
 its reason in `signoff/pending`, which CI prints.
@@ -168,12 +211,13 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 
 | command | what it does |
 |---|---|
+| `make wide-corners` | the 2 MHz mode's whole-filter decks (`signoff/wide.toml`: `tones_wide`, `wake_wide`) at tt, slow and fast, two at a time (about 16 CPU minutes a corner on an idle machine) |
 | `make crossings` | each block's shortest bench once at four crossings of the corner ranges, and a table |
 | `make mismatch` | the offset bench with 30 fixed-seed mismatch samples at slow and 30 at fast (2 to 3 CPU minutes a sample, on every core but one, `MISMATCH_JOBS=N` to set it), and their mean and sigma |
 | `make layout` | the kernel's layout, `build/layout/kernel.gds` |
 | `make layout-png` | the picture of the layout in `doc/` |
 | `make seq-flow` | the sequencer through the stock OpenROAD flow on sky130hd into `build/flow/`, and its figures (about 1 minute, 1.3 CPU minutes on two threads); the `seq_flow` bench runs it in CI |
-| `make plots` | redraws the datasheet's plots in `doc/` from a run's spec folder (`RUN=`, default `build/signoff/muniir/spec`) |
+| `make plots` | redraws the datasheet's plots in `doc/` from a run's spec folder (`RUN=`, default `build/signoff/muniir/spec`) and the 2 MHz mode's runs of `make wide-corners` (`WIDE_RUNS=`) |
 
 ## Layout of the repository
 
@@ -183,48 +227,62 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 | `spice/` | SPICE levels above the leaves: `kernel.spice`, `clockgen.spice`, `sequencer.spice`, the top `muniir.spice`, and `wire_loads.spice` (the phase lines' estimated loads) |
 | `layout/` | the kernel's layout script `kernel.tcl` and the picture script `plot.py` |
 | `rtl/sequencer.sv` | the wake sequencer |
-| `benches/` | whole-circuit decks (`tones`, `thd`, `offset`, `wake`), their bench parts (`harness.spice`), and block decks in `benches/blocks/` |
-| `muniir/` | Python: the kernel's model (`model.py`), its benches (`model_bench.py`) and the block runs and short tone run behind it (`model_runs.py`), measurements behind the post scripts (`measure.py`, `post.py`), the kernel-alone bench (`kernel_tones.py`), the flow's figures (`seq_flow.py`), the crossings runner (`crossings.py`), the mismatch statistics (`mismatch.py`) and the CPU-time table (`cputime.py`) |
+| `benches/` | whole-circuit decks (`tones`, `thd`, `offset`, `wake`, and the 2 MHz mode's `tones_wide` and `wake_wide`), their bench parts (`harness.spice`), block decks in `benches/blocks/`, and the model's block runs and tone run in `benches/model/` |
+| `muniir/` | Python: the kernel's model (`model.py`), its benches (`model_bench.py`) and the reading of the block runs and tone runs behind it (`model_runs.py`), measurements behind the post scripts (`measure.py`, `post.py`), the kernel-alone bench (`kernel_tones.py`), the flow's figures (`seq_flow.py`), the crossings runner (`crossings.py`), the mismatch statistics (`mismatch.py`) and the CPU-time table (`cputime.py`) |
 | `flow/` | the sequencer's design files for the stock OpenROAD flow (`config.mk`, `constraint.sdc` and two hook scripts); `make seq-flow` runs it into `build/flow/` |
 | `crossings/` | configurations that add the crossings of the corner ranges to the project's own, for `make crossings` |
 | `tests/` | pytest tests, sequencer testbenches (`tests/rtl/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
-| `signoff/` | sign-off configurations, the locked limits, and the pending list |
+| `signoff/` | sign-off configurations (`muniir.toml` and `kernel.toml` in CI, `wide.toml` for `make wide-corners`), the locked limits, and the pending list |
 | `doc/` | the datasheet (`datasheet.md`) and its plot script (`plots.py`), design review table, the log of design failures, the layout, the corners and mismatch runs, the sequencer's flow |
 
 ## CPU time
 
-CI must end within 120 minutes on a machine of two cores. The clean-clone
-`.ci/run` of commit 385a7bf, with an empty HOME and confined to two cores
-(`taskset -c 0,1 bash .ci/run`, six other cores idle), took 5676 s of wall
-time (94.6 minutes): 5.3 minutes for the Python packages, the tests, the
-layout and the kernel's configuration, 77.8 minutes for the whole filter's
-rows and 11.5 minutes for its faults. `.ci/run` takes its job counts from
-`nproc`, so it never runs more simulations at once than the machine has
-cores. It read 168.0 CPU minutes of ngspice, as `python3 -m muniir.cputime
-build/signoff` reads them:
+CI must end within 120 minutes on a machine of two cores, and the 2 MHz mode
+was to land under 100. The clean-clone `.ci/run` of commit 4f7c9b1, with an
+empty HOME, ran on the eight cores of this machine (`nproc` gives 8, so the
+kernel's configuration runs on one core beside the whole filter's on seven)
+and took more than the session left: started at 17:38, its rows were done by about 19:10 and the faults' tones rerun was still running at 19:25. It read about 620 (rows and kernel configuration, counted by 19:05) CPU minutes of ngspice, as `python3 -m
+muniir.cputime build/signoff` reads them. This machine runs ngspice about 2.3
+times slower than the one of CI-385a7bf: the drawn kernel alone of commit
+785de14, the same deck on the same netlist, took 107.7 CPU seconds here
+against 46 there. A run confined to two cores would have taken about four
+hours here, so it was not made, and the two-core figures below are
+estimates.
 
-| bench | simulated | tt | slow | fast |
-|---|---|---|---|---|
-| tones | 5.85 us | 10.61 | 11.28 | 11.46 |
-| thd | 4.5 us | 8.68 | 8.22 | 8.48 |
-| wake (0.9 us of it in power-down) | 4.6 us | 6.62 | 7.05 | 7.76 |
-| offset, 30 samples | 1.0 us each | 52.09 (1.74 a sample) | | |
-| model (clock generator, switch, follower and sampling runs, 2.5 us tone run) | 2.5 us | 4.38 | 4.28 | 4.02 |
-| model_noise (the model's block runs alone) | | 0.51 | 0.55 | 0.52 |
-| clockgen block bench | 0.32 us | 1.32 | 1.32 | 1.22 |
-| sequencer block bench | 2.25 us | 0.19 | 0.19 | 0.18 |
-| follower, divider block benches | | 0.03 | 0.03 | 0.02 |
-| model_noise under the follower fault | | 0.52 | 0.48 | 0.52 |
-| tones under the straight cross-swap fault | 5.85 us | 11.02 | | |
-| kernel_tones (drawn kernel alone) | 5.5 us | 0.77 | 0.69 | 0.78 |
-| kernel_tones under the drawn cross-swap fault | 5.5 us | 0.70 | 0.73 | 0.73 |
+CPU minutes of ngspice in this run, eight runs at a time, beside those of
+CI-385a7bf on two cores of the earlier machine (the wake benches and the
+faults' tones rerun were still running when this was written):
 
-The model's Python part, the `sweep` bench and the sequencer's flow print no
-ngspice statistics. The kernel's configuration runs first on both cores when
-the machine has fewer than four. Each bench's time-out (`minutes` in
-`signoff/muniir.toml`) is at least four times its run time here, so at least
-twice it on a machine 1.3 times slower, as the last review's was on the
-offset samples (2.2 CPU minutes a sample of 1.125 us against 1.74 of 1.0 us).
+| bench | simulated | tt | slow | fast | CI-385a7bf, tt |
+|---|---|---|---|---|---|
+| tones | 5.85 us | 43.73 | 41.33 | 43.30 | 10.61 |
+| thd | 4.5 us | 31.25 | 32.55 | 32.79 | 8.68 |
+| offset, 30 samples | 0.875 us each | 194.89 (6.50 a sample) | | | 52.09 (1.0 us each) |
+| model (block runs and the two tone runs on pulse-source gate lines) | 2.5 and 1.5 us | 12.68 | 12.18 | 12.80 | 4.38 (one tone run on the clock generator) |
+| model_noise | | 2.63 | 2.31 | 2.31 | 0.51 |
+| mode_gate block bench | 31 ns | 0.56 | 0.71 | 0.68 | |
+| sequencer block bench | 2.25 us | 0.73 | 0.72 | | 0.19 |
+| follower, divider block benches | | 0.05 | 0.06 | 0.04 | 0.03 |
+| kernel_tones, both modes (drawn kernel alone) | 5.5 and 3.0 us | 6.77 | 6.56 | 6.81 | 0.77 (1 MHz mode alone) |
+| kernel_tones under each of the two layout faults | 5.5 and 3.0 us | 7.28, 7.38 | 6.34, 6.31 | 7.37, 6.83 | 0.70 (one fault) |
+
+Against CI-385a7bf the whole filter's decks take 3.6 to 4.1 times the CPU
+time here, 2.3 times of it from the machine and the rest from eight runs
+sharing its memory. The kernel alone takes 8.8 times: both modes in each
+call, and 1.7 times the cost a Newton iteration on the split kernel's
+extraction (290 transistors against 218, 1.29 against 0.83 ms an
+iteration on this machine).
+
+Estimate for two cores on the machine of CI-385a7bf, from that run's 168
+CPU minutes and 94.6 minutes: the model's bench a corner falls from 4.4 to
+about 3.4 CPU minutes with its tone runs on pulse sources, the offset
+samples from 52 to about 46, the kernel's nine calls rise from about 4 to
+about 17 and run before the whole filter on both cores, and the mode gate
+and sequencer benches add about 1. That is about 171 CPU minutes and 100 to
+103 minutes of wall time, at the limit, and the kernel's configuration is
+the growth: its nine calls of both modes, not the whole filter. The
+straight cross-swap fault's 11-minute tones rerun at the end, with one core
+idle, is unchanged.
 
 ### Where the cost is
 
@@ -258,19 +316,22 @@ device bypass, a charge tolerance of 1e-13 C, `itl4`, `xmu`, gear
 integration and other step ceilings either moved the gains or saved
 nothing. So the simulated time and the fault reruns were cut instead:
 
-| cut | saved, CPU minutes of this run |
+| cut, in CI-385a7bf | saved, CPU minutes of that run |
 |---|---|
 | settle of 240 cycles instead of 320 (`ready` 0.5 us sooner), and the tones window with it, in four tones runs | about 3.5 |
 | offset mean over two periods of the cross-swap ripple instead of four, 1.0 us a sample instead of 1.125 us | about 6.5 |
 | the follower fault reruns the short `model_noise` bench instead of the whole `model` bench, less the clean `model_noise` runs | about 9.5 |
 | sequencer block bench without its 20 ps step ceiling, and 0.5 us shorter with the settle | about 3 |
 
-The 2 MHz mode adds whole-filter runs at three corners. At 1.8 CPU minutes
-a microsecond a wide tones, wake and THD set and the model's wide run cost about 90 CPU minutes, about 45 more minutes of wall time on two cores, and
-the faults' phase already ends with one core idle behind the 11-minute
-tones rerun of the listed straight cross-swap fault, so the mode cannot land
-with all its rows at three corners under 100 minutes on two cores. What
-would close it is a cheaper clock generator to simulate (fewer transistors
-per flop and driver, since every Newton iteration evaluates all 420) or
-running the wide whole-filter deck at tt alone, as the plan's fallback has
-it.
+This change cut two more things. The model's two tone runs drive the gate
+lines from pulse sources at each line's measured timing instead of the clock
+generator (0.45 of their CPU time, `doc/failures.rst`), and the offset mean
+is taken 0.125 us earlier (an eighth of the 30 samples' time, 0.025 mV at
+most on a sample). Two things grew: the drawn kernel alone now runs both
+modes in each call, nine calls with the two layout faults, and the split
+kernel's extraction, with 290 transistors against 218, costs 1.7 times as
+much a Newton iteration. The 2 MHz mode's two whole-filter decks cost about
+16 CPU minutes a corner on the earlier machine. At tt alone they would have
+added about 8 minutes to the two-core estimate above, so they run
+outside CI (`make wide-corners`, `doc/corners.rst`), and in CI the kernel
+alone and the model hold the mode at every corner.

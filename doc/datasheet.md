@@ -4,14 +4,18 @@ muniir is a SKY130 hard macro that filters the baseband of a low-power radio
 receiver. It is placed between a passive mixer and an ADC and contains no
 amplifier in the signal path. The filter is a fully differential passive
 switched-capacitor IIR low-pass of the charge-rotating kind with feedback
-factor -1, 1 MHz wide, with output samples at 32 MHz.
+factor -1, 1 MHz wide, with output samples at 32 MHz. A pin `bw` selects a
+second bandwidth of 2 MHz for the wider channel of a 2 Msym/s mode.
 
 Five pairs of rotating capacitors (two 16.8 um MIM units each, 1.35 pF a node
 with its switches and wiring at tt) take turns at sampling the input, one pair
 in each 6.25 ns slot of the 160 MHz clock. Each capacitor then shares charge
-with three history capacitors of its half (22 units of 1 pF MIM, 23.5 pF a
-node at tt) and crosses to the other half for its next journey, which inverts
-its residue and gives the complex pole pair. A pfet source follower per half,
+with three history capacitors of its half and crosses to the other half for
+its next journey, which inverts its residue and gives the complex pole pair.
+Each history capacitor is a fixed part of 10 MIM units of 22.5 um on its node
+and a switched part of 11 units behind a mode transmission gate. Both parts,
+23.4 pF a node at tt with the wiring and switches, set the 1 MHz mode, and
+the fixed part alone, 11.3 pF, the 2 MHz mode. A pfet source follower per half,
 150 uA on 60 pF of MIM, drives the ADC's sampler from the last history
 capacitor. The macro powers down between receive slots, and a wake sequencer
 written in SystemVerilog brings it back in 282 clock cycles (1.76 us).
@@ -50,7 +54,7 @@ The top level is `spice/muniir.spice`, subcircuit `muniir`.
 | vss | ground | 0 V | |
 
 The output common mode is `vout_cm_v` of the follower block bench in run
-CI-385a7bf (below). The source's common mode must be taken from `vcm`, since
+CI-4f7c9b1 (below). The source's common mode must be taken from `vcm`, since
 nothing else in the macro sets the signal common mode while it receives.
 
 ## Operating conditions
@@ -112,7 +116,7 @@ state machine. Precharge then pulls the six history nodes to `vcm` through a
 150 ohm leg while the pair shorts stay closed. The leg brings the history load
 from 0 V to within 0.07 % of vdd/3 at tt, 0.70 % at slow and 0.48 % at fast,
 most of it the leg's own ratio error (`pre_err_pct` of the divider bench in
-run CI-385a7bf). The switch clocks already run in precharge, so every rotating
+run CI-4f7c9b1). The switch clocks already run in precharge, so every rotating
 capacitor starts at the common mode. Settle opens the shorts and lets the
 filter reach its steady state, and `ready` rises at the end of it.
 
@@ -140,20 +144,23 @@ differential DC at the source, from `spice/muniir.spice` with schematic blocks
 and the extracted kernel. The bench does not write `ready` into `wake.dat`, so
 its rising edge is marked where the deck's own measure (`ready_us` in the run's
 log) found it. Drawn by `python3 doc/plots.py RUN --out doc` from the spec
-folder of run CI-385a7bf.
+folder of run CI-4f7c9b1.
 
 ## Runs and netlists
 
-Every value below comes from run CI-385a7bf unless its row names another run.
+Every value below comes from run CI-4f7c9b1 unless its row names another run.
 
 | run | command | commit |
 |---|---|---|
-| CI-385a7bf | `.ci/run` on a clean clone with an empty HOME, confined to two cores, which runs `signoff run signoff/muniir.toml` (with the `model`, `model_noise`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 385a7bf |
+| CI-4f7c9b1 | `.ci/run` on a clean clone with an empty HOME, on eight cores, which runs `signoff run signoff/muniir.toml` (with the `model`, `model_noise`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 4f7c9b1 |
+| wide-2fe7bb5 | the 2 MHz mode's whole-filter decks `tones_wide` and `wake_wide` at tt, slow and fast, as `make wide-corners` runs them | design of 2fe7bb5 |
 | mismatch-14a5c44 | `make mismatch`, 30 fixed-seed samples of the offset bench at slow and at fast | 14a5c44 |
 | crossings-6da797e | `make crossings`, each block's shortest bench at four crossings of the corner ranges | 6da797e |
 
-The design is the same at the three commits; the later ones change only
-documents, the plot script and the pending list.
+Commits after 2fe7bb5 leave the circuit and the decks of run wide-2fe7bb5 as
+they are. Runs mismatch-14a5c44 and crossings-6da797e were made on the design
+before the 2 MHz mode, with one history capacitor of 22 units of 22.21 um a
+node and no mode gates, and have not been repeated.
 
 | netlist | what is simulated |
 |---|---|
@@ -181,26 +188,27 @@ Limits from `signoff/muniir.limits.toml`.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 0.989 | 1.032 | 0.955 | schematic + extraction |
-| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.1 | 34.6 | 35.1 | schematic + extraction |
-| function_tt, rejection at tt (dB) | at least 30 | 35.1 | | | schematic + extraction |
-| thd at 500 kHz (dBc) | at most -50 | -64.6 | -57.9 | -81.4 | schematic + extraction |
-| offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -1.68 to +1.42 | (-1.67 to +1.42) | (-1.65 to +1.41) | schematic + extraction |
-| settling, error 3 us after `en` (%) | at most 1 | 0.004 | 0.008 | 0.001 | schematic + extraction |
+| f3db (MHz) | 0.9 to 1.1 | 0.988 | 1.034 | 0.950 | schematic + extraction |
+| rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.2 | 34.6 | 35.3 | schematic + extraction |
+| function_tt, rejection at tt (dB) | at least 30 | 35.2 | | | schematic + extraction |
+| thd at 500 kHz (dBc) | at most -50 | -64.4 | -58.0 | -78.3 | schematic + extraction |
+| offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -1.59 to +1.60 | (-1.67 to +1.42) | (-1.65 to +1.41) | schematic + extraction |
+| settling, error 3 us after `en` (%) | at most 1 | 0.0026 | 0.0045 | 0.0008 | schematic + extraction |
 | ready_time, `en` to `ready` (us) | at most 3 | 1.764 | 1.764 | 1.764 | schematic + extraction, RTL in d_cosim |
-| active_power (mW) | at most 1.5 at tt | 1.31 | (1.06) | (1.59) | schematic + extraction |
+| active_power (mW) | at most 1.5 at tt | 1.33 | (1.08) | (1.62) | schematic + extraction |
 | standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.19 | schematic + extraction |
 | sequencer_bench (failures) | 0 | 0 | | | RTL |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | RTL |
 
-The offsets at slow and fast are from run mismatch-14a5c44. The thd row is
-taken with 700 mVpp of source EMF, which leaves 328.9, 316.7 and 346.7 mVpp
-differential on the input pins (row `thd_input`). Active power includes the
+The offsets at slow and fast are from run mismatch-14a5c44, on the design
+before the 2 MHz mode. The thd row is taken with 700 mVpp of source EMF,
+which leaves 329.6, 316.9 and 348.1 mVpp differential on the input
+pins (row `thd_input`). Active power includes the
 10 uA reference. Standby at tt and slow is within the bench's resolution of
 zero: the average over 30 clock periods reads a few hundredths of a uA either
 side of it. The bench simulates the sequencer in Icarus, so its flip-flops'
-leakage comes from the sequencer's flow: 0.55 uA at ff_100C_1v95
-(`seq_flow.leakage_fast_ua`), which makes about 0.74 uA of standby at fast
+leakage comes from the sequencer's flow: 0.62 uA at ff_100C_1v95
+(`seq_flow.leakage_fast_ua`), which makes about 0.81 uA of standby at fast
 for the whole macro, under the 1 uA stretch limit.
 
 ### Project rows
@@ -210,25 +218,75 @@ specification rows rest on.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| thd_input, tone on the pins (mVpp) | at least 300 | 328.9 | 316.7 | 346.7 | schematic + extraction |
-| clock_gap_min (ns) | at least 0.25 | 0.465 | 0.687 | 0.366 | schematic, extracted load |
-| clock_gap_max (ns) | at most 1.0 | 0.498 | 0.741 | 0.387 | schematic, extracted load |
-| clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 150 | 172 | 149 | schematic, extracted load |
+| thd_input, tone on the pins (mVpp) | at least 300 | 329.6 | 316.9 | 348.1 | schematic + extraction |
+| clock_gap_min (ns) | at least 0.25 | 0.472 | 0.693 | 0.372 | schematic, extracted load |
+| clock_gap_max (ns) | at most 1.0 | 0.504 | 0.748 | 0.393 | schematic, extracted load |
+| clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 158 | 185 | 158 | schematic, extracted load |
 | clock_reopened (phases) | 0 | 0 | 0 | 0 | schematic, extracted load |
 | follower_gain at 500 kHz | at least 0.9 | 0.964 | 0.963 | 0.964 | schematic |
 | follower_hd3 at 80 mVpp (dBc) | at most -60 | -96.1 | -89.0 | -100.0 | schematic |
 | follower_headroom (V) | at least 0.3 | 0.695 | 0.378 | 0.992 | schematic |
-| divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | +0.03 | schematic |
+| divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | 0.03 | schematic |
 | bridge_levels, worst pin from its rail (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 | schematic |
 | pin_edges, rise of `pre` with the divider's inputs (ps) | at most 200 | 130 | 180 | 113 | schematic |
-| vcm_hold once ready (mV) | at most 15 | 1.5 | 1.5 | 3.0 | schematic + extraction |
-| standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.08) | 0.23 | schematic + extraction |
-| noise_figure_blocks, model estimate (dB) | at most 9 | 7.73 | 7.05 | 8.30 | model |
+| vcm_hold once ready (mV) | at most 15 | 1.4 | 1.5 | 2.9 | schematic + extraction |
+| standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.08) | 0.24 | schematic + extraction |
+| noise_figure_blocks, model estimate (dB) | at most 9 | 7.74 | 7.05 | 8.32 | model |
+| mode_gate_tau, a switched part through its mode gate (ns) | at most 0.6 | 0.309 | 0.494 | 0.235 | schematic gate, extracted kernel |
 
 `noise_figure_blocks` is the noise figure of the same model from the same
 block runs as the `noise_figure` row, computed by the short `model_noise`
 bench without the tone run that the agreement rows need. The follower fault
 is aimed at it, so that it reruns only the block runs at each corner.
+
+### 2 MHz mode
+
+The project's own rows, with the specification's limits carried over at
+twice the frequency. The whole filter's two decks (`signoff/wide.toml`,
+`tones_wide` and `wake_wide`) run outside CI in run wide-2fe7bb5, since even
+at tt alone they would put CI over its 100 minutes on two cores. In CI the
+drawn kernel alone and the model hold the mode at every corner.
+
+| row | limit | tt | slow | fast | netlist, run |
+|---|---|---|---|---|---|
+| f3db_wide (MHz) | 1.8 to 2.2 | 1.943 | 2.045 | 1.879 | schematic + extraction, wide-2fe7bb5 |
+| rejection_wide, 500 kHz over 10 MHz (dB) | at least 30 | 39.7 | 38.9 | 39.7 | schematic + extraction, wide-2fe7bb5 |
+| settling_wide, error 3 us after `en` (%) | at most 1 | 0.0009 | 0.0019 | 0.0006 | schematic + extraction, wide-2fe7bb5 |
+| thd_wide at 1 MHz (dBc) | at most -50 | -59.7 | -53.2 | -63.9 | schematic + extraction, wide-2fe7bb5 |
+| thd_wide_input, tone on the pins (mVpp) | at least 300 | 337.2 | 323.9 | 355.7 | schematic + extraction, wide-2fe7bb5 |
+| kernel f3db_wide (MHz) | 1.8 to 2.2 | 2.047 | 2.138 | 1.973 | extraction |
+| model_f3db_wide (MHz) | 1.8 to 2.2 | 1.895 | 2.005 | 1.827 | model |
+| model_rejection_wide (dB) | at least 30 | 38.5 | 38.1 | 38.3 | model |
+| noise_figure_wide, 0.2 to 2 MHz (dB) | at most 9 | 7.56 | 6.88 | 8.14 | model |
+| model_gain_wide_500k (dB) | at most 0.5 | 0.017 | 0.023 | 0.020 | model and schematic + extraction |
+| model_gain_wide_2m (dB) | at most 0.5 | 0.103 | 0.104 | 0.084 | model and schematic + extraction |
+| model_gain_wide_4m (dB) | at most 0.5 | 0.217 | 0.124 | 0.279 | model and schematic + extraction |
+
+The thd_wide row is taken with 700 mVpp of source EMF, as the thd row is.
+Its least margin, 3.2 dB at slow, is the third harmonic's: at tt the second
+to fifth harmonics read -85.8, -59.8, -91.9 and -77.3 dBc. The whole filter
+sits 5 % below the kernel alone in this mode (1.943 against
+2.047 MHz at tt), against about 1 % in the 1 MHz mode, because the
+followers' output pole near 5.3 MHz and the ADC's sampling take more off a
+wider response. The fixed part was sized so that the kernel alone at slow
+and the whole filter at fast sit at equal distances from the row's limits.
+
+Gain of the whole macro in the 2 MHz mode, from `tones_wide` (eight 10 mVpp
+tones on the 500 kHz grid, fitted over 2 us from 55 ns after ready), run
+wide-2fe7bb5:
+
+| corner | 500 kHz | 1 MHz | 1.5 MHz | 2 MHz | 2.5 MHz | 3 MHz | 4 MHz | 10 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | -4.17 | -4.63 | -5.64 | -7.36 | -9.74 | -12.48 | -18.18 | -43.86 |
+| slow | -5.09 | -5.44 | -6.29 | -7.88 | -10.18 | -12.89 | -18.56 | -44.02 |
+| fast | -3.45 | -3.98 | -5.09 | -6.88 | -9.27 | -11.99 | -17.63 | -43.12 |
+
+![gain against frequency, 2 MHz mode](gain_wide.png)
+
+The same gains at tt, slow and fast, computed from each corner's
+`tones_wide.dat` by the post script's own fit, with the model's gain in the
+2 MHz mode (lines, `model/CORNER/model_curves_wide.csv` of run CI-4f7c9b1).
+Drawn by `make plots`.
 
 ### Clock generator
 
@@ -247,9 +305,9 @@ are drawn. Only the generator is on the measured supply.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| gap between consecutive phases, `gap_min_ns` to `gap_max_ns` (ns) | 0.465 to 0.498 | 0.687 to 0.741 | 0.366 to 0.387 |
-| slowest 10-90 % edge, `edge_max_ps` (ps) | 150 | 172 | 149 |
-| power, `power_mw` (mW) | 0.580 | 0.459 | 0.735 |
+| gap between consecutive phases, `gap_min_ns` to `gap_max_ns` (ns) | 0.472 to 0.504 | 0.693 to 0.748 | 0.372 to 0.393 |
+| slowest 10-90 % edge, `edge_max_ps` (ps) | 158 | 185 | 158 |
+| power, `power_mw` (mW) | 0.603 | 0.478 | 0.763 |
 | supply current with `run` low, `idle_ua` (uA) | -0.0004 | 0.0007 | 0.155 |
 
 The output stages of the drivers were sized on this load: an 11 um nfet and
@@ -269,13 +327,15 @@ signoff/kernel.toml`.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 1.001 | 1.041 | 0.967 | extraction |
-| rejection, printed (dB) | | 31.9 | 31.7 | 32.0 | extraction |
+| f3db (MHz) | 0.9 to 1.1 | 1.000 | 1.042 | 0.960 | extraction |
+| f3db_wide, the project's own row, 2 MHz mode (MHz) | 1.8 to 2.2 | 2.047 | 2.138 | 1.973 | extraction |
+| rejection, printed (dB) | | 32.0 | 31.7 | 32.2 | extraction |
+| rejection_wide, printed, 500 kHz over 10 MHz (dB) | | 31.9 | 31.6 | 32.0 | extraction |
 | DRC errors, KLayout and Magic | 0 | 0 | | | layout |
 | LVS | match | match | | | layout and schematic |
-| area, `kernel.area_um2` (um2) | | 2.0684e5 | | | layout |
+| area, `kernel.area_um2` (um2) | | 2.5291e5 | | | layout |
 
-The kernel measures 345 um by 599 um. Its rejection is lower than that of the
+The kernel measures 391 um by 646 um. Its rejection is lower than that of the
 whole macro because the followers' output pole near 5.3 MHz and the ADC's
 sampling add to the whole macro's. Each rotating node carries at most 112.4 fF
 besides its two MIM units in the extraction (`rotating_max_ff` of
@@ -283,7 +343,7 @@ besides its two MIM units in the extraction (`rotating_max_ff` of
 
 ![kernel layout](kernel_layout.png)
 
-The kernel's layout, drawn by `make layout-png` at commit 351197d from
+The kernel's layout, drawn by `make layout-png` at commit 684723b from
 `build/layout/kernel.gds`. The layout script has not changed since.
 `doc/layout.rst` describes the floorplan.
 
@@ -295,9 +355,9 @@ ready), on schematic + extraction.
 
 | corner | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.15 | -4.63 | -5.62 | -7.22 | -9.33 | -11.73 | -16.68 | -39.23 |
-| slow | -5.07 | -5.45 | -6.31 | -7.81 | -9.87 | -12.26 | -17.24 | -39.70 |
-| fast | -3.43 | -3.99 | -5.07 | -6.73 | -8.86 | -11.24 | -16.12 | -38.49 |
+| tt | -4.17 | -4.65 | -5.64 | -7.25 | -9.37 | -11.77 | -16.74 | -39.34 |
+| slow | -5.09 | -5.47 | -6.32 | -7.81 | -9.87 | -12.26 | -17.25 | -39.74 |
+| fast | -3.46 | -4.02 | -5.11 | -6.80 | -8.95 | -11.35 | -16.27 | -38.73 |
 
 The window starts 1.55 us after precharge ends. There the 5 MHz gain reads
 0.02 dB above a fit from 0.5 us later, and every other gain within 0.005 dB.
@@ -306,12 +366,12 @@ The window starts 1.55 us after precharge ends. There the 5 MHz gain reads
 
 The same gains at tt, slow and fast, computed from each corner's `tones.dat`
 by the tones post script's own fit. Drawn by `python3 doc/plots.py RUN
---out doc` from the spec folder of run CI-385a7bf, with the model's gain
+--out doc` from the spec folder of run CI-4f7c9b1, with the model's gain
 (lines, `model/CORNER/model_curves.csv`) beside the tones (markers).
 
 ### Further printed figures
 
-These are printed by the benches of run CI-385a7bf and are held by no row.
+These are printed by the benches of run CI-4f7c9b1 and are held by no row.
 
 | figure | tt | slow | fast | netlist |
 |---|---|---|---|---|
@@ -320,7 +380,7 @@ These are printed by the benches of run CI-385a7bf and are held by no row.
 | follower output pole on 60 pF and the sampler (MHz) | 5.21 | 5.34 | 5.38 | schematic |
 | follower input capacitance (fF) | 109 | 98 | 113 | schematic |
 | divider keeper current (uA) | 81 | 67 | 100 | schematic |
-| gain at 500 kHz in the thd bench, 700 mVpp EMF (dB) | -4.63 | -5.46 | -3.99 | schematic + extraction |
+| gain at 500 kHz in the thd bench, 700 mVpp EMF (dB) | -4.65 | -5.47 | -4.02 | schematic + extraction |
 
 ### Crossings and mismatch
 
@@ -413,38 +473,41 @@ columns of `model_curves.csv` and the noise figure up to 4 MHz. Both files
 carry the mode gates' part of the noise factor (`nf_mode_db`), which is empty
 in the 2 MHz mode.
 
-All figures below are from run CI-385a7bf (`model` bench, kernel extracted, other
+All figures below are from run CI-4f7c9b1 (`model` bench, kernel extracted, other
 blocks on their schematics) unless a row names another run, and every noise
 figure is a model estimate.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| noise_figure, model estimate (dB) | at most 9 | 7.73 | 7.05 | 8.30 | model |
-| noise_figure_stretch, model estimate, stretch (dB) | at most 7 | 7.73 | 7.05 | 8.30 | model, missed |
-| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.030 | 0.058 | 0.022 | model and schematic + extraction |
-| model_gain_1m (dB) | at most 0.5 | 0.029 | 0.048 | 0.003 | model and schematic + extraction |
-| model_gain_2m (dB) | at most 0.5 | 0.005 | 0.030 | 0.027 | model and schematic + extraction |
+| noise_figure, model estimate (dB) | at most 9 | 7.74 | 7.05 | 8.32 | model |
+| noise_figure_stretch, model estimate, stretch (dB) | at most 7 | 7.74 | 7.05 | 8.32 | model, missed |
+| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.007 | 0.013 | 0.036 | model and schematic + extraction |
+| model_gain_1m (dB) | at most 0.5 | 0.022 | 0.013 | 0.052 | model and schematic + extraction |
+| model_gain_2m (dB) | at most 0.5 | 0.104 | 0.080 | 0.127 | model and schematic + extraction |
 | noise_optimum, Zeq/Rs at the least noise figure | 1.5 to 1.9 | 1.76 | | | model at the reference conditions |
 
-The noise figure keeps 0.7 dB of margin at fast against its 9 dB row, and
-1.95 dB at slow. Run CI-37f9b23, with 2.24 pF rotating nodes, 42 history
-units and the follower at 200 uA, gave 8.45, 8.11 and 8.82 dB with a model
-that lacked the sampling gates' window and charge; with those the same
-design reached 9.04 dB at fast. The smaller rotating capacitors (Zeq/Rs 1.85,
-1.67 and 2.08 at tt, slow and fast) took it to 8.30 dB at fast with the
-followers back at 150 uA. The stretch row at 7 dB is missed at every corner,
-by 0.05 dB at slow. The kernel alone gives 6.93, 6.35 and 7.45 dB.
+The noise figure keeps 0.68 dB of margin at fast against its 9 dB row.
+Run CI-37f9b23, with 2.24 pF rotating nodes, 42 history units and the
+follower at 200 uA, gave 8.45, 8.11 and 8.82 dB with a model that lacked the
+sampling gates' window and charge; with those the same design reached
+9.04 dB at fast. The smaller rotating capacitors (Zeq/Rs 1.85, 1.67 and 2.08
+at tt, slow and fast) took it to 8.32 dB at fast with the followers back at
+150 uA. The split history leaves it where it was, since a mode gate that
+settles within its slot adds almost no noise (its part is the `mode` row
+below). The stretch row at 7 dB is missed at every corner, by 0.05 dB at
+slow. The kernel alone gives 6.94, 6.35 and 7.46 dB.
 
 The noise factor splits as follows (each part in dB of its share of the noise
 factor, model estimate):
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| source, with its folded images | 0.76 | 0.73 | 0.87 |
-| sampling switches | -5.3 | -6.4 | -4.1 |
-| sharing switches | 5.38 | 4.63 | 5.97 |
-| followers, white and flicker | -0.01 | -1.22 | 0.81 |
-| noise figure without the followers (dB) | 6.93 | 6.35 | 7.45 |
+| source, with its folded images | 0.75 | 0.72 | 0.86 |
+| sampling switches | -5.2 | -6.3 | -4.1 |
+| sharing switches | 5.27 | 4.52 | 5.88 |
+| mode gates, 1 MHz mode | -11.1 | -11.9 | -10.4 |
+| followers, white and flicker | 0.00 | -1.22 | 0.83 |
+| noise figure without the followers (dB) | 6.94 | 6.35 | 7.46 |
 | ADC's kT/C, left out of the figure | 13.5 | 12.6 | 14.1 |
 | noise figure with the ADC's kT/C (dB) | 14.5 | 13.7 | 15.1 |
 
@@ -453,12 +516,14 @@ The parameters that the block runs gave:
 | parameter | tt | slow | fast |
 |---|---|---|---|
 | sampling switch, share switch at vcm (ohm) | 68.8, 138.0 | 77.8, 156.8 | 63.4, 126.9 |
+| mode gate at vcm, `r_mode_ohm` (ohm) | 22.8 | 25.8 | 21.1 |
 | rotating node, total (pF) | 1.348 | 1.501 | 1.203 |
-| history nodes, total (pF) | 23.46 to 23.51 | 26.20 to 26.26 | 20.86 to 20.92 |
-| input node, every switch open (pF) | 0.345 | 0.357 | 0.331 |
-| phase on-time, gap (ns) | 5.72, 0.53 | 5.45, 0.80 | 5.84, 0.41 |
-| sampling gate's window, `t_sample_s` (ns) | 5.50 | 5.22 | 5.59 |
-| sampling gate's charge, of its node's voltage, `sample_injection` (%) | 1.90 | 1.20 | 3.38 |
+| history node with its gate off, the fixed part (pF) | 11.30 to 11.37 | 12.59 to 12.65 | 10.08 to 10.15 |
+| switched part through its gate (pF) | 12.09 to 12.20 | 13.48 to 13.58 | 10.82 to 10.92 |
+| input node, every switch open (pF) | 0.354 | 0.367 | 0.341 |
+| phase on-time, gap (ns) | 5.71, 0.53 | 5.44, 0.80 | 5.84, 0.41 |
+| sampling gate's window, `t_sample_s` (ns) | 5.50 | 5.21 | 5.59 |
+| sampling gate's charge, of its node's voltage, `sample_injection` (%) | 1.90 | 1.19 | 3.37 |
 | ADC sampler's held sample over its input, `adc_gain` | 1.0029 | 1.0024 | 1.0038 |
 | follower gain, output pole (MHz) | 0.984, 5.35 | 0.983, 5.47 | 0.985, 5.56 |
 | follower output common mode (V) | 1.108 | 1.248 | 0.988 |
@@ -469,8 +534,12 @@ The parameters that the block runs gave:
 ### Agreement with the transistors
 
 The agreement rows compare the model's held samples with the `model`
-bench's own tone run: -4.14, -7.20 and -16.66 dB at 250 kHz, 1 MHz and
-2 MHz at tt, within 0.02 dB of the whole macro's tones bench. In the same run
+bench's own tone run: -4.17, -7.25 and -16.74 dB at 250 kHz, 1 MHz and
+2 MHz at tt, against -4.17, -7.25 and -16.74 dB from the whole macro's tones bench.
+The tone runs drive the 20 gate lines from pulse sources at each line's own
+width, delay and 10-90 % edges from the clock run, instead of the clock
+generator, which would cost twice the CPU time and gives the model nothing
+but that timing (`doc/failures.rst`). In the same run
 the bench reads ch3 and the followers' outputs at the ADC's instants, and
 prints the model less the transistors there (`diff_ch3_*`, `diff_out_*`), so
 that a difference can be placed in the kernel, the followers or the ADC's
@@ -478,9 +547,17 @@ sampler. Model less transistors, in dB:
 
 | read at | tt: 250 kHz, 1 MHz, 2 MHz | slow | fast |
 |---|---|---|---|
-| ch3, the kernel's output | -0.026, -0.040, -0.026 | -0.046, -0.056, -0.044 | +0.021, -0.008, -0.014 |
-| followers' outputs | -0.029, -0.030, +0.003 | -0.057, -0.049, -0.031 | +0.022, +0.003, +0.026 |
-| held ADC samples (agreement rows) | -0.030, -0.029, +0.005 | -0.058, -0.048, -0.030 | +0.022, +0.003, +0.027 |
+| ch3, the kernel's output | -0.007, +0.013, +0.073 | -0.014, +0.009, +0.068 | +0.035, +0.041, +0.086 |
+| followers' outputs | -0.007, +0.021, +0.102 | -0.014, +0.012, +0.079 | +0.036, +0.051, +0.126 |
+| held ADC samples (agreement rows) | -0.007, +0.022, +0.104 | -0.013, +0.013, +0.080 | +0.036, +0.052, +0.127 |
+
+In the 2 MHz mode, at 500 kHz, 2 MHz and 4 MHz:
+
+| read at | tt: 500 kHz, 2 MHz, 4 MHz | slow | fast |
+|---|---|---|---|
+| ch3, the kernel's output | -0.018, -0.131, +0.135 | -0.023, -0.111, +0.100 | +0.018, -0.123, +0.162 |
+| followers' outputs | -0.017, -0.105, +0.212 | -0.023, -0.104, +0.124 | +0.020, -0.085, +0.276 |
+| held ADC samples (agreement rows) | -0.017, -0.103, +0.217 | -0.023, -0.104, +0.124 | +0.020, -0.084, +0.279 |
 
 Run CI-37f9b23 had the model 0.26, 0.09 and 0.12 dB above the transistors at
 tt, and 0.22 and 0.30 dB at 250 kHz at slow and fast. Nearly all of it was in
@@ -529,11 +606,11 @@ estimate:
 
 | ADC sampler | tt | slow | fast |
 |---|---|---|---|
-| none (the noise_figure row) | 7.73 | 7.05 | 8.30 |
-| 1 pF | 14.52 | 13.70 | 15.10 |
-| 2 pF | 12.35 | 11.55 | 12.91 |
-| 4 pF | 10.64 | 9.87 | 11.19 |
-| 8 pF | 9.44 | 8.70 | 9.97 |
+| none (the noise_figure row) | 7.74 | 7.05 | 8.32 |
+| 1 pF | 14.53 | 13.70 | 15.12 |
+| 2 pF | 12.35 | 11.55 | 12.93 |
+| 4 pF | 10.65 | 9.87 | 11.21 |
+| 8 pF | 9.45 | 8.70 | 9.99 |
 
 Each doubling halves the sampler's own part, so the gain from a larger
 capacitor shrinks as the filter's own noise takes over. At 8 pF the ADC still
@@ -543,9 +620,14 @@ adds 1.7 dB at tt.
 
 The model's noise figure against frequency at the three corners, with the
 band over which the row takes its mean. Above the band the gain falls and the
-folded noise does not, so the figure rises steeply. Drawn by `python3
-doc/plots.py RUN --out doc` from `model/CORNER/model_curves.csv` of run
-CI-385a7bf.
+folded noise does not, so the figure rises steeply. Drawn by `make plots`
+from `model/CORNER/model_curves.csv` of run CI-4f7c9b1.
+
+![noise figure against frequency, 2 MHz mode](noise_figure_wide.png)
+
+The same in the 2 MHz mode, from `model/CORNER/model_curves_wide.csv` of run
+CI-4f7c9b1, with the band of 0.2 to 2 MHz over which `noise_figure_wide`
+takes its mean.
 
 ![noise figure against Zeq/Rs](sweep.png)
 
@@ -561,7 +643,7 @@ at tt, and the dashed line of the plot marks it.
 
 A planted fault checks that the model follows the circuit: with the
 follower's current source drawn as one mirror unit instead of fifteen, the
-`model_noise` bench of run CI-385a7bf gives 10.89, 10.22 and 11.42 dB (tt, slow, fast) against
+`model_noise` bench of run CI-385a7bf gave 10.89, 10.22 and 11.42 dB (tt, slow, fast), on the kernel before the 2 MHz mode, against
 the 9 dB of `noise_figure_blocks`, because the model takes the starved
 follower's pole and noise from its own block runs.
 
@@ -571,30 +653,36 @@ The sequencer goes through the stock OpenROAD flow on sky130hd
 (`make seq-flow`, design files in `flow/sequencer/`, described in
 `doc/sequencer_flow.rst`), timed at 160 MHz at ss_n40C_1v60 and ff_100C_1v95
 with a 5 % on-chip variation derate. Figures from the `seq_flow` bench of run
-CI-385a7bf:
+CI-4f7c9b1:
 
 | row | limit | value |
 |---|---|---|
 | sequencer_route, detailed-route violations | 0 | 0 |
-| sequencer_setup, worst setup slack (ns) | at least 0 | 1.24 |
-| sequencer_hold, worst hold slack (ns) | at least 0 | 0.10 |
+| sequencer_setup, worst setup slack (ns) | at least 0 | 0.19 |
+| sequencer_hold, worst hold slack (ns) | at least 0 | 0.09 |
 | sequencer_derate, derate applied (%) | at least 5 | 5 |
-| leakage at ff_100C_1v95, from the flow's power report (uA) | | 0.55 |
+| leakage at ff_100C_1v95, from the flow's power report (uA) | | 0.62 |
+
+The worst setup path runs from `bw` into the flop that holds it at slow,
+since `bw` is bound to 2 ns after the clock like the other asynchronous
+inputs.
 
 ## Plots
 
 `doc/plots.py` draws every plot of this datasheet from a run's spec folder:
 
 ```
-python3 doc/plots.py build/signoff/muniir/spec --out doc
+python3 doc/plots.py build/signoff/muniir/spec --wide build/wide/tt/spec --wide build/wide/slow/spec --wide build/wide/fast/spec --out doc
 make plots RUN=build/signoff/muniir/spec
 ```
 
 | plot | drawn from |
 |---|---|
 | `gain.png` | `tones/CORNER/tones.dat`, and `model/CORNER/model_curves.csv` unless `--no-model` |
+| `gain_wide.png` | `tones_wide/CORNER/tones_wide.dat` in RUN or a `--wide` folder, and `model/CORNER/model_curves_wide.csv` unless `--no-model` |
 | `wake.png` | `wake/tt/wake.dat` and `ready_us` in `wake/tt/run.log` |
 | `noise_figure.png` | `model/CORNER/model_curves.csv` |
+| `noise_figure_wide.png` | `model/CORNER/model_curves_wide.csv` |
 | `sweep.png` | `sweep/tt/sweep.csv`, `model/tt/sweep_design.csv` and `zeq_over_rs` in `model/tt/command.log` |
 
 Without `--no-model` the script stops with an error when a model file is
