@@ -31,6 +31,26 @@ then 240 of settling before `ready`. It reads `bw` as each wake starts.
  ibias 10 uA o--> bias mirror (switched)            divider (res_high_po, vdd/3) --> vcm
 ```
 
+| pin | direction | function |
+|---|---|---|
+| vinp, vinn | input | differential baseband from the mixer, common mode from `vcm` |
+| voutp, voutn | output | follower outputs to the ADC's sampler |
+| clk | input | 160 MHz slot clock, gated by `en` |
+| en | input | high wakes the macro, low powers it down at once |
+| bw | input | bandwidth: low for 1 MHz, high for 2 MHz, read as each wake starts |
+| rst_n | input | clears the sequencer at once, active low |
+| ready | output | high once the output has settled after a wake |
+| ibias | input | 10 uA reference of the followers' mirror |
+| vcm | output | vdd/3, common mode for the mixer and the source |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+| mode | `bw` at the wake's start | history on each node | rows |
+|---|---|---|---|
+| 1 MHz | low | fixed and switched parts joined by the mode gates | the specification's |
+| 2 MHz | high | fixed part alone, switched part parked after precharge | the project's own, the same limits at twice the frequency |
+
+The full port and mode tables are in `doc/datasheet.md`.
+
 ## Results
 
 Whole circuit on transistors, sequencer in the bench through d_cosim, source
