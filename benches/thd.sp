@@ -42,7 +42,7 @@ set num_threads=1
 * for the sequencer's bridges alone, so the default of 7 is restored.
 option klu xtrtol=7
 save v(track) v(holdp) v(holdn) v(vinp) v(vinn)
-tran 1n 4.5u 2.4u
+tran 1n 3.85u 1.75u
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(track) v(holdp) v(holdn) v(vinp) v(vinn)

@@ -42,11 +42,11 @@ set num_threads=1
 * for the sequencer's bridges alone, so the default of 7 is restored.
 option klu xtrtol=7
 save v(track) v(holdp) v(holdn) v(vdd) i(Vdd)
-tran 1n 5.85u 1.75u
+tran 1n 4.85u 1.75u
 
 * measures
-meas tran ivdd avg i(Vdd) from=1.85u to=5.85u
-meas tran vsup avg v(vdd) from=1.85u to=5.85u
+meas tran ivdd avg i(Vdd) from=1.85u to=4.85u
+meas tran vsup avg v(vdd) from=1.85u to=4.85u
 let active_mw = (10e-6 - ivdd) * vsup * 1e3
 echo "active_mw = $&active_mw"
 set wr_singlescale

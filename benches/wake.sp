@@ -15,11 +15,11 @@ Vsrcn srcn vcm -0.05
 Rsp srcp vinp 2.5k
 Rsn srcn vinn 2.5k
 
-* clock running throughout, en high from 0.5 us to 4.2 us
+* clock running throughout, en high from 0.5 us to 4.0 us
 Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
 Xclkdrv clk_src clk vdrv 0 clock_driver
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-Ven en 0 pwl(0 0 0.5u 0 0.5001u {vdd} 4.2u {vdd} 4.2001u 0)
+Ven en 0 pwl(0 0 0.5u 0 0.5001u {vdd} 4.0u {vdd} 4.0001u 0)
 Cready ready 0 50f
 * the 1 MHz mode
 Vbw bw 0 0
@@ -39,7 +39,7 @@ set num_threads=1
 * for the sequencer's bridges alone, so the default of 7 is restored.
 option klu xtrtol=7
 save v(track) v(holdp) v(holdn) v(vdd) i(Vdd) v(ready) v(vcm)
-tran 1n 4.6u
+tran 1n 4.4u
 
 * standby: supply current in power-down, reference on, over 30 whole clock periods
 * so that the clock's capacitive currents cancel
@@ -48,7 +48,7 @@ let standby_ua = -idown * 1e6
 echo "standby_ua = $&standby_ua"
 
 * back in power-down after en falls, supply current as before
-meas tran iagain avg i(Vdd) from=4.40125u to=4.58875u
+meas tran iagain avg i(Vdd) from=4.20125u to=4.38875u
 let standby_again_ua = -iagain * 1e6
 echo "standby_again_ua = $&standby_again_ua"
 
@@ -60,8 +60,8 @@ let ready_us = (t_ready - 0.50005u) * 1e6
 echo "ready_us = $&ready_us"
 
 * vcm against a third of the supply once ready, while the mixer is biased from it
-meas tran vcm_high max v(vcm) from=3.1u to=4.2u
-meas tran vcm_low min v(vcm) from=3.1u to=4.2u
+meas tran vcm_high max v(vcm) from=3.1u to=4.0u
+meas tran vcm_low min v(vcm) from=3.1u to=4.0u
 let vcm_err_mv = abs(vcm_high - vsup / 3) * 1e3
 let vcm_err_low = abs(vcm_low - vsup / 3) * 1e3
 if vcm_err_low > vcm_err_mv

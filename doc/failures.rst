@@ -468,3 +468,33 @@ Cost of the model's tone runs
   0.000 to 0.022, ``err_2m_db`` 0.086 to 0.104, ``err_wide_500k_db`` 0.037
   to 0.017, ``err_wide_2m_db`` 0.124 to 0.103, ``err_wide_4m_db`` 0.203 to
   0.217). The whole filter's own tones bench keeps the clock generator.
+
+Smooth gate lines on the kernel alone
+  The kernel alone has no flip-flops to race, so its 20 bench gate lines
+  were tried as the smooth sources of "Bench clock without breakpoints" (a
+  tanh of a cosine at each line's crossings and 10-90 % edges). The 1 MHz
+  mode's run at tt fell from 34,298 to 8,270 points and from 219 to 61 CPU
+  seconds, but the 500 kHz gain moved by 0.39 dB and the -3 dB frequency
+  from 1.000 to 1.023 MHz: the steps that follow each pulse corner are the
+  ones that resolve the share and the sampling. Fix: none; the pulse
+  sources stay.
+
+The model's tone runs on a clock that nothing used
+  The model's tone runs kept the 160 MHz bench clock and its driver only to
+  time the ADC's opening from a clock edge, to check it against the clock
+  run. Its pulse corners and driver took a third of each run (239 against
+  156 CPU seconds for the 1 MHz mode at tt, gains within 0.006 dB). Fix: the
+  tone runs simulate no clock, and the check compares the time from the rise
+  of ``p4`` to the ADC's opening in the two runs. Taken over both p4 lines
+  at once, that time wandered by 25 ps in the clock run at tt, since the
+  ``p4s0`` and ``p4s1`` drivers differ in delay; each line is now timed and
+  compared on its own.
+
+An earlier offset window
+  The offset mean was to move 0.125 us earlier (0.625 to 0.75 us), an
+  eighth less of the 30 samples. Two samples at tt run to 1.25 us show why
+  it cannot: after the precharge the held difference swings by millivolts
+  until about 0.7 us (means over 0.125 us up to 4.9 mV), and the mean over
+  0.625 to 0.75 us reads 1.059 and 0.656 mV against 0.794 and 0.645 mV
+  settled (means over 1.125 to 1.25 us), while the window in use (0.75 to
+  0.875 us) reads 0.755 and 0.636 mV. Fix: none; the window stays.

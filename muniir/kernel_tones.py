@@ -67,10 +67,13 @@ class Mode:
 
 
 # From vcm the 5 MHz gain is within 0.01 dB of its settled value after 1.5 us (0.13 dB
-# after 1.0 us, at tt). The 2 MHz mode settles twice as fast, and its grid repeats
-# every 2 us.
-NARROW = Mode("narrow", TONE_FREQS, (1.5e-6, 5.5e-6), True, "kernel_tones.dat")
-WIDE = Mode("wide", TONE_FREQS_WIDE, (1.0e-6, 3.0e-6), False, "kernel_tones_wide.dat")
+# after 1.0 us, at tt). The fit is by least squares, so 3 us need not hold whole
+# periods of the 250 kHz grid: on the records of CI-4f7c9b1 every gain is within
+# 0.006 dB and the -3 dB frequency within 0.3 kHz of those of 4 us, at each corner.
+# The 2 MHz mode settles twice as fast; 1.5 us of its 500 kHz grid reads every gain
+# within 0.012 dB and the -3 dB frequency within 3 kHz of 2 us, on the same records.
+NARROW = Mode("narrow", TONE_FREQS, (1.5e-6, 4.5e-6), True, "kernel_tones.dat")
+WIDE = Mode("wide", TONE_FREQS_WIDE, (1.0e-6, 2.5e-6), False, "kernel_tones_wide.dat")
 WINDOW = NARROW.window
 # starting phase of each tone, as in benches/tones.sp
 TONE_PHASES = (0.00, 0.39, 1.57, 3.53, 6.28, 3.53, 1.57, 0.39)

@@ -106,6 +106,7 @@ RANGES = {
     "follower_flicker_corner_hz": (1.0, 10e6),
     "adc_r_on_ohm": (10, 50e3),
     "sample_after_edge_s": (0.0, SLOT),
+    "sample_after_phase_s": (0.0, SLOT),
 }
 # the plain and MIM capacitance of a node, against its simulated total, leaves its
 # switch junctions, which must come out positive and small
@@ -143,6 +144,7 @@ class Blocks:
     follower_flicker_corner_hz: float
     adc_r_on_ohm: float
     sample_after_edge_s: float
+    sample_after_phase_s: tuple
 
     def mim_unit(self, size):
         """Simulated capacitance of one MIM of the given (width, length) in um."""
@@ -155,7 +157,7 @@ class Blocks:
 @dataclass(frozen=True)
 class ToneRun:
     gains: dict
-    sample_after_edge_s: float
+    sample_after_phase_s: tuple
     probes: dict = None       # gains at ch3 and at the followers' outputs, by probe
 
 
@@ -166,6 +168,7 @@ class ClockTiming:
     phase_delay_s: float
     edge_s: float
     sample_after_edge_s: float
+    sample_after_phase_s: tuple
 
 
 def checked(name, value, limits=None):
@@ -339,29 +342,54 @@ def clock_timing(table, vdd):
 
     return ClockTiming(t_on_s=float(np.mean(widths)), gap_s=float(np.mean(gaps)),
                        phase_delay_s=float(np.mean(delays)), edge_s=float(np.mean(edges)),
-                       sample_after_edge_s=sample_after_edge(table, vdd))
+                       sample_after_edge_s=sample_after_edge(table, vdd),
+                       sample_after_phase_s=sample_after_phase(table, vdd))
 
 
-def sample_after_edge(table, vdd):
-    """Time from the clk edge that starts each p4 slot to the ADC's opening in that slot."""
+P4_LINES = ("p4s0", "p4s1")
+
+
+def adc_openings(table, vdd):
+    """Each ADC opening that falls inside a p4 pulse, with the half-swing rise of that
+    pulse and the line (p4s0 or p4s1) that it is on."""
     time = table["time"]
     half = vdd / 2
-    clock = crossings(time, table["v(clk)"], half, True)
     opens = crossings(time, table["v(track)"], half, False)
-    p4 = sorted(pulses(time, table["v(p4s0)"], half) + pulses(time, table["v(p4s1)"], half))
-    delays = []
+    p4 = sorted((rise, fall, line) for line in P4_LINES
+                for rise, fall in pulses(time, table[f"v({line})"], half))
+    found = []
     for instant in opens:
-        inside = [(rise, fall) for rise, fall in p4 if rise < instant < fall]
+        inside = [(rise, line) for rise, fall, line in p4 if rise < instant < fall]
         if not inside:
             if p4 and p4[0][0] < instant < p4[-1][1]:
                 raise MeasureError(f"the ADC opens at {instant:.6g} s outside a p4 pulse")
             continue
-        delays.append(instant - last_before(clock, inside[0][0], "rising clk edge"))
+        found.append((instant, *inside[0]))
+    return found
+
+
+def steady_delay(delays):
+    """Mean of delays that must repeat from slot to slot within 20 ps."""
     if len(delays) < 2:
         raise MeasureError(f"only {len(delays)} ADC openings inside p4 pulses")
     if max(delays) - min(delays) > 0.02e-9:
         raise MeasureError(f"the ADC's instant wanders by {(max(delays) - min(delays)) * 1e12:.1f} ps")
     return float(np.mean(delays))
+
+
+def sample_after_edge(table, vdd):
+    """Time from the clk edge that starts each p4 slot to the ADC's opening in that slot."""
+    clock = crossings(table["time"], table["v(clk)"], vdd / 2, True)
+    return steady_delay([instant - last_before(clock, rise, "rising clk edge")
+                         for instant, rise, _ in adc_openings(table, vdd)])
+
+
+def sample_after_phase(table, vdd):
+    """Time from the half-swing rise of each p4 line to the ADC's opening inside its
+    pulses, p4s0 then p4s1: the two drivers' delays differ by tens of ps."""
+    openings = adc_openings(table, vdd)
+    return tuple(steady_delay([instant - rise for instant, rise, on in openings if on == line])
+                 for line in P4_LINES)
 
 
 # clock generator
@@ -866,6 +894,7 @@ def block_parameters(header, netlist, vdd, folder):
         "phase_delay_s": timing.phase_delay_s,
         "edge_s": edge,
         "sample_after_edge_s": timing.sample_after_edge_s,
+        "sample_after_phase_s": timing.sample_after_phase_s,
         **follower,
         **sampling,
     }
@@ -924,14 +953,14 @@ def tone_run(header, netlist, vdd, folder, settle=None, window=None, record_from
         handle.write("\n".join(phase_sources(clock, vdd)) + "\n")
     run_deck(folder, "tones", deck_text("tones", header, netlist, params), [TONE_RECORD])
     table = read_table(os.path.join(folder, TONE_RECORD),
-                       ["time", "v(clk)", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)",
+                       ["time", "v(p4s0)", "v(p4s1)", "v(track)", "v(holdp)", "v(holdn)",
                         *sum(PROBES.values(), ())])
-    instant = checked("sample_after_edge_s", sample_after_edge(table, vdd))
+    instant = tuple(checked("sample_after_phase_s", value) for value in sample_after_phase(table, vdd))
     gains = tone_gains(table, settle, window, tones=tones)
     probes = {probe: tone_gains(table, settle, window, probe, tones) for probe in PROBES}
     for f, gain in [*gains.items(), *(item for found in probes.values() for item in found.items())]:
         checked(f"gain at {f:g} Hz", abs(gain), (0.01, 1.0))
-    return ToneRun(gains=gains, sample_after_edge_s=instant, probes=probes)
+    return ToneRun(gains=gains, sample_after_phase_s=instant, probes=probes)
 
 
 def main():
@@ -945,12 +974,13 @@ def main():
         vdd = float(env["SIGNOFF_VDD"])
         blocks = block_parameters(header, netlist, vdd, folder)
         tones = tone_run(header, netlist, vdd, folder)
-        # The clock generator's run places the ADC's instant with the same sources and
-        # drivers, so the two must agree.
-        if abs(tones.sample_after_edge_s - blocks.sample_after_edge_s) > 0.01e-9:
-            raise MeasureError(f"the ADC opens {tones.sample_after_edge_s * 1e9:.4f} ns after the edge "
-                               f"in the tone run, {blocks.sample_after_edge_s * 1e9:.4f} ns in the "
-                               "clock generator's")
+        # The tone run's p4 sources repeat the clock generator's p4, and its ADC track is
+        # the clock run's, so the ADC must open as far into p4 in both.
+        for line, tone_delay, clock_delay in zip(P4_LINES, tones.sample_after_phase_s,
+                                                 blocks.sample_after_phase_s):
+            if abs(tone_delay - clock_delay) > 0.01e-9:
+                raise MeasureError(f"the ADC opens {tone_delay * 1e9:.4f} ns after {line} rises in the "
+                                   f"tone run, {clock_delay * 1e9:.4f} ns in the clock generator's")
     except (MeasureError, ValueError) as error:
         print(f"model_runs: {error}", file=sys.stderr)
         return 1

@@ -14,10 +14,12 @@ from muniir.measure import (MeasureError, fit_tones, held_samples, minus_3db_fre
 # tones bench: differential source EMF of 10 mVpp per tone
 TONE_FREQS = np.array([0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 5.0]) * 1e6
 TONE_EMF = 0.005
-# 4 us of whole periods of every tone on the 250 kHz grid, from 55 ns after ready.
-# The 5 MHz gain still reads 0.02 dB above the one from 0.5 us later, and every
-# other gain within 0.005 dB of it.
-WINDOW = (1.85e-6, 5.85e-6)
+# 3 us from 55 ns after ready. The fit takes each tone by least squares, so the
+# window need not hold whole periods of the 250 kHz grid: on the records of
+# CI-4f7c9b1 at tt, slow and fast, every gain of this window is within 0.012 dB,
+# the rejection within 0.017 dB and the -3 dB frequency within 1 kHz of those of
+# 4 us (1.85 to 5.85 us), for a quarter less of the deck.
+WINDOW = (1.85e-6, 4.85e-6)
 
 # tones_wide bench: the same tones on the 500 kHz grid, for the 2 MHz mode
 TONE_FREQS_WIDE = np.array([0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 10.0]) * 1e6
@@ -27,15 +29,19 @@ WINDOW_WIDE = (1.85e-6, 3.85e-6)
 THD_FREQ = 0.5e6
 # differential EMF amplitude of benches/thd.sp
 THD_EMF = 0.35
-# One whole period of 500 kHz, 2.2 us after precharge ends. At slow the third
-# harmonic is still settling before then (0.26 dB worse from 2.35 us).
-THD_WINDOW = (2.5e-6, 4.5e-6)
+# One whole period of 500 kHz from 55 ns after ready, as the tones. Where the
+# period starts moves the reading without a trend: on one record a corner run to
+# 4.5 us, starts of 1.85, 1.9, 2.0, 2.2 and 2.5 us read -58.41, -58.24, -57.67,
+# -57.19 and -57.97 dBc at slow and -64.25 to -63.05 dBc at tt (-64.37 from 2.5 us).
+THD_WINDOW = (1.85e-6, 3.85e-6)
 
 WAKE_EN = 0.5e-6
 WAKE_CHECK = 3.0e-6
-WAKE_FINAL = 0.5e-6
+# the settled value: the mean of the last eight samples before en falls, four
+# periods of the 16 MHz cross-swap ripple, which start 0.25 us after the check
+WAKE_FINAL = 0.25e-6
 # en falls again here, so the settling record ends
-WAKE_END = 4.2e-6
+WAKE_END = 4.0e-6
 
 # wake_wide bench: en rises at 30 ns and the DC gives way to the tone at 3.33 us
 WIDE_EN = 30e-9

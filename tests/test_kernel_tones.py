@@ -55,7 +55,7 @@ def test_unknown_corner_fails():
 
 def test_samples_fall_in_the_p4_slot():
     times = kernel_tones.sample_times()
-    assert len(times) == 128
+    assert len(times) == 96
     assert np.allclose(np.diff(times), 31.25e-9, rtol=0, atol=1e-13)
     into_journey = np.mod(times - kernel_tones.FIRST_EDGE, 31.25e-9)
     assert np.allclose(into_journey, 4 * 6.25e-9 + 4.025e-9, rtol=0, atol=1e-13)

@@ -16,7 +16,8 @@ BLOCKS = Blocks(r_sample_ohm=70.0, r_share_ohm=140.0, q_inject_c=-2e-14,
                 follower_out_cm_v=1.13,
                 follower_gain=0.98, follower_pole_hz=5e6, follower_cin_f=0.1e-12,
                 follower_cload_f=64e-12, follower_en_white_v2hz=1e-17,
-                follower_flicker_corner_hz=4e4, adc_r_on_ohm=3e3, sample_after_edge_s=4.0e-9)
+                follower_flicker_corner_hz=4e4, adc_r_on_ohm=3e3, sample_after_edge_s=4.0e-9,
+                sample_after_phase_s=(2.5e-9, 2.52e-9))
 
 
 def test_design_kernel_takes_each_block_figure_to_its_place():

@@ -302,6 +302,7 @@ def test_clock_timing_of_a_known_record():
     assert timing.phase_delay_s == pytest.approx(1.5e-9, abs=1e-12)
     assert timing.edge_s == pytest.approx(0.3e-9, abs=1e-12)
     assert timing.sample_after_edge_s == pytest.approx(4.05e-9, abs=1e-12)
+    assert timing.sample_after_phase_s == pytest.approx((4.05e-9 - 1.5e-9,) * 2, abs=1e-12)
 
 
 def test_clock_timing_of_another_record():
@@ -310,6 +311,26 @@ def test_clock_timing_of_another_record():
     assert timing.phase_delay_s == pytest.approx(1.0e-9, abs=1e-12)
     assert timing.edge_s == pytest.approx(0.15e-9, abs=1e-12)
     assert timing.sample_after_edge_s == pytest.approx(4.5e-9, abs=1e-12)
+    assert timing.sample_after_phase_s == pytest.approx((4.5e-9 - 1.0e-9,) * 2, abs=1e-12)
+
+
+def test_adc_instant_into_each_p4_line():
+    def record(delay_s0, delay_s1):
+        table = clock_record(delay=delay_s0, sample=3.2e-9)
+        other = clock_record(delay=delay_s1, sample=3.2e-9)
+        table["v(p4s1)"], table["v(p4s1_b)"] = other["v(p4s1)"], other["v(p4s1_b)"]
+        return table
+
+    assert model_runs.sample_after_phase(record(1.0e-9, 1.03e-9), VDD) == \
+        pytest.approx((2.2e-9, 2.17e-9), abs=1e-12)
+    assert model_runs.sample_after_phase(record(1.03e-9, 1.0e-9), VDD) == \
+        pytest.approx((2.17e-9, 2.2e-9), abs=1e-12)
+
+
+def test_adc_instant_into_p4_needs_no_clock():
+    record = clock_record(delay=1.0e-9, sample=3.2e-9)
+    del record["v(clk)"]
+    assert model_runs.sample_after_phase(record, VDD) == pytest.approx((2.2e-9, 2.2e-9), abs=1e-12)
 
 
 def test_phases_out_of_order_fail():
@@ -320,6 +341,8 @@ def test_phases_out_of_order_fail():
 def test_adc_opening_outside_p4_fails():
     with pytest.raises(MeasureError, match="p4"):
         model_runs.sample_after_edge(clock_record(sample=-1.0e-9), VDD)
+    with pytest.raises(MeasureError, match="p4"):
+        model_runs.sample_after_phase(clock_record(sample=-1.0e-9), VDD)
 
 
 def test_overlapping_phases_fail():
