@@ -375,14 +375,22 @@ is ``make wide-corners`` on the latter's circuit.
        ``make wide-corners`` (``signoff/wide.toml``) with their results in
        ``doc/corners.rst``. In CI the kernel alone and the model hold the
        mode at every corner. ``.ci/run`` takes its job counts from
-       ``nproc``.
-     - ``.ci/run`` on a clean clone of 4f7c9b1 with an empty HOME, on eight
-       cores of a machine that runs ngspice about 2.3 times slower than that of
-       CI-385a7bf: more than the session left: started at 17:38, its rows were done by about 19:10 and the faults' tones rerun was still running at 19:25, about 620 (rows and kernel configuration, counted by 19:05) CPU minutes of ngspice, every
-       bench's CPU minutes in the README, with the two-core estimate drawn
-       from them. A two-core run was not made: it would have taken about
-       four hours here. ``make wide-corners`` (run wide-2fe7bb5 of the
-       datasheet).
+       ``nproc``. The clean-clone ``.ci/run`` of b717d9b confined to two
+       cores took 7,109 s, inside the 120 minutes and over the 100, so
+       d1cd8eb cut the decks again: tones fitted over 3 us, THD over the
+       period from 55 ns after ready, the wake 0.2 us shorter, the kernel
+       alone over 3 and 1.5 us, the model's tone runs without the bench
+       clock, and the kernel's configuration beside the whole filter on two
+       cores as well. The case stays open until a two-core run shows the
+       100 minutes met.
+     - ``.ci/run`` on a clean clone of b717d9b confined to two cores (the
+       landing check): 7,109 s. Run CI-d1cd8eb, ``.ci/run`` on a clean clone
+       of d1cd8eb with an empty HOME on the eight cores of a machine that
+       runs ngspice about 2.3 times slower than that of CI-385a7bf: green,
+       6,376 s, 572 CPU minutes of ngspice, every bench's CPU minutes in the
+       README with the two-core estimate drawn from them (about 100
+       minutes). A two-core run was not made here: it would take about five
+       hours. ``make wide-corners`` (run wide-2fe7bb5 of the datasheet).
    * - 29
      - With the whole filter tuned to 2.0 MHz, the kernel alone would sit on
        the edge of its 1.8 to 2.2 MHz row at slow.

@@ -67,17 +67,17 @@ mode:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 0.988 | 1.034 | 0.950 |
+| f3db (MHz) | 0.9 to 1.1 | 0.989 | 1.035 | 0.951 |
 | rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.2 | 34.6 | 35.3 |
 | function_tt (dB) | at least 30 | 35.2 | | |
-| thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -64.4 | -58.0 | -78.3 |
+| thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -64.3 | -58.4 | -76.2 |
 | offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | -1.59 to +1.60 | -1.67 to +1.42 (outside CI, 1 MHz-only design) | -1.65 to +1.41 (outside CI, 1 MHz-only design) |
-| settling error 3 us after enable (%) | at most 1 | 0.0026 | 0.0045 | 0.0008 |
+| settling error 3 us after enable (%) | at most 1 | 0.0023 | 0.0062 | 0.0007 |
 | ready_time (us) | at most 3 | 1.764 | 1.764 | 1.764 |
 | active_power (mW), judged at tt | at most 1.5 | 1.33 | 1.08 | 1.62 |
 | standby_current, stretch, judged at fast (uA) | at most 1 | -0.07 | 0.05 | 0.19, 0.81 with the sequencer's leakage |
 | noise_figure, model estimate (dB) | at most 9 (stretch 7) | 7.74 | 7.05 | 8.32 |
-| model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.007, 0.022, 0.104 | 0.013, 0.013, 0.080 | 0.036, 0.052, 0.127 |
+| model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.012, 0.019, 0.101 | 0.020, 0.010, 0.077 | 0.023, 0.046, 0.121 |
 | noise_optimum, Zeq/Rs (reference conditions) | 1.5 to 1.9 | 1.76 | | |
 | sequencer_bench (failures), sequencer_reset (unknown outputs) | 0 | 0, 0 | | |
 | sequencer_route, setup (ns), hold (ns), derate (%) | 0, at least 0, at least 0, at least 5 | 0, 0.19, 0.09, 5 (slow and fast in the flow) | | |
@@ -96,11 +96,11 @@ and the model:
 | settling_wide, 3 us after enable (%) | at most 1 | 0.0009 | 0.0019 | 0.0006 | make wide-corners |
 | thd_wide at 1 MHz (dBc) | at most -50 | -59.7 | -53.2 | -63.9 | make wide-corners |
 | thd_wide_input, on the pins (mVpp) | at least 300 | 337.2 | 323.9 | 355.7 | make wide-corners |
-| kernel f3db_wide, drawn kernel alone (MHz) | 1.8 to 2.2 | 2.047 | 2.138 | 1.973 | CI |
+| kernel f3db_wide, drawn kernel alone (MHz) | 1.8 to 2.2 | 2.049 | 2.137 | 1.971 | CI |
 | model_f3db_wide, model estimate (MHz) | 1.8 to 2.2 | 1.895 | 2.005 | 1.827 | CI |
 | model_rejection_wide, model estimate (dB) | at least 30 | 38.5 | 38.1 | 38.3 | CI |
 | noise_figure_wide, 0.2 to 2 MHz, model estimate (dB) | at most 9 | 7.56 | 6.88 | 8.14 | CI |
-| model_gain_wide_500k, 2m, 4m (dB) | at most 0.5 each | 0.017, 0.103, 0.217 | 0.023, 0.104, 0.124 | 0.020, 0.084, 0.279 | CI |
+| model_gain_wide_500k, 2m, 4m (dB) | at most 0.5 each | 0.023, 0.105, 0.214 | 0.028, 0.106, 0.122 | 0.010, 0.091, 0.273 | CI |
 | mode_gate_tau, switched part through its gate (ns) | at most 0.6 | 0.309 | 0.494 | 0.235 | CI |
 
 The drawn kernel alone (`signoff/kernel.toml`, limits from
@@ -111,7 +111,7 @@ each output loaded with a follower's input capacitance:
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | f3db (MHz) | 0.9 to 1.1 | 1.000 | 1.042 | 0.960 |
-| f3db_wide, the project's own (MHz) | 1.8 to 2.2 | 2.047 | 2.138 | 1.973 |
+| f3db_wide, the project's own (MHz) | 1.8 to 2.2 | 2.049 | 2.137 | 1.971 |
 | rejection, printed (dB) | | 32.0 | 31.7 | 32.2 |
 | DRC errors (KLayout, Magic) | 0 | 0 | | |
 | LVS | match | match | | |
@@ -121,7 +121,7 @@ the rows above rest on (block benches on the schematic):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| thd_input, on the pins (mVpp) | at least 300 | 329.6 | 316.9 | 348.1 |
+| thd_input, on the pins (mVpp) | at least 300 | 329.5 | 317.0 | 348.1 |
 | clock_gap_min (ns), phase lines on the drawn kernel | at least 0.25 | 0.472 | 0.693 | 0.372 |
 | clock_gap_max (ns) | at most 1.0 | 0.504 | 0.748 | 0.393 |
 | clock_edges (ps) | at most 200 | 158 | 185 | 158 |
@@ -132,18 +132,18 @@ the rows above rest on (block benches on the schematic):
 | divider_vcm (%) | -1 to 1 | -0.21 | -0.48 | 0.03 |
 | bridge_levels (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 |
 | pin_edges (ps) | at most 200 | 130 | 180 | 113 |
-| vcm_hold once ready (mV) | at most 15 | 1.4 | 1.5 | 2.9 |
+| vcm_hold once ready (mV) | at most 15 | 1.4 | 1.3 | 2.9 |
 | standby_again, stretch, judged at fast (uA) | at most 1 | -0.04 | 0.08 | 0.24 |
 | noise_figure_blocks, model estimate (dB) | at most 9 | 7.74 | 7.05 | 8.32 |
 
 Gain of the whole filter from the tones bench (dB, source EMF to the held ADC
-samples, fitted over 4 us from 55 ns after ready), in the 1 MHz mode:
+samples, fitted over 3 us from 55 ns after ready), in the 1 MHz mode:
 
 | tone | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.17 | -4.65 | -5.64 | -7.25 | -9.37 | -11.77 | -16.74 | -39.34 |
-| slow | -5.09 | -5.47 | -6.32 | -7.81 | -9.87 | -12.26 | -17.25 | -39.74 |
-| fast | -3.46 | -4.02 | -5.11 | -6.80 | -8.95 | -11.35 | -16.27 | -38.73 |
+| tt | -4.17 | -4.65 | -5.64 | -7.24 | -9.37 | -11.78 | -16.74 | -39.33 |
+| slow | -5.10 | -5.46 | -6.33 | -7.81 | -9.87 | -12.27 | -17.24 | -39.73 |
+| fast | -3.47 | -4.02 | -5.11 | -6.79 | -8.95 | -11.35 | -16.27 | -38.72 |
 
 and in the 2 MHz mode, from the `tones_wide` deck (fitted over 2 us from 55 ns
 after ready, `make wide-corners`):
@@ -154,16 +154,17 @@ after ready, `make wide-corners`):
 | slow | -5.09 | -5.44 | -6.29 | -7.88 | -10.18 | -12.89 | -18.56 | -44.02 |
 | fast | -3.45 | -3.98 | -5.09 | -6.88 | -9.27 | -11.99 | -17.63 | -43.12 |
 
-Every figure above comes from one run of `.ci/run` on a clean clone of commit
-4f7c9b1 with an empty HOME, on the eight cores of this machine (the CPU-time
-section below), except three groups: the 2 MHz mode's whole-filter rows and gains,
+Every figure above comes from run CI-d1cd8eb, one run of `.ci/run` on a clean
+clone of commit d1cd8eb with an empty HOME, on the eight cores of this machine
+(the CPU-time section below), except three groups: the 2 MHz mode's whole-filter rows and gains,
 from `make wide-corners` (`doc/corners.rst`); the offsets at slow and fast,
 from `make mismatch` at commit 14a5c44; and the crossings of the corner
 ranges, from `make crossings` at 6da797e. The last two were made on the
 design before the 2 MHz mode (one history capacitor of 22 units of 22.21 um
-a node, no mode gates) and have not been repeated. `signoff run
-signoff/muniir.toml` ended before its end within this session (see the CPU-time section), after every row had run, and `signoff run
-signoff/kernel.toml` SIGNOFF PASS. `build/signoff/NAME/spec/values.csv`
+a node, no mode gates) and have not been repeated. In run CI-d1cd8eb,
+`signoff run signoff/muniir.toml` ended in SIGNOFF OPEN with every row met
+and one fault open, the listed `straight_cross_swap` (`signoff/pending`), and
+`signoff run signoff/kernel.toml` in SIGNOFF PASS. `build/signoff/NAME/spec/values.csv`
 lists each row at each corner, and the figures at corners that a row does
 not judge are read from the same runs' logs. The noise figures, the
 agreement rows, the model's bandwidth and rejection and the noise optimum
@@ -258,51 +259,72 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 ## CPU time
 
 CI must end within 120 minutes on a machine of two cores, and the 2 MHz mode
-was to land under 100. The clean-clone `.ci/run` of commit 4f7c9b1, with an
-empty HOME, ran on the eight cores of this machine (`nproc` gives 8, so the
-kernel's configuration runs on one core beside the whole filter's on seven)
-and took more than the session left: started at 17:38, its rows were done by about 19:10 and the faults' tones rerun was still running at 19:25. It read about 620 (rows and kernel configuration, counted by 19:05) CPU minutes of ngspice, as `python3 -m
-muniir.cputime build/signoff` reads them. This machine runs ngspice about 2.3
-times slower than the one of CI-385a7bf: the drawn kernel alone of commit
-785de14, the same deck on the same netlist, took 107.7 CPU seconds here
-against 46 there. A run confined to two cores would have taken about four
-hours here, so it was not made, and the two-core figures below are
-estimates.
+was to land under 100. The clean-clone `.ci/run` of commit b717d9b, confined
+to two cores on the machine that checks each landing, took 7,109 s (118.5
+minutes): inside CI's limit and 18.5 minutes over the 100. Commit d1cd8eb
+then cut the CPU time again without changing the circuit (the cuts below).
+Its clean-clone `.ci/run`, with an empty HOME, ran on the eight cores of this
+machine (`nproc` gives 8, so the kernel's configuration runs on one core
+beside the whole filter's on seven): run CI-d1cd8eb, green, 6,376 s of wall
+time and 572 CPU minutes of ngspice, as `python3 -m muniir.cputime
+build/signoff` reads them. The whole filter's rows were done after 4,734 s,
+and its faults took the last 1,552 s, nearly all of it the listed
+`straight_cross_swap` fault's tones rerun on one core. This machine runs
+ngspice about 2.3 times slower than the one of CI-385a7bf (the drawn kernel
+alone of commit 785de14, the same deck on the same netlist, took 107.7 CPU
+seconds here against 46 there), so a run confined to two cores would take
+about five hours here. It was not made, and the two-core figure below is an
+estimate.
 
-CPU minutes of ngspice in this run, eight runs at a time, beside those of
-CI-385a7bf on two cores of the earlier machine (the wake benches and the
-faults' tones rerun were still running when this was written):
+CPU minutes of ngspice in run CI-d1cd8eb, eight runs at a time, beside those
+of run CI-4f7c9b1 of the same circuit on the same machine (its wake benches
+and fault reruns were not read, since that run was stopped in its last fault):
 
-| bench | simulated | tt | slow | fast | CI-385a7bf, tt |
+| bench | simulated | tt | slow | fast | CI-4f7c9b1: simulated, tt, slow, fast |
 |---|---|---|---|---|---|
-| tones | 5.85 us | 43.73 | 41.33 | 43.30 | 10.61 |
-| thd | 4.5 us | 31.25 | 32.55 | 32.79 | 8.68 |
-| offset, 30 samples | 0.875 us each | 194.89 (6.50 a sample) | | | 52.09 (1.0 us each) |
-| model (block runs and the two tone runs on pulse-source gate lines) | 2.5 and 1.5 us | 12.68 | 12.18 | 12.80 | 4.38 (one tone run on the clock generator) |
-| model_noise | | 2.63 | 2.31 | 2.31 | 0.51 |
-| mode_gate block bench | 31 ns | 0.56 | 0.71 | 0.68 | |
-| sequencer block bench | 2.25 us | 0.73 | 0.72 | | 0.19 |
-| follower, divider block benches | | 0.05 | 0.06 | 0.04 | 0.03 |
-| kernel_tones, both modes (drawn kernel alone) | 5.5 and 3.0 us | 6.77 | 6.56 | 6.81 | 0.77 (1 MHz mode alone) |
-| kernel_tones under each of the two layout faults | 5.5 and 3.0 us | 7.28, 7.38 | 6.34, 6.31 | 7.37, 6.83 | 0.70 (one fault) |
+| tones | 4.85 us | 34.42 | 34.77 | 34.54 | 5.85 us: 43.73, 41.33, 43.30 |
+| thd | 3.85 us | 26.14 | 28.14 | 26.90 | 4.5 us: 31.25, 32.55, 32.79 |
+| wake | 4.4 us | 26.72 | 25.88 | 25.35 | 4.6 us: not read |
+| offset, 30 samples | 0.875 us each | 182.61 (6.09 a sample) | | | the same deck: 194.89 (6.50 a sample) |
+| model (block runs and the two tone runs on pulse-source gate lines) | 2.5 and 1.5 us tone runs | 8.13 | 8.08 | 8.23 | 12.68, 12.18, 12.80 (tone runs with the bench clock) |
+| model_noise | | 2.15 | 2.03 | 1.97 | 2.63, 2.31, 2.31 |
+| clockgen block bench | | 5.28 | 5.51 | 5.53 | not in its table |
+| mode_gate block bench | 31 ns | 0.65 | 0.44 | 0.46 | 0.56, 0.71, 0.68 |
+| sequencer block bench | 2.25 us | 0.71 | 0.72 | 0.82 | 0.73, 0.72 |
+| follower, divider block benches | | 0.05 | 0.08 | 0.04 | 0.05, 0.06, 0.04 |
+| kernel_tones, both modes (drawn kernel alone) | 4.5 and 2.5 us | 5.04 | 5.21 | 5.13 | 5.5 and 3.0 us: 6.77, 6.56, 6.81 |
+| kernel_tones under the faults layout_mode_gate_polarity, layout_straight_cross_swap | 4.5 and 2.5 us | 5.40, 5.50 | 4.64, 4.66 | 5.45, 5.85 | 7.28, 7.38; 6.34, 6.31; 7.37, 6.83 |
+| model_noise under the fault follower_one_mirror_unit | | 1.43 | 1.33 | 1.57 | not read |
+| tones under the fault straight_cross_swap (a listed miss) | 4.85 us | 24.77, alone on the machine | | | not read |
 
-Against CI-385a7bf the whole filter's decks take 3.6 to 4.1 times the CPU
-time here, 2.3 times of it from the machine and the rest from eight runs
-sharing its memory. The kernel alone takes 8.8 times: both modes in each
-call, and 1.7 times the cost a Newton iteration on the split kernel's
-extraction (290 transistors against 218, 1.29 against 0.83 ms an
-iteration on this machine).
+The cuts of d1cd8eb, each checked against the figures it reads:
 
-Estimate for two cores on the machine of CI-385a7bf, from that run's 168
-CPU minutes and 94.6 minutes: the model's bench a corner falls from 4.4 to
-about 3.4 CPU minutes with its tone runs on pulse sources, the offset
-samples from 52 to about 46, the kernel's nine calls rise from about 4 to
-about 17 and run before the whole filter on both cores, and the mode gate
-and sequencer benches add about 1. That is about 171 CPU minutes and 100 to
-103 minutes of wall time, at the limit, and the kernel's configuration is
-the growth: its nine calls of both modes, not the whole filter. The
-straight cross-swap fault's 11-minute tones rerun at the end, with one core
-idle, is unchanged.
+| cut | evidence | CPU minutes saved in CI-d1cd8eb |
+|---|---|---|
+| tones fitted over 3 us instead of 4 from 55 ns after ready, so the deck ends at 4.85 us instead of 5.85 | on the records of CI-4f7c9b1 at each corner, every gain within 0.012 dB, the rejection within 0.017 dB and the -3 dB frequency within 1 kHz of the 4 us fit | 24.6 in the three rows, and about 5 in the fault's rerun |
+| THD over the period of 500 kHz from 55 ns after ready, as the tones, instead of from 2.5 us, so the deck ends at 3.85 us instead of 4.5 | the reading moves without a trend with the period's start (datasheet, thd row): -64.25 and -58.41 dBc at tt and slow against -64.37 and -57.97 from 2.5 us | 15.4 |
+| `wake` with `en` falling at 4.0 us instead of 4.2 us (4.4 us instead of 4.6) | the settled value is still the mean of the last eight samples before `en` falls, 0.25 to 0.5 us after the check; settling 0.0023 % at tt against 0.0026 % | about 3.5, scaled by the deck's length |
+| the drawn kernel alone fitted over 3 us (1 MHz mode) and 1.5 us (2 MHz mode) instead of 4 and 2 | on the records of CI-4f7c9b1, gains within 0.006 and 0.012 dB, -3 dB frequencies within 0.3 and 3 kHz | 4.8 in the rows and 10.0 in the two faults' reruns |
+| the model's tone runs without the 160 MHz bench clock, the ADC's opening checked from the rise of each `p4` line | gains within 0.006 dB at tt; agreement rows within 0.013 dB of CI-4f7c9b1's at every corner | 13.2 |
+| the kernel's configuration beside the whole filter on any number of cores, instead of first on fewer than four | its one-at-a-time steps (DRC, LVS, extraction, each fault's rebuild) no longer leave the second core idle | wall time only |
+
+Two cuts were tried and dropped (`doc/failures.rst`): smooth gate lines on
+the kernel alone moved its gains by 0.39 dB, and an offset mean 0.125 us
+earlier would read the followers' start-up, which swings the held
+difference by millivolts until about 0.7 us.
+
+Estimate for two cores, from the landing of b717d9b: CI-4f7c9b1's CPU
+minutes, with its unread benches (wake, clockgen and the fault reruns) set at
+d1cd8eb's costs scaled by their decks' lengths, come to about 665, and
+CI-d1cd8eb's to 572, or 585 with the offset samples at CI-4f7c9b1's cost (their deck did not
+change, so the difference is the machine's load). That is 12 to 14 % less,
+which on b717d9b's 118.5 minutes gives 102 to 104 minutes, less the idle
+core that the kernel's configuration no longer leaves when it ran first,
+a few minutes. So the two-core wall time is estimated at about 100 minutes,
+at the target and not under it with any margin (`ci_two_cores` in
+`signoff/pending`). The straight cross-swap fault's tones rerun, alone at the
+end with the second core idle, is 4.85 us long now and still the largest
+single tail.
 
 ### Where the cost is
 
@@ -343,7 +365,7 @@ nothing. So the simulated time and the fault reruns were cut instead:
 | the follower fault reruns the short `model_noise` bench instead of the whole `model` bench, less the clean `model_noise` runs | about 9.5 |
 | sequencer block bench without its 20 ps step ceiling, and 0.5 us shorter with the settle | about 3 |
 
-This change cut two more things. The model's two tone runs drive the gate
+The 2 MHz mode's commits up to 4f7c9b1 cut two more things. The model's two tone runs drive the gate
 lines from pulse sources at each line's measured timing instead of the clock
 generator (0.45 of their CPU time, `doc/failures.rst`), and the offset mean
 is taken 0.125 us earlier (an eighth of the 30 samples' time, 0.025 mV at

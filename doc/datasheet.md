@@ -148,10 +148,16 @@ folder of run CI-4f7c9b1.
 
 ## Runs and netlists
 
-Every value below comes from run CI-4f7c9b1 unless its row names another run.
+Every value below comes from run CI-d1cd8eb unless its row or its section
+names another run. Commit d1cd8eb changed no circuit from 4f7c9b1, only the
+windows of the `tones`, `thd` and `wake` decks and of the kernel-alone bench,
+and the model's tone runs (no bench clock), so the sections that still name run
+CI-4f7c9b1 (printed figures, the model's parameters and the plots) are of the
+same circuit.
 
 | run | command | commit |
 |---|---|---|
+| CI-d1cd8eb | `.ci/run` on a clean clone with an empty HOME, on eight cores, as CI-4f7c9b1 | d1cd8eb |
 | CI-4f7c9b1 | `.ci/run` on a clean clone with an empty HOME, on eight cores, which runs `signoff run signoff/muniir.toml` (with the `model`, `model_noise`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 4f7c9b1 |
 | wide-2fe7bb5 | the 2 MHz mode's whole-filter decks `tones_wide` and `wake_wide` at tt, slow and fast, as `make wide-corners` runs them | design of 2fe7bb5 |
 | mismatch-14a5c44 | `make mismatch`, 30 fixed-seed samples of the offset bench at slow and at fast | 14a5c44 |
@@ -188,12 +194,12 @@ Limits from `signoff/muniir.limits.toml`.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 0.988 | 1.034 | 0.950 | schematic + extraction |
+| f3db (MHz) | 0.9 to 1.1 | 0.989 | 1.035 | 0.951 | schematic + extraction |
 | rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.2 | 34.6 | 35.3 | schematic + extraction |
 | function_tt, rejection at tt (dB) | at least 30 | 35.2 | | | schematic + extraction |
-| thd at 500 kHz (dBc) | at most -50 | -64.4 | -58.0 | -78.3 | schematic + extraction |
+| thd at 500 kHz (dBc) | at most -50 | -64.3 | -58.4 | -76.2 | schematic + extraction |
 | offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -1.59 to +1.60 | (-1.67 to +1.42) | (-1.65 to +1.41) | schematic + extraction |
-| settling, error 3 us after `en` (%) | at most 1 | 0.0026 | 0.0045 | 0.0008 | schematic + extraction |
+| settling, error 3 us after `en` (%) | at most 1 | 0.0023 | 0.0062 | 0.0007 | schematic + extraction |
 | ready_time, `en` to `ready` (us) | at most 3 | 1.764 | 1.764 | 1.764 | schematic + extraction, RTL in d_cosim |
 | active_power (mW) | at most 1.5 at tt | 1.33 | (1.08) | (1.62) | schematic + extraction |
 | standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.19 | schematic + extraction |
@@ -202,8 +208,13 @@ Limits from `signoff/muniir.limits.toml`.
 
 The offsets at slow and fast are from run mismatch-14a5c44, on the design
 before the 2 MHz mode. The thd row is taken with 700 mVpp of source EMF,
-which leaves 329.6, 316.9 and 348.1 mVpp differential on the input
-pins (row `thd_input`). Active power includes the
+which leaves 329.5, 317.0 and 348.1 mVpp differential on the input
+pins (row `thd_input`). THD is taken over one period of 500 kHz from 55 ns
+after ready, as the tones are. Where that period starts moves the reading
+without a trend: the thd deck of commit b717d9b's design, run to 4.5 us at tt
+and slow (schematic + extraction), read -64.25, -64.13, -63.68, -63.05 and
+-64.37 dBc at tt and -58.41, -58.24, -57.67, -57.19 and -57.97 dBc at slow
+for starts of 1.85, 1.9, 2.0, 2.2 and 2.5 us. Active power includes the
 10 uA reference. Standby at tt and slow is within the bench's resolution of
 zero: the average over 30 clock periods reads a few hundredths of a uA either
 side of it. The bench simulates the sequencer in Icarus, so its flip-flops'
@@ -218,7 +229,7 @@ specification rows rest on.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| thd_input, tone on the pins (mVpp) | at least 300 | 329.6 | 316.9 | 348.1 | schematic + extraction |
+| thd_input, tone on the pins (mVpp) | at least 300 | 329.5 | 317.0 | 348.1 | schematic + extraction |
 | clock_gap_min (ns) | at least 0.25 | 0.472 | 0.693 | 0.372 | schematic, extracted load |
 | clock_gap_max (ns) | at most 1.0 | 0.504 | 0.748 | 0.393 | schematic, extracted load |
 | clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 158 | 185 | 158 | schematic, extracted load |
@@ -229,7 +240,7 @@ specification rows rest on.
 | divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | 0.03 | schematic |
 | bridge_levels, worst pin from its rail (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 | schematic |
 | pin_edges, rise of `pre` with the divider's inputs (ps) | at most 200 | 130 | 180 | 113 | schematic |
-| vcm_hold once ready (mV) | at most 15 | 1.4 | 1.5 | 2.9 | schematic + extraction |
+| vcm_hold once ready (mV) | at most 15 | 1.4 | 1.3 | 2.9 | schematic + extraction |
 | standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.08) | 0.24 | schematic + extraction |
 | noise_figure_blocks, model estimate (dB) | at most 9 | 7.74 | 7.05 | 8.32 | model |
 | mode_gate_tau, a switched part through its mode gate (ns) | at most 0.6 | 0.309 | 0.494 | 0.235 | schematic gate, extracted kernel |
@@ -254,19 +265,19 @@ drawn kernel alone and the model hold the mode at every corner.
 | settling_wide, error 3 us after `en` (%) | at most 1 | 0.0009 | 0.0019 | 0.0006 | schematic + extraction, wide-2fe7bb5 |
 | thd_wide at 1 MHz (dBc) | at most -50 | -59.7 | -53.2 | -63.9 | schematic + extraction, wide-2fe7bb5 |
 | thd_wide_input, tone on the pins (mVpp) | at least 300 | 337.2 | 323.9 | 355.7 | schematic + extraction, wide-2fe7bb5 |
-| kernel f3db_wide (MHz) | 1.8 to 2.2 | 2.047 | 2.138 | 1.973 | extraction |
+| kernel f3db_wide (MHz) | 1.8 to 2.2 | 2.049 | 2.137 | 1.971 | extraction |
 | model_f3db_wide (MHz) | 1.8 to 2.2 | 1.895 | 2.005 | 1.827 | model |
 | model_rejection_wide (dB) | at least 30 | 38.5 | 38.1 | 38.3 | model |
 | noise_figure_wide, 0.2 to 2 MHz (dB) | at most 9 | 7.56 | 6.88 | 8.14 | model |
-| model_gain_wide_500k (dB) | at most 0.5 | 0.017 | 0.023 | 0.020 | model and schematic + extraction |
-| model_gain_wide_2m (dB) | at most 0.5 | 0.103 | 0.104 | 0.084 | model and schematic + extraction |
-| model_gain_wide_4m (dB) | at most 0.5 | 0.217 | 0.124 | 0.279 | model and schematic + extraction |
+| model_gain_wide_500k (dB) | at most 0.5 | 0.023 | 0.028 | 0.010 | model and schematic + extraction |
+| model_gain_wide_2m (dB) | at most 0.5 | 0.105 | 0.106 | 0.091 | model and schematic + extraction |
+| model_gain_wide_4m (dB) | at most 0.5 | 0.214 | 0.122 | 0.273 | model and schematic + extraction |
 
 The thd_wide row is taken with 700 mVpp of source EMF, as the thd row is.
 Its least margin, 3.2 dB at slow, is the third harmonic's: at tt the second
 to fifth harmonics read -85.8, -59.8, -91.9 and -77.3 dBc. The whole filter
 sits 5 % below the kernel alone in this mode (1.943 against
-2.047 MHz at tt), against about 1 % in the 1 MHz mode, because the
+2.049 MHz at tt), against about 1 % in the 1 MHz mode, because the
 followers' output pole near 5.3 MHz and the ADC's sampling take more off a
 wider response. The fixed part was sized so that the kernel alone at slow
 and the whole filter at fast sit at equal distances from the row's limits.
@@ -328,7 +339,7 @@ signoff/kernel.toml`.
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
 | f3db (MHz) | 0.9 to 1.1 | 1.000 | 1.042 | 0.960 | extraction |
-| f3db_wide, the project's own row, 2 MHz mode (MHz) | 1.8 to 2.2 | 2.047 | 2.138 | 1.973 | extraction |
+| f3db_wide, the project's own row, 2 MHz mode (MHz) | 1.8 to 2.2 | 2.049 | 2.137 | 1.971 | extraction |
 | rejection, printed (dB) | | 32.0 | 31.7 | 32.2 | extraction |
 | rejection_wide, printed, 500 kHz over 10 MHz (dB) | | 31.9 | 31.6 | 32.0 | extraction |
 | DRC errors, KLayout and Magic | 0 | 0 | | | layout |
@@ -350,17 +361,20 @@ The kernel's layout, drawn by `make layout-png` at commit 684723b from
 ### Gain
 
 Gain of the whole macro from the source EMF to the held ADC samples, from the
-`tones` bench (eight 10 mVpp tones at once, fitted over 4 us from 55 ns after
+`tones` bench (eight 10 mVpp tones at once, fitted over 3 us from 55 ns after
 ready), on schematic + extraction.
 
 | corner | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.17 | -4.65 | -5.64 | -7.25 | -9.37 | -11.77 | -16.74 | -39.34 |
-| slow | -5.09 | -5.47 | -6.32 | -7.81 | -9.87 | -12.26 | -17.25 | -39.74 |
-| fast | -3.46 | -4.02 | -5.11 | -6.80 | -8.95 | -11.35 | -16.27 | -38.73 |
+| tt | -4.17 | -4.65 | -5.64 | -7.24 | -9.37 | -11.78 | -16.74 | -39.33 |
+| slow | -5.10 | -5.46 | -6.33 | -7.81 | -9.87 | -12.27 | -17.24 | -39.73 |
+| fast | -3.47 | -4.02 | -5.11 | -6.79 | -8.95 | -11.35 | -16.27 | -38.72 |
 
-The window starts 1.55 us after precharge ends. There the 5 MHz gain reads
-0.02 dB above a fit from 0.5 us later, and every other gain within 0.005 dB.
+The window starts 1.55 us after precharge ends. The fit takes each tone by
+least squares, so the window need not hold whole periods of the 250 kHz grid:
+on the records of run CI-4f7c9b1, which ran to 5.85 us, a 3 us window read every
+gain within 0.012 dB, the rejection within 0.017 dB and the -3 dB frequency
+within 1 kHz of the 4 us window used before, at each corner.
 
 ![gain against frequency](gain.png)
 
@@ -474,16 +488,18 @@ carry the mode gates' part of the noise factor (`nf_mode_db`), which is empty
 in the 2 MHz mode.
 
 All figures below are from run CI-4f7c9b1 (`model` bench, kernel extracted, other
-blocks on their schematics) unless a row names another run, and every noise
-figure is a model estimate.
+blocks on their schematics) unless a row or a table names another run, and every
+noise figure is a model estimate. The rows and the agreement tables, which rest on
+the model's tone runs, are from run CI-d1cd8eb; its block runs, and so its
+parameters and noise figures, are the same as CI-4f7c9b1's.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
 | noise_figure, model estimate (dB) | at most 9 | 7.74 | 7.05 | 8.32 | model |
 | noise_figure_stretch, model estimate, stretch (dB) | at most 7 | 7.74 | 7.05 | 8.32 | model, missed |
-| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.007 | 0.013 | 0.036 | model and schematic + extraction |
-| model_gain_1m (dB) | at most 0.5 | 0.022 | 0.013 | 0.052 | model and schematic + extraction |
-| model_gain_2m (dB) | at most 0.5 | 0.104 | 0.080 | 0.127 | model and schematic + extraction |
+| model_gain_250k, model against transistors (dB) | at most 0.5 | 0.012 | 0.020 | 0.023 | model and schematic + extraction |
+| model_gain_1m (dB) | at most 0.5 | 0.019 | 0.010 | 0.046 | model and schematic + extraction |
+| model_gain_2m (dB) | at most 0.5 | 0.101 | 0.077 | 0.121 | model and schematic + extraction |
 | noise_optimum, Zeq/Rs at the least noise figure | 1.5 to 1.9 | 1.76 | | | model at the reference conditions |
 
 The noise figure keeps 0.68 dB of margin at fast against its 9 dB row.
@@ -535,11 +551,13 @@ The parameters that the block runs gave:
 
 The agreement rows compare the model's held samples with the `model`
 bench's own tone run: -4.17, -7.25 and -16.74 dB at 250 kHz, 1 MHz and
-2 MHz at tt, against -4.17, -7.25 and -16.74 dB from the whole macro's tones bench.
+2 MHz at tt, against -4.17, -7.24 and -16.74 dB from the whole macro's tones bench.
 The tone runs drive the 20 gate lines from pulse sources at each line's own
 width, delay and 10-90 % edges from the clock run, instead of the clock
 generator, which would cost twice the CPU time and gives the model nothing
-but that timing (`doc/failures.rst`). In the same run
+but that timing, and simulate no bench clock: the ADC's opening is checked
+against the clock run as a time after the rise of each `p4` line
+(`doc/failures.rst`). In the same run
 the bench reads ch3 and the followers' outputs at the ADC's instants, and
 prints the model less the transistors there (`diff_ch3_*`, `diff_out_*`), so
 that a difference can be placed in the kernel, the followers or the ADC's
@@ -547,17 +565,17 @@ sampler. Model less transistors, in dB:
 
 | read at | tt: 250 kHz, 1 MHz, 2 MHz | slow | fast |
 |---|---|---|---|
-| ch3, the kernel's output | -0.007, +0.013, +0.073 | -0.014, +0.009, +0.068 | +0.035, +0.041, +0.086 |
-| followers' outputs | -0.007, +0.021, +0.102 | -0.014, +0.012, +0.079 | +0.036, +0.051, +0.126 |
-| held ADC samples (agreement rows) | -0.007, +0.022, +0.104 | -0.013, +0.013, +0.080 | +0.036, +0.052, +0.127 |
+| ch3, the kernel's output | -0.012, +0.010, +0.071 | -0.019, +0.007, +0.066 | +0.023, +0.034, +0.080 |
+| followers' outputs | -0.012, +0.018, +0.099 | -0.020, +0.010, +0.077 | +0.023, +0.045, +0.120 |
+| held ADC samples (agreement rows) | -0.012, +0.019, +0.101 | -0.020, +0.010, +0.077 | +0.023, +0.046, +0.121 |
 
 In the 2 MHz mode, at 500 kHz, 2 MHz and 4 MHz:
 
 | read at | tt: 500 kHz, 2 MHz, 4 MHz | slow | fast |
 |---|---|---|---|
-| ch3, the kernel's output | -0.018, -0.131, +0.135 | -0.023, -0.111, +0.100 | +0.018, -0.123, +0.162 |
-| followers' outputs | -0.017, -0.105, +0.212 | -0.023, -0.104, +0.124 | +0.020, -0.085, +0.276 |
-| held ADC samples (agreement rows) | -0.017, -0.103, +0.217 | -0.023, -0.104, +0.124 | +0.020, -0.084, +0.279 |
+| ch3, the kernel's output | -0.024, -0.133, +0.133 | -0.028, -0.113, +0.098 | +0.008, -0.130, +0.156 |
+| followers' outputs | -0.023, -0.107, +0.210 | -0.029, -0.106, +0.122 | +0.010, -0.092, +0.270 |
+| held ADC samples (agreement rows) | -0.023, -0.105, +0.214 | -0.028, -0.106, +0.122 | +0.010, -0.091, +0.273 |
 
 Run CI-37f9b23 had the model 0.26, 0.09 and 0.12 dB above the transistors at
 tt, and 0.22 and 0.30 dB at 250 kHz at slow and fast. Nearly all of it was in
