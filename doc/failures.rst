@@ -497,4 +497,17 @@ An earlier offset window
   until about 0.7 us (means over 0.125 us up to 4.9 mV), and the mean over
   0.625 to 0.75 us reads 1.059 and 0.656 mV against 0.794 and 0.645 mV
   settled (means over 1.125 to 1.25 us), while the window in use (0.75 to
-  0.875 us) reads 0.755 and 0.636 mV. Fix: none; the window stays.
+  0.875 us) reads 0.755 and 0.636 mV. Cause: the followers wake with the
+  rest, and their held output common mode climbs from 0.52 V at 0.3 us to
+  1.12 V at about 0.7 us as their bias charges the 60 pF loads; until it
+  stops, each half's mismatch turns the climb into a differential error.
+  Fix: none; the window stays.
+
+A settled value read from the samples it judges
+  With ``en`` falling at 3.75 us, a first shortening of the wake deck took
+  the settled value from the same eight samples (3.5 to 3.75 us) whose
+  error against it is the settling figure, so only the cross-swap ripple
+  could show and a slow tail would read as settled. Fix: ``en`` falls at
+  4.0 us and the settled value is the mean of the eight samples before it,
+  0.25 to 0.5 us after the check (``wake`` at tt: 0.0023 %, against
+  0.0026 % with the former 0.5 us mean up to 4.2 us).
