@@ -43,15 +43,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {drives the 120 um precharge nfet and the next inverter in about a nanosecond} -240 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 500 0 0 {name=MNI3 L=0.15 W=4 nf=1 mult=1
-ad=1.16 pd=8.58 as=1.16 ps=8.58
-nrd=0.0725 nrs=0.0725
+T {pulls up the gates of MNP, MNT and the next inverter in about a nanosecond} -240 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 500 0 0 {name=MNI3 L=2 W=0.42 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd=0.69 nrs=0.69
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {half the pfet} -240 490 0 0 0.2 0.2 {}
+T {weak, so that pre_on falls over a few ns: MNT opens first, then MPP behind MPI4, then MNP, and the idle leg settles inside the rails} -240 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 300 0 0 {name=MPI4 L=0.18 W=16 nf=1 mult=1
 ad=4.64 pd=32.58 as=4.64 ps=32.58
 nrd=0.0181 nrs=0.0181
@@ -78,21 +78,21 @@ spiceprefix=X
 T {about twice the NMOS on resistance, so the switches keep the 2:1 ratio} 60 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RK1
 W=0.69
-L=14.3
+L=57.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {7.5 kOhm units, three give 80 uA, so the 5 kOhm Thevenin holds vcm against the kernel's pumped current} 60 -210 0 0 0.2 0.2 {}
+T {30 kOhm units, three give 20 uA; 18 kOhm Thevenin holds vcm within 10 mV while the kernel's common mode settles after precharge} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RK2
 W=0.69
-L=14.3
+L=57.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 T {same unit, so the ratio tracks} 60 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=RK3
 W=0.69
-L=14.3
+L=57.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -104,7 +104,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {about 100 ohm against 7.5 kOhm} 60 290 0 0 0.2 0.2 {}
+T {about 100 ohm against 30 kOhm} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPP L=0.35 W=85 nf=1 mult=6
 ad=24.65 pd=170.58 as=24.65 ps=170.58
 nrd=0.0034 nrs=0.0034
@@ -142,6 +142,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {six units, under 8 ohm at 2.7 mA} 460 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNT L=0.15 W=20 nf=1 mult=6
+ad=5.8 pd=40.58 as=5.8 ps=40.58
+nrd=0.0145 nrs=0.0145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {tap switch, six units; with its source at vcm it turns off before MNP and MPP, so the leg's switch-off gap and charge land on pre_tap} 860 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CD model=cap_mim_m3_1 W=22.4 L=22.4 MF=20 spiceprefix=X}
 T {20 pF holds vcm against kernel kicks} 860 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} -580 -70 0 0 {name=l1 lab=div_en_b}
@@ -185,9 +193,9 @@ C {lab_pin.sym} 400 -230 0 0 {name=l38 lab=pre_top}
 C {lab_pin.sym} 400 -170 0 0 {name=l39 lab=pre_mid}
 C {lab_pin.sym} 380 -200 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 400 -130 0 0 {name=l41 lab=pre_mid}
-C {lab_pin.sym} 400 -70 0 0 {name=l42 lab=vcm}
+C {lab_pin.sym} 400 -70 0 0 {name=l42 lab=pre_tap}
 C {lab_pin.sym} 380 -100 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 400 70 0 0 {name=l44 lab=vcm}
+C {lab_pin.sym} 400 70 0 0 {name=l44 lab=pre_tap}
 C {lab_pin.sym} 400 130 0 0 {name=l45 lab=pre_bot}
 C {lab_pin.sym} 380 100 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 420 270 0 0 {name=l47 lab=pre_bot}
@@ -212,6 +220,10 @@ C {lab_pin.sym} -580 470 0 0 {name=l65 lab=pre_on_b}
 C {lab_pin.sym} -620 500 0 0 {name=l66 lab=pre_on}
 C {lab_pin.sym} -580 530 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} -580 500 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 820 270 0 0 {name=l69 lab=pre_tap}
+C {lab_pin.sym} 780 300 0 0 {name=l70 lab=pre_on}
+C {lab_pin.sym} 820 330 0 0 {name=l71 lab=vcm}
+C {lab_pin.sym} 820 300 0 0 {name=l72 lab=vss}
 C {ipin.sym} -400 -260 0 0 {name=p1 lab=div_en}
 C {ipin.sym} -400 -220 0 0 {name=p2 lab=pre}
 C {opin.sym} -400 -180 0 0 {name=p3 lab=vcm}
