@@ -22,14 +22,12 @@ alone (``kernel f3db_wide``) and the model (``model_f3db_wide``,
 ``model_rejection_wide``, ``noise_figure_wide`` and the ``model_gain_wide``
 rows) at every corner.
 
-The runs below were made with the design of commit 2fe7bb5 (the kernel of 10
-fixed and 11 switched history units of 22.5 um in 25.56 um columns, which
-later commits leave as it is), the whole circuit with the kernel extracted
-from its layout. They ran as ``signoff sim signoff/muniir.toml tones_wide
-wake_wide``, since the decks and rows moved to ``signoff/wide.toml`` only at
-commit 84b059d, unchanged. They took 22 to 33 CPU minutes a deck with six to
-nine runs sharing the machine's eight threads, which slows each ngspice run
-about threefold, so those times are not comparable with CI's.
+The runs below, run wide-6ebe2a0, were made with the design of commit
+6ebe2a0 (the kernel of 10 fixed and 11 switched history units of 22.5 um, the
+divider with its 20 uA keeper and the tap switch on the precharge leg), the
+whole circuit with the kernel extracted from its layout. They ran as the
+three commands of ``make wide-corners``, started together, so six runs
+shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -41,38 +39,38 @@ about threefold, so those times are not comparable with CI's.
      - fast
    * - f3db_wide (MHz)
      - 1.8 to 2.2
-     - 1.943
-     - 2.045
-     - 1.879
+     - 1.944
+     - 2.046
+     - 1.880
    * - rejection_wide, 500 kHz over 10 MHz (dB)
      - at least 30
      - 39.7
      - 38.9
-     - 39.7
+     - 39.6
    * - settling_wide, 3 us after enable (%)
      - at most 1
-     - 0.0009
-     - 0.0019
-     - 0.0006
+     - 0.0014
+     - 0.0043
+     - 0.0012
    * - thd_wide at 1 MHz (dBc)
      - at most -50
      - -59.7
-     - -53.2
-     - -63.9
+     - -54.3
+     - -63.8
    * - thd_wide_input, on the pins (mVpp)
      - at least 300
      - 337.2
-     - 323.9
-     - 355.7
+     - 324.0
+     - 355.8
    * - active power while filtering, printed (mW)
      -
-     - 1.33
-     - 1.08
-     - 1.62
+     - 1.22
+     - 1.00
+     - 1.48
 
 Every row is met at every corner. The least margin is ``thd_wide`` at slow,
-3.2 dB, which the third harmonic sets: at tt the harmonics are -85.8, -59.8,
--91.9 and -77.3 dBc (second to fifth). The -3 dB frequency keeps 0.08 MHz
+4.3 dB, which the third harmonic sets: at tt the harmonics are -91.1, -59.8,
+-96.3 and -78.5 dBc (second to fifth). The -3 dB frequency keeps 0.08 MHz
 to its lower limit at fast, and the kernel alone keeps 0.06 MHz to its upper
 limit at slow (README).
 
@@ -208,6 +206,12 @@ edges are slowest at hot_low (173.5 ps), where the phase drivers run at
 The kernel's -3 dB frequency moves less with the passives than with the
 transistors: 0.998 and 1.015 MHz at ss_rc_low and ff_rc_high, against 1.041
 and 0.967 MHz at slow and fast.
+
+The divider was changed at commit 6ebe2a0 (a 20 uA keeper and a tap switch on
+the precharge leg). Its bench alone at the four crossings, run
+crossings-divider-6ebe2a0 (``signoff sim crossings/muniir.toml divider`` at
+the four crossings), gives ``divider_vcm`` -0.065, -0.026, -0.166 and
++0.007 % at cold_high, hot_low, ss_rc_low and ff_rc_high.
 
 
 Mismatch at slow and fast

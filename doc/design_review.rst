@@ -8,7 +8,8 @@ the plan. A second reading of the plan added cases 13 to 15, and a reading of
 the first whole circuit's netlists and held samples, with the plan for the
 drawn kernel, added cases 16 to 23. A reading of the design with every row
 of the specification standing, with the plans for the noise-figure margin and
-the 2 MHz mode, added cases 24 to 31. Each case is kept below with the fix that
+the 2 MHz mode, added cases 24 to 31. A whole-macro transient at typical
+transistors and the ends of the supply range added case 32. Each case is kept below with the fix that
 the design carries and the test or run that covers it. Where a run has not been
 made yet, the table says so. Runs of cases 16 to 23 are ``signoff sim`` at
 commit 2a529a3, schematic blocks with the kernel extracted from its layout,
@@ -430,3 +431,9 @@ is ``make wide-corners`` on the latter's circuit.
        wiring and switches).
      - ``tones`` (CI-4f7c9b1): 0.988, 1.034 and 0.950 MHz; ``kernel_tones``:
        1.000, 1.042 and 0.960 MHz.
+   * - 32
+     - Typical transistors at 1.98 V drew 1.579 mW (85 C), over 1.5 mW.
+     - minor
+     - Keeper 81 to 20 uA; precharge leg behind a tap switch that opens
+       first.
+     - ``power`` at tt, 1.62 and 1.98 V, -40 and 85 C.

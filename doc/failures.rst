@@ -511,3 +511,35 @@ A settled value read from the samples it judges
   4.0 us and the settled value is the mean of the eight samples before it,
   0.25 to 0.5 us after the check (``wake`` at tt: 0.0023 %, against
   0.0026 % with the former 0.5 us mean up to 4.2 us).
+
+Active power over the limit at 1.98 V
+  The ``active_power`` row is judged at tt, 1.8 V and 27 C, where the macro
+  drew 1.33 mW, but typical transistors must hold the row over the whole
+  supply and temperature range. The ``power`` bench gave 1.579 mW at 1.98 V
+  and 85 C and 1.539 mW at 1.98 V and -40 C (limit 1.5). At 1.98 V and
+  85 C the clock generator took 0.760 mW, the followers 0.593, the divider's
+  keeper 0.171, the reference 0.020 (counted twice, as in the tones bench)
+  and the sequencer's interface 0.015. The keeper's 81 uA was the first
+  attempt at the drift of ``vcm`` after wake (above), made before that
+  drift's cause was found.
+
+  First attempt: keeper units of 30 kohm (20 uA). Power fell to 1.453 mW,
+  but ``vcm_hold`` reached 11.4 mV at tt and 15.4 mV at fast (limit 15).
+  Cause: the precharge leg's nfet switch opened about 0.7 ns before its
+  pfet switch, and for that gap the top half of the leg pulled ``vcm`` up
+  (81 mV on the divider alone at tt, about 1.6 pC with the pfet's channel
+  charge). The stiff keeper had hidden it. Second attempt: an nfet switch
+  between the leg's tap and ``vcm``, which opens first because its source
+  sits at ``vcm``, with keeper units of 45 kohm (13 uA). Power was
+  1.439 mW, but ``vcm_hold`` was still 13.9 mV at fast, and the idle leg
+  floated at 2.26 V, above the supply, with the tap switch's gate at 0 V.
+  What remains of ``vcm_hold`` is the kernel's own common mode settling
+  after precharge through the keeper's Thevenin, so it grows with the
+  keeper's resistance. Third attempt, the fix: keeper units of 30 kohm,
+  the tap switch, and a weak pull-down on the leg's gate line (``MNI3``,
+  0.42/2 um), so that the tap opens first, then the pfet, then the nfet,
+  and the idle leg rises at most 0.18 V above the supply (divider alone,
+  slow), so no device of the leg sees more than 1.8 V. ``power``: 1.005,
+  1.035, 1.406 and 1.454 mW at 1.62 V and -40 C, 1.62 V and 85 C, 1.98 V
+  and -40 C and 1.98 V and 85 C. ``wake``: ``vcm_hold`` 7.1, 7.1 and
+  11.0 mV at tt, slow and fast (schematic blocks, extracted kernel).

@@ -82,7 +82,7 @@ L=57.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {30 kOhm units, three give 20 uA; 18 kOhm Thevenin holds vcm within 10 mV while the kernel's common mode settles after precharge} 60 -210 0 0 0.2 0.2 {}
+T {30 kOhm units, three give 20 uA; the 20 kOhm Thevenin holds vcm within about 11 mV while the kernel's common mode settles after precharge} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RK2
 W=0.69
 L=57.2

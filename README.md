@@ -67,14 +67,15 @@ mode:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 0.989 | 1.035 | 0.951 |
+| f3db (MHz) | 0.9 to 1.1 | 0.988 | 1.035 | 0.951 |
 | rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.2 | 34.6 | 35.3 |
 | function_tt (dB) | at least 30 | 35.2 | | |
-| thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -64.3 | -58.4 | -76.2 |
-| offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | -1.59 to +1.60 | -1.67 to +1.42 (outside CI, 1 MHz-only design) | -1.65 to +1.41 (outside CI, 1 MHz-only design) |
-| settling error 3 us after enable (%) | at most 1 | 0.0023 | 0.0062 | 0.0007 |
+| thd at 500 kHz, at least 300 mVpp on the pins (dBc) | at most -50 | -64.3 | -59.1 | -76.8 |
+| offset, mean and 3 sigma of 30 samples (mV) | -6 to 6 | -1.58 to +1.60 | -1.67 to +1.42 (outside CI, 1 MHz-only design) | -1.65 to +1.41 (outside CI, 1 MHz-only design) |
+| settling error 3 us after enable (%) | at most 1 | 0.0021 | 0.0081 | 0.0008 |
 | ready_time (us) | at most 3 | 1.764 | 1.764 | 1.764 |
-| active_power (mW), judged at tt | at most 1.5 | 1.33 | 1.08 | 1.62 |
+| active_power (mW), judged at tt | at most 1.5 | 1.22 | 1.00 | 1.48 |
+| active_power_range, tt transistors at 1.62 V -40 C, 1.62 V 85 C, 1.98 V -40 C, 1.98 V 85 C (mW) | at most 1.5 each | 1.005, 1.035, 1.406, 1.454 | | |
 | standby_current, stretch, judged at fast (uA) | at most 1 | -0.07 | 0.05 | 0.19, 0.81 with the sequencer's leakage |
 | noise_figure, model estimate (dB) | at most 9 (stretch 7) | 7.74 | 7.05 | 8.32 |
 | model_gain_250k, 1m, 2m (dB) | at most 0.5 each | 0.012, 0.019, 0.101 | 0.020, 0.010, 0.077 | 0.023, 0.046, 0.121 |
@@ -85,17 +86,17 @@ mode:
 The 2 MHz mode's rows are the project's own, with the specification's limits
 carried over at twice the frequency. The whole filter's two decks
 (`signoff/wide.toml`) run outside CI, by `make wide-corners` with the design
-of commit 2fe7bb5 (`doc/corners.rst`), since they would put CI over its 100
+of commit 6ebe2a0 (`doc/corners.rst`), since they would put CI over its 100
 minutes on two cores; CI holds the mode at every corner with the kernel alone
 and the model:
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| f3db_wide (MHz) | 1.8 to 2.2 | 1.943 | 2.045 | 1.879 | make wide-corners |
-| rejection_wide, 500 kHz over 10 MHz (dB) | at least 30 | 39.7 | 38.9 | 39.7 | make wide-corners |
-| settling_wide, 3 us after enable (%) | at most 1 | 0.0009 | 0.0019 | 0.0006 | make wide-corners |
-| thd_wide at 1 MHz (dBc) | at most -50 | -59.7 | -53.2 | -63.9 | make wide-corners |
-| thd_wide_input, on the pins (mVpp) | at least 300 | 337.2 | 323.9 | 355.7 | make wide-corners |
+| f3db_wide (MHz) | 1.8 to 2.2 | 1.944 | 2.046 | 1.880 | make wide-corners |
+| rejection_wide, 500 kHz over 10 MHz (dB) | at least 30 | 39.7 | 38.9 | 39.6 | make wide-corners |
+| settling_wide, 3 us after enable (%) | at most 1 | 0.0014 | 0.0043 | 0.0012 | make wide-corners |
+| thd_wide at 1 MHz (dBc) | at most -50 | -59.7 | -54.3 | -63.8 | make wide-corners |
+| thd_wide_input, on the pins (mVpp) | at least 300 | 337.2 | 324.0 | 355.8 | make wide-corners |
 | kernel f3db_wide, drawn kernel alone (MHz) | 1.8 to 2.2 | 2.049 | 2.137 | 1.971 | CI |
 | model_f3db_wide, model estimate (MHz) | 1.8 to 2.2 | 1.895 | 2.005 | 1.827 | CI |
 | model_rejection_wide, model estimate (dB) | at least 30 | 38.5 | 38.1 | 38.3 | CI |
@@ -121,7 +122,7 @@ the rows above rest on (block benches on the schematic):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| thd_input, on the pins (mVpp) | at least 300 | 329.5 | 317.0 | 348.1 |
+| thd_input, on the pins (mVpp) | at least 300 | 329.5 | 317.1 | 348.0 |
 | clock_gap_min (ns), phase lines on the drawn kernel | at least 0.25 | 0.472 | 0.693 | 0.372 |
 | clock_gap_max (ns) | at most 1.0 | 0.504 | 0.748 | 0.393 |
 | clock_edges (ps) | at most 200 | 158 | 185 | 158 |
@@ -129,10 +130,10 @@ the rows above rest on (block benches on the schematic):
 | follower_gain | at least 0.9 | 0.964 | 0.963 | 0.964 |
 | follower_hd3 at 80 mVpp (dBc) | at most -60 | -96.1 | -89.0 | -100.0 |
 | follower_headroom (V) | at least 0.3 | 0.695 | 0.378 | 0.992 |
-| divider_vcm (%) | -1 to 1 | -0.21 | -0.48 | 0.03 |
+| divider_vcm (%) | -1 to 1 | -0.06 | -0.12 | 0.01 |
 | bridge_levels (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 |
 | pin_edges (ps) | at most 200 | 130 | 180 | 113 |
-| vcm_hold once ready (mV) | at most 15 | 1.4 | 1.3 | 2.9 |
+| vcm_hold once ready (mV) | at most 15 | 7.1 | 7.1 | 11.0 |
 | standby_again, stretch, judged at fast (uA) | at most 1 | -0.04 | 0.08 | 0.24 |
 | noise_figure_blocks, model estimate (dB) | at most 9 | 7.74 | 7.05 | 8.32 |
 
@@ -141,27 +142,27 @@ samples, fitted over 3 us from 55 ns after ready), in the 1 MHz mode:
 
 | tone | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.17 | -4.65 | -5.64 | -7.24 | -9.37 | -11.78 | -16.74 | -39.33 |
-| slow | -5.10 | -5.46 | -6.33 | -7.81 | -9.87 | -12.27 | -17.24 | -39.73 |
-| fast | -3.47 | -4.02 | -5.11 | -6.79 | -8.95 | -11.35 | -16.27 | -38.72 |
+| tt | -4.17 | -4.65 | -5.65 | -7.25 | -9.37 | -11.77 | -16.74 | -39.32 |
+| slow | -5.10 | -5.47 | -6.33 | -7.81 | -9.88 | -12.27 | -17.25 | -39.73 |
+| fast | -3.47 | -4.02 | -5.12 | -6.80 | -8.95 | -11.35 | -16.28 | -38.73 |
 
 and in the 2 MHz mode, from the `tones_wide` deck (fitted over 2 us from 55 ns
 after ready, `make wide-corners`):
 
 | tone | 500 kHz | 1 MHz | 1.5 MHz | 2 MHz | 2.5 MHz | 3 MHz | 4 MHz | 10 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.17 | -4.63 | -5.64 | -7.36 | -9.74 | -12.48 | -18.18 | -43.86 |
-| slow | -5.09 | -5.44 | -6.29 | -7.88 | -10.18 | -12.89 | -18.56 | -44.02 |
-| fast | -3.45 | -3.98 | -5.09 | -6.88 | -9.27 | -11.99 | -17.63 | -43.12 |
+| tt | -4.17 | -4.63 | -5.63 | -7.36 | -9.73 | -12.48 | -18.18 | -43.84 |
+| slow | -5.09 | -5.44 | -6.29 | -7.88 | -10.18 | -12.89 | -18.56 | -44.00 |
+| fast | -3.45 | -3.98 | -5.09 | -6.88 | -9.27 | -11.99 | -17.63 | -43.10 |
 
-Every figure above comes from run CI-d1cd8eb, one run of `.ci/run` on a clean
-clone of commit d1cd8eb with an empty HOME, on the eight cores of this machine
+Every figure above comes from run CI-6ebe2a0, one run of `.ci/run` on a clean
+clone of commit 6ebe2a0 with an empty HOME, on the eight cores of this machine
 (the CPU-time section below), except three groups: the 2 MHz mode's whole-filter rows and gains,
 from `make wide-corners` (`doc/corners.rst`); the offsets at slow and fast,
 from `make mismatch` at commit 14a5c44; and the crossings of the corner
 ranges, from `make crossings` at 6da797e. The last two were made on the
 design before the 2 MHz mode (one history capacitor of 22 units of 22.21 um
-a node, no mode gates) and have not been repeated. In run CI-d1cd8eb,
+a node, no mode gates) and have not been repeated. In run CI-6ebe2a0,
 `signoff run signoff/muniir.toml` ended in SIGNOFF OPEN with every row met
 and one fault open, the listed `straight_cross_swap` (`signoff/pending`), and
 `signoff run signoff/kernel.toml` in SIGNOFF PASS. `build/signoff/NAME/spec/values.csv`
@@ -170,6 +171,12 @@ not judge are read from the same runs' logs. The noise figures, the
 agreement rows, the model's bandwidth and rejection and the noise optimum
 come from the model; every other figure comes from the schematic blocks with
 the extracted kernel, or from the extraction alone for the kernel's rows.
+Active power is vdd times the macro's supply current, with the 10 uA
+reference counted twice: once in that current, where the bias mirror draws
+it, and once more for the circuit that makes it. The `tones` bench gives it
+at each corner while filtering, and the `power` bench gives it with typical
+transistors at both ends of the supply and temperature ranges, over eight
+cross-swap periods from 50 ns after `ready`.
 Standby at tt and slow is within 0.1 uA of zero, as far as the bench
 resolves it. The standby bench simulates the sequencer in Icarus, so its
 flip-flops' leakage, 0.62 uA at ff_100C_1v95 from the flow's power report
@@ -248,7 +255,7 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 | `spice/` | SPICE levels above the leaves: `kernel.spice`, `clockgen.spice`, `sequencer.spice`, the top `muniir.spice`, and `wire_loads.spice` (the phase lines' estimated loads) |
 | `layout/` | the kernel's layout script `kernel.tcl` and the picture script `plot.py` |
 | `rtl/sequencer.sv` | the wake sequencer |
-| `benches/` | whole-circuit decks (`tones`, `thd`, `offset`, `wake`, and the 2 MHz mode's `tones_wide` and `wake_wide`), their bench parts (`harness.spice`), block decks in `benches/blocks/`, and the model's block runs and tone run in `benches/model/` |
+| `benches/` | whole-circuit decks (`tones`, `thd`, `offset`, `wake`, `power`, and the 2 MHz mode's `tones_wide` and `wake_wide`), their bench parts (`harness.spice`), block decks in `benches/blocks/`, and the model's block runs and tone run in `benches/model/` |
 | `muniir/` | Python: the kernel's model (`model.py`), its benches (`model_bench.py`) and the reading of the block runs and tone runs behind it (`model_runs.py`), measurements behind the post scripts (`measure.py`, `post.py`), the kernel-alone bench (`kernel_tones.py`), the flow's figures (`seq_flow.py`), the crossings runner (`crossings.py`), the mismatch statistics (`mismatch.py`) and the CPU-time table (`cputime.py`) |
 | `flow/` | the sequencer's design files for the stock OpenROAD flow (`config.mk`, `constraint.sdc` and two hook scripts); `make seq-flow` runs it into `build/flow/` |
 | `crossings/` | configurations that add the crossings of the corner ranges to the project's own, for `make crossings` |
@@ -257,6 +264,22 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 | `doc/` | the datasheet (`datasheet.md`) and its plot script (`plots.py`), design review table, the log of design failures, the layout, the corners and mismatch runs, the sequencer's flow |
 
 ## CPU time
+
+Commit 6ebe2a0 adds the `power` bench: four whole-filter runs of 2.35 us at
+tt (a wake, then eight cross-swap periods after `ready`), which cost as much
+a microsecond as the tones bench (27,695 accepted points and 158,471 Newton
+iterations at 1.98 V and 85 C, against 56,577 and 331,332 for the 4.85 us of
+tones at tt). The whole filter gains one device, the divider's tap switch,
+which is static once ready. Run CI-6ebe2a0, a clean-clone `.ci/run` with an
+empty HOME on the eight cores of this machine, was green in 4,530 s of wall
+time and 450 CPU minutes of ngspice (`python3 -m muniir.cputime
+build/signoff`), of which the four power runs took 41.9, about 10 % on top
+of the rest. Scaled from the 6,179 s that the landing of 8e63c32 (the decks of d1cd8eb) took, the
+two-core wall time comes to about 113 minutes by estimate: inside CI's 120,
+and over the 100-minute target (`ci_two_cores` in `signoff/pending`). The
+machine ran faster in this run than in CI-d1cd8eb (the 30 offset samples
+took 131 CPU minutes against 183 for the same deck), so the figures below
+compare only within a run.
 
 CI must end within 120 minutes on a machine of two cores, and the 2 MHz mode
 was to land under 100. The clean-clone `.ci/run` of commit b717d9b, confined

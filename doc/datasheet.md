@@ -49,7 +49,7 @@ The top level is `spice/muniir.spice`, subcircuit `muniir`.
 | rst_n | input | CMOS, active low | clears the sequencer at once, release synchronised to `clk` |
 | ready | output | CMOS, 0 to vdd | high once the output has settled after a wake |
 | ibias | input | 10 uA drawn out of the pin to vss | reference of the followers' mirror, its leg opened in power-down |
-| vcm | output | vdd/3 (0.6 V at 1.8 V) | common mode for the mixer's output and the source, 20 pF inside |
+| vcm | output | vdd/3 (0.6 V at 1.8 V), 20 kohm Thevenin once ready | common mode for the mixer's output and the source, 20 pF inside; it must carry no DC load, since 1 uA moves it by 20 mV |
 | vdd | supply | 1.62 to 1.98 V | supply of every block |
 | vss | ground | 0 V | |
 
@@ -113,12 +113,21 @@ In power-down the clock is stopped at the macro's input, the clock generator
 holds every phase low, the history pairs are shorted, and the bias leg and the
 divider are off. When `en` rises, a two-flop synchroniser passes it to the
 state machine. Precharge then pulls the six history nodes to `vcm` through a
-150 ohm leg while the pair shorts stay closed. The leg brings the history load
-from 0 V to within 0.07 % of vdd/3 at tt, 0.70 % at slow and 0.48 % at fast,
-most of it the leg's own ratio error (`pre_err_pct` of the divider bench in
-run CI-4f7c9b1). The switch clocks already run in precharge, so every rotating
-capacitor starts at the common mode. Settle opens the shorts and lets the
-filter reach its steady state, and `ready` rises at the end of it.
+leg of 156 to 199 ohm (`pre_ohm` of the divider bench at fast and slow) while
+the pair shorts stay closed. The leg brings the history load from 0 V to
+within 0.15 % of vdd/3 at tt, 0.87 % at slow and 0.46 % at fast, most of it
+the leg's own ratio error (`pre_err_pct`). The switch clocks already run in
+precharge, so every rotating capacitor starts at the common mode. Settle opens
+the shorts and lets the filter reach its steady state, and `ready` rises at
+the end of it.
+
+Once precharge ends, a keeper of 20 uA at tt (three 30 kohm res_high_po
+units, switched by `div_en`) holds `vcm`. The precharge leg reaches `vcm`
+through a tap switch, an nfet whose source sits at `vcm`, so it opens before
+the leg's own switches at either end, and the charge of their switching stays
+on the idle leg. After precharge the kernel's own common mode settles for a
+few microseconds through the keeper's 20 kohm, and `vcm` stays within 7.1 mV
+of vdd/3 at tt and slow and 11.0 mV at fast once ready (row `vcm_hold`).
 
 The settle count matches the measured settling. From the end of precharge
 the held output with a DC input overshoots by 1.7 % about 0.8 us later,
@@ -144,27 +153,30 @@ differential DC at the source, from `spice/muniir.spice` with schematic blocks
 and the extracted kernel. The bench does not write `ready` into `wake.dat`, so
 its rising edge is marked where the deck's own measure (`ready_us` in the run's
 log) found it. Drawn by `python3 doc/plots.py RUN --out doc` from the spec
-folder of run CI-4f7c9b1.
+folder of run CI-6ebe2a0.
 
 ## Runs and netlists
 
-Every value below comes from run CI-d1cd8eb unless its row or its section
-names another run. Commit d1cd8eb changed no circuit from 4f7c9b1, only the
-windows of the `tones`, `thd` and `wake` decks and of the kernel-alone bench,
-and the model's tone runs (no bench clock), so the sections that still name run
-CI-4f7c9b1 (printed figures, the model's parameters and the plots) are of the
-same circuit.
+Every value below comes from run CI-6ebe2a0 unless its row or its section
+names another run. Commit 6ebe2a0 changed the divider alone (a 20 uA keeper
+and a tap switch on the precharge leg) and added the `power` bench. Commit
+d1cd8eb had changed no circuit from 4f7c9b1, only the windows of the `tones`,
+`thd` and `wake` decks and of the kernel-alone bench, and the model's tone
+runs (no bench clock). Neither the model's runs, the block benches other than
+the divider's, nor the kernel alone hold the divider, so the sections that
+still name run CI-4f7c9b1 (printed figures and the model's parameters) are
+of the same blocks.
 
 | run | command | commit |
 |---|---|---|
+| CI-6ebe2a0 | `.ci/run` on a clean clone with an empty HOME, on eight cores, as CI-4f7c9b1, with the `power` bench | 6ebe2a0 |
 | CI-d1cd8eb | `.ci/run` on a clean clone with an empty HOME, on eight cores, as CI-4f7c9b1 | d1cd8eb |
 | CI-4f7c9b1 | `.ci/run` on a clean clone with an empty HOME, on eight cores, which runs `signoff run signoff/muniir.toml` (with the `model`, `model_noise`, `sweep` and `seq_flow` benches) and `signoff run signoff/kernel.toml` | 4f7c9b1 |
-| wide-2fe7bb5 | the 2 MHz mode's whole-filter decks `tones_wide` and `wake_wide` at tt, slow and fast, as `make wide-corners` runs them | design of 2fe7bb5 |
+| wide-6ebe2a0 | the 2 MHz mode's whole-filter decks `tones_wide` and `wake_wide` at tt, slow and fast, as `make wide-corners` runs them | 6ebe2a0 |
 | mismatch-14a5c44 | `make mismatch`, 30 fixed-seed samples of the offset bench at slow and at fast | 14a5c44 |
 | crossings-6da797e | `make crossings`, each block's shortest bench at four crossings of the corner ranges | 6da797e |
 
-Commits after 2fe7bb5 leave the circuit and the decks of run wide-2fe7bb5 as
-they are. Runs mismatch-14a5c44 and crossings-6da797e were made on the design
+Runs mismatch-14a5c44 and crossings-6da797e were made on the design
 before the 2 MHz mode, with one history capacitor of 22 units of 22.21 um a
 node and no mode gates, and have not been repeated.
 
@@ -194,28 +206,35 @@ Limits from `signoff/muniir.limits.toml`.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| f3db (MHz) | 0.9 to 1.1 | 0.989 | 1.035 | 0.951 | schematic + extraction |
+| f3db (MHz) | 0.9 to 1.1 | 0.988 | 1.035 | 0.951 | schematic + extraction |
 | rejection, 250 kHz over 5 MHz (dB) | at least 30 | 35.2 | 34.6 | 35.3 | schematic + extraction |
 | function_tt, rejection at tt (dB) | at least 30 | 35.2 | | | schematic + extraction |
-| thd at 500 kHz (dBc) | at most -50 | -64.3 | -58.4 | -76.2 | schematic + extraction |
-| offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -1.59 to +1.60 | (-1.67 to +1.42) | (-1.65 to +1.41) | schematic + extraction |
-| settling, error 3 us after `en` (%) | at most 1 | 0.0023 | 0.0062 | 0.0007 | schematic + extraction |
+| thd at 500 kHz (dBc) | at most -50 | -64.3 | -59.1 | -76.8 | schematic + extraction |
+| offset, mean -3 sigma to mean +3 sigma of 30 samples (mV) | -6 to 6 | -1.58 to +1.60 | (-1.67 to +1.42) | (-1.65 to +1.41) | schematic + extraction |
+| settling, error 3 us after `en` (%) | at most 1 | 0.0021 | 0.0081 | 0.0008 | schematic + extraction |
 | ready_time, `en` to `ready` (us) | at most 3 | 1.764 | 1.764 | 1.764 | schematic + extraction, RTL in d_cosim |
-| active_power (mW) | at most 1.5 at tt | 1.33 | (1.08) | (1.62) | schematic + extraction |
+| active_power (mW) | at most 1.5 at tt | 1.22 | (1.00) | (1.48) | schematic + extraction |
+| active_power_range, tt transistors (mW) | at most 1.5 at 1.62 and 1.98 V, -40 and 85 C | 1.005 at 1.62 V, -40 C; 1.035 at 1.62 V, 85 C; 1.406 at 1.98 V, -40 C; 1.454 at 1.98 V, 85 C | | | schematic + extraction |
 | standby_current, stretch (uA) | at most 1 at fast | (-0.07) | (0.05) | 0.19 | schematic + extraction |
 | sequencer_bench (failures) | 0 | 0 | | | RTL |
 | sequencer_reset (unknown outputs) | 0 | 0 | | | RTL |
 
 The offsets at slow and fast are from run mismatch-14a5c44, on the design
 before the 2 MHz mode. The thd row is taken with 700 mVpp of source EMF,
-which leaves 329.5, 317.0 and 348.1 mVpp differential on the input
+which leaves 329.5, 317.1 and 348.0 mVpp differential on the input
 pins (row `thd_input`). THD is taken over one period of 500 kHz from 55 ns
 after ready, as the tones are. Where that period starts moves the reading
 without a trend: the thd deck of commit b717d9b's design, run to 4.5 us at tt
 and slow (schematic + extraction), read -64.25, -64.13, -63.68, -63.05 and
 -64.37 dBc at tt and -58.41, -58.24, -57.67, -57.19 and -57.97 dBc at slow
-for starts of 1.85, 1.9, 2.0, 2.2 and 2.5 us. Active power includes the
-10 uA reference. Standby at tt and slow is within the bench's resolution of
+for starts of 1.85, 1.9, 2.0, 2.2 and 2.5 us. Active power is vdd
+times the macro's supply current with the 10 uA reference counted twice, once
+in that current, where the bias mirror draws it, and once more for the circuit
+that makes it. The `tones` bench gives it at each corner while filtering. The
+`power` bench gives it with typical transistors and passives at 1.62 and
+1.98 V and at -40 and 85 C, over eight cross-swap periods (0.5 us) from 50 ns
+after `ready`, in the 1 MHz mode with the tones bench's source, clock and
+samplers. Standby at tt and slow is within the bench's resolution of
 zero: the average over 30 clock periods reads a few hundredths of a uA either
 side of it. The bench simulates the sequencer in Icarus, so its flip-flops'
 leakage comes from the sequencer's flow: 0.62 uA at ff_100C_1v95
@@ -229,7 +248,7 @@ specification rows rest on.
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
-| thd_input, tone on the pins (mVpp) | at least 300 | 329.5 | 317.0 | 348.1 | schematic + extraction |
+| thd_input, tone on the pins (mVpp) | at least 300 | 329.5 | 317.1 | 348.0 | schematic + extraction |
 | clock_gap_min (ns) | at least 0.25 | 0.472 | 0.693 | 0.372 | schematic, extracted load |
 | clock_gap_max (ns) | at most 1.0 | 0.504 | 0.748 | 0.393 | schematic, extracted load |
 | clock_edges, 10-90 % at the switch gates (ps) | at most 200 | 158 | 185 | 158 | schematic, extracted load |
@@ -237,10 +256,10 @@ specification rows rest on.
 | follower_gain at 500 kHz | at least 0.9 | 0.964 | 0.963 | 0.964 | schematic |
 | follower_hd3 at 80 mVpp (dBc) | at most -60 | -96.1 | -89.0 | -100.0 | schematic |
 | follower_headroom (V) | at least 0.3 | 0.695 | 0.378 | 0.992 | schematic |
-| divider_vcm, against vdd/3 (%) | -1 to 1 | -0.21 | -0.48 | 0.03 | schematic |
+| divider_vcm, against vdd/3 (%) | -1 to 1 | -0.06 | -0.12 | 0.01 | schematic |
 | bridge_levels, worst pin from its rail (% of vdd) | at most 1 | 0.00000 | 0.00000 | 0.00002 | schematic |
 | pin_edges, rise of `pre` with the divider's inputs (ps) | at most 200 | 130 | 180 | 113 | schematic |
-| vcm_hold once ready (mV) | at most 15 | 1.4 | 1.3 | 2.9 | schematic + extraction |
+| vcm_hold once ready (mV) | at most 15 | 7.1 | 7.1 | 11.0 | schematic + extraction |
 | standby_again, after `en` falls, stretch (uA) | at most 1 at fast | (-0.04) | (0.08) | 0.24 | schematic + extraction |
 | noise_figure_blocks, model estimate (dB) | at most 9 | 7.74 | 7.05 | 8.32 | model |
 | mode_gate_tau, a switched part through its mode gate (ns) | at most 0.6 | 0.309 | 0.494 | 0.235 | schematic gate, extracted kernel |
@@ -254,17 +273,17 @@ is aimed at it, so that it reruns only the block runs at each corner.
 
 The project's own rows, with the specification's limits carried over at
 twice the frequency. The whole filter's two decks (`signoff/wide.toml`,
-`tones_wide` and `wake_wide`) run outside CI in run wide-2fe7bb5, since even
+`tones_wide` and `wake_wide`) run outside CI in run wide-6ebe2a0, since even
 at tt alone they would put CI over its 100 minutes on two cores. In CI the
 drawn kernel alone and the model hold the mode at every corner.
 
 | row | limit | tt | slow | fast | netlist, run |
 |---|---|---|---|---|---|
-| f3db_wide (MHz) | 1.8 to 2.2 | 1.943 | 2.045 | 1.879 | schematic + extraction, wide-2fe7bb5 |
-| rejection_wide, 500 kHz over 10 MHz (dB) | at least 30 | 39.7 | 38.9 | 39.7 | schematic + extraction, wide-2fe7bb5 |
-| settling_wide, error 3 us after `en` (%) | at most 1 | 0.0009 | 0.0019 | 0.0006 | schematic + extraction, wide-2fe7bb5 |
-| thd_wide at 1 MHz (dBc) | at most -50 | -59.7 | -53.2 | -63.9 | schematic + extraction, wide-2fe7bb5 |
-| thd_wide_input, tone on the pins (mVpp) | at least 300 | 337.2 | 323.9 | 355.7 | schematic + extraction, wide-2fe7bb5 |
+| f3db_wide (MHz) | 1.8 to 2.2 | 1.944 | 2.046 | 1.880 | schematic + extraction, wide-6ebe2a0 |
+| rejection_wide, 500 kHz over 10 MHz (dB) | at least 30 | 39.7 | 38.9 | 39.6 | schematic + extraction, wide-6ebe2a0 |
+| settling_wide, error 3 us after `en` (%) | at most 1 | 0.0014 | 0.0043 | 0.0012 | schematic + extraction, wide-6ebe2a0 |
+| thd_wide at 1 MHz (dBc) | at most -50 | -59.7 | -54.3 | -63.8 | schematic + extraction, wide-6ebe2a0 |
+| thd_wide_input, tone on the pins (mVpp) | at least 300 | 337.2 | 324.0 | 355.8 | schematic + extraction, wide-6ebe2a0 |
 | kernel f3db_wide (MHz) | 1.8 to 2.2 | 2.049 | 2.137 | 1.971 | extraction |
 | model_f3db_wide (MHz) | 1.8 to 2.2 | 1.895 | 2.005 | 1.827 | model |
 | model_rejection_wide (dB) | at least 30 | 38.5 | 38.1 | 38.3 | model |
@@ -274,9 +293,10 @@ drawn kernel alone and the model hold the mode at every corner.
 | model_gain_wide_4m (dB) | at most 0.5 | 0.214 | 0.122 | 0.273 | model and schematic + extraction |
 
 The thd_wide row is taken with 700 mVpp of source EMF, as the thd row is.
-Its least margin, 3.2 dB at slow, is the third harmonic's: at tt the second
-to fifth harmonics read -85.8, -59.8, -91.9 and -77.3 dBc. The whole filter
-sits 5 % below the kernel alone in this mode (1.943 against
+Its least margin, 4.3 dB at slow, is the third harmonic's: at tt the second
+to fifth harmonics read -91.1, -59.8, -96.3 and -78.5 dBc (a joint fit of the
+first five harmonics to the held samples of run wide-6ebe2a0). The whole filter
+sits 5 % below the kernel alone in this mode (1.944 against
 2.049 MHz at tt), against about 1 % in the 1 MHz mode, because the
 followers' output pole near 5.3 MHz and the ADC's sampling take more off a
 wider response. The fixed part was sized so that the kernel alone at slow
@@ -284,19 +304,19 @@ and the whole filter at fast sit at equal distances from the row's limits.
 
 Gain of the whole macro in the 2 MHz mode, from `tones_wide` (eight 10 mVpp
 tones on the 500 kHz grid, fitted over 2 us from 55 ns after ready), run
-wide-2fe7bb5:
+wide-6ebe2a0:
 
 | corner | 500 kHz | 1 MHz | 1.5 MHz | 2 MHz | 2.5 MHz | 3 MHz | 4 MHz | 10 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.17 | -4.63 | -5.64 | -7.36 | -9.74 | -12.48 | -18.18 | -43.86 |
-| slow | -5.09 | -5.44 | -6.29 | -7.88 | -10.18 | -12.89 | -18.56 | -44.02 |
-| fast | -3.45 | -3.98 | -5.09 | -6.88 | -9.27 | -11.99 | -17.63 | -43.12 |
+| tt | -4.17 | -4.63 | -5.63 | -7.36 | -9.73 | -12.48 | -18.18 | -43.84 |
+| slow | -5.09 | -5.44 | -6.29 | -7.88 | -10.18 | -12.89 | -18.56 | -44.00 |
+| fast | -3.45 | -3.98 | -5.09 | -6.88 | -9.27 | -11.99 | -17.63 | -43.10 |
 
 ![gain against frequency, 2 MHz mode](gain_wide.png)
 
 The same gains at tt, slow and fast, computed from each corner's
 `tones_wide.dat` by the post script's own fit, with the model's gain in the
-2 MHz mode (lines, `model/CORNER/model_curves_wide.csv` of run CI-4f7c9b1).
+2 MHz mode (lines, `model/CORNER/model_curves_wide.csv` of run CI-6ebe2a0), and the tones of run wide-6ebe2a0.
 Drawn by `make plots`.
 
 ### Clock generator
@@ -366,9 +386,9 @@ ready), on schematic + extraction.
 
 | corner | 250 kHz | 500 kHz | 750 kHz | 1 MHz | 1.25 MHz | 1.5 MHz | 2 MHz | 5 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.17 | -4.65 | -5.64 | -7.24 | -9.37 | -11.78 | -16.74 | -39.33 |
-| slow | -5.10 | -5.46 | -6.33 | -7.81 | -9.87 | -12.27 | -17.24 | -39.73 |
-| fast | -3.47 | -4.02 | -5.11 | -6.79 | -8.95 | -11.35 | -16.27 | -38.72 |
+| tt | -4.17 | -4.65 | -5.65 | -7.25 | -9.37 | -11.77 | -16.74 | -39.32 |
+| slow | -5.10 | -5.47 | -6.33 | -7.81 | -9.88 | -12.27 | -17.25 | -39.73 |
+| fast | -3.47 | -4.02 | -5.12 | -6.80 | -8.95 | -11.35 | -16.28 | -38.73 |
 
 The window starts 1.55 us after precharge ends. The fit takes each tone by
 least squares, so the window need not hold whole periods of the 250 kHz grid:
@@ -380,7 +400,7 @@ within 1 kHz of the 4 us window used before, at each corner.
 
 The same gains at tt, slow and fast, computed from each corner's `tones.dat`
 by the tones post script's own fit. Drawn by `python3 doc/plots.py RUN
---out doc` from the spec folder of run CI-4f7c9b1, with the model's gain
+--out doc` from the spec folder of run CI-6ebe2a0, with the model's gain
 (lines, `model/CORNER/model_curves.csv`) beside the tones (markers).
 
 ### Further printed figures
@@ -393,8 +413,8 @@ These are printed by the benches of run CI-4f7c9b1 and are held by no row.
 | follower gm (mS) | 2.09 | 2.41 | 1.92 | schematic |
 | follower output pole on 60 pF and the sampler (MHz) | 5.21 | 5.34 | 5.38 | schematic |
 | follower input capacitance (fF) | 109 | 98 | 113 | schematic |
-| divider keeper current (uA) | 81 | 67 | 100 | schematic |
-| gain at 500 kHz in the thd bench, 700 mVpp EMF (dB) | -4.65 | -5.47 | -4.02 | schematic + extraction |
+| divider keeper current (uA), run CI-6ebe2a0 | 21.7 | 18.0 | 26.7 | schematic |
+| gain at 500 kHz in the thd bench, 700 mVpp EMF (dB), run CI-6ebe2a0 | -4.65 | -5.48 | -4.02 | schematic + extraction |
 
 ### Crossings and mismatch
 
@@ -490,7 +510,7 @@ in the 2 MHz mode.
 All figures below are from run CI-4f7c9b1 (`model` bench, kernel extracted, other
 blocks on their schematics) unless a row or a table names another run, and every
 noise figure is a model estimate. The rows and the agreement tables, which rest on
-the model's tone runs, are from run CI-d1cd8eb; its block runs, and so its
+the model's tone runs, are from run CI-6ebe2a0, which prints the same figures as CI-d1cd8eb; its block runs, and so its
 parameters and noise figures, are the same as CI-4f7c9b1's.
 
 | row | limit | tt | slow | fast | netlist |
@@ -551,7 +571,7 @@ The parameters that the block runs gave:
 
 The agreement rows compare the model's held samples with the `model`
 bench's own tone run: -4.17, -7.25 and -16.74 dB at 250 kHz, 1 MHz and
-2 MHz at tt, against -4.17, -7.24 and -16.74 dB from the whole macro's tones bench.
+2 MHz at tt, against -4.17, -7.25 and -16.74 dB from the whole macro's tones bench.
 The tone runs drive the 20 gate lines from pulse sources at each line's own
 width, delay and 10-90 % edges from the clock run, instead of the clock
 generator, which would cost twice the CPU time and gives the model nothing
@@ -639,12 +659,12 @@ adds 1.7 dB at tt.
 The model's noise figure against frequency at the three corners, with the
 band over which the row takes its mean. Above the band the gain falls and the
 folded noise does not, so the figure rises steeply. Drawn by `make plots`
-from `model/CORNER/model_curves.csv` of run CI-4f7c9b1.
+from `model/CORNER/model_curves.csv` of run CI-6ebe2a0.
 
 ![noise figure against frequency, 2 MHz mode](noise_figure_wide.png)
 
 The same in the 2 MHz mode, from `model/CORNER/model_curves_wide.csv` of run
-CI-4f7c9b1, with the band of 0.2 to 2 MHz over which `noise_figure_wide`
+CI-6ebe2a0, with the band of 0.2 to 2 MHz over which `noise_figure_wide`
 takes its mean.
 
 ![noise figure against Zeq/Rs](sweep.png)
