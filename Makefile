@@ -26,9 +26,9 @@ tones: netlist rtl layout
 # the model
 wide-corners: netlist rtl layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	signoff sim signoff/wide.toml tones_wide wake_wide --corner tt -j 2 --out build/wide/tt
-	signoff sim signoff/wide.toml tones_wide wake_wide --corner slow -j 2 --out build/wide/slow
-	signoff sim signoff/wide.toml tones_wide wake_wide --corner fast -j 2 --out build/wide/fast
+	signoff sim wide/wide.toml tones_wide wake_wide --corner tt -j 2 --out build/wide/tt
+	signoff sim wide/wide.toml tones_wide wake_wide --corner slow -j 2 --out build/wide/slow
+	signoff sim wide/wide.toml tones_wide wake_wide --corner fast -j 2 --out build/wide/fast
 
 # the block benches once at the crossings of the corner ranges, outside CI
 crossings: netlist rtl layout

@@ -12,8 +12,8 @@ more mismatch samples at slow and fast.
 The 2 MHz mode's whole filter
 -----------------------------
 
-Command: ``make wide-corners``, which runs ``signoff sim signoff/wide.toml
-tones_wide wake_wide`` at tt, slow and fast. ``signoff/wide.toml`` includes
+Command: ``make wide-corners``, which runs ``signoff sim wide/wide.toml
+tones_wide wake_wide`` at tt, slow and fast. ``wide/wide.toml`` includes
 the project's own configuration and adds the two decks and their five rows.
 Two decks at three corners cost about 16 CPU minutes a corner at the whole
 filter's 1.8 CPU minutes a microsecond, and even at tt alone they would put

@@ -373,7 +373,7 @@ is ``make wide-corners`` on the latter's circuit.
        mode's two whole-filter decks cost about 16 CPU minutes a corner, and
        at tt alone they would have added about 8 minutes to a two-core CI at
        its limit by the estimate of the CPU-time section, so they moved to
-       ``make wide-corners`` (``signoff/wide.toml``) with their results in
+       ``make wide-corners`` (``wide/wide.toml``) with their results in
        ``doc/corners.rst``. In CI the kernel alone and the model hold the
        mode at every corner. ``.ci/run`` takes its job counts from
        ``nproc``. The clean-clone ``.ci/run`` of b717d9b confined to two

@@ -537,9 +537,20 @@ Active power over the limit at 1.98 V
   after precharge through the keeper's Thevenin, so it grows with the
   keeper's resistance. Third attempt, the fix: keeper units of 30 kohm,
   the tap switch, and a weak pull-down on the leg's gate line (``MNI3``,
-  0.42/2 um), so that the tap opens first, then the pfet, then the nfet,
-  and the idle leg rises at most 0.18 V above the supply (divider alone,
-  slow), so no device of the leg sees more than 1.8 V. ``power``: 1.005,
+  0.42/2 um), so that the tap opens well before the leg's own switches.
+  The idle leg then ends near 0 V at fast
+  and rises at most 0.18 V above the supply at slow (divider alone), so no
+  device of the leg sees more than 1.8 V. ``power``: 1.005,
   1.035, 1.406 and 1.454 mW at 1.62 V and -40 C, 1.62 V and 85 C, 1.98 V
   and -40 C and 1.98 V and 85 C. ``wake``: ``vcm_hold`` 7.1, 7.1 and
   11.0 mV at tt, slow and fast (schematic blocks, extracted kernel).
+
+Layout build in an emptied environment
+  A first clean-clone ``.ci/run`` of 6ebe2a0, started under ``env -i`` with
+  only PATH kept, stopped at ``make layout`` after the tests had passed:
+  Magic looked for ``sky130A.tech`` under a ciel folder in the new HOME.
+  Cause: the kit's ``sky130A.magicrc`` reads ``PDK_ROOT`` from the
+  environment, and the Makefile's ``PDK_ROOT ?= /opt/pdk`` is a make
+  variable that it does not export. Fix: none in the project yet; CI's
+  environment sets ``PDK_ROOT``, and run CI-6ebe2a0 was made with the
+  machine's environment less HOME.

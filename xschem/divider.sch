@@ -51,7 +51,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {weak, so that pre_on falls over a few ns: MNT opens first, then MPP behind MPI4, then MNP, and the idle leg settles inside the rails} -240 490 0 0 0.2 0.2 {}
+T {weak, so that pre_on falls over a few ns and MNT opens well before MNP and MPP; the idle leg then rises at most 0.18 V above vdd} -240 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 300 0 0 {name=MPI4 L=0.18 W=16 nf=1 mult=1
 ad=4.64 pd=32.58 as=4.64 ps=32.58
 nrd=0.0181 nrs=0.0181

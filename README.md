@@ -85,7 +85,7 @@ mode:
 
 The 2 MHz mode's rows are the project's own, with the specification's limits
 carried over at twice the frequency. The whole filter's two decks
-(`signoff/wide.toml`) run outside CI, by `make wide-corners` with the design
+(`wide/wide.toml`) run outside CI, by `make wide-corners` with the design
 of commit 6ebe2a0 (`doc/corners.rst`), since they would put CI over its 100
 minutes on two cores; CI holds the mode at every corner with the kernel alone
 and the model:
@@ -158,7 +158,8 @@ after ready, `make wide-corners`):
 Every figure above comes from run CI-6ebe2a0, one run of `.ci/run` on a clean
 clone of commit 6ebe2a0 with an empty HOME, on the eight cores of this machine
 (the CPU-time section below), except three groups: the 2 MHz mode's whole-filter rows and gains,
-from `make wide-corners` (`doc/corners.rst`); the offsets at slow and fast,
+from `make wide-corners` on the design of 6ebe2a0 (run wide-6ebe2a0, schematic
+blocks with the extracted kernel, `doc/corners.rst`); the offsets at slow and fast,
 from `make mismatch` at commit 14a5c44; and the crossings of the corner
 ranges, from `make crossings` at 6da797e. The last two were made on the
 design before the 2 MHz mode (one history capacitor of 22 units of 22.21 um
@@ -210,7 +211,7 @@ machines (read `signoff help`). CI judges two configurations:
 `signoff/muniir.limits.toml` and the project's own rows) and
 `signoff/kernel.toml` (kind analog: the drawn kernel's DRC, LVS, the rows of
 the locked `signoff/kernel.limits.toml` on its extraction and the kernel's own
-row of the 2 MHz mode). A third, `signoff/wide.toml`, adds the 2 MHz mode's
+row of the 2 MHz mode). A third, `wide/wide.toml`, kept outside `signoff/` so that CI runs every configuration there, adds the 2 MHz mode's
 whole-filter decks to the first for `make wide-corners`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. The whole filter's run ends in
 `SIGNOFF OPEN` while an item is still open, and every such item is listed with
@@ -239,7 +240,7 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 
 | command | what it does |
 |---|---|
-| `make wide-corners` | the 2 MHz mode's whole-filter decks (`signoff/wide.toml`: `tones_wide`, `wake_wide`) at tt, slow and fast, two at a time (about 16 CPU minutes a corner on an idle machine) |
+| `make wide-corners` | the 2 MHz mode's whole-filter decks (`wide/wide.toml`: `tones_wide`, `wake_wide`) at tt, slow and fast, two at a time (about 16 CPU minutes a corner on an idle machine) |
 | `make crossings` | each block's shortest bench once at four crossings of the corner ranges, and a table |
 | `make mismatch` | the offset bench with 30 fixed-seed mismatch samples at slow and 30 at fast (2 to 3 CPU minutes a sample, on every core but one, `MISMATCH_JOBS=N` to set it), and their mean and sigma |
 | `make layout` | the kernel's layout, `build/layout/kernel.gds` |
@@ -260,26 +261,53 @@ Runs outside CI, whose results are recorded in `doc/corners.rst`:
 | `flow/` | the sequencer's design files for the stock OpenROAD flow (`config.mk`, `constraint.sdc` and two hook scripts); `make seq-flow` runs it into `build/flow/` |
 | `crossings/` | configurations that add the crossings of the corner ranges to the project's own, for `make crossings` |
 | `tests/` | pytest tests, sequencer testbenches (`tests/rtl/`), planted faults (`tests/faults/`), test inputs (`tests/cases/`) |
-| `signoff/` | sign-off configurations (`muniir.toml` and `kernel.toml` in CI, `wide.toml` for `make wide-corners`), the locked limits, and the pending list |
+| `signoff/` | sign-off configurations, all run by CI (`muniir.toml` and `kernel.toml`), the locked limits, and the pending list |
+| `wide/` | `wide.toml`, the 2 MHz mode's whole-filter decks for `make wide-corners` |
 | `doc/` | the datasheet (`datasheet.md`) and its plot script (`plots.py`), design review table, the log of design failures, the layout, the corners and mismatch runs, the sequencer's flow |
 
 ## CPU time
 
 Commit 6ebe2a0 adds the `power` bench: four whole-filter runs of 2.35 us at
-tt (a wake, then eight cross-swap periods after `ready`), which cost as much
-a microsecond as the tones bench (27,695 accepted points and 158,471 Newton
+tt (a wake, then eight cross-swap periods after `ready`), which cost about as
+much a microsecond as the tones bench, and a fifth more at 1.98 V and -40 C
+(27,695 accepted points and 158,471 Newton
 iterations at 1.98 V and 85 C, against 56,577 and 331,332 for the 4.85 us of
 tones at tt). The whole filter gains one device, the divider's tap switch,
 which is static once ready. Run CI-6ebe2a0, a clean-clone `.ci/run` with an
 empty HOME on the eight cores of this machine, was green in 4,530 s of wall
-time and 450 CPU minutes of ngspice (`python3 -m muniir.cputime
-build/signoff`), of which the four power runs took 41.9, about 10 % on top
-of the rest. Scaled from the 6,179 s that the landing of 8e63c32 (the decks of d1cd8eb) took, the
+time and 450 minutes of ngspice analysis time summed over its runs
+(`python3 -m muniir.cputime build/signoff`; wall-clock time of each run, eight
+at a time), of which the four power runs took 41.9, about 10 % on top of the
+rest. Scaled from the 6,179 s that the landing of 8e63c32 (the decks of d1cd8eb) took, the
 two-core wall time comes to about 113 minutes by estimate: inside CI's 120,
 and over the 100-minute target (`ci_two_cores` in `signoff/pending`). The
 machine ran faster in this run than in CI-d1cd8eb (the 30 offset samples
 took 131 CPU minutes against 183 for the same deck), so the figures below
 compare only within a run.
+
+The counts of run CI-6ebe2a0, which no machine or load moves. The macro in
+every whole-filter deck holds 756 transistor instances (897 with their `m`
+units; one more than before 6ebe2a0, the divider's tap switch), 267 MIM
+capacitors, 6 resistors, 1,216 extracted wiring capacitors of the kernel and
+3 XSPICE devices (the sequencer and its bridges), counted from the deck that
+signoff ran. Per simulated microsecond:
+
+| bench | simulated | accepted points | rejected points | Newton iterations |
+|---|---|---|---|---|
+| tones, tt / slow / fast | 4.85 us | 11,665 / 11,659 / 11,871 | 2,790 / 2,515 / 2,751 | 68,316 / 68,752 / 69,459 |
+| thd, tt / slow / fast | 3.85 us | 11,662 / 11,684 / 11,841 | 2,745 / 2,572 / 2,764 | 68,309 / 69,105 / 69,453 |
+| wake, tt / slow / fast | 4.4 us | 10,715 / 10,714 / 10,826 | 2,368 / 2,135 / 2,465 | 60,120 / 60,456 / 61,332 |
+| offset, 30 samples at tt | 0.875 us each | 11,426 to 11,777 | 2,262 to 3,055 | 64,894 to 69,331 |
+| power, 1.62 V -40 C / 1.62 V 85 C / 1.98 V -40 C / 1.98 V 85 C | 2.35 us | 12,052 / 11,484 / 12,312 / 11,785 | 2,949 / 3,058 / 3,177 / 2,678 | 72,999 / 65,489 / 82,316 / 67,434 |
+
+The divider change moves none of these. The power deck on the design before
+6ebe2a0 took 27,694 accepted points, 6,288 rejected and 158,459 iterations at
+1.98 V and 85 C, against 27,695, 6,293 and 158,471 after it, and the tones
+run at tt took 56,577 points and 331,332 iterations, against 56,578 and
+331,240 on the design of 8e63c32 (design review, "Review of the 2 MHz mode's
+landings and of the merged extractions"). The CPU minutes in the table
+below are ngspice's "Total analysis time", which is wall-clock time, so they
+depend on the machine and on how many runs share it.
 
 CI must end within 120 minutes on a machine of two cores, and the 2 MHz mode
 was to land under 100. The clean-clone `.ci/run` of commit b717d9b, confined

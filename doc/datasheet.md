@@ -272,7 +272,7 @@ is aimed at it, so that it reruns only the block runs at each corner.
 ### 2 MHz mode
 
 The project's own rows, with the specification's limits carried over at
-twice the frequency. The whole filter's two decks (`signoff/wide.toml`,
+twice the frequency. The whole filter's two decks (`wide/wide.toml`,
 `tones_wide` and `wake_wide`) run outside CI in run wide-6ebe2a0, since even
 at tt alone they would put CI over its 100 minutes on two cores. In CI the
 drawn kernel alone and the model hold the mode at every corner.
